@@ -1,0 +1,58 @@
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES := $(basename $(notdir $(wildcard layout/leaf/*.mag)))
+LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
+TIES := ptap_piece ptap_corner
+CONFIG := signoff/baseband_amp.toml
+
+.PHONY: all layout schematics unit-tests tie-lvs signoff guard test clean
+
+all: layout signoff
+
+layout: $(LEAF_GDS) build/gds/input_pair.gds build/cells/input_pair.spice
+
+# Magic reports a script error and still exits 0, so each GDS is checked for afterwards.
+$(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl
+	@mkdir -p build/gds
+	rm -f $(LEAF_GDS)
+	$(MAGIC) layout/leaf_gds.tcl < /dev/null > build/leaf_gds.log 2>&1
+	@for gds in $(LEAF_GDS); do test -s $$gds || { echo "missing $$gds, see build/leaf_gds.log"; exit 1; }; done
+
+build/gds/input_pair.gds: layout/tile.tcl design/input_pair.tcl design/pair.tcl $(wildcard layout/leaf/*.mag)
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) layout/tile.tcl < /dev/null > build/tile.log 2>&1
+	@test -s $@ || { echo "missing $@, see build/tile.log"; exit 1; }
+
+build/cells/input_pair.spice: cells/gen_input_pair.tcl design/input_pair.tcl design/pair.tcl
+	@mkdir -p build/cells
+	tclsh cells/gen_input_pair.tcl design/input_pair.tcl $@
+
+# Rewrites the committed schematic; signoff's rebuilt check compares it with build/cells
+schematics:
+	tclsh cells/gen_input_pair.tcl design/input_pair.tcl cells/input_pair.spice
+
+unit-tests: layout
+	tclsh tests/all.tcl
+
+tie-lvs: $(TIES:%=build/gds/%.gds)
+	@for cell in $(TIES); do tclsh rules/tie_lvs.tcl build/gds/$$cell.gds cells/leaf/$$cell.spice || exit 1; done
+
+signoff: layout
+	signoff run $(CONFIG) | tee build/signoff.log
+
+guard:
+	tclsh signoff/pending_guard.tcl build/signoff/baseband_amp/report.json signoff/pending
+
+test: layout
+	$(MAKE) unit-tests
+	$(MAKE) tie-lvs
+	$(MAKE) signoff
+	$(MAKE) guard
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# Stands in for signoff's lvs on substrate-tie pieces, which hold no device.
+# The piece is extracted by Magic from its GDS and must hold no device and the schematic's ports, and nothing else.
+# usage: tclsh rules/tie_lvs.tcl CELL.gds CELL.spice [run folder]
+
+proc read_file {path what} {
+    if {![file readable $path]} {
+        error "$what $path not found"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A netlist as a dict: name, ports and devices of its one subcircuit
+proc parse_netlist {path what} {
+    set subcircuits {}
+    set devices {}
+    set inside 0
+    set number 0
+    foreach line [split [read_file $path $what] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && !$inside && [llength $words] >= 2} {
+            lappend subcircuits [list [lindex $words 1] [lsort [lrange $words 2 end]]]
+            set inside 1
+        } elseif {$first eq ".ends" && $inside} {
+            set inside 0
+        } elseif {$inside && [regexp {^[a-z]} $first]} {
+            lappend devices [lindex $words 0]
+        } else {
+            error "$what $path line $number is not understood: $line"
+        }
+    }
+    if {$inside} {
+        error "$what $path has no .ends"
+    }
+    if {[llength $subcircuits] != 1} {
+        error "$what $path holds [llength $subcircuits] subcircuits, not one"
+    }
+    lassign [lindex $subcircuits 0] name ports
+    return [dict create name $name ports $ports devices $devices]
+}
+
+proc extract {gds cell folder} {
+    if {![file readable $gds]} {
+        error "layout $gds not found"
+    }
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on PATH"
+    }
+    file mkdir $folder
+    set script [file join $folder extract.tcl]
+    set channel [open $script w]
+    puts $channel "gds read [file normalize $gds]"
+    puts $channel "load $cell"
+    puts $channel "extract all"
+    puts $channel "ext2spice lvs"
+    puts $channel "ext2spice -o [file normalize [file join $folder $cell.spice]]"
+    puts $channel "quit -noprompt"
+    close $channel
+    set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec magic -dnull -noconsole -rcfile $rcfile extract.tcl < /dev/null > extract.log 2>@1}]
+    cd $here
+    if {$failed} {
+        error "magic failed on $gds, see [file join $folder extract.log]"
+    }
+    return [file join $folder $cell.spice]
+}
+
+proc check {gds schematic folder} {
+    set cell [file rootname [file tail $gds]]
+    set wanted [parse_netlist $schematic schematic]
+    if {[dict get $wanted name] ne $cell} {
+        error "schematic $schematic describes [dict get $wanted name], not $cell"
+    }
+    if {[llength [dict get $wanted devices]] > 0} {
+        error "schematic $schematic holds devices, so it is no tie piece"
+    }
+    set found [parse_netlist [extract $gds $cell $folder] "extracted netlist"]
+    if {[llength [dict get $found devices]] > 0} {
+        error "$cell: the layout holds [llength [dict get $found devices]] devices, the schematic none"
+    }
+    if {[dict get $found ports] ne [dict get $wanted ports]} {
+        error "$cell: the layout has ports {[dict get $found ports]}, the schematic {[dict get $wanted ports]}"
+    }
+    return "$cell: no device, ports {[dict get $found ports]} match"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argc < 2 || $argc > 3} {
+        puts stderr "usage: tclsh rules/tie_lvs.tcl CELL.gds CELL.spice \[run folder\]"
+        exit 2
+    }
+    lassign $argv gds schematic folder
+    if {$folder eq ""} {
+        set folder [file join build tie_lvs [file rootname [file tail $gds]]]
+    }
+    if {[catch {check $gds $schematic $folder} message]} {
+        puts stderr "tie_lvs: $message"
+        exit 1
+    }
+    puts "tie_lvs: $message"
+}

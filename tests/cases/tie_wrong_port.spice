@@ -1,0 +1,3 @@
+* ptap_piece with its port under another name
+.subckt ptap_piece GND
+.ends

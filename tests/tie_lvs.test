@@ -1,0 +1,47 @@
+# Tie-piece stand-in for lvs; it runs Magic on the GDS that make layout built
+
+proc tie {gds schematic} {
+    set folder [file join [tcltest::temporaryDirectory] tie_lvs [file rootname [file tail $schematic]]]
+    set code [catch {exec tclsh rules/tie_lvs.tcl $gds $schematic $folder 2>@1} text]
+    return [list $code $text]
+}
+
+test tie-piece {the straight piece matches its schematic} -body {
+    tie build/gds/ptap_piece.gds cells/leaf/ptap_piece.spice
+} -result {0 {tie_lvs: ptap_piece: no device, ports {VSS} match}}
+
+test tie-corner {the corner piece matches its schematic} -body {
+    lindex [tie build/gds/ptap_corner.gds cells/leaf/ptap_corner.spice] 0
+} -result 0
+
+test tie-device {a layout with a device fails against a schematic without one} -body {
+    tie build/gds/hvn_unit_3u.gds tests/cases/tie_unit_no_device.spice
+} -match glob -result {1 {*the layout holds 1 devices, the schematic none*}}
+
+test tie-schematic-device {a schematic with a device is no tie piece} -body {
+    tie build/gds/hvn_unit_3u.gds cells/leaf/hvn_unit_3u.spice
+} -match glob -result {1 {*holds devices*}}
+
+test tie-wrong-port {a port of another name fails} -body {
+    tie build/gds/ptap_piece.gds tests/cases/tie_wrong_port.spice
+} -match glob -result {1 {*the layout has ports {VSS}, the schematic {GND}*}}
+
+test tie-extra-port {a port that the layout lacks fails} -body {
+    lindex [tie build/gds/ptap_piece.gds tests/cases/tie_two_ports.spice] 0
+} -result 1
+
+test tie-missing-gds {a missing layout fails} -body {
+    tie build/tests/nowhere/ptap_piece.gds cells/leaf/ptap_piece.spice
+} -match glob -result {1 {*not found*}}
+
+test tie-missing-schematic {a missing schematic fails} -body {
+    tie build/gds/ptap_piece.gds tests/cases/no_such.spice
+} -match glob -result {1 {*not found*}}
+
+test tie-garbled {a schematic with no .ends fails} -body {
+    tie build/gds/ptap_piece.gds tests/cases/tie_garbled.spice
+} -match glob -result {1 {*has no .ends*}}
+
+test tie-unread-line {a line the check does not read fails} -body {
+    tie build/gds/ptap_piece.gds tests/cases/tie_directive.spice
+} -match glob -result {1 {*line 3 is not understood*}}

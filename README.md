@@ -1,0 +1,69 @@
+# Vouch
+
+Vouch sizes weak- and moderate-inversion amplifiers on IHP SG13G2 from the inversion coefficient, IC = ID·L/(I0·W). We prove it on one real block, the baseband gain amplifier of a wake-up receiver (`baseband_amp`), which runs from 3.3 V on the kit's thick-oxide devices sg13_hv_nmos and sg13_hv_pmos and must add as little noise as we can reach.
+
+So far the repository holds the physical path that the amplifier will land on: hand-drawn leaf cells, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The sizing tool itself is not written yet.
+
+## Two commands on a fresh machine
+
+| command | what it does |
+|---|---|
+| `make` | the main job: builds every layout into `build/gds/` and runs the whole sign-off |
+| `make test` | the tcltest suite, the layout build, the tie-piece check, the whole sign-off and the pending guard |
+
+`.ci/run` installs the Debian packages it needs, checks every tool and then calls `make test`. It sets `PDK=ihp-sg13g2` and `PDK_ROOT` itself and runs with any HOME.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off (`signoff run signoff/baseband_amp.toml`): DRC with the kit's KLayout deck, LVS and extraction with Magic and netgen, the specification's rows over the locked corners |
+| Magic | leaf cells (`layout/leaf/*.mag`), the tiler (`layout/tile.tcl`) and GDS output |
+| ngspice, netgen, KLayout | called by signoff |
+| tclsh 8.6 with tcltest and tcllib | the tests, the generators and the project's own checks |
+
+The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints at the end of every run. SIGNOFF FAIL or ERROR fails CI.
+
+## Layout
+
+Every leaf is drawn by hand in Magic and has its own SPICE schematic in `cells/leaf/`.
+
+| leaf | content | ports |
+|---|---|---|
+| `hvn_unit_3u` | one sg13_hv_nmos finger, W = 5 µm, L = 3 µm, with a substrate-tie strip along its top edge | D, G, S, B |
+| `hvn_dummy_3u` | the same finger with gate, source and drain joined | T, B |
+| `ptap_piece` | straight substrate-tie piece, 2.4 µm by 0.6 µm | VSS |
+| `ptap_corner` | corner substrate-tie piece, 0.6 µm by 0.6 µm | VSS |
+
+Each finger carries its own tie because the kit's LU.b rule wants every N+ area within 20 µm of a substrate tie, and a lone finger would fail it. The tie strips of a row abut into one rail, which meets the guard ring at both ends. The finger pitch is 4.8 µm.
+
+The input pair (`input_pair`) is tiled by `layout/tile.tcl` from the design source `design/input_pair.tcl`, which holds the finger count and the pattern. The same source gives the schematic `cells/input_pair.spice` through `cells/gen_input_pair.tcl`. Run `make schematics` after changing the design source, because signoff compares the committed schematic with the one rebuilt in `build/cells/`.
+
+| port | net |
+|---|---|
+| INP, INN | gates of side A and side B (Metal2 buses between the rows) |
+| D1, D2 | drains of side A and side B (Metal3, right of the ring) |
+| TAIL | the common source (Metal3, right of the ring) |
+| VSS | guard ring, dummies and substrate (Metal1) |
+
+The current pattern is ABBAAB over BAABBA with six fingers a side (W·L = 90 µm² a device) and a dummy at each row end. The bottom row is flipped about the horizontal axis, so both gate strips face the channel between the rows, and every finger keeps its source on the left. The whole pair sits in a closed ring of ptap pieces.
+
+## Checks of our own
+
+| check | command | what it does |
+|---|---|---|
+| tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device and the schematic's ports, because signoff's lvs refuses a schematic without a device |
+| pending guard | `make guard` | fails when `signoff/pending` holds a whole-check row (NAME:CHECK) over a check of the last report that has a passing item |
+
+## Repository
+
+| path | content |
+|---|---|
+| `design/` | the input pair's design source and its reader |
+| `cells/` | schematics, the generated one beside its generator |
+| `layout/` | leaf cells, the tiler and the leaf GDS writer |
+| `rules/` | the project's own layout checks |
+| `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
+| `studies/` | short single-device runs and their reports |
+| `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/` |
+| `doc/` | the project's table of the design review |
