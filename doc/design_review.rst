@@ -1,0 +1,74 @@
+Design review
+=============
+
+This table follows the findings of the plan's design review (R1 to R9) and the cases of the second review of the plan (S1 to S3). Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The hand product gm1/(2π·C3) gave 307 kHz at ss_hot_rcmax, and the unity-gain frequency that the gbw row measures lies lower, so no R1 met both gbw and phase_margin at every corner.
+     - high
+     - Budget the simulated unity-gain frequency at 360 kHz at ss_hot_rcmax, with a 2 × 175 nA tail and a 700 nA second stage.
+     - The openloop bench at ss_hot_rcmax, then the gbw row after extraction. Part: the amplifier and its benches, held by ``baseband_amp:spec:gbw``.
+   * - R2
+     - rhigh moves from 0.60 to 1.45 times its tt value over the corners, so at ss_hot_rcmin R1 falls to within 10 kΩ of 1/gm9 and the lead zero leaves for 15 MHz.
+     - high
+     - R1·gm9 ≥ 2.3 at tt, R1 above 1/gm9 at ss_hot_rcmin, and CI small enough that the first-stage-output pole stays above twice the unity-gain frequency at ff_cold_rcmax.
+     - The sizing report at all five corners and the phase_margin row. Part: sizing, held by ``vouch:sizing`` and ``baseband_amp:spec:phase_margin``.
+   * - R3
+     - A strap across the output-side cascode leaves the amplifier at 105 to 112 dB, so the fault never fails the 90 dB dc_gain row.
+     - high
+     - Plant the strap on the output-side cascode and judge it by LVS and by a goal on stage1_gain_db, which the openloop bench prints from the labelled first-stage output. The design is not weakened.
+     - The cascode_short fault. Part: the first-stage layout, held by ``fault:cascode_short``.
+   * - R4
+     - Reading v(out)/v(inp) through the LC loop gave 92.0 dB for a true 130 dB on an ideal amplifier.
+     - high
+     - Take the gain as v(out)/(v(inp) − v(inn)).
+     - A test that runs the openloop deck on an ideal amplifier of known gain and wants the printed gain within 0.1 dB. Part: the benches, held by ``baseband_amp:spec:dc_gain``.
+   * - R5
+     - Vouch could size any length, while the leaves and the I0 table hold a few, and LVS compares sizes within 1 %.
+     - high
+     - One list of lengths serves the I0 table and the leaves, and W is rounded to whole fingers before a point is simulated. The first leaf, ``hvn_unit_3u``, is drawn at L = 3 µm, a length of that list.
+     - The LVS of ``input_pair`` in ``make signoff``, which matches 16 fingers of w = 5 µm and l = 3 µm. The test that the sized netlist lies on the leaf grid comes with the sweep engine, held by ``vouch:sweep``.
+   * - R6
+     - With the bulk at VSS the input device's source sits at 0.91 V (tt) and falls to 0.50 V at the trough of the THD sine, below what a plain cascode sink needs.
+     - medium
+     - A wide-swing cascode tail of about 0.25 V.
+     - The op sweep of the input common mode from 1.0 to 2.3 V at every corner. Part: the amplifier. It has no row of its own, because the amplifier's spec items (``baseband_amp:spec:dc_gain`` and the others) hold the whole block open until then.
+   * - R7
+     - n comes from the same gm/ID curve, so at IC = 0.01 the weak-inversion check passes an I0 off by 2 or 6 times.
+     - medium
+     - Gate on an IC = 1 device of another geometry (24/3) within ±10 % of 0.618.
+     - A test where a planted 2× error in I0 fails the check. Part: Vouch core, held by ``vouch:i0``.
+   * - R8
+     - A whole-check pending row such as ``baseband_amp:spec`` hides a met row that later fails.
+     - medium
+     - In the commit where a check first runs, its row is replaced by its unmet items. ``signoff/pending`` holds item rows for drc, lvs, pex, lef and spec since the first sign-off run.
+     - ``make guard`` (``signoff/pending_guard.tcl``) after every sign-off run, and ``tests/guard.test``.
+   * - R9
+     - With L ≤ 10 µm and W ≥ 0.3 µm, 17 of the 20 rows of the reference thesis's Table 3.1 cannot be drawn, and an exponential VBDIFF range never reaches 0 V.
+     - medium
+     - The cascode study says which tables it compares, compares Table 3.1 at ID ≥ 3.16 µA and adds one run at VBDIFF = 0 V.
+     - The cascode study report. Part: the cascode study, held by ``vouch:full_grid``.
+   * - S1
+     - Hot fast silicon is tried only in the crossing study, with the shortest bench. The probe gives a 20/2 hv PMOS at 500 nA a VSG of 0.459 V at ff and 125 °C, against 0.557 V at ss and 125 °C, which leaves about 60 mV for the two devices of the 0.4 V PMOS cascode load, under the 50 mV each that the headroom rule asks.
+     - high
+     - Every crossing, ff at 125 °C among them, runs openloop, noise and supply on the extracted netlist and the headroom sweep, and is judged by the binding rows.
+     - ``./run.sh bias`` in ``studies/review`` for the device figures. Part: the crossing study, held by ``study:crossings:benches``.
+   * - S2
+     - The I0 table starts at 1 µm, yet the thesis's rule sizes from 0.45 µm (NMOS) and 0.4 µm (PMOS). The probe gives hv NMOS I0 of 410 nA at 0.45 µm, 371 nA at 0.5 µm and 302 nA at 0.7 µm against 280 nA at 1 µm, so a held or extrapolated value is wrong by up to 46 %.
+     - high
+     - Extract I0 also at each type's minimum L and at 0.5 and 0.7 µm, fail any look-up outside the table, and run the IC = 1 check at minimum L and at an unlisted length.
+     - ``./run.sh sweep`` in ``studies/review`` for the device figures. Part: Vouch core, held by ``vouch:i0:short_lengths``.
+   * - S3
+     - Nothing ranks by noise, and the fixed 30 % margin under the 2 µA supply row keeps a quieter design out. Scaling the 24/3 input device and its 125 nA by 1.4 lowers its white input-referred density from 58.8 to 49.7 nV/√Hz (0.845, which is 1/√1.4).
+     - high
+     - Input-referred noise becomes a figure and a rank key of Vouch, the current margin covers only corner and mismatch spread below 2 µA, and the quietest sizing that meets every binding row is chosen.
+     - ``./run.sh noise`` in ``studies/review`` for the device figures. Part: sizing, held by ``vouch:sizing:noise``.
