@@ -1,8 +1,12 @@
 # Tiles the input pair from the leaf cells into build/gds/input_pair.gds.
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/tile.tcl
+# PAIR_DESIGN and PAIR_GDS name another design source and output, for the tests.
+
+set design_path [expr {[info exists env(PAIR_DESIGN)] ? $env(PAIR_DESIGN) : "design/input_pair.tcl"}]
+set gds_path [expr {[info exists env(PAIR_GDS)] ? $env(PAIR_GDS) : "build/gds/input_pair.gds"}]
 
 source design/pair.tcl
-if {[catch {pair::load design/input_pair.tcl} design]} {
+if {[catch {pair::load $design_path} design]} {
     puts stderr "tile: $design"
     exit 1
 }
@@ -64,8 +68,9 @@ set row_origin [list $top_origin $bottom_origin]
 set row_sense {1 -1}
 set row_orientation {0 v}
 
-# Bus centres in cell coordinates; the gate buses lie in the channel, in absolute y
-array set bus_offset {S 0.80 A 2.50 B 4.20}
+# Bus centres in cell coordinates. The drains swap places between the rows, so each drain
+# net runs once beside the gate strips and once beside the tie rail, and both load alike.
+set bus_offset [list {A 0.80 S 2.50 B 4.20} {B 0.80 S 2.50 A 4.20}]
 set gate_bus(A) [expr {$top_origin - 1.70}]
 set gate_bus(B) [expr {$top_origin - 2.70}]
 set gate_strip_edge [list [expr {$top_origin - 0.39}] [expr {$bottom_origin + 0.39}]]
@@ -88,8 +93,8 @@ for {set row 0} {$row < 2} {incr row} {
         # source and drain to their buses
         set source_x [expr {$x + ([lindex $source_strip 0] + [lindex $source_strip 1]) / 2.0}]
         set drain_x [expr {$x + ([lindex $drain_strip 0] + [lindex $drain_strip 1]) / 2.0}]
-        via via1 $source_x [expr {$origin + $sense * $bus_offset(S)}]
-        via via1 $drain_x [expr {$origin + $sense * $bus_offset($side)}]
+        via via1 $source_x [expr {$origin + $sense * [dict get [lindex $bus_offset $row] S]}]
+        via via1 $drain_x [expr {$origin + $sense * [dict get [lindex $bus_offset $row] $side]}]
 
         # gate strip down or up to its bus
         set tap_x [expr {$x + [lindex $gate_tap_x $row]}]
@@ -107,20 +112,29 @@ for {set row 0} {$row < 2} {incr row} {
         [expr {$width + 0.10}] [expr {$jumper_y + 0.15}]
 }
 
-# Drain and source buses, joined across the rows by Metal3 outside the ring
-set join_x(S) [expr {$width + $ring_width + 1.20}]
-set join_x(A) [expr {$join_x(S) + 1.00}]
-set join_x(B) [expr {$join_x(A) + 1.00}]
+# Drain and source buses, joined across the rows by Metal3 outside the ring: D1 on the left,
+# D2 on the right and the common source on both sides, so the two drains are mirror images
+set inner [expr {$ring_width + 1.20}]
+set outer [expr {$ring_width + 2.20}]
+set joins [list A [list [expr {-$inner}]] B [list [expr {$width + $inner}]] \
+    S [list [expr {-$outer}] [expr {$width + $outer}]]]
 foreach side {S A B} {
+    set columns_x [dict get $joins $side]
+    set left [expr {min(0.30, [lindex $columns_x 0] - 0.30)}]
+    set right [expr {max($width - 0.30, [lindex $columns_x end] + 0.30)}]
     set ends {}
     for {set row 0} {$row < 2} {incr row} {
-        set y [expr {[lindex $row_origin $row] + [lindex $row_sense $row] * $bus_offset($side)}]
-        rect metal2 0.30 [expr {$y - 0.30}] [expr {$join_x($side) + 0.30}] [expr {$y + 0.30}]
-        rect via2 [expr {$join_x($side) - 0.20}] [expr {$y - 0.20}] [expr {$join_x($side) + 0.20}] [expr {$y + 0.20}]
+        set y [expr {[lindex $row_origin $row] + [lindex $row_sense $row] * [dict get [lindex $bus_offset $row] $side]}]
+        rect metal2 $left [expr {$y - 0.30}] $right [expr {$y + 0.30}]
+        foreach x $columns_x {
+            rect via2 [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] [expr {$y + 0.20}]
+        }
         lappend ends $y
     }
-    rect metal3 [expr {$join_x($side) - 0.30}] [expr {[lindex $ends 1] - 0.30}] \
-        [expr {$join_x($side) + 0.30}] [expr {[lindex $ends 0] + 0.30}]
+    set span($side) [list [expr {[lindex $ends 1] - 0.30}] [expr {[lindex $ends 0] + 0.30}]]
+    foreach x $columns_x {
+        rect metal3 [expr {$x - 0.30}] [lindex $span($side) 0] [expr {$x + 0.30}] [lindex $span($side) 1]
+    }
 }
 
 # Gate buses
@@ -149,17 +163,19 @@ foreach {x y} [list [expr {-$ring_width}] [expr {-$ring_width}] $width [expr {-$
 }
 
 # Ports, on metal of this cell
-set bottom_y [expr {[lindex $row_origin 1] - $bus_offset(S) - 0.30}]
-set top_y [expr {[lindex $row_origin 0] + $bus_offset(S) + 0.30}]
-pin D1 1 metal3 [expr {$join_x(A) - 0.30}] $bottom_y [expr {$join_x(A) + 0.30}] $top_y
-pin D2 2 metal3 [expr {$join_x(B) - 0.30}] $bottom_y [expr {$join_x(B) + 0.30}] $top_y
+proc column_pin {name index side x} {
+    lassign $::span($side) y1 y2
+    pin $name $index metal3 [expr {$x - 0.30}] $y1 [expr {$x + 0.30}] $y2
+}
+column_pin D1 1 A [expr {-$inner}]
+column_pin D2 2 B [expr {$width + $inner}]
 pin INP 3 metal2 0.30 [expr {$gate_bus(A) - 0.30}] [expr {$width - 0.30}] [expr {$gate_bus(A) + 0.30}]
 pin INN 4 metal2 0.30 [expr {$gate_bus(B) - 0.30}] [expr {$width - 0.30}] [expr {$gate_bus(B) + 0.30}]
-pin TAIL 5 metal3 [expr {$join_x(S) - 0.30}] $bottom_y [expr {$join_x(S) + 0.30}] $top_y
+column_pin TAIL 5 S [expr {$width + $outer}]
 rect metal1 [expr {-$ring_width}] [expr {-$ring_width}] 0 0
 pin VSS 6 metal1 [expr {-$ring_width}] [expr {-$ring_width}] 0 0
 
 select top cell
-file mkdir build/gds
-gds write build/gds/input_pair.gds
+file mkdir [file dirname $gds_path]
+gds write $gds_path
 quit -noprompt

@@ -42,11 +42,11 @@ The input pair (`input_pair`) is tiled by `layout/tile.tcl` from the design sour
 | port | net |
 |---|---|
 | INP, INN | gates of side A and side B (Metal2 buses between the rows) |
-| D1, D2 | drains of side A and side B (Metal3, right of the ring) |
-| TAIL | the common source (Metal3, right of the ring) |
+| D1, D2 | drains of side A and side B (Metal3, D1 left of the ring and D2 right of it) |
+| TAIL | the common source (Metal3, on both sides of the ring, labelled on the right) |
 | VSS | guard ring, dummies and substrate (Metal1) |
 
-The current pattern is ABBAAB over BAABBA with six fingers a side (W·L = 90 µm² a device) and a dummy at each row end. The bottom row is flipped about the horizontal axis, so both gate strips face the channel between the rows, and every finger keeps its source on the left. The whole pair sits in a closed ring of ptap pieces.
+The current pattern is ABBAAB over BAABBA with six fingers a side (W·L = 90 µm² a device) and a dummy at each row end. The bottom row is flipped about the horizontal axis, so both gate strips face the channel between the rows, and every finger keeps its source on the left. Each row carries three Metal2 buses over its fingers with the source bus in the middle. The two drain buses swap places between the rows, so each drain runs once beside the gate strips and once beside the tie rail, and D1 and D2 see the same wiring load. The whole pair sits in a closed ring of ptap pieces.
 
 ## Checks of our own
 
