@@ -41,7 +41,7 @@ This table follows the findings of the plan's design review (R1 to R9) and the c
      - With the bulk at VSS the input device's source sits at 0.91 V (tt) and falls to 0.50 V at the trough of the THD sine, below what a plain cascode sink needs.
      - medium
      - A wide-swing cascode tail of about 0.25 V.
-     - The op sweep of the input common mode from 1.0 to 2.3 V at every corner. Part: the amplifier. It has no row of its own, because the amplifier's spec items (``baseband_amp:spec:dc_gain`` and the others) hold the whole block open until then.
+     - For the pair alone, the row pair_tail_headroom in ``make signoff``: the extracted pair's tail node at a 1.15 V common mode stays at 0.49 V or above at the five corners, against 0.30 V needed. The op sweep of the input common mode from 1.0 to 2.3 V at every corner, with VDS − VDSAT of every device, comes with the amplifier. It has no row of its own, because the amplifier's spec items (``baseband_amp:spec:dc_gain`` and the others) hold the whole block open until then.
    * - R7
      - n comes from the same gm/ID curve, so at IC = 0.01 the weak-inversion check passes an I0 off by 2 or 6 times.
      - medium

@@ -48,6 +48,20 @@ The input pair (`input_pair`) is tiled by `layout/tile.tcl` from the design sour
 
 The current pattern is ABBAAB over BAABBA with six fingers a side (W·L = 90 µm² a device) and a dummy at each row end. The bottom row is flipped about the horizontal axis, so both gate strips face the channel between the rows, and every finger keeps its source on the left. Each row carries three Metal2 buses over its fingers with the source bus in the middle. The two drain buses swap places between the rows, so each drain runs once beside the gate strips and once beside the tie rail, and D1 and D2 see the same wiring load. The whole pair sits in a closed ring of ptap pieces.
 
+## Input pair figures
+
+The testbench `benches/pair_dc.sp` holds the pair at its planned operating point: 175 nA a side from a 350 nA tail, both drains at 1.65 V and both gates at a 1.65 V common mode. It runs on the extracted netlist. signoff judges two rows of the pair's own beside the specification's. The tail node at a 1.15 V common mode must stay at 0.30 V or above, which is the 0.25 V of the wide-swing tail plus 50 mV of margin. The offset sigma over 40 mismatch samples must stay at or below 1.4 mV, the pair's share of the offset budget.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tail node at 1.65 V common mode (V) | 0.905 | 0.951 | 0.897 |
+| tail node at 1.15 V common mode (V) | 0.505 | 0.559 | 0.492 |
+| gm of one side (µS) | 5.06 | 3.81 | 6.42 |
+
+These come from `signoff sim signoff/baseband_amp.toml pair_dc --corner NAME`, and the rcmax and rcmin corners gave the same values. The offset sigma of 40 samples at tt is 1.03 mV in `make signoff` (row pair_offset_sigma). The hand figure is √2·7 mV/√(W·L) = 1.04 mV for W·L = 90 µm². Each finger gets its own mismatch draw, so the six fingers of a side average to the same result.
+
+The hand gm at tt is 4.64 µS, from IC = 0.073 with the I0 of 240 nA and n of 1.37 at L = 3 µm that `studies/review` found at VSB = 0. The simulated pair has its sources at 0.9 V, where the body effect lowers n, so its gm/ID is about 9 % higher.
+
 ## Checks of our own
 
 | check | command | what it does |
