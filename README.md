@@ -62,6 +62,14 @@ These come from `signoff sim signoff/baseband_amp.toml pair_dc --corner NAME`, a
 
 The hand gm at tt is 4.64 µS, from IC = 0.073 with the I0 of 240 nA and n of 1.37 at L = 3 µm that `studies/review` found at VSB = 0. The simulated pair has its sources at 0.9 V, where the body effect lowers n, so its gm/ID is about 9 % higher.
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, whose build is redone before the named check must fail.
+
+| fault | patch | must fail |
+|---|---|---|
+| pair_third_area | the input pair shrinks to two fingers a side (W·L = 30 µm²) | spec:pair_offset_sigma (2.13 mV in the last `make signoff`) |
+
 ## Checks of our own
 
 | check | command | what it does |
