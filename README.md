@@ -68,7 +68,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | fault | patch | must fail |
 |---|---|---|
-| pair_third_area | the input pair shrinks to two fingers a side (W·L = 30 µm²) | spec:pair_offset_sigma (2.13 mV in the last `make signoff`) |
+| pair_third_area | the input pair shrinks to two fingers a side (W·L = 30 µm²) | spec:pair_offset_sigma, which read 2.13 mV under the fault in `make signoff` |
 
 ## Checks of our own
 
