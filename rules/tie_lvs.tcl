@@ -3,15 +3,7 @@
 # The piece is extracted by Magic from its GDS and must hold no device and the schematic's ports, and nothing else.
 # usage: tclsh rules/tie_lvs.tcl CELL.gds CELL.spice [run folder]
 
-proc read_file {path what} {
-    if {![file readable $path]} {
-        error "$what $path not found"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # A netlist as a dict: name, ports and devices of its one subcircuit
 proc parse_netlist {path what} {

@@ -4,15 +4,7 @@
 
 package require json
 
-proc read_file {path what} {
-    if {![file readable $path]} {
-        error "$what $path not found"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] rules files.tcl]
 
 proc read_report {path} {
     set text [read_file $path report]
