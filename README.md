@@ -26,7 +26,7 @@ The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF
 
 ## Layout
 
-Every leaf is drawn by hand in Magic and has its own SPICE schematic in `cells/leaf/`.
+Every leaf is a Magic cell drawn rectangle by rectangle, not generated, and has its own SPICE schematic in `cells/leaf/`.
 
 | leaf | content | ports |
 |---|---|---|
