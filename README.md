@@ -2,7 +2,7 @@
 
 Vouch sizes weak- and moderate-inversion amplifiers on IHP SG13G2 from the inversion coefficient, IC = ID·L/(I0·W). We prove it on one real block, the baseband gain amplifier of a wake-up receiver (`baseband_amp`), which runs from 3.3 V on the kit's thick-oxide devices sg13_hv_nmos and sg13_hv_pmos and must add as little noise as we can reach.
 
-So far the repository holds the physical path that the amplifier will land on: hand-drawn leaf cells, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The sizing tool itself is not written yet.
+So far the repository holds the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The sizing tool itself is not written yet.
 
 ## Two commands on a fresh machine
 
@@ -58,7 +58,7 @@ The testbench `benches/pair_dc.sp` holds the pair at its planned operating point
 | tail node at 1.15 V common mode (V) | 0.505 | 0.559 | 0.492 |
 | gm of one side (µS) | 5.06 | 3.81 | 6.42 |
 
-These come from `signoff sim signoff/baseband_amp.toml pair_dc --corner NAME`, and the rcmax and rcmin corners gave the same values. The offset sigma of 40 samples at tt is 1.03 mV in `make signoff` (row pair_offset_sigma). The hand figure is √2·7 mV/√(W·L) = 1.04 mV for W·L = 90 µm². Each finger gets its own mismatch draw, so the six fingers of a side average to the same result.
+These come from `signoff sim signoff/baseband_amp.toml pair_dc --corner NAME`, and the rcmax and rcmin corners gave the same values. The offset sigma of 40 samples at tt is 1.03 mV in `make signoff` (row pair_offset_sigma). The hand figure is √2·7 mV/√(W·L) = 1.04 mV for W·L = 90 µm². Each finger gets its own mismatch draw, and the six draws of a side average to the sigma of one device of the whole area.
 
 The hand gm at tt is 4.64 µS, from IC = 0.073 with the I0 of 240 nA and n of 1.37 at L = 3 µm that `studies/review` found at VSB = 0. The simulated pair has its sources at 0.9 V, where the body effect lowers n, so its gm/ID is about 9 % higher.
 
@@ -83,6 +83,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|
 | `design/` | the input pair's design source and its reader |
 | `cells/` | schematics, the generated one beside its generator |
+| `benches/` | ngspice testbenches that signoff runs |
 | `layout/` | leaf cells, the tiler and the leaf GDS writer |
 | `rules/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
