@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Stands in for signoff's lvs on substrate-tie pieces, which hold no device.
-# The piece is extracted by Magic from its GDS and must hold no device and the schematic's ports, and nothing else.
+# The piece is extracted by Magic from its GDS and must hold no device and the schematic's ports,
+# with the substrate on one of them.
 # usage: tclsh rules/tie_lvs.tcl CELL.gds CELL.spice [run folder]
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
@@ -68,6 +69,15 @@ proc extract {gds cell folder} {
     return [file join $folder $cell.spice]
 }
 
+# The node that Magic's extraction found the substrate on
+proc substrate_node {path} {
+    set text [read_file $path "extraction"]
+    if {![regexp -line {^substrate "([^"]+)"} $text -> node]} {
+        error "extraction $path names no substrate node"
+    }
+    return $node
+}
+
 proc check {gds schematic folder} {
     set cell [file rootname [file tail $gds]]
     set wanted [parse_netlist $schematic schematic]
@@ -83,6 +93,10 @@ proc check {gds schematic folder} {
     }
     if {[dict get $found ports] ne [dict get $wanted ports]} {
         error "$cell: the layout has ports {[dict get $found ports]}, the schematic {[dict get $wanted ports]}"
+    }
+    set substrate [substrate_node [file join $folder $cell.ext]]
+    if {$substrate ni [dict get $found ports]} {
+        error "$cell: the substrate is node $substrate, on no port, so the piece ties nothing"
     }
     return "$cell: no device, ports {[dict get $found ports]} match"
 }

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Fails when a whole-check pending row (NAME:CHECK) covers a check of the report that has a passing item.
+# Fails when a pending row covers a passing item of the report, as a whole-check row (NAME:CHECK) does
+# wherever its check has one.
 # usage: tclsh signoff/pending_guard.tcl [report.json] [pending]
 
 package require json
@@ -46,16 +47,17 @@ proc read_pending {path} {
     return $rows
 }
 
-# Whole-check rows of this report that cover a check with a passing item
+# Rows of this report that cover a passing item. A whole-check row (NAME:CHECK) covers every
+# item of its check, and an item row with a pattern such as NAME:CHECK:* covers the items it matches.
 proc covering_rows {report rows} {
     set name [dict get $report name]
     set faults {}
     foreach row $rows {
         set parts [split [lindex $row 0] :]
-        if {[llength $parts] != 2} {
-            continue
+        lassign $parts row_name row_check row_item
+        if {[llength $parts] == 2} {
+            set row_item *
         }
-        lassign $parts row_name row_check
         if {![string match $row_name $name]} {
             continue
         }
@@ -64,7 +66,7 @@ proc covering_rows {report rows} {
                 continue
             }
             foreach item [dict get $body items] {
-                if {[dict get $item status] eq "pass"} {
+                if {[dict get $item status] eq "pass" && [string match $row_item [dict get $item name]]} {
                     lappend faults "[lindex $row 0] covers $check, whose item [dict get $item name] passes"
                     break
                 }
@@ -91,7 +93,7 @@ proc main {arguments} {
     if {[llength $faults] > 0} {
         return 1
     }
-    puts "pending_guard: no whole-check row covers a passing item ([llength $rows] rows)"
+    puts "pending_guard: no pending row covers a passing item ([llength $rows] rows)"
     return 0
 }
 

@@ -58,3 +58,11 @@ foreach {case message} {
 test guard-garbled-pending {a pending line that is no row fails} -body {
     guard report_all_fail.json pending_garbled
 } -match glob -result {1 {*line 2 does not read as a pending row*}}
+
+test guard-item-wildcard {an item row whose pattern takes in a passing item fails, in both item orders} -body {
+    list [code report_pass_fail.json pending_item_wildcard] [code report_fail_pass.json pending_item_wildcard]
+} -result {1 1}
+
+test guard-item-pattern {an item pattern that takes in only failing items passes, in both item orders} -body {
+    list [code report_pass_fail.json pending_item_pattern] [code report_fail_pass.json pending_item_pattern]
+} -result {0 0}

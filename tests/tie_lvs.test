@@ -45,3 +45,19 @@ test tie-garbled {a schematic with no .ends fails} -body {
 test tie-unread-line {a line the check does not read fails} -body {
     tie build/gds/ptap_piece.gds tests/cases/tie_directive.spice
 } -match glob -result {1 {*line 3 is not understood*}}
+
+# tests/cases/ptap_uncontacted holds ptap_piece without its contacts
+test tie-uncontacted {a piece whose metal never reaches the substrate fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] uncontacted]
+    file mkdir $folder
+    set script [file join $folder write.tcl]
+    set channel [open $script w]
+    puts $channel "addpath [file normalize tests/cases/ptap_uncontacted]"
+    puts $channel "load ptap_piece"
+    puts $channel "gds write [file normalize $folder]/ptap_piece.gds"
+    puts $channel "quit -noprompt"
+    close $channel
+    set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null
+    tie [file join $folder ptap_piece.gds] cells/leaf/ptap_piece.spice
+} -match glob -result {1 {*the substrate is node *, on no port, so the piece ties nothing*}}

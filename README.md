@@ -74,8 +74,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | check | command | what it does |
 |---|---|---|
-| tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device and the schematic's ports, because signoff's lvs refuses a schematic without a device |
-| pending guard | `make guard` | fails when `signoff/pending` holds a whole-check row (NAME:CHECK) over a check of the last report that has a passing item |
+| tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device, the schematic's ports and the substrate on one of them, because signoff's lvs refuses a schematic without a device |
+| pending guard | `make guard` | fails when a row of `signoff/pending` covers a passing item of the last report, as a whole-check row (NAME:CHECK) does wherever its check has one |
 
 ## Repository
 
