@@ -1,5 +1,7 @@
 # Tie-piece stand-in for lvs; it runs Magic on the GDS that make layout built
 
+source tests/magic.tcl
+
 proc tie {gds schematic} {
     set folder [file join [tcltest::temporaryDirectory] tie_lvs [file rootname [file tail $schematic]]]
     set code [catch {exec tclsh rules/tie_lvs.tcl $gds $schematic $folder 2>@1} text]
@@ -57,7 +59,6 @@ test tie-uncontacted {a piece whose metal never reaches the substrate fails} -bo
     puts $channel "gds write [file normalize $folder]/ptap_piece.gds"
     puts $channel "quit -noprompt"
     close $channel
-    set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null
-    tie [file join $folder ptap_piece.gds] cells/leaf/ptap_piece.spice
-} -match glob -result {1 {*the substrate is node *, on no port, so the piece ties nothing*}}
+    lassign [magic_run $script {}] code
+    list $code {*}[tie [file join $folder ptap_piece.gds] cells/leaf/ptap_piece.spice]
+} -match glob -result {0 1 {*the substrate is node *, on no port, so the piece ties nothing*}}

@@ -1,16 +1,7 @@
 # Tiler runs on other design sources, through Magic
 
-proc magic_run {script environment} {
-    set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    dict for {name value} $environment {
-        set ::env($name) $value
-    }
-    set code [catch {exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null 2>@1} text]
-    dict for {name value} $environment {
-        unset ::env($name)
-    }
-    return [list $code $text]
-}
+source tests/magic.tcl
+source rules/files.tcl
 
 proc tile {design gds} {
     file delete $gds
@@ -32,9 +23,7 @@ proc devices {gds} {
     puts $channel "quit -noprompt"
     close $channel
     magic_run $script {}
-    set channel [open [file join $folder input_pair.spice]]
-    set text [read $channel]
-    close $channel
+    set text [read_file [file join $folder input_pair.spice] "extracted netlist"]
     return [regexp -all -inline -line {^X\S+ .* sg13_hv_nmos .*$} $text]
 }
 
