@@ -8,10 +8,13 @@ LEAVES := $(basename $(notdir $(wildcard layout/leaf/*.mag)))
 LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
 TIES := ptap_piece ptap_corner
 CONFIG := signoff/baseband_amp.toml
+VOUCH := $(wildcard bin/vouch vouch/*.tcl)
 
-.PHONY: all layout schematics unit-tests tie-lvs signoff guard test clean
+.DELETE_ON_ERROR:
 
-all: layout signoff
+.PHONY: all layout schematics i0 i0-table unit-tests tie-lvs signoff guard test clean
+
+all: layout i0 signoff
 
 layout: $(LEAF_GDS) build/gds/input_pair.gds build/cells/input_pair.spice
 
@@ -36,19 +39,31 @@ build/cells/input_pair.spice: cells/gen_input_pair.tcl design/input_pair.tcl des
 schematics:
 	tclsh cells/gen_input_pair.tcl design/input_pair.tcl cells/input_pair.spice
 
+# I0 and n of both device types at the locked corners, with the IC = 1 check
+i0: build/vouch/i0.tsv
+
+build/vouch/i0.tsv: $(VOUCH) signoff/baseband_amp.limits.toml
+	@mkdir -p build/vouch
+	rm -f $@
+	tclsh bin/vouch i0 -out build/vouch | tee build/vouch/i0.txt
+
+# Rewrites the committed table; signoff's rebuilt check compares it with build/vouch
+i0-table: build/vouch/i0.tsv
+	cp build/vouch/i0.tsv vouch/data/i0.tsv
+
 unit-tests: layout
 	tclsh tests/all.tcl
 
 tie-lvs: $(TIES:%=build/gds/%.gds)
 	@for cell in $(TIES); do tclsh rules/tie_lvs.tcl build/gds/$$cell.gds cells/leaf/$$cell.spice || exit 1; done
 
-signoff: layout
+signoff: layout i0
 	signoff run $(CONFIG) | tee build/signoff.log
 
 guard:
 	tclsh signoff/pending_guard.tcl build/signoff/baseband_amp/report.json signoff/pending
 
-test: layout
+test: layout i0
 	$(MAKE) unit-tests
 	$(MAKE) tie-lvs
 	$(MAKE) signoff

@@ -1,0 +1,261 @@
+# I0 and n: extraction on EKV curves of known I0 and n, on the kit, and the IC = 1 check
+
+lappend auto_path [pwd]
+package require vouch
+source tests/ekv.tcl
+
+set ut27 [vouch::kit::thermal_voltage 27]
+set ic1 $vouch::i0::ic1_ratio
+
+proc near {value expected tolerance} {
+    expr {abs($value / $expected - 1.0) <= $tolerance}
+}
+
+# Extraction on drawn curves
+
+test i0-ekv {n and I0 of a curve drawn with n = 1.36 and I0 = 240 nA} -body {
+    lassign [ekv_curve 1.36 240e-9 10 3 0.6 $ut27] vgs ids gm
+    set found [vouch::i0::extract $vgs $ids $gm 10 3 $ut27]
+    list [near [dict get $found n] 1.36 1e-3] [near [dict get $found i0] 240e-9 2e-3]
+} -result {1 1}
+
+test i0-ekv-length {I0 scales as ID L/W, so a 10/1 device of the same I0 gives the same I0} -body {
+    lassign [ekv_curve 1.3 280e-9 10 1 0.6 $ut27] vgs ids gm
+    near [dict get [vouch::i0::extract $vgs $ids $gm 10 1 $ut27] i0] 280e-9 2e-3
+} -result 1
+
+test i0-leakage-floor {a gm/ID spike at the leakage floor is not taken as the peak} -body {
+    lassign [ekv_curve 1.36 240e-9 10 3 0.6 $ut27 50e-12] vgs ids gm
+    set gm [lmap current $ids conductance $gm {
+        expr {$current < 100 * [lindex $ids 0] ? 50 * $conductance : $conductance}
+    }]
+    set found [vouch::i0::extract $vgs $ids $gm 10 3 $ut27]
+    list [near [dict get $found n] 1.36 0.02] [near [dict get $found i0] 240e-9 0.07]
+} -result {1 1}
+
+# Two bumps on gm/ID, the larger first and then second: the larger sets n both times
+foreach {name first second} {larger-first 1.08 1.05 larger-second 1.05 1.08} {
+    test i0-peak-$name "the greatest gm/ID sets n ($first at 0.20 V, $second at 0.30 V)" -body {
+        lassign [ekv_curve 1.36 240e-9 10 3 0.6 $ut27] vgs ids gm
+        lset gm 200 [expr {[lindex $gm 200] * $first}]
+        lset gm 300 [expr {[lindex $gm 300] * $second}]
+        set found [vouch::i0::extract $vgs $ids $gm 10 3 $ut27]
+        set peak [expr {$first > $second ? 200 : 300}]
+        set expected [expr {[lindex $ids $peak] / ([lindex $gm $peak] * $ut27)}]
+        list [near [dict get $found n] $expected 1e-12] [dict get $found vgs_peak]
+    } -result [list 1 [expr {$first > $second ? 0.2 : 0.3}]]
+}
+
+test i0-no-crossing {a sweep that ends before IC = 1 fails} -body {
+    lassign [ekv_curve 1.36 240e-9 10 3 0.6 $ut27 0.0 0.5] vgs ids gm
+    vouch::i0::extract $vgs $ids $gm 10 3 $ut27
+} -returnCodes error -match glob -result {*never falls to 0.618*}
+
+test i0-floor-only {a curve that never rises above its leakage fails} -body {
+    vouch::i0::extract {0 0.1 0.2 0.3} {1e-9 1e-9 1e-9 1e-9} {1e-12 1e-12 1e-12 1e-12} 10 3 $ut27
+} -returnCodes error -match glob -result {*100 times above the leakage*}
+
+test i0-garbled-value {a value that is not a number fails} -body {
+    vouch::i0::extract {0 0.1 0.2 0.3} {1e-12 x 1e-9 1e-8} {1e-12 1e-11 1e-8 1e-7} 10 3 $ut27
+} -returnCodes error -result {'x' in a curve is not a number}
+
+test i0-short-list {lists of unequal length fail} -body {
+    vouch::i0::extract {0 0.1 0.2 0.3} {1e-12 1e-11 1e-9} {1e-12 1e-11 1e-8 1e-7} 10 3 $ut27
+} -returnCodes error -match glob -result {*as many VGS, ID and gm values}
+
+test i0-not-from-zero {a sweep that does not start at VGS = 0 has no leakage point} -body {
+    lassign [ekv_curve 1.36 240e-9 10 3 0.6 $ut27] vgs ids gm
+    vouch::i0::extract [lrange $vgs 1 end] [lrange $ids 1 end] [lrange $gm 1 end] 10 3 $ut27
+} -returnCodes error -match glob -result {*must start at VGS = 0*}
+
+test i0-ratio-at-ic1 {gm n UT/ID read at the IC = 1 current of a drawn curve} -body {
+    lassign [ekv_curve 1.36 240e-9 24 3 0.6 $ut27] vgs ids gm
+    near [vouch::i0::ratio_at $ids $gm 1.36 $ut27 [expr {240e-9 * 8}]] $ic1 2e-3
+} -result 1
+
+test i0-ratio-above {a current the curve never carries fails} -body {
+    lassign [ekv_curve 1.36 240e-9 24 3 0.6 $ut27 0.0 0.5] vgs ids gm
+    vouch::i0::ratio_at $ids $gm 1.36 $ut27 1e-3
+} -returnCodes error -match glob -result {the curve never carries*}
+
+test i0-ratio-below {a current under the leakage fails} -body {
+    lassign [ekv_curve 1.36 240e-9 24 3 0.6 $ut27 1e-9] vgs ids gm
+    vouch::i0::ratio_at $ids $gm 1.36 $ut27 1e-10
+} -returnCodes error -match glob -result {the curve never carries*}
+
+test i0-slope-ekv {the sqrt(ID) slope of a drawn curve to 3.3 V gives its I0 within 5 %} -body {
+    lassign [ekv_curve 1.36 240e-9 10 3 0.6 $ut27 0.0 3.3] vgs ids gm
+    near [vouch::i0::slope_i0 $vgs $ids 1.36 $ut27 10 3] 240e-9 0.05
+} -result 1
+
+test i0-slope-falling-vgs {a VGS list that does not rise fails} -body {
+    vouch::i0::slope_i0 {0 0.2 0.1 0.3} {1e-9 1e-8 1e-7 1e-6} 1.36 $ut27 10 3
+} -returnCodes error -result {VGS must rise along the curve}
+
+# The IC = 1 check on drawn curves: every listed length at 240 nA, and a check device
+# whose own I0 is SCALE times lower, so the current the check asks for is IC = SCALE there
+proc drawn_check {scale {check_n 1.36}} {
+    set ut $::ut27
+    lassign [ekv_curve 1.36 240e-9 10 1 0.6 $ut] vgs
+    set curves [dict create vgs $vgs]
+    foreach name [vouch::i0::device_names sg13_hv_nmos] length [vouch::kit::lengths sg13_hv_nmos] {
+        lassign [ekv_curve 1.36 240e-9 10 $length 0.6 $ut] - ids gm
+        dict set curves $name [dict create ids $ids gm $gm]
+    }
+    lassign [ekv_curve $check_n [expr {240e-9 / $scale}] 24 3 0.6 $ut] - ids gm
+    dict set curves C [dict create ids $ids gm $gm]
+    lassign [vouch::i0::reduce $curves sg13_hv_nmos {name tt process tt temp 27}] rows checks
+    lmap check $checks {list [dict get $check ic] [format %.3f [dict get $check ratio]] [dict get $check verdict]}
+}
+
+# The window is 0.5562 to 0.6798, which IC = 1.4346 and 0.6928 reach
+test i0-check-true {the check device at its true IC = 1} -body {
+    drawn_check 1.0
+} -result {{1.0 0.618 pass} {0.01 0.990 pass}}
+
+test i0-check-low-inside {IC = 1.42, just inside the low edge} -body {
+    lindex [drawn_check 1.42] 0 2
+} -result pass
+
+test i0-check-low-outside {IC = 1.45, just past the low edge} -body {
+    lindex [drawn_check 1.45] 0 2
+} -result MISS
+
+test i0-check-high-inside {IC = 0.70, just inside the high edge} -body {
+    lindex [drawn_check 0.70] 0 2
+} -result pass
+
+test i0-check-high-outside {IC = 0.68, just past the high edge} -body {
+    lindex [drawn_check 0.68] 0 2
+} -result MISS
+
+test i0-check-double {I0 twice too high puts the check device at IC = 2} -body {
+    lindex [drawn_check 2.0] 0
+} -result {1.0 0.500 MISS}
+
+# A check device of larger n reads lower in weak inversion: 0.95 lies between n = 1.415 and 1.425
+test i0-weak-outside {the weak-inversion check just past 0.95} -body {
+    lindex [drawn_check 1.0 1.425] 1 2
+} -result MISS
+
+test i0-weak-inside {the weak-inversion check just inside 0.95} -body {
+    lindex [drawn_check 1.0 1.415] 1 2
+} -result pass
+
+# The kit
+
+set kit_folder [file join [tcltest::temporaryDirectory] i0_kit]
+set kit_corners [vouch::corners::pick [vouch::corners::read] {tt ss_hot_rcmax ff_cold_rcmax}]
+lassign [vouch::i0::extract_all $kit_folder $kit_corners [vouch::kit::types]] kit_rows kit_checks
+
+proc kit_row {type corner length} {
+    foreach row $::kit_rows {
+        if {[dict get $row type] eq $type && [dict get $row corner] eq $corner && [dict get $row length] == $length} {
+            return $row
+        }
+    }
+    error "no row for $type $corner $length"
+}
+
+test i0-kit-pmos-hot {hv PMOS at ss and 125 C, under the leakage floor, gives a finite n from 1.2 to 2} -body {
+    set row [kit_row sg13_hv_pmos ss_hot_rcmax 10]
+    list [expr {[dict get $row leak] > 1e-12}] [expr {[dict get $row n] > 1.2 && [dict get $row n] < 2.0}]
+} -result {1 1}
+
+test i0-kit-pmos-trend {hv PMOS I0 at ss and 125 C lies above tt, and tt above ff and -40 C, at every length, as for hv NMOS} -body {
+    lmap type [vouch::kit::types] {
+        lmap length [vouch::kit::lengths $type] {
+            expr {[dict get [kit_row $type ss_hot_rcmax $length] i0] > [dict get [kit_row $type tt $length] i0]
+                && [dict get [kit_row $type tt $length] i0] > [dict get [kit_row $type ff_cold_rcmax $length] i0]}
+        }
+    }
+} -result {{1 1 1 1 1} {1 1 1 1 1}}
+
+test i0-kit-checks {the IC = 1 and weak-inversion checks pass on the kit at three corners} -body {
+    lsort -unique [lmap check $kit_checks {dict get $check verdict}]
+} -result pass
+
+test i0-kit-slope {second calculation: I0 from the sqrt(ID) slope lies within 30 % of the extracted value, hv NMOS, tt, L = 3 um} -body {
+    set curves [vouch::i0::sweep [file join $kit_folder slope] sg13_hv_nmos [lindex $kit_corners 0]]
+    set row [kit_row sg13_hv_nmos tt 3]
+    set slope [vouch::i0::slope_i0 [dict get $curves vgs] [dict get $curves L3 ids] [dict get $row n] $ut27 10 3]
+    near $slope [dict get $row i0] 0.30
+} -result 1
+
+# A copy of Vouch with I0 doubled in the extraction must fail the IC = 1 check
+proc vouch_copy {folder patch} {
+    file delete -force $folder
+    file mkdir $folder
+    file copy bin vouch $folder
+    if {$patch ne {}} {
+        exec patch -s -p1 -d $folder < $patch
+    }
+    set limits [file normalize signoff/baseband_amp.limits.toml]
+    set code [catch {exec tclsh [file join $folder bin vouch] i0 -corner tt -type sg13_hv_nmos \
+        -limits $limits -out [file join $folder build] 2>@1} text]
+    list $code $text
+}
+
+test i0-planted-clean {the unpatched copy passes the check} -body {
+    lindex [vouch_copy [file join [tcltest::temporaryDirectory] vouch_clean] {}] 0
+} -result 0
+
+test i0-planted-double {the copy with I0 doubled fails the IC = 1 check} -body {
+    lassign [vouch_copy [file join [tcltest::temporaryDirectory] vouch_double] tests/faults/i0_double.patch] code text
+    set ratio none
+    regexp -line {the IC check misses for sg13_hv_nmos at tt, IC = 1: ([0-9.]+)$} $text -> ratio
+    list $code [expr {$ratio ne "none" && abs($ratio - 0.5) < 0.02}]
+} -result {1 1}
+
+# Look-ups in the committed table
+
+set table [vouch::i0::load [vouch::i0::default_table]]
+
+test i0-table-rows {the committed table holds both types at five corners and five lengths} -body {
+    llength $table
+} -result 50
+
+test i0-at-listed-equal {a listed length returns exactly its row's n and I0} -body {
+    foreach row $table {
+        if {[dict get $row type] eq "sg13_hv_pmos" && [dict get $row corner] eq "ss_hot_rcmin" && [dict get $row length_um] == 5} {
+            set expected [list [dict get $row n] [expr {[dict get $row i0_na] * 1e-9}]]
+        }
+    }
+    set values [vouch::i0::at $table sg13_hv_pmos ss_hot_rcmin 5]
+    expr {[list [dict get $values n] [dict get $values i0]] eq $expected}
+} -result 1
+
+test i0-at-between {between 1 and 2 um, I0 is interpolated in log L} -body {
+    set low [dict get [vouch::i0::at $table sg13_hv_nmos tt 1] i0]
+    set high [dict get [vouch::i0::at $table sg13_hv_nmos tt 2] i0]
+    set middle [dict get [vouch::i0::at $table sg13_hv_nmos tt [expr {sqrt(2.0)}]] i0]
+    near $middle [expr {($low + $high) / 2}] 1e-9
+} -result 1
+
+test i0-at-below {a length under the table fails} -body {
+    vouch::i0::at $table sg13_hv_nmos tt 0.9
+} -returnCodes error -result {L = 0.9 um lies outside the I0 table of sg13_hv_nmos (1 to 10 um)}
+
+test i0-at-above {a length over the table fails} -body {
+    vouch::i0::at $table sg13_hv_pmos tt 11
+} -returnCodes error -match glob -result {L = 11 um lies outside the I0 table*}
+
+test i0-at-corner {a corner the table lacks fails} -body {
+    vouch::i0::at $table sg13_hv_nmos ss_cold 3
+} -returnCodes error -result {the I0 table has no row for sg13_hv_nmos at corner ss_cold}
+
+foreach {name message} {
+    i0_bad_header {*the header is not*}
+    i0_short_row {*:4: 8 fields where 9 were expected}
+    i0_garbled {*:4: i0_na '2.4e-7x' is not a number}
+    i0_negative {*:4: n, I0 and L must be greater than zero}
+    i0_empty {*holds no rows}
+} {
+    test i0-load-$name "a damaged table fails ($name)" -body {
+        vouch::i0::load tests/cases/$name.tsv
+    } -returnCodes error -match glob -result $message
+}
+
+test i0-load-missing {a missing table fails} -body {
+    vouch::i0::load tests/cases/no_such.tsv
+} -returnCodes error -result {I0 table tests/cases/no_such.tsv not found}

@@ -1,0 +1,1 @@
+package ifneeded vouch 0.1 [list source [file join $dir vouch.tcl]]

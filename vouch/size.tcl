@@ -1,0 +1,135 @@
+# W and L of one role from its drain current and inversion coefficient, IC = ID L/(I0 W)
+
+namespace eval vouch::size {
+    variable keys {type id ic length finger corner wmin}
+    variable required {type id ic length}
+    variable settle_steps 50
+    variable settle_tolerance 1e-9
+    variable tables {}
+}
+
+# A role is a dict: type, id (A, or with a suffix such as 125n), ic, length (a listed
+# length in um, or thesis), and optionally finger (W per finger in um), corner and wmin.
+proc vouch::size::role {role {table_path {}}} {
+    set role [check_role $role]
+    dict with role {}
+    set device [vouch::kit::device $type]
+    set table [table $table_path]
+
+    if {$length eq "thesis"} {
+        lassign [thesis_rule $id $ic [dict get $device lmin] [dict get $device lmax] $wmin \
+            [list vouch::size::table_i0 $table $type $corner]] width length
+    } else {
+        set width [expr {$id * $length / ([table_i0 $table $type $corner $length] * $ic)}]
+    }
+    lassign [fingers $width $finger [dict get $device wmax]] count finger_width
+    vouch::kit::check_range $type $length $finger_width
+    set values [vouch::i0::at $table $type $corner $length]
+    set total [expr {$count * $finger_width}]
+    dict create type $type corner $corner id $id ic_target $ic \
+        w $total l $length fingers $count finger $finger_width \
+        ic [expr {$id * $length / ([dict get $values i0] * $total)}] \
+        i0 [dict get $values i0] n [dict get $values n]
+}
+
+proc vouch::size::check_role {role} {
+    variable keys
+    variable required
+    if {[catch {dict size $role}]} {
+        error "a role must be a dict of [join $keys {, }]"
+    }
+    dict for {key value} $role {
+        if {$key ni $keys} {
+            error "unknown role field '$key' (known: [join $keys {, }])"
+        }
+    }
+    foreach key $required {
+        if {![dict exists $role $key]} {
+            error "the role has no $key"
+        }
+    }
+    set type [dict get $role type]
+    set device [vouch::kit::device $type]
+    dict set role id [vouch::units::positive [dict get $role id] "role id"]
+    dict set role ic [vouch::units::positive [dict get $role ic] "role ic"]
+
+    set length [dict get $role length]
+    if {$length ne "thesis"} {
+        set length [vouch::units::number $length "role length"]
+        set listed [vouch::kit::lengths $type]
+        set match [lsearch -inline -exact -real $listed $length]
+        if {$match eq {}} {
+            error "role length $length um is not a listed length of $type ([join $listed {, }] um) or thesis"
+        }
+        dict set role length $match
+    }
+    if {[dict exists $role finger]} {
+        dict set role finger [vouch::units::positive [dict get $role finger] "role finger"]
+    } else {
+        dict set role finger {}
+    }
+    if {[dict exists $role wmin]} {
+        dict set role wmin [vouch::units::positive [dict get $role wmin] "role wmin"]
+    } else {
+        dict set role wmin [dict get $device wmin]
+    }
+    if {![dict exists $role corner]} {
+        dict set role corner tt
+    }
+    return $role
+}
+
+proc vouch::size::table {path} {
+    variable tables
+    if {$path eq {}} {
+        set path [vouch::i0::default_table]
+    }
+    if {![dict exists $tables $path]} {
+        dict set tables $path [vouch::i0::load $path]
+    }
+    dict get $tables $path
+}
+
+proc vouch::size::table_i0 {table type corner length} {
+    dict get [vouch::i0::at $table $type $corner $length] i0
+}
+
+# The reference thesis's rule: start at the minimum L, and where W would fall under
+# WMIN, stretch L until W comes back to WMIN, taking I0 at each new L from I0_COMMAND.
+proc vouch::size::thesis_rule {id ic lmin lmax wmin i0_command} {
+    variable settle_steps
+    variable settle_tolerance
+    set length $lmin
+    set width [expr {$id * $length / ([{*}$i0_command $length] * $ic)}]
+    if {$width >= $wmin} {
+        return [list $width $length]
+    }
+    for {set step 0} {$step < $settle_steps} {incr step} {
+        set length [expr {$length * $wmin / $width}]
+        if {$length > $lmax} {
+            error "out of model range: L = [format %.4g $length] um lies above $lmax um for W = $wmin um"
+        }
+        set width [expr {$id * $length / ([{*}$i0_command $length] * $ic)}]
+        if {abs($width / $wmin - 1) <= $settle_tolerance} {
+            return [list $wmin $length]
+        }
+    }
+    error "L did not settle in $settle_steps steps"
+}
+
+# Whole fingers: with a finger width, the count whose IC lies nearest the target
+# (nearest in log, so the choice turns at the geometric mean of two counts);
+# without one, the fewest equal fingers that each stay inside the model's width.
+proc vouch::size::fingers {width finger wmax} {
+    if {$finger eq {}} {
+        set count [expr {max(1, int(ceil($width / $wmax - 1e-12)))}]
+        return [list $count [expr {$width / $count}]]
+    }
+    set ratio [expr {$width / $finger}]
+    set lower [expr {max(1, int(floor($ratio)))}]
+    set upper [expr {$lower + 1}]
+    if {$ratio <= $lower || abs(log($ratio / $lower)) <= abs(log($upper / $ratio))} {
+        return [list $lower $finger]
+    }
+    return [list $upper $finger]
+}
