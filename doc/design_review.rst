@@ -36,7 +36,7 @@ This table follows the findings of the plan's design review (R1 to R9) and the c
      - Vouch could size any length, while the leaves and the I0 table hold a few, and LVS compares sizes within 1 %.
      - high
      - One list of lengths serves the I0 table and the leaves, and W is rounded to whole fingers before a point is simulated. The first leaf, ``hvn_unit_3u``, is drawn at L = 3 µm, a length of that list.
-     - The LVS of ``input_pair`` in ``make signoff``, which matches 16 fingers of w = 5 µm and l = 3 µm. The test that the sized netlist lies on the leaf grid comes with the sweep engine, held by ``vouch:sweep``.
+     - The LVS of ``input_pair`` in ``make signoff``, which matches 16 fingers of w = 5 µm and l = 3 µm. ``vouch size`` refuses a length off the list and rounds W to whole fingers of a given width, choosing the count whose IC lies nearer the target (``tests/size.test``). The test that the sized netlist lies on the leaf grid comes with the sweep engine, held by ``vouch:sweep``.
    * - R6
      - With the bulk at VSS the input device's source sits at 0.91 V (tt) and falls to 0.50 V at the trough of the THD sine, below what a plain cascode sink needs.
      - medium
@@ -46,7 +46,7 @@ This table follows the findings of the plan's design review (R1 to R9) and the c
      - n comes from the same gm/ID curve, so at IC = 0.01 the weak-inversion check passes an I0 off by 2 or 6 times.
      - medium
      - Gate on an IC = 1 device of another geometry (24/3) within ±10 % of 0.618.
-     - A test where a planted 2× error in I0 fails the check. Part: Vouch core, held by ``vouch:i0``.
+     - ``make i0`` runs the check for both types at the five corners. In ``tests/i0.test`` a copy of Vouch with I0 doubled by ``tests/faults/i0_double.patch`` reads 0.50 and fails, and drawn EKV curves place a check device just inside and just past each edge of the window.
    * - R8
      - A whole-check pending row such as ``baseband_amp:spec`` hides a met row that later fails.
      - medium

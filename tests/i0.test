@@ -88,6 +88,15 @@ test i0-slope-ekv {the sqrt(ID) slope of a drawn curve to 3.3 V gives its I0 wit
     near [vouch::i0::slope_i0 $vgs $ids 1.36 $ut27 10 3] 240e-9 0.05
 } -result 1
 
+# Two steep stretches of sqrt(ID), 3 and 4 units over 0.2 V, in both orders: the steeper one counts
+foreach {name roots} {steeper-second {0 0 3 3 3 7 7} steeper-first {0 0 4 4 4 7 7}} {
+    test i0-slope-$name "the steepest slope of sqrt(ID) is taken ($name)" -body {
+        set ids [lmap root $roots {expr {($root * 1e-4) ** 2}}]
+        set found [vouch::i0::slope_i0 {0 0.1 0.2 0.3 0.4 0.5 0.6} $ids 1.36 $ut27 10 3]
+        near $found [expr {4 * 1.36 ** 2 * $ut27 ** 2 * 2e-3 ** 2 * 3 / 10.0}] 1e-9
+    } -result 1
+}
+
 test i0-slope-falling-vgs {a VGS list that does not rise fails} -body {
     vouch::i0::slope_i0 {0 0.2 0.1 0.3} {1e-9 1e-8 1e-7 1e-6} 1.36 $ut27 10 3
 } -returnCodes error -result {VGS must rise along the curve}

@@ -2,14 +2,14 @@
 
 Vouch sizes weak- and moderate-inversion amplifiers on IHP SG13G2 from the inversion coefficient, IC = ID·L/(I0·W). We prove it on one real block, the baseband gain amplifier of a wake-up receiver (`baseband_amp`), which runs from 3.3 V on the kit's thick-oxide devices sg13_hv_nmos and sg13_hv_pmos and must add as little noise as we can reach.
 
-So far the repository holds the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The sizing tool itself is not written yet.
+So far the repository holds the core of the sizing tool (I0 and n extracted from the kit, W and L from IC, the grid) and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The sweep engine and the amplifier itself are not written yet.
 
 ## Two commands on a fresh machine
 
 | command | what it does |
 |---|---|
-| `make` | the main job: builds every layout into `build/gds/` and runs the whole sign-off |
-| `make test` | the tcltest suite, the layout build, the tie-piece check, the whole sign-off and the pending guard |
+| `make` | the main job: builds every layout into `build/gds/`, extracts the I0 table into `build/vouch/` and runs the whole sign-off |
+| `make test` | the layout build, the I0 table with its IC = 1 check, the tcltest suite, the tie-piece check, the whole sign-off and the pending guard |
 
 `.ci/run` installs the Debian packages it needs, checks every tool and then calls `make test`. It sets `PDK=ihp-sg13g2` and `PDK_ROOT` itself and runs with any HOME.
 
@@ -20,9 +20,57 @@ So far the repository holds the physical path that the amplifier will land on: l
 | `signoff` | the project's sign-off (`signoff run signoff/baseband_amp.toml`): DRC with the kit's KLayout deck, LVS and extraction with Magic and netgen, the specification's rows over the locked corners |
 | Magic | leaf cells (`layout/leaf/*.mag`), the tiler (`layout/tile.tcl`) and GDS output |
 | ngspice, netgen, KLayout | called by signoff |
-| tclsh 8.6 with tcltest and tcllib | the tests, the generators and the project's own checks |
+| tclsh 8.6 with tcltest and tcllib | Vouch, the tests, the generators and the project's own checks |
+| ngspice 45 | Vouch's I0 extraction, and the benches that signoff runs |
 
 The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints at the end of every run. SIGNOFF FAIL or ERROR fails CI.
+
+## Vouch
+
+Vouch is a Tcl 8.6 package in `vouch/` with the front end `bin/vouch`. `bin/vouch help` lists the commands.
+
+| command | what it does |
+|---|---|
+| `bin/vouch i0` | extracts n and I0 of both device types at the five locked corners and every listed length, runs the IC = 1 check, prints both tables and writes them to `build/vouch/` |
+| `bin/vouch size -type T -id I -ic IC -length L [-finger W]` | sizes one role: W, L, whole fingers and the IC after rounding |
+| `bin/vouch grid START STOP` | START·10^(k/2) up to STOP, two points per decade |
+
+Every simulation runs in a run folder of its own beside a copy of the kit's `.spiceinit`, as `ngspice -b` with one thread. A deck prints its figures as `name = value`. An ngspice error line, a value that is not a number, a repeated or a missing name fails the run and names the deck, and no figure is ever taken as zero. Limits are counts (the Newton iteration limits itl1 and itl2, sweep points), never seconds.
+
+### I0 and n
+
+For each type and corner, one deck sweeps a W = 10 µm device of every listed length (1, 2, 3, 5 and 10 µm) from VGS = 0 to 3.3 V in 1 mV steps, at VDS = 1.65 V with source and bulk tied. The PMOS deck sweeps VSG the same way from VDD. n comes from the peak gm/ID, taken only where ID is at least 100 times the current at VGS = 0, because at 125 °C the leakage bends the curve. I0 is ID·L/W where gm·n·UT/ID falls to 1/(0.5 + √1.25) = 0.618, which is IC = 1 in the EKV interpolation. The rcmax and rcmin corners share one run, because the passives do not enter and the MOS process and temperature are the same.
+
+These are the figures of `make i0` (`build/vouch/i0.txt`), which the committed copy `vouch/data/i0.tsv` holds too. The full table took 4.7 s here.
+
+| L (µm) | NMOS n, tt | NMOS I0, tt (nA) | PMOS n, tt | PMOS I0, tt (nA) |
+|---|---|---|---|---|
+| 1 | 1.338 | 280.2 | 1.538 | 119.1 |
+| 2 | 1.359 | 251.6 | 1.542 | 114.1 |
+| 3 | 1.366 | 239.9 | 1.541 | 111.3 |
+| 5 | 1.371 | 229.7 | 1.541 | 108.6 |
+| 10 | 1.375 | 221.4 | 1.540 | 106.4 |
+
+At L = 3 µm, I0 is 352.4 nA (NMOS) and 152.0 nA (PMOS) at ss and 125 °C, and 158.1 nA and 83.8 nA at ff and −40 °C. The hv PMOS at ss and 125 °C leaks 3 to 41 pA at VSG = 0 and still gives n = 1.64.
+
+The IC = 1 check sizes a 24/3 µm device (three fingers of 8 µm) to IC = 1 with the I0 and n extracted at L = 3 µm, and reads gm·n·UT/ID on its own transfer curve at that current. It must lie within ±10 % of 0.618, where a 2× error in I0 reads about 0.50 or 0.73. The same device at IC = 0.01 must read at least 0.95, which only confirms weak inversion. In `make i0` the IC = 1 figures lie from 0.617 to 0.619 and the IC = 0.01 figures from 0.997 to 1.000 for both types at all five corners. A miss fails `bin/vouch i0` after the tables are printed.
+
+As a second calculation, the steepest slope of √ID in strong inversion gives I0 = 4n²UT²(d√ID/dVGS)²·L/W. For hv NMOS at tt and L = 3 µm it gives 287 nA against the extracted 240 nA (`tests/i0.test`, test i0-kit-slope, which allows 30 %). It reads high because n falls towards strong inversion while the formula takes the weak-inversion n.
+
+### Sizing a role
+
+A role gives its type, ID, IC and a length rule. A listed length takes I0 at that length, and W = ID·L/(I0·IC). With a finger width, W is rounded to the whole count whose IC lies nearer the target in log, so two and three fingers part at √6 = 2.45 fingers. Without one, W is split into the fewest equal fingers of at most 10 µm.
+
+```
+$ bin/vouch size -type sg13_hv_nmos -id 125n -ic 0.06 -length 3 -finger 5
+type sg13_hv_nmos  corner tt  ID 1.25e-07 A  IC target 0.06
+W = 25.000 um  L = 3.000 um  fingers = 5 x 5.000 um
+IC = 0.06252 after rounding  I0 = 239.92 nA  n = 1.3656
+```
+
+The length rule `thesis` is the reference thesis's: start at the minimum L and, where W would fall under the minimum W, stretch L until W comes back to it, taking I0 at each new L interpolated in log L. With the table starting at 1 µm it stops at the minimum length with an error until the short lengths are extracted (pending row `vouch:i0:short_lengths`). A size outside the model's range (L from 0.45 µm for NMOS and 0.4 µm for PMOS up to 10 µm, 0.3 to 10 µm per finger) fails with `out of model range` and is never clamped.
+
+The reference thesis's own arithmetic (Appendix B, its constants and its n of 1.6, 1.45 and 1.3 by IC, minimum W 3 µm and L 0.9 µm) run through the same rule reproduces all 244 W/L pairs of the 122 rows of its Tables 3.1 to 3.7 to the printed 0.1 µm (`tests/thesis.test`). `tests/take_thesis_tables.tcl` copied the rows from the reference text into `tests/fixtures/thesis_tables.tsv`.
 
 ## Layout
 
@@ -64,23 +112,26 @@ The hand gm at tt is 4.64 µS, from IC = 0.073 with the I0 of 240 nA and n of 1.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, whose build is redone before the named check must fail.
+Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first and redoes the build before the named check must fail. The tcltest suite applies the second to a copy of `bin/` and `vouch/`.
 
 | fault | patch | must fail |
 |---|---|---|
 | pair_third_area | the input pair shrinks to two fingers a side (W·L = 30 µm²) | spec:pair_offset_sigma, which read 2.13 mV under the fault in `make signoff` |
+| i0_double | the I0 extraction returns twice the current at IC = 1 | the IC = 1 check of `bin/vouch i0`, which read 0.4999 for hv NMOS at tt under the fault (test i0-planted-double) |
 
 ## Checks of our own
 
 | check | command | what it does |
 |---|---|---|
 | tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device, the schematic's ports and the substrate on one of them, because signoff's lvs refuses a schematic without a device |
+| I0 extraction | `make i0` | n and I0 per type, corner and length, with the IC = 1 check of a 24/3 µm device, against EKV curves of known n and I0 in `tests/i0.test` |
 | pending guard | `make guard` | fails when a row of `signoff/pending` covers a passing item of the last report, as a whole-check row (NAME:CHECK) does wherever its check has one |
 
 ## Repository
 
 | path | content |
 |---|---|
+| `bin/vouch`, `vouch/` | the sizing tool, and its committed I0 table in `vouch/data/` |
 | `design/` | the input pair's design source and its reader |
 | `cells/` | schematics, the generated one beside its generator |
 | `benches/` | ngspice testbenches that signoff runs |
@@ -88,5 +139,5 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `rules/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
 | `studies/` | short single-device runs and their reports |
-| `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/` |
+| `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/`, the rows taken from the reference thesis in `tests/fixtures/` and the planted patches in `tests/faults/` |
 | `doc/` | the project's table of the design review |
