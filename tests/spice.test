@@ -78,6 +78,21 @@ test spice-no-kit {a PDK_ROOT without the kit fails} -body {
     list $code $message
 } -match glob -result {1 {no ngspice set-up of ihp-sg13g2 under PDK_ROOT=*}}
 
+test spice-no-ngspice {a PATH without ngspice fails} -body {
+    set bare [file join $run_root bare_path]
+    file mkdir $bare
+    foreach tool {env sh} {
+        if {![file exists [file join $bare $tool]]} {
+            file link -symbolic [file join $bare $tool] [auto_execok $tool]
+        }
+    }
+    set saved $::env(PATH)
+    set ::env(PATH) $bare
+    set code [catch {run_deck nongspice $divider} message]
+    set ::env(PATH) $saved
+    list $code $message
+} -match glob -result {1 {*nongspice.sp: ngspice failed: *ngspice*not found}}
+
 # Reading a log
 
 foreach {name text message} {

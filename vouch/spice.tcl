@@ -56,8 +56,11 @@ proc vouch::spice::run {folder name deck {expect {}}} {
     }
     set text [read_text $log]
     if {$code} {
-        set first [first_fault $text]
-        error "$path: ngspice failed[expr {$first eq {} ? {} : ": $first"}]"
+        set reason [first_fault $text]
+        if {$reason eq {}} {
+            set reason [lindex [split [string trim $text] \n] end]
+        }
+        error "$path: ngspice failed: $reason"
     }
     return [figures $path $text $expect]
 }
