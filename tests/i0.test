@@ -191,6 +191,60 @@ test i0-kit-slope {second calculation: I0 from the sqrt(ID) slope lies within 30
     near $slope [dict get $row i0] 0.30
 } -result 1
 
+# Second calculations of n, VGS at IC = 1 and the leakage, with the thermal voltage worked by hand:
+# k T/q is 0.086173 mV/K times 300.15 K = 25.865 mV at 27 C, and times 398.15 K = 34.310 mV at 125 C
+test i0-thermal-voltage {UT at 27 C and 125 C} -body {
+    list [format %.4f [expr {[vouch::kit::thermal_voltage 27] * 1e3}]] [format %.4f [expr {[vouch::kit::thermal_voltage 125] * 1e3}]]
+} -result {25.8649 34.3099}
+
+# n from the swing over 60 mV about the gm/ID peak, which reads a little above the peak's n
+proc swing_n {curves name row ut} {
+    set vgs [dict get $curves vgs]
+    set ids [dict get $curves $name ids]
+    set centre [lsearch -exact -real $vgs [dict get $row vgs_peak]]
+    set low [expr {abs([lindex $ids $centre-30])}]
+    set high [expr {abs([lindex $ids $centre+30])}]
+    set run [expr {[lindex $vgs $centre+30] - [lindex $vgs $centre-30]}]
+    expr {$run / ($ut * log($high / $low))}
+}
+
+test i0-kit-swing-nmos {n of hv NMOS at tt, L = 3 um, against the subthreshold swing} -body {
+    set curves [vouch::i0::sweep [file join $kit_folder swing_nmos] sg13_hv_nmos [lindex $kit_corners 0]]
+    set row [kit_row sg13_hv_nmos tt 3]
+    set ratio [expr {[swing_n $curves L3 $row 0.025865] / [dict get $row n]}]
+    expr {$ratio >= 1.0 && $ratio < 1.02}
+} -result 1
+
+test i0-kit-swing-pmos-hot {n of hv PMOS at ss and 125 C, L = 10 um, against the subthreshold swing} -body {
+    set curves [vouch::i0::sweep [file join $kit_folder swing_pmos] sg13_hv_pmos [lindex $kit_corners 1]]
+    set row [kit_row sg13_hv_pmos ss_hot_rcmax 10]
+    set ratio [expr {[swing_n $curves L5 $row 0.034310] / [dict get $row n]}]
+    expr {$ratio >= 1.0 && $ratio < 1.02}
+} -result 1
+
+# An op at the extracted VGS of IC = 1 must carry I0 W/L, and one at VGS = 0 the leakage
+proc op_deck {type corner length vgs} {
+    set lines [list "* op of $type at VGS = $vgs" {*}[vouch::spice::corner_lines $corner]]
+    if {[dict get [vouch::kit::device $type] polarity] eq "n"} {
+        lappend lines "VG g 0 $vgs" "VD d 0 1.65" "XM d g 0 0 $type w=10u l=${length}u ng=1"
+    } else {
+        lappend lines "VS s 0 3.3" "VG s g $vgs" "VD d 0 1.65" "XM d g s s $type w=10u l=${length}u ng=1"
+    }
+    lappend lines .control op "let current = abs(@n.xm.n$type\[ids\])" {echo "ic1 = $&current"}         "alter VG 0" op "let current = abs(@n.xm.n$type\[ids\])" {echo "off = $&current"} .endc .end
+    join $lines \n
+}
+
+foreach {name type index length} {nmos-tt sg13_hv_nmos 0 3 pmos-hot sg13_hv_pmos 1 10} {
+    test i0-kit-op-$name "an op of $type at the extracted VGS carries I0 W/L, and at 0 V the leakage" -body {
+        set corner [lindex $kit_corners $index]
+        set row [kit_row $type [dict get $corner name] $length]
+        set figures [vouch::spice::run [file join $kit_folder op_$name] op_$name \
+            [op_deck $type $corner $length [dict get $row vgs_ic1]] {ic1 off}]
+        list [near [dict get $figures ic1] [expr {[dict get $row i0] * 10 / $length}] 0.01] \
+            [near [dict get $figures off] [dict get $row leak] 0.01]
+    } -result {1 1}
+}
+
 # A copy of Vouch with I0 doubled in the extraction must fail the IC = 1 check
 proc vouch_copy {folder patch} {
     file delete -force $folder
