@@ -46,7 +46,7 @@ This table follows the findings of the plan's design review (R1 to R9) and the c
      - n comes from the same gm/ID curve, so at IC = 0.01 the weak-inversion check passes an I0 off by 2 or 6 times.
      - medium
      - Gate on an IC = 1 device of another geometry (24/3) within ±10 % of 0.618.
-     - ``make i0`` runs the check for both types at the five corners. In ``tests/i0.test`` a copy of Vouch with I0 doubled by ``tests/faults/i0_double.patch`` reads 0.50 and fails, and drawn EKV curves place a check device just inside and just past each edge of the window.
+     - ``make i0`` runs the check for both types at the five corners and at every listed length. In ``tests/i0.test`` a copy of Vouch with I0 doubled by ``tests/faults/i0_double.patch`` reads 0.50 and fails, and drawn EKV curves place a check device just inside and just past each edge of the window.
    * - R8
      - A whole-check pending row such as ``baseband_amp:spec`` hides a met row that later fails.
      - medium

@@ -55,6 +55,14 @@ test i0-floor-only {a curve that never rises above its leakage fails} -body {
     vouch::i0::extract {0 0.1 0.2 0.3} {1e-9 1e-9 1e-9 1e-9} {1e-12 1e-12 1e-12 1e-12} 10 3 $ut27
 } -returnCodes error -match glob -result {*100 times above the leakage*}
 
+test i0-octal-value {a leading zero, which expr would read as octal, fails} -body {
+    vouch::i0::extract {0 0.1 0.2 0.3} {1e-12 010 1e-9 1e-8} {1e-12 1e-11 1e-8 1e-7} 10 3 $ut27
+} -returnCodes error -result {'010' in a curve is not a number}
+
+test i0-types-twice {a device type named twice fails} -body {
+    vouch::i0::extract_all [file join [tcltest::temporaryDirectory] twice] {} {sg13_hv_nmos sg13_hv_nmos}
+} -returnCodes error -result {device types repeat: sg13_hv_nmos, sg13_hv_nmos}
+
 test i0-garbled-value {a value that is not a number fails} -body {
     vouch::i0::extract {0 0.1 0.2 0.3} {1e-12 x 1e-9 1e-8} {1e-12 1e-11 1e-8 1e-7} 10 3 $ut27
 } -returnCodes error -result {'x' in a curve is not a number}
@@ -102,19 +110,26 @@ test i0-slope-falling-vgs {a VGS list that does not rise fails} -body {
 } -returnCodes error -result {VGS must rise along the curve}
 
 # The IC = 1 check on drawn curves: every listed length at 240 nA, and a check device
-# whose own I0 is SCALE times lower, so the current the check asks for is IC = SCALE there
-proc drawn_check {scale {check_n 1.36}} {
+# at 3 um whose own I0 is SCALE times lower, so the current the check asks for is IC = SCALE there
+proc drawn_check {scale {check_n 1.36} {at 3}} {
     set ut $::ut27
     lassign [ekv_curve 1.36 240e-9 10 1 0.6 $ut] vgs
     set curves [dict create vgs $vgs]
     foreach name [vouch::i0::device_names sg13_hv_nmos] length [vouch::kit::lengths sg13_hv_nmos] {
         lassign [ekv_curve 1.36 240e-9 10 $length 0.6 $ut] - ids gm
         dict set curves $name [dict create ids $ids gm $gm]
+        if {$length == $at} {
+            lassign [ekv_curve $check_n [expr {240e-9 / $scale}] 24 $length 0.6 $ut] - ids gm
+        } else {
+            lassign [ekv_curve 1.36 240e-9 24 $length 0.6 $ut] - ids gm
+        }
+        dict set curves C$name [dict create ids $ids gm $gm]
     }
-    lassign [ekv_curve $check_n [expr {240e-9 / $scale}] 24 3 0.6 $ut] - ids gm
-    dict set curves C [dict create ids $ids gm $gm]
     lassign [vouch::i0::reduce $curves sg13_hv_nmos {name tt process tt temp 27}] rows checks
-    lmap check $checks {list [dict get $check ic] [format %.3f [dict get $check ratio]] [dict get $check verdict]}
+    lmap check $checks {
+        if {[dict get $check device] ne "24/$at"} continue
+        list [dict get $check ic] [format %.3f [dict get $check ratio]] [dict get $check verdict]
+    }
 }
 
 # The window is 0.5562 to 0.6798, which IC = 1.4346 and 0.6928 reach
@@ -141,6 +156,10 @@ test i0-check-high-outside {IC = 0.68, just past the high edge} -body {
 test i0-check-double {I0 twice too high puts the check device at IC = 2} -body {
     lindex [drawn_check 2.0] 0
 } -result {1.0 0.500 MISS}
+
+test i0-check-each-length {a check device at 10 um catches an error in that row alone} -body {
+    list [lindex [drawn_check 2.0 1.36 10] 0 2] [lindex [drawn_check 1.0 1.36 10] 0 2]
+} -result {MISS pass}
 
 # A check device of larger n reads lower in weak inversion: 0.95 lies between n = 1.415 and 1.425
 test i0-weak-outside {the weak-inversion check just past 0.95} -body {
@@ -263,12 +282,12 @@ test i0-planted-clean {the unpatched copy passes the check} -body {
     lindex [vouch_copy [file join [tcltest::temporaryDirectory] vouch_clean] {}] 0
 } -result 0
 
-test i0-planted-double {the copy with I0 doubled fails the IC = 1 check} -body {
+test i0-planted-double {the copy with I0 doubled fails the IC = 1 check at every length} -body {
     lassign [vouch_copy [file join [tcltest::temporaryDirectory] vouch_double] tests/faults/i0_double.patch] code text
-    set ratio none
-    regexp -line {the IC check misses for sg13_hv_nmos at tt, IC = 1: ([0-9.]+)$} $text -> ratio
-    list $code [expr {$ratio ne "none" && abs($ratio - 0.5) < 0.02}]
-} -result {1 1}
+    set found [regexp -all -inline {sg13_hv_nmos 24/[0-9]+ at tt, IC = 1: ([0-9.]+)} $text]
+    set ratios [lmap {- ratio} $found {expr {abs($ratio - 0.5) < 0.02}}]
+    list $code $ratios
+} -result {1 {1 1 1 1 1}}
 
 # Look-ups in the committed table
 
@@ -295,6 +314,27 @@ test i0-at-between {between 1 and 2 um, I0 is interpolated in log L} -body {
     near $middle [expr {($low + $high) / 2}] 1e-9
 } -result 1
 
+test i0-at-between-odd {between 2 and 3 um, where the ratio of lengths is no whole number} -body {
+    set low [vouch::i0::at $table sg13_hv_nmos tt 2]
+    set high [vouch::i0::at $table sg13_hv_nmos tt 3]
+    set middle [vouch::i0::at $table sg13_hv_nmos tt 2.5]
+    set fraction [expr {log(2.5 / 2.0) / log(1.5)}]
+    list [near [dict get $middle i0] [expr {[dict get $low i0] + $fraction * ([dict get $high i0] - [dict get $low i0])}] 1e-9] \
+        [near [dict get $middle n] [expr {[dict get $low n] + $fraction * ([dict get $high n] - [dict get $low n])}] 1e-9]
+} -result {1 1}
+
+test i0-at-exact-missing {a listed length whose row is missing fails where a row is asked for} -body {
+    set short [lmap row $table {
+        if {[dict get $row length_um] == 3} continue
+        set row
+    }]
+    vouch::i0::at $short sg13_hv_nmos tt 3 1
+} -returnCodes error -result {the I0 table has no row for sg13_hv_nmos at corner tt and L = 3 um}
+
+test i0-at-end {a length a little past the last row, inside the tolerance, returns that row} -body {
+    expr {[vouch::i0::at $table sg13_hv_nmos tt 10.000000001] eq [vouch::i0::at $table sg13_hv_nmos tt 10]}
+} -result 1
+
 test i0-at-below {a length under the table fails} -body {
     vouch::i0::at $table sg13_hv_nmos tt 0.9
 } -returnCodes error -result {L = 0.9 um lies outside the I0 table of sg13_hv_nmos (1 to 10 um)}
@@ -311,8 +351,12 @@ foreach {name message} {
     i0_bad_header {*the header is not*}
     i0_short_row {*:4: 8 fields where 9 were expected}
     i0_garbled {*:4: i0_na '2.4e-7x' is not a number}
-    i0_negative {*:4: n, I0 and L must be greater than zero}
+    i0_negative {*:4: I0 and L must be greater than zero, and n at least 1}
     i0_empty {*holds no rows}
+    i0_twice {*:4: a second row for sg13_hv_nmos tt 1.0 um}
+    i0_type {*:4: unknown device type 'sg13_lv_nmos'*}
+    i0_low_n {*:4: I0 and L must be greater than zero, and n at least 1}
+    i0_octal {*:4: length_um '010' is not a number}
 } {
     test i0-load-$name "a damaged table fails ($name)" -body {
         vouch::i0::load tests/cases/$name.tsv

@@ -72,9 +72,18 @@ foreach {ratio expected} {2.44 2 2.46 3 5.47 5 5.49 6} {
     } -result $expected
 }
 
-test size-fingers-one {W under one finger still gets one} -body {
-    vouch::size::fingers 1.0 5.0 10.0
+# Under one finger, the count of one lies nearer in log than no finger at all down to 0.707 fingers
+test size-fingers-one {W of 0.72 fingers gets one} -body {
+    vouch::size::fingers 3.6 5.0 10.0
 } -result {1 5.0}
+
+test size-fingers-under-one {W of 0.70 fingers has no count near enough} -body {
+    vouch::size::fingers 3.5 5.0 10.0
+} -returnCodes error -result {W = 3.5 um is under one finger of 5 um; take a narrower finger}
+
+test size-fingers-ulp {a W a few ulp over 10 um takes two fingers, not one a few ulp too wide} -body {
+    list [vouch::size::fingers 10.000000000005 {} 10.0] [lindex [vouch::size::fingers 20.000000000005 {} 10.0] 0]
+} -result {{2 5.0000000000025} 3}
 
 test size-fingers-free {without a finger width, the fewest equal fingers of at most 10 um} -body {
     list [vouch::size::fingers 26.0 {} 10.0] [vouch::size::fingers 10.0 {} 10.0]
@@ -109,7 +118,25 @@ test thesis-rule-wide {a W above the minimum keeps the minimum L} -body {
 
 test thesis-rule-too-long {a role that needs L over 10 um is out of model range} -body {
     vouch::size::thesis_rule 1e-9 100.0 0.45 10.0 0.3 falling_i0
-} -returnCodes error -match glob -result {out of model range: L = * um lies above 10.0 um*}
+} -returnCodes error -match glob -result {out of model range: W = * um at L = 10.0 um, under the minimum of 0.3 um}
+
+# The first stretch takes I0 at 0.45 um and overshoots 9 um by I0(0.45)/I0(9), about 1.35 times
+test thesis-rule-overshoot {a role that settles at 9 um is found although its first stretch passes 10 um} -body {
+    set id [expr {0.3 * 1.0 * [falling_i0 9.0] / 9.0}]
+    lassign [vouch::size::thesis_rule $id 1.0 0.45 10.0 0.3 falling_i0] width length
+    list $width [near $length 9.0 1e-6]
+} -result {0.3 1}
+
+test thesis-rule-at-end {a role that settles at exactly 10 um is inside the range} -body {
+    set id [expr {0.3 * 1.0 * [falling_i0 10.0] / 10.0}]
+    lassign [vouch::size::thesis_rule $id 1.0 0.45 10.0 0.3 falling_i0] width length
+    list $width [near $length 10.0 1e-9]
+} -result {0.3 1}
+
+test thesis-rule-just-past {a role that would settle at 10.01 um is out of model range} -body {
+    set id [expr {0.3 * 1.0 * [falling_i0 10.01] / 10.01}]
+    vouch::size::thesis_rule $id 1.0 0.45 10.0 0.3 falling_i0
+} -returnCodes error -match glob -result {out of model range: *}
 
 test size-thesis-table {the thesis rule starts at the minimum L, which the table does not hold yet} -body {
     size type sg13_hv_nmos id 10n ic 1 length thesis
@@ -139,6 +166,28 @@ foreach {name role message} {
     } -returnCodes error -match glob -result $message
 }
 
+test size-listed-row-missing {a listed length needs its own row, never an interpolation} -body {
+    vouch::size::role {type sg13_hv_nmos id 125n ic 0.1 length 3} tests/cases/i0_no_three.tsv
+} -returnCodes error -result {the I0 table has no row for sg13_hv_nmos at corner tt and L = 3 um}
+
+test size-octal {a current of 010u is ten microamperes, not octal eight} -body {
+    dict get [size type sg13_hv_nmos id 010u ic 1 length 3] id
+} -result 1e-5
+
+test size-wmin-listed {wmin with a listed length fails, since only the thesis rule reads it} -body {
+    size type sg13_hv_nmos id 125n ic 0.1 length 3 wmin 50
+} -returnCodes error -result {role wmin applies to the thesis length rule only}
+
+foreach {name text message} {
+    overflow 1e308k {role id: '1e308k' is not a number}
+    underflow 1e-320 {role id: '1e-320' is not a number}
+    tiny-suffix 1e-300f {role id: '1e-300f' is not a number}
+} {
+    test size-id-$name "a current of $text fails" -body {
+        size type sg13_hv_nmos id $text ic 0.1 length 3
+    } -returnCodes error -result $message
+}
+
 test size-missing-table {a missing I0 table fails} -body {
     vouch::size::role {type sg13_hv_nmos id 125n ic 0.1 length 3} tests/cases/no_such.tsv
 } -returnCodes error -result {I0 table tests/cases/no_such.tsv not found}
@@ -152,6 +201,16 @@ test size-command-error {vouch size fails with the reason} -body {
         [string match {*out of model range*} $text]
 } -result {1 1}
 
+test size-command-twice {an option given twice fails} -body {
+    list [catch {exec tclsh bin/vouch size -type sg13_hv_nmos -id 10u -ic 1 -length 3 -id 1u 2>@1} text] \
+        [string match {*option -id is given twice*} $text]
+} -result {1 1}
+
+test size-command-empty-table {an empty -table fails instead of taking the default} -body {
+    list [catch {exec tclsh bin/vouch size -type sg13_hv_nmos -id 10u -ic 1 -length 3 -table {} 2>@1} text] \
+        [string match {*-table needs a file*} $text]
+} -result {1 1}
+
 # The grid
 
 test grid-decades {0.003 to 300 gives 11 values, two a decade} -body {
@@ -161,6 +220,14 @@ test grid-decades {0.003 to 300 gives 11 values, two a decade} -body {
     }]
     list [llength $values] [lindex $values 0] [near [lindex $values end] 300 1e-12] [lsort -unique $steps]
 } -result {11 0.003 1 1}
+
+test grid-most {a range of 99.5 decades gives exactly the 200 points allowed, and one more step fails} -body {
+    list [llength [vouch::grid::expo 1e-50 3.1623e49]] [catch {vouch::grid::expo 1e-50 1e50}]
+} -result {200 1}
+
+test grid-octal {a start of 010 is ten} -body {
+    lindex [vouch::grid::expo 010 100] 0
+} -result 10.0
 
 test grid-one {a start equal to the stop gives one value} -body {
     vouch::grid::expo 0.3 0.3
@@ -180,6 +247,8 @@ foreach {name start stop message} {
     negative -1 1 {grid start -1 must be greater than zero}
     text a 1 {grid start: 'a' is not a number}
     stop-text 1 ten {grid stop: 'ten' is not a number}
+    too-long 1e-299 1e299 {grid from 1e-299 to 1e299 has 1197 points, more than 200}
+    overflow 1 1e308k {grid stop: '1e308k' is not a number}
 } {
     test grid-$name "a $name range fails" -body {
         vouch::grid::expo $start $stop

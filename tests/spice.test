@@ -98,6 +98,7 @@ test spice-no-ngspice {a PATH without ngspice fails} -body {
 foreach {name text message} {
     garbled "x = 1.2.3\n" {deck.sp: unreadable value in line 'x = 1.2.3'}
     nan "x = nan\n" {deck.sp: unreadable value in line 'x = nan'}
+    underflow "x = 1e-400\n" {deck.sp: unreadable value in line 'x = 1e-400'}
     twice "x = 1\nx = 2\n" {deck.sp: x is printed twice}
     error-line "x = 1\nError: argument out of range for divide\n" {deck.sp: Error: argument out of range for divide}
     checkvalid "Warning from checkvalid: vector v is not available or has zero length.\nx = 1\n" {deck.sp: Warning from checkvalid: vector v is not available or has zero length.}
@@ -107,6 +108,10 @@ foreach {name text message} {
         vouch::spice::figures deck.sp $text {}
     } -returnCodes error -result $message
 }
+
+test spice-log-leading-zero {a leading zero reads as decimal, not octal} -body {
+    vouch::spice::figures deck.sp "vdd = 027\n" vdd
+} -result {vdd 27.0}
 
 test spice-log-prose {ngspice's own lines with an equals sign are not figures} -body {
     vouch::spice::figures deck.sp "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\ngain = -1.5e+02\n" gain
@@ -123,22 +128,26 @@ proc data_file {name text} {
 }
 
 test spice-columns {a data file comes back by column} -body {
-    vouch::spice::read_columns [data_file good.dat " v-sweep a b\n 0 1 2\n 1 3 4\n"] {a b}
-} -result {sweep {0.0 1.0} a {1.0 3.0} b {2.0 4.0}}
+    vouch::spice::read_columns [data_file good.dat " v-sweep a b\n 0 1 2\n 1 3 4\n"] v-sweep {a b}
+} -result {sweep {0 1} a {1 3} b {2 4}}
 
 foreach {name text message} {
     header " v-sweep a c\n 0 1 2\n" {*: column c where b was expected}
     short-line " v-sweep a b\n 0 1 2\n 1 3\n" {*: line 3 has 2 fields}
     garbled " v-sweep a b\n 0 1 2\n 1 3 nan\n" {*: line 3: 'nan' is not a number}
     no-rows " v-sweep a b\n" {*: no data rows}
+    scale " frequency a b\n 0 1 2\n" {*: column frequency where v-sweep was expected}
+    braces " v-sweep a b\n 0 1 2\n 1 {3 4}\n" {*: line 3: '\{3' is not a number}
+    underflow " v-sweep a b\n 0 1 2\n 1 3 1e-400\n" {*: line 3: '1e-400' is not a number}
+    falling " v-sweep a b\n 0 1 2\n 1 3 4\n 0.5 5 6\n" {*: line 4: the v-sweep column does not rise}
 } {
     test spice-columns-$name "a data file with $name fails" -body {
-        vouch::spice::read_columns [data_file $name.dat $text] {a b}
+        vouch::spice::read_columns [data_file $name.dat $text] v-sweep {a b}
     } -returnCodes error -match glob -result $message
 }
 
 test spice-columns-missing {a missing data file fails} -body {
-    vouch::spice::read_columns [file join [tcltest::temporaryDirectory] none.dat] {a b}
+    vouch::spice::read_columns [file join [tcltest::temporaryDirectory] none.dat] v-sweep {a b}
 } -returnCodes error -match glob -result {*none.dat: no data file}
 
 # Corners
@@ -147,11 +156,25 @@ test corners-locked {the five locked corners, in the file's order} -body {
     lmap corner [vouch::corners::read] {
         list [dict get $corner name] [dict get $corner process] [dict get $corner temp]
     }
-} -result {{tt tt 27} {ss_hot_rcmax ss 125} {ss_hot_rcmin ss 125} {ff_cold_rcmax ff -40} {ff_cold_rcmin ff -40}}
+} -result {{tt tt 27.0} {ss_hot_rcmax ss 125.0} {ss_hot_rcmin ss 125.0} {ff_cold_rcmax ff -40.0} {ff_cold_rcmin ff -40.0}}
 
 test corners-pick {corners are picked by name in the file's order} -body {
     lmap corner [vouch::corners::pick [vouch::corners::read] {ff_cold_rcmin tt}] {dict get $corner name}
 } -result {tt ff_cold_rcmin}
+
+test corners-spaced {a table header with spaces inside the brackets still opens a corner} -body {
+    lmap corner [vouch::corners::read [data_file spaced.toml "\[\[ corner \]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n\[\[corner\]\]\nname = \"hot\"\nprocess = \"ss\"\ntemp = 125\n"]] {
+        dict get $corner name
+    }
+} -result {tt hot}
+
+test corners-leading-zero {a temperature of 027 reads as 27 C, not as octal 23} -body {
+    dict get [lindex [vouch::corners::read [data_file octal.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 027\n"]] 0] temp
+} -result 27.0
+
+test corners-pick-twice {a corner named twice on the command line fails} -body {
+    vouch::corners::pick [vouch::corners::read] {tt tt}
+} -returnCodes error -result {corner names repeat: tt, tt}
 
 test corners-unknown {an unknown corner name fails} -body {
     vouch::corners::pick [vouch::corners::read] {hot}
@@ -161,6 +184,12 @@ foreach {name text message} {
     no-temp "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\n" {*: a corner has no temp}
     garbled "\[\[corner\]\]\nname = \"tt\"\nprocess = tt\ntemp = 27\n" {*:3: cannot read the value of process}
     bad-line "\[\[corner\]\]\nname = \"tt\"\nprocess\ntemp = 27\n" {*:3: cannot read 'process'}
+    twice "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\ntemp = 85\n" {*:5: temp is given twice}
+    unknown-key "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntmep = 100\ntemp = 27\n" {*:4: unknown corner key 'tmep'}
+    same-name "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n\[\[corner\]\]\nname = \"tt\"\nprocess = \"ff\"\ntemp = -40\n" {*: corner names repeat (tt, tt)}
+    empty-name "\[\[corner\]\]\nname = \"\"\nprocess = \"tt\"\ntemp = 27\n" {*: corner name '' must be letters*}
+    process "\[\[corner\]\]\nname = \"tt\"\nprocess = \"/../../tmp/x\"\ntemp = 27\n" {*: corner tt has process '/../../tmp/x', not one of tt, ss, ff, sf, fs}
+    cold "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = -300\n" {*: corner tt has a temperature that is not a number above -273.15 C}
     no-corner "kind = \"analog\"\n\[\[spec\]\]\nname = \"gain\"\n" {*holds no \[\[corner\]\] table}
 } {
     test corners-$name "a limits file with $name fails" -body {

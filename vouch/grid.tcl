@@ -1,6 +1,8 @@
 # Exponential ranges at exactly two points per decade
 
-namespace eval vouch::grid {}
+namespace eval vouch::grid {
+    variable most 200
+}
 
 # start * 10^(k/2) for k = 0, 1, ... up to stop
 proc vouch::grid::expo {start stop} {
@@ -12,8 +14,13 @@ proc vouch::grid::expo {start stop} {
     if {$last < $first} {
         error "grid stop $stop lies below the start $start"
     }
+    variable most
     # The end point of a range such as 0.003 to 300 comes out a few ulp high
-    set steps [expr {int(floor(2.0 * log10($last / $first) + 1e-9))}]
+    set steps [expr {floor(2.0 * (log10($last) - log10($first)) + 1e-9)}]
+    if {$steps + 1 > $most} {
+        error "grid from $start to $stop has [format %.0f [expr {$steps + 1}]] points, more than $most"
+    }
+    set steps [expr {int($steps)}]
     set values {}
     for {set k 0} {$k <= $steps} {incr k} {
         lappend values [expr {$first * 10.0 ** ($k / 2.0)}]

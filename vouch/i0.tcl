@@ -8,9 +8,8 @@ namespace eval vouch::i0 {
     variable vdd 3.3
     variable step 1e-3
 
-    # The IC = 1 check: a device of another geometry, and its window
+    # The IC = 1 check: a device of another width at every listed length, and its window
     variable check_width 24
-    variable check_length 3
     variable check_fingers 3
     variable check_tolerance 0.10
     variable weak_ic 0.01
@@ -113,10 +112,9 @@ proc vouch::i0::check_curve {vgs ids gm} {
         error "a curve needs at least three points and as many VGS, ID and gm values"
     }
     foreach list [list $vgs $ids $gm] {
-        foreach value $list {
-            if {![vouch::units::is_number $value]} {
-                error "'$value' in a curve is not a number"
-            }
+        if {![vouch::units::all_plain $list]} {
+            set bad [lsearch -inline -not -regexp $list "^$vouch::units::plain\$"]
+            error "'$bad' in a curve is not a number"
         }
     }
 }
@@ -131,13 +129,12 @@ proc vouch::i0::range {count} {
 
 # The kit sweep
 
-# Device names in the deck: L1, L2, ... for the listed lengths and C for the check device
+# Device names in the deck: L1, L2, ... for the listed lengths, and CL1, CL2, ... for their check devices
 proc vouch::i0::deck {type corner} {
     variable sweep_width
     variable vdd
     variable step
     variable check_width
-    variable check_length
     variable check_fingers
     set polarity [dict get [vouch::kit::device $type] polarity]
     set lines [list "* I0 sweep of $type at corner [dict get $corner name]"]
@@ -152,11 +149,10 @@ proc vouch::i0::deck {type corner} {
         lappend lines "VS s 0 $vdd" "VG s g 0" "VD d 0 $half"
         set terminals "d g s s"
     }
-    set saves {}
     foreach name [device_names $type] length [vouch::kit::lengths $type] {
-        lappend lines "X$name $terminals $type w=${sweep_width}u l=${length}u ng=1"
+        lappend lines "X$name $terminals $type w=${sweep_width}u l=${length}u ng=1" \
+            "XC$name $terminals $type w=${check_width}u l=${length}u ng=$check_fingers"
     }
-    lappend lines "XC $terminals $type w=${check_width}u l=${check_length}u ng=$check_fingers"
     lappend lines .control "save [columns $type]" "dc VG 0 $vdd $step" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "wrdata sweep.dat [columns $type]" .endc .end
@@ -173,9 +169,11 @@ proc vouch::i0::device_names {type} {
 
 proc vouch::i0::columns {type} {
     set result {}
-    foreach name [list {*}[device_names $type] C] {
-        foreach value {ids gm} {
-            lappend result "@n.x[string tolower $name].n$type\[$value\]"
+    foreach name [device_names $type] {
+        foreach device [list $name C$name] {
+            foreach value {ids gm} {
+                lappend result "@n.x[string tolower $device].n$type\[$value\]"
+            }
         }
     }
     return $result
@@ -187,25 +185,28 @@ proc vouch::i0::sweep {folder type corner} {
     variable vdd
     variable step
     vouch::spice::run $folder $name [deck $type $corner]
-    set data [vouch::spice::read_columns [file join $folder sweep.dat] [columns $type]]
+    set data [vouch::spice::read_columns [file join $folder sweep.dat] v-sweep [columns $type]]
     set points [expr {round($vdd / $step) + 1}]
     if {[llength [dict get $data sweep]] != $points} {
         error "$folder: the sweep has [llength [dict get $data sweep]] points, not $points"
     }
     set curves [dict create vgs [dict get $data sweep]]
-    foreach name [list {*}[device_names $type] C] {
-        set prefix "@n.x[string tolower $name].n$type"
-        dict set curves $name ids [dict get $data "$prefix\[ids\]"]
-        dict set curves $name gm [dict get $data "$prefix\[gm\]"]
+    foreach name [device_names $type] {
+        foreach device [list $name C$name] {
+            set prefix "@n.x[string tolower $device].n$type"
+            dict set curves $device ids [dict get $data "$prefix\[ids\]"]
+            dict set curves $device gm [dict get $data "$prefix\[gm\]"]
+        }
     }
     return $curves
 }
 
-# Rows of the table and of the check for one type at one corner, from its curves
+# Rows of the table and of the check for one type at one corner, from its curves.
+# Each check device is sized to IC = 1 and 0.01 with its length's I0 and n, and
+# gm n UT/ID is read on its own curve at that current.
 proc vouch::i0::reduce {curves type corner} {
     variable sweep_width
     variable check_width
-    variable check_length
     variable check_tolerance
     variable ic1_ratio
     variable weak_ic
@@ -213,6 +214,7 @@ proc vouch::i0::reduce {curves type corner} {
     set ut [vouch::kit::thermal_voltage [dict get $corner temp]]
     set vgs [dict get $curves vgs]
     set rows {}
+    set checks {}
     foreach name [device_names $type] length [vouch::kit::lengths $type] {
         set curve [dict get $curves $name]
         if {[catch {extract $vgs [dict get $curve ids] [dict get $curve gm] $sweep_width $length $ut} found]} {
@@ -220,39 +222,32 @@ proc vouch::i0::reduce {curves type corner} {
         }
         lappend rows [dict merge [dict create type $type corner [dict get $corner name] \
             process [dict get $corner process] temp [dict get $corner temp] length $length] $found]
-    }
 
-    set base {}
-    foreach row $rows {
-        if {[dict get $row length] == $check_length} {
-            set base $row
+        set check [dict get $curves C$name]
+        foreach ic [list 1.0 $weak_ic] {
+            set current [expr {$ic * [dict get $found i0] * $check_width / $length}]
+            set ratio [ratio_at [dict get $check ids] [dict get $check gm] [dict get $found n] $ut $current]
+            if {$ic == 1.0} {
+                set least [expr {$ic1_ratio * (1 - $check_tolerance)}]
+                set most [expr {$ic1_ratio * (1 + $check_tolerance)}]
+            } else {
+                set least $weak_least
+                set most {}
+            }
+            set pass [expr {$ratio >= $least && ($most eq {} || $ratio <= $most)}]
+            lappend checks [dict create type $type corner [dict get $corner name] \
+                device "$check_width/$length" ic $ic id $current ratio $ratio \
+                least $least most $most verdict [expr {$pass ? "pass" : "MISS"}]]
         }
-    }
-    if {$base eq {}} {
-        error "the check length $check_length um is not a listed length"
-    }
-    set curve [dict get $curves C]
-    set checks {}
-    foreach ic [list 1.0 $weak_ic] {
-        set current [expr {$ic * [dict get $base i0] * $check_width / $check_length}]
-        set ratio [ratio_at [dict get $curve ids] [dict get $curve gm] [dict get $base n] $ut $current]
-        if {$ic == 1.0} {
-            set least [expr {$ic1_ratio * (1 - $check_tolerance)}]
-            set most [expr {$ic1_ratio * (1 + $check_tolerance)}]
-        } else {
-            set least $weak_least
-            set most {}
-        }
-        set pass [expr {$ratio >= $least && ($most eq {} || $ratio <= $most)}]
-        lappend checks [dict create type $type corner [dict get $corner name] \
-            device "${check_width}/${check_length}" ic $ic id $current ratio $ratio \
-            least $least most $most verdict [expr {$pass ? "pass" : "MISS"}]]
     }
     return [list $rows $checks]
 }
 
 # Every type at every corner; corners that share a process and temperature share one run
 proc vouch::i0::extract_all {folder corners types} {
+    if {[llength [lsort -unique $types]] != [llength $types]} {
+        error "device types repeat: [join $types {, }]"
+    }
     set rows {}
     set checks {}
     foreach type $types {
@@ -298,7 +293,7 @@ proc vouch::i0::write_tables {folder rows checks} {
     }
     close $channel
     set channel [open [file join $folder i0_check.tsv] w]
-    puts $channel "# Generated by bin/vouch i0: gm n UT/ID of a 24/3 um device sized with the extracted I0 and n at L = 3 um."
+    puts $channel "# Generated by bin/vouch i0: gm n UT/ID of a 24 um wide device at each listed length, sized with that length's I0 and n."
     puts $channel [join $check_columns \t]
     foreach check $checks {
         puts $channel [format_check $check]
@@ -306,13 +301,14 @@ proc vouch::i0::write_tables {folder rows checks} {
     close $channel
 }
 
-# Reads a table written by write_tables; every row must parse
+# Reads a table written by write_tables; every row must parse, and no row may repeat
 proc vouch::i0::load {path} {
     variable columns
     if {![file readable $path]} {
         error "I0 table $path not found"
     }
     set rows {}
+    set keys {}
     set seen_header 0
     set number 0
     foreach line [split [vouch::spice::read_text $path] \n] {
@@ -332,15 +328,30 @@ proc vouch::i0::load {path} {
             error "$path:$number: [llength $fields] fields where [llength $columns] were expected"
         }
         set row [dict create]
-        foreach name $columns value $fields {
-            if {$name ni {type corner process} && ![vouch::units::is_number $value]} {
-                error "$path:$number: $name '$value' is not a number"
+        foreach name $columns text $fields {
+            if {$name in {type corner process}} {
+                if {![regexp {^[A-Za-z0-9_]+$} $text]} {
+                    error "$path:$number: $name '$text' is not a name"
+                }
+                dict set row $name $text
+                continue
             }
-            dict set row $name $value
+            if {![vouch::units::all_plain [list $text]]} {
+                error "$path:$number: $name '$text' is not a number"
+            }
+            dict set row $name [expr {double($text)}]
         }
-        if {[dict get $row i0_na] <= 0 || [dict get $row n] <= 0 || [dict get $row length_um] <= 0} {
-            error "$path:$number: n, I0 and L must be greater than zero"
+        if {[catch {vouch::kit::device [dict get $row type]} message]} {
+            error "$path:$number: $message"
         }
+        if {[dict get $row i0_na] <= 0 || [dict get $row n] < 1 || [dict get $row length_um] <= 0} {
+            error "$path:$number: I0 and L must be greater than zero, and n at least 1"
+        }
+        set key [list [dict get $row type] [dict get $row corner] [dict get $row length_um]]
+        if {$key in $keys} {
+            error "$path:$number: a second row for [join $key { }] um"
+        }
+        lappend keys $key
         lappend rows $row
     }
     if {!$seen_header || ![llength $rows]} {
@@ -354,8 +365,9 @@ proc vouch::i0::default_table {} {
 }
 
 # n and I0 (in A) of TYPE at CORNER and LENGTH (um). A listed length returns its row;
-# between two rows I0 and n are interpolated in log L; outside the table is an error.
-proc vouch::i0::at {table type corner length} {
+# between two rows I0 and n are interpolated in log L, unless EXACT asks for a row;
+# outside the table is an error.
+proc vouch::i0::at {table type corner length {exact 0}} {
     set points {}
     foreach row $table {
         if {[dict get $row type] eq $type && [dict get $row corner] eq $corner} {
@@ -365,25 +377,30 @@ proc vouch::i0::at {table type corner length} {
     if {![llength $points]} {
         error "the I0 table has no row for $type at corner $corner"
     }
+    set length [expr {double($length)}]
+    foreach point $points {
+        lassign $point listed n i0
+        if {abs($length / $listed - 1.0) <= 1e-9} {
+            return [dict create n $n i0 $i0]
+        }
+    }
+    if {$exact} {
+        error "the I0 table has no row for $type at corner $corner and L = [format %g $length] um"
+    }
     set points [lsort -real -index 0 $points]
     set shortest [lindex $points 0 0]
     set longest [lindex $points end 0]
-    if {$length < $shortest * (1 - 1e-9) || $length > $longest * (1 + 1e-9)} {
-        error "L = $length um lies outside the I0 table of $type ($shortest to $longest um)"
-    }
-    foreach point $points {
-        lassign $point listed n i0
-        if {abs($listed - $length) <= 1e-9 * $listed} {
-            return [dict create n $n i0 $i0]
-        }
+    if {$length < $shortest || $length > $longest} {
+        error "L = [format %g $length] um lies outside the I0 table of $type ([format %g $shortest] to [format %g $longest] um)"
     }
     foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-        if {[lindex $low 0] < $length && $length < [lindex $high 0]} {
-            set fraction [expr {log($length / [lindex $low 0]) / log([lindex $high 0] / [lindex $low 0])}]
-            set n [expr {[lindex $low 1] + $fraction * ([lindex $high 1] - [lindex $low 1])}]
-            set i0 [expr {[lindex $low 2] + $fraction * ([lindex $high 2] - [lindex $low 2])}]
-            return [dict create n $n i0 $i0]
+        lassign $low low_length low_n low_i0
+        lassign $high high_length high_n high_i0
+        if {$low_length < $length && $length < $high_length} {
+            set fraction [expr {log($length / $low_length) / log($high_length / $low_length)}]
+            return [dict create n [expr {$low_n + $fraction * ($high_n - $low_n)}] \
+                i0 [expr {$low_i0 + $fraction * ($high_i0 - $low_i0)}]]
         }
     }
-    error "L = $length um falls between no two rows of the I0 table"
+    error "L = [format %g $length] um falls between no two rows of the I0 table"
 }

@@ -20,7 +20,8 @@ proc vouch::size::role {role {table_path {}}} {
         lassign [thesis_rule $id $ic [dict get $device lmin] [dict get $device lmax] $wmin \
             [list vouch::size::table_i0 $table $type $corner]] width length
     } else {
-        set width [expr {$id * $length / ([table_i0 $table $type $corner $length] * $ic)}]
+        set i0 [dict get [vouch::i0::at $table $type $corner $length 1] i0]
+        set width [expr {$id * $length / ($i0 * $ic)}]
     }
     lassign [fingers $width $finger [dict get $device wmax]] count finger_width
     vouch::kit::check_range $type $length $finger_width
@@ -69,6 +70,9 @@ proc vouch::size::check_role {role} {
         dict set role finger {}
     }
     if {[dict exists $role wmin]} {
+        if {$length ne "thesis"} {
+            error "role wmin applies to the thesis length rule only"
+        }
         dict set role wmin [vouch::units::positive [dict get $role wmin] "role wmin"]
     } else {
         dict set role wmin [dict get $device wmin]
@@ -84,10 +88,14 @@ proc vouch::size::table {path} {
     if {$path eq {}} {
         set path [vouch::i0::default_table]
     }
-    if {![dict exists $tables $path]} {
-        dict set tables $path [vouch::i0::load $path]
+    if {![file readable $path]} {
+        error "I0 table $path not found"
     }
-    dict get $tables $path
+    set key [list [file normalize $path] [file mtime $path] [file size $path]]
+    if {![dict exists $tables $key]} {
+        dict set tables $key [vouch::i0::load $path]
+    }
+    dict get $tables $key
 }
 
 proc vouch::size::table_i0 {table type corner length} {
@@ -96,6 +104,8 @@ proc vouch::size::table_i0 {table type corner length} {
 
 # The reference thesis's rule: start at the minimum L, and where W would fall under
 # WMIN, stretch L until W comes back to WMIN, taking I0 at each new L from I0_COMMAND.
+# A stretch that passes LMAX is tried at LMAX, because I0 moves with L, and only a W
+# still under WMIN there is out of range.
 proc vouch::size::thesis_rule {id ic lmin lmax wmin i0_command} {
     variable settle_steps
     variable settle_tolerance
@@ -105,27 +115,31 @@ proc vouch::size::thesis_rule {id ic lmin lmax wmin i0_command} {
         return [list $width $length]
     }
     for {set step 0} {$step < $settle_steps} {incr step} {
-        set length [expr {$length * $wmin / $width}]
-        if {$length > $lmax} {
-            error "out of model range: L = [format %.4g $length] um lies above $lmax um for W = $wmin um"
-        }
+        set length [expr {min($length * $wmin / $width, $lmax)}]
         set width [expr {$id * $length / ([{*}$i0_command $length] * $ic)}]
         if {abs($width / $wmin - 1) <= $settle_tolerance} {
             return [list $wmin $length]
+        }
+        if {$length == $lmax && $width < $wmin} {
+            error "out of model range: W = [format %.4g $width] um at L = $lmax um, under the minimum of $wmin um"
         }
     }
     error "L did not settle in $settle_steps steps"
 }
 
 # Whole fingers: with a finger width, the count whose IC lies nearest the target
-# (nearest in log, so the choice turns at the geometric mean of two counts);
-# without one, the fewest equal fingers that each stay inside the model's width.
+# (nearest in log, so the choice turns at the geometric mean of two counts, and
+# a W under 0.71 fingers has no count within that distance); without one, the
+# fewest equal fingers that each stay inside the model's width.
 proc vouch::size::fingers {width finger wmax} {
     if {$finger eq {}} {
-        set count [expr {max(1, int(ceil($width / $wmax - 1e-12)))}]
+        set count [expr {max(1, int(ceil($width / $wmax)))}]
         return [list $count [expr {$width / $count}]]
     }
     set ratio [expr {$width / $finger}]
+    if {$ratio < sqrt(0.5)} {
+        error "W = [format %.4g $width] um is under one finger of [format %g $finger] um; take a narrower finger"
+    }
     set lower [expr {max(1, int(floor($ratio)))}]
     set upper [expr {$lower + 1}]
     if {$ratio <= $lower || abs(log($ratio / $lower)) <= abs(log($upper / $ratio))} {

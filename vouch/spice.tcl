@@ -96,14 +96,14 @@ proc vouch::spice::figures {deck text expect} {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (.*)$} $line -> name value]} {
             continue
         }
-        set value [string trim $value]
-        if {![vouch::units::is_number $value]} {
+        set number [vouch::units::value [string trim $value]]
+        if {$number eq {}} {
             error "$deck: unreadable value in line '$line'"
         }
         if {[dict exists $result $name]} {
             error "$deck: $name is printed twice"
         }
-        dict set result $name [expr {double($value)}]
+        dict set result $name $number
     }
     foreach name $expect {
         if {![dict exists $result $name]} {
@@ -113,9 +113,9 @@ proc vouch::spice::figures {deck text expect} {
     return $result
 }
 
-# Reads a wrdata file written with wr_singlescale and wr_vecnames; returns
-# a dict from each expected column name to its list of values.
-proc vouch::spice::read_columns {path columns} {
+# Reads a wrdata file written with wr_singlescale and wr_vecnames, whose scale is SCALE
+# (v-sweep for a dc sweep) and must rise; returns each column's values by name.
+proc vouch::spice::read_columns {path scale columns} {
     if {![file readable $path]} {
         error "$path: no data file"
     }
@@ -123,11 +123,12 @@ proc vouch::spice::read_columns {path columns} {
     if {[llength $lines] < 2} {
         error "$path: no data rows"
     }
-    set header [lindex $lines 0]
-    if {[llength $header] != [llength $columns] + 1} {
-        error "$path: header has [llength $header] columns, expected [expr {[llength $columns] + 1}]"
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set names [list $scale {*}$columns]
+    if {[llength $header] != [llength $names]} {
+        error "$path: header has [llength $header] columns, expected [llength $names]"
     }
-    foreach name [lrange $header 1 end] want $columns {
+    foreach name $header want $names {
         if {$name ne $want} {
             error "$path: column $name where $want was expected"
         }
@@ -137,17 +138,24 @@ proc vouch::spice::read_columns {path columns} {
         dict set result $name {}
     }
     set number 1
+    set previous {}
     foreach line [lrange $lines 1 end] {
         incr number
-        if {[llength $line] != [llength $header]} {
-            error "$path: line $number has [llength $line] fields"
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$path: line $number has [llength $fields] fields"
         }
-        foreach value $line name [list sweep {*}$columns] {
-            if {![vouch::units::is_number $value]} {
-                error "$path: line $number: '$value' is not a number"
-            }
-            dict lappend result $name [expr {double($value)}]
+        if {![vouch::units::all_plain $fields]} {
+            set bad [lsearch -inline -not -regexp $fields "^$vouch::units::plain\$"]
+            error "$path: line $number: '$bad' is not a number"
         }
+        foreach text $fields name [list sweep {*}$columns] {
+            dict lappend result $name $text
+        }
+        if {$previous ne {} && [lindex $fields 0] <= $previous} {
+            error "$path: line $number: the $scale column does not rise"
+        }
+        set previous [lindex $fields 0]
     }
     return $result
 }

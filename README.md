@@ -41,7 +41,7 @@ Every simulation runs in a run folder of its own beside a copy of the kit's `.sp
 
 For each type and corner, one deck sweeps a W = 10 µm device of every listed length (1, 2, 3, 5 and 10 µm) from VGS = 0 to 3.3 V in 1 mV steps, at VDS = 1.65 V with source and bulk tied. The PMOS deck sweeps VSG the same way from VDD. n comes from the peak gm/ID, taken only where ID is at least 100 times the current at VGS = 0, because at 125 °C the leakage bends the curve. I0 is ID·L/W where gm·n·UT/ID falls to 1/(0.5 + √1.25) = 0.618, which is IC = 1 in the EKV interpolation. The rcmax and rcmin corners share one run, because the passives do not enter and the MOS process and temperature are the same.
 
-These are the figures of `make i0` (`build/vouch/i0.txt`), which the committed copy `vouch/data/i0.tsv` holds too. The full table took 4.7 s here.
+These are the figures of `make i0` (`build/vouch/i0.txt`), which the committed copy `vouch/data/i0.tsv` holds too. The full table with its checks took 4.2 s here.
 
 | L (µm) | NMOS n, tt | NMOS I0, tt (nA) | PMOS n, tt | PMOS I0, tt (nA) |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ These are the figures of `make i0` (`build/vouch/i0.txt`), which the committed c
 
 At L = 3 µm, I0 is 352.4 nA (NMOS) and 152.0 nA (PMOS) at ss and 125 °C, and 158.1 nA and 83.8 nA at ff and −40 °C. The hv PMOS at ss and 125 °C leaks 3 to 41 pA at VSG = 0 and still gives n = 1.64.
 
-The IC = 1 check sizes a 24/3 µm device (three fingers of 8 µm) to IC = 1 with the I0 and n extracted at L = 3 µm, and reads gm·n·UT/ID on its own transfer curve at that current. It must lie within ±10 % of 0.618, where a 2× error in I0 reads about 0.50 or 0.73. The same device at IC = 0.01 must read at least 0.95, which only confirms weak inversion. In `make i0` the IC = 1 figures lie from 0.617 to 0.619 and the IC = 0.01 figures from 0.997 to 1.000 for both types at all five corners. A miss fails `bin/vouch i0` after the tables are printed.
+The IC = 1 check sizes a 24 µm wide device (three fingers of 8 µm) at each listed length to IC = 1 with that length's I0 and n, and reads gm·n·UT/ID on its own transfer curve at that current. It must lie within ±10 % of 0.618, where a 2× error in I0 reads about 0.50 or 0.73. The same device at IC = 0.01 must read at least 0.95, which only confirms weak inversion. The check shares the length with its row, so it tests the W scaling and the arithmetic of each row, and it accepts I0 errors from 0.69 to 1.44 times. In `make i0` the IC = 1 figures lie from 0.617 to 0.621 and the IC = 0.01 figures from 0.997 to 1.000 for both types at all five corners and five lengths. A miss fails `bin/vouch i0` after the tables are printed.
 
 As a second calculation, the steepest slope of √ID in strong inversion gives I0 = 4n²UT²(d√ID/dVGS)²·L/W. For hv NMOS at tt and L = 3 µm it gives 287 nA against the extracted 240 nA (`tests/i0.test`, test i0-kit-slope, which allows 30 %). It reads high because n falls towards strong inversion while the formula takes the weak-inversion n.
 
@@ -68,7 +68,7 @@ W = 25.000 um  L = 3.000 um  fingers = 5 x 5.000 um
 IC = 0.06252 after rounding  I0 = 239.92 nA  n = 1.3656
 ```
 
-The length rule `thesis` is the reference thesis's: start at the minimum L and, where W would fall under the minimum W, stretch L until W comes back to it, taking I0 at each new L interpolated in log L. With the table starting at 1 µm it stops at the minimum length with an error until the short lengths are extracted (pending row `vouch:i0:short_lengths`). A size outside the model's range (L from 0.45 µm for NMOS and 0.4 µm for PMOS up to 10 µm, 0.3 to 10 µm per finger) fails with `out of model range` and is never clamped.
+The length rule `thesis` is the reference thesis's: start at the minimum L and, where W would fall under the minimum W, stretch L until W comes back to it, taking I0 at each new L interpolated in log L. With the table starting at 1 µm it stops at the minimum length with an error until the short lengths are extracted (pending row `vouch:i0:short_lengths`). A size outside the model's range (L from 0.45 µm for NMOS and 0.4 µm for PMOS up to 10 µm, 0.3 to 10 µm per finger) fails with `out of model range` and is never clamped. A W under 0.71 of the given finger width fails too, because one finger would put the IC more than √2 off its target.
 
 The reference thesis's own arithmetic (Appendix B, its constants and its n of 1.6, 1.45 and 1.3 by IC, minimum W 3 µm and L 0.9 µm) run through the same rule reproduces all 244 W/L pairs of the 122 rows of its Tables 3.1 to 3.7 to the printed 0.1 µm (`tests/thesis.test`). `tests/take_thesis_tables.tcl` copied the rows from the reference text into `tests/fixtures/thesis_tables.tsv`.
 
@@ -117,14 +117,14 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | fault | patch | must fail |
 |---|---|---|
 | pair_third_area | the input pair shrinks to two fingers a side (W·L = 30 µm²) | spec:pair_offset_sigma, which read 2.13 mV under the fault in `make signoff` |
-| i0_double | the I0 extraction returns twice the current at IC = 1 | the IC = 1 check of `bin/vouch i0`, which read 0.4999 for hv NMOS at tt under the fault (test i0-planted-double) |
+| i0_double | the I0 extraction returns twice the current at IC = 1 | the IC = 1 check of `bin/vouch i0`, which read 0.499 to 0.502 for hv NMOS at tt under the fault (test i0-planted-double) |
 
 ## Checks of our own
 
 | check | command | what it does |
 |---|---|---|
 | tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device, the schematic's ports and the substrate on one of them, because signoff's lvs refuses a schematic without a device |
-| I0 extraction | `make i0` | n and I0 per type, corner and length, with the IC = 1 check of a 24/3 µm device, against EKV curves of known n and I0 in `tests/i0.test` |
+| I0 extraction | `make i0` | n and I0 per type, corner and length, with the IC = 1 check of a 24 µm wide device at each length, against EKV curves of known n and I0 in `tests/i0.test` |
 | pending guard | `make guard` | fails when a row of `signoff/pending` covers a passing item of the last report, as a whole-check row (NAME:CHECK) does wherever its check has one |
 
 ## Repository
