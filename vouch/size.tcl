@@ -19,13 +19,13 @@ proc vouch::size::role {role {table_path {}}} {
     if {$length eq "thesis"} {
         lassign [thesis_rule $id $ic [dict get $device lmin] [dict get $device lmax] $wmin \
             [list vouch::size::table_i0 $table $type $corner]] width length
+        set values [vouch::i0::at $table $type $corner $length]
     } else {
-        set i0 [dict get [vouch::i0::at $table $type $corner $length 1] i0]
-        set width [expr {$id * $length / ($i0 * $ic)}]
+        set values [vouch::i0::at $table $type $corner $length 1]
+        set width [expr {$id * $length / ([dict get $values i0] * $ic)}]
     }
     lassign [fingers $width $finger [dict get $device wmax]] count finger_width
     vouch::kit::check_range $type $length $finger_width
-    set values [vouch::i0::at $table $type $corner $length]
     set total [expr {$count * $finger_width}]
     dict create type $type corner $corner id $id ic_target $ic \
         w $total l $length fingers $count finger $finger_width \
