@@ -37,7 +37,9 @@ proc vouch::i0::extract {vgs ids gm width length ut} {
 
     set peak -1
     set best 0.0
-    foreach current $ids conductance $gm index [range [llength $ids]] {
+    set index -1
+    foreach current $ids conductance $gm {
+        incr index
         if {$current <= 0 || $current < 100 * $leak} {
             continue
         }
@@ -112,19 +114,8 @@ proc vouch::i0::check_curve {vgs ids gm} {
         error "a curve needs at least three points and as many VGS, ID and gm values"
     }
     foreach list [list $vgs $ids $gm] {
-        if {![vouch::units::all_plain $list]} {
-            set bad [lsearch -inline -not -regexp $list "^$vouch::units::plain\$"]
-            error "'$bad' in a curve is not a number"
-        }
+        vouch::units::require_plain $list {} " in a curve is not a number"
     }
-}
-
-proc vouch::i0::range {count} {
-    set result {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend result $index
-    }
-    return $result
 }
 
 # The kit sweep
@@ -167,12 +158,17 @@ proc vouch::i0::device_names {type} {
     return $names
 }
 
+# The OSDI vector of one value of one device in the deck
+proc vouch::i0::vector {type device value} {
+    return "@n.x[string tolower $device].n$type\[$value\]"
+}
+
 proc vouch::i0::columns {type} {
     set result {}
     foreach name [device_names $type] {
         foreach device [list $name C$name] {
             foreach value {ids gm} {
-                lappend result "@n.x[string tolower $device].n$type\[$value\]"
+                lappend result [vector $type $device $value]
             }
         }
     }
@@ -193,9 +189,9 @@ proc vouch::i0::sweep {folder type corner} {
     set curves [dict create vgs [dict get $data sweep]]
     foreach name [device_names $type] {
         foreach device [list $name C$name] {
-            set prefix "@n.x[string tolower $device].n$type"
-            dict set curves $device ids [dict get $data "$prefix\[ids\]"]
-            dict set curves $device gm [dict get $data "$prefix\[gm\]"]
+            foreach value {ids gm} {
+                dict set curves $device $value [dict get $data [vector $type $device $value]]
+            }
         }
     }
     return $curves

@@ -145,10 +145,7 @@ proc vouch::spice::read_columns {path scale columns} {
         if {[llength $fields] != [llength $names]} {
             error "$path: line $number has [llength $fields] fields"
         }
-        if {![vouch::units::all_plain $fields]} {
-            set bad [lsearch -inline -not -regexp $fields "^$vouch::units::plain\$"]
-            error "$path: line $number: '$bad' is not a number"
-        }
+        vouch::units::require_plain $fields "$path: line $number: " " is not a number"
         foreach text $fields name [list sweep {*}$columns] {
             dict lappend result $name $text
         }

@@ -17,6 +17,15 @@ proc vouch::units::all_plain {values} {
     regexp "^(?:$plain )*$plain\$" [join $values " "]
 }
 
+# Fails on the first element of VALUES that is no plain number, quoting it between BEFORE and AFTER
+proc vouch::units::require_plain {values before after} {
+    variable plain
+    if {![all_plain $values]} {
+        set bad [lsearch -inline -not -regexp $values "^$plain\$"]
+        error "$before'$bad'$after"
+    }
+}
+
 # The value of a decimal number, or {} for hex, NaN, Inf, or a value that over- or underflows.
 # scan reads 010 as ten, where expr would read it as octal eight.
 proc vouch::units::value {text} {
