@@ -8,13 +8,13 @@ LEAVES := $(basename $(notdir $(wildcard layout/leaf/*.mag)))
 LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
 TIES := ptap_piece ptap_corner
 CONFIG := signoff/baseband_amp.toml
-VOUCH := $(wildcard bin/vouch vouch/*.tcl)
+VOUCH := $(wildcard bin/vouch vouch/*.tcl vouch/templates/*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematics i0 i0-table unit-tests tie-lvs signoff guard test clean
+.PHONY: all layout schematics i0 i0-table sweep sweep-full sweep-speed unit-tests tie-lvs signoff guard test clean
 
-all: layout i0 signoff
+all: layout i0 sweep signoff
 
 layout: $(LEAF_GDS) build/gds/input_pair.gds build/cells/input_pair.spice
 
@@ -51,6 +51,21 @@ build/vouch/i0.tsv: $(VOUCH) signoff/baseband_amp.limits.toml
 i0-table: build/vouch/i0.tsv
 	cp build/vouch/i0.tsv vouch/data/i0.tsv
 
+# The short cascode sweep; it takes a few seconds, so it always runs and prints its ranked table
+sweep:
+	@mkdir -p build/sweep
+	tclsh bin/vouch sweep sweeps/cascode_short.tcl | tee build/sweep/cascode_short.txt
+
+# The full cascode grid, outside CI
+sweep-full:
+	@mkdir -p build/sweep
+	tclsh bin/vouch sweep sweeps/cascode_full.tcl | tee build/sweep/cascode_full.txt
+
+# Vouch's bias search against the reference thesis's method on 20 points, outside CI
+sweep-speed:
+	@mkdir -p build/bench
+	tclsh bench/sweep_speed.tcl | tee build/bench/sweep_speed.txt
+
 unit-tests: layout
 	tclsh tests/all.tcl
 
@@ -64,6 +79,7 @@ guard:
 	tclsh signoff/pending_guard.tcl build/signoff/baseband_amp/report.json signoff/pending
 
 test: layout i0
+	$(MAKE) sweep
 	$(MAKE) unit-tests
 	$(MAKE) tie-lvs
 	$(MAKE) signoff

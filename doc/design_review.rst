@@ -36,7 +36,7 @@ This table follows the findings of the plan's design review (R1 to R9) and the c
      - Vouch could size any length, while the leaves and the I0 table hold a few, and LVS compares sizes within 1 %.
      - high
      - One list of lengths serves the I0 table and the leaves, and W is rounded to whole fingers before a point is simulated. The first leaf, ``hvn_unit_3u``, is drawn at L = 3 µm, a length of that list.
-     - The LVS of ``input_pair`` in ``make signoff``, which matches 16 fingers of w = 5 µm and l = 3 µm. ``vouch size`` refuses a length off the list and rounds W to whole fingers of a given width, choosing the count whose IC lies nearer the target (``tests/size.test``). The test that the sized netlist lies on the leaf grid comes with the sweep engine, held by ``vouch:sweep``.
+     - The LVS of ``input_pair`` in ``make signoff``, which matches 16 fingers of w = 5 µm and l = 3 µm. ``vouch size`` refuses a length off the list and rounds W to whole fingers of a given width, choosing the count whose IC lies nearer the target (``tests/size.test``). In the sweep engine, ``tests/sweep.test`` checks that the sized netlist of the first ranked point holds whole fingers of one width and one length that add up to the ranked W and L (sweep-short-netlist), and that a role simulated as the kit device's own m gives the same bias, op and gain as the same count of finger instances (sweep-device-form). The cascode sweeps use the thesis's length rule, whose L is off the leaf list on purpose; the amplifier's template keeps to listed lengths and is held by ``vouch:sizing``.
    * - R6
      - With the bulk at VSS the input device's source sits at 0.91 V (tt) and falls to 0.50 V at the trough of the THD sine, below what a plain cascode sink needs.
      - medium
@@ -56,7 +56,7 @@ This table follows the findings of the plan's design review (R1 to R9) and the c
      - With L ≤ 10 µm and W ≥ 0.3 µm, 17 of the 20 rows of the reference thesis's Table 3.1 cannot be drawn, and an exponential VBDIFF range never reaches 0 V.
      - medium
      - The cascode study says which tables it compares, compares Table 3.1 at ID ≥ 3.16 µA and adds one run at VBDIFF = 0 V.
-     - The cascode study report. Part: the cascode study, held by ``vouch:full_grid``.
+     - The cascode study report. Part: the cascode study, held by ``vouch:full_grid``. The sweep engine already fails the points the model cannot draw with ``out of model range`` and counts them (``make sweep-full``, ``tests/sweep.test`` sweep-out-of-range).
    * - S1
      - Hot fast silicon is tried only in the crossing study, with the shortest bench. The probe gives a 20/2 hv PMOS at 500 nA a VSG of 0.459 V at ff and 125 °C, against 0.557 V at ss and 125 °C, which leaves about 60 mV for the two devices of the 0.4 V PMOS cascode load, under the 50 mV each that the headroom rule asks.
      - high

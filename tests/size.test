@@ -254,3 +254,26 @@ foreach {name start stop message} {
         vouch::grid::expo $start $stop
     } -returnCodes error -result $message
 }
+
+# The thesis rule's starting length
+
+test size-lmin-start {the thesis rule starts at lmin and stretches L from there} -body {
+    set sized [vouch::size::role {type sg13_hv_nmos id 1u ic 30 length thesis lmin 1}]
+    list [format %.3f [dict get $sized w]] [expr {[dict get $sized l] > 1 && [dict get $sized l] < 3}] [near [dict get $sized ic] 30 1e-6]
+} -result {0.300 1 1}
+
+test size-lmin-wide {a wide device keeps lmin} -body {
+    expr {[dict get [vouch::size::role {type sg13_hv_nmos id 1u ic 1 length thesis lmin 2}] l] == 2}
+} -result 1
+
+test size-lmin-listed {lmin with a listed length fails} -body {
+    vouch::size::role {type sg13_hv_nmos id 1u ic 1 length 2 lmin 1}
+} -returnCodes error -result {role lmin applies to the thesis length rule only}
+
+test size-lmin-short {an lmin just under the model's minimum fails} -body {
+    vouch::size::role {type sg13_hv_nmos id 1u ic 1 length thesis lmin 0.449}
+} -returnCodes error -result {out of model range: role lmin 0.449 um lies outside 0.45 to 10.0 um}
+
+test size-lmin-long {an lmin just over the model's maximum fails} -body {
+    vouch::size::role {type sg13_hv_pmos id 1u ic 1 length thesis lmin 10.01}
+} -returnCodes error -result {out of model range: role lmin 10.01 um lies outside 0.4 to 10.0 um}

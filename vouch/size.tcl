@@ -1,7 +1,7 @@
 # W and L of one role from its drain current and inversion coefficient, IC = ID L/(I0 W)
 
 namespace eval vouch::size {
-    variable keys {type id ic length finger corner wmin}
+    variable keys {type id ic length finger corner wmin lmin}
     variable required {type id ic length}
     variable settle_steps 50
     variable settle_tolerance 1e-9
@@ -9,7 +9,8 @@ namespace eval vouch::size {
 }
 
 # A role is a dict: type, id (A, or with a suffix such as 125n), ic, length (a listed
-# length in um, or thesis), and optionally finger (W per finger in um), corner and wmin.
+# length in um, or thesis), and optionally finger (W per finger in um), corner, and for
+# the thesis rule wmin and lmin, the width it keeps and the length it starts from.
 proc vouch::size::role {role {table_path {}}} {
     set role [check_role $role]
     dict with role {}
@@ -17,7 +18,7 @@ proc vouch::size::role {role {table_path {}}} {
     set table [table $table_path]
 
     if {$length eq "thesis"} {
-        lassign [thesis_rule $id $ic [dict get $device lmin] [dict get $device lmax] $wmin \
+        lassign [thesis_rule $id $ic $lmin [dict get $device lmax] $wmin \
             [list vouch::size::table_i0 $table $type $corner]] width length
         set values [vouch::i0::at $table $type $corner $length]
     } else {
@@ -76,6 +77,18 @@ proc vouch::size::check_role {role} {
         dict set role wmin [vouch::units::positive [dict get $role wmin] "role wmin"]
     } else {
         dict set role wmin [dict get $device wmin]
+    }
+    if {[dict exists $role lmin]} {
+        if {$length ne "thesis"} {
+            error "role lmin applies to the thesis length rule only"
+        }
+        set lmin [vouch::units::positive [dict get $role lmin] "role lmin"]
+        if {$lmin < [dict get $device lmin] || $lmin > [dict get $device lmax]} {
+            error "out of model range: role lmin $lmin um lies outside [dict get $device lmin] to [dict get $device lmax] um"
+        }
+        dict set role lmin $lmin
+    } else {
+        dict set role lmin [dict get $device lmin]
     }
     if {![dict exists $role corner]} {
         dict set role corner tt

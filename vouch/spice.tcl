@@ -34,6 +34,32 @@ proc vouch::spice::corner_lines {corner} {
 # Writes DECK into FOLDER as NAME.sp beside the kit's .spiceinit, runs it and returns
 # the printed figures as a dict; every name in EXPECT must be among them.
 proc vouch::spice::run {folder name deck {expect {}}} {
+    set path [prepare $folder $name $deck]
+    set code [catch {exec {*}[command $folder $name]} message]
+    return [figures $path [finish $path $code $message] $expect]
+}
+
+# Starts DECK in the background and calls DONE with the outcome (0 and the log's
+# text, or 1 and the reason) once ngspice exits; needs the event loop.
+proc vouch::spice::launch {folder name deck done} {
+    set path [prepare $folder $name $deck]
+    set channel [open |[command $folder $name] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list vouch::spice::landed $channel $path $done]
+}
+
+proc vouch::spice::landed {channel path done} {
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set code [catch {close $channel} message]
+    set outcome [catch {finish $path $code $message} result]
+    {*}$done $outcome $result
+}
+
+proc vouch::spice::prepare {folder name deck} {
     if {![regexp -line {^\.control\s*$} $deck]} {
         error "$name: the deck has no .control section"
     }
@@ -46,11 +72,17 @@ proc vouch::spice::run {folder name deck {expect {}}} {
     set channel [open $path w]
     puts -nonewline $channel $deck
     close $channel
+    return $path
+}
 
-    set log [file join $folder $name.log]
-    set command [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 sh -c {cd "$1" && exec ngspice -b "$2"} \
-        sh $folder $name.sp > $log 2>@1]
-    set code [catch {exec {*}$command} message options]
+proc vouch::spice::command {folder name} {
+    list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+        sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder $name.sp $name.log
+}
+
+# The log's text once ngspice has exited with CODE; a missing log or a failed run is an error
+proc vouch::spice::finish {path code message} {
+    set log [file rootname $path].log
     if {![file readable $log]} {
         error "$path: ngspice left no log ($message)"
     }
@@ -62,7 +94,7 @@ proc vouch::spice::run {folder name deck {expect {}}} {
         }
         error "$path: ngspice failed: $reason"
     }
-    return [figures $path $text $expect]
+    return $text
 }
 
 proc vouch::spice::read_text {path} {

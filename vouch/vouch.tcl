@@ -8,6 +8,6 @@ namespace eval vouch {
     variable root [file dirname $home]
 }
 
-foreach part {units kit spice corners grid i0 size} {
+foreach part {units kit spice corners grid i0 size sweep} {
     source [file join $vouch::home $part.tcl]
 }

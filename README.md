@@ -2,14 +2,14 @@
 
 Vouch sizes weak- and moderate-inversion amplifiers on IHP SG13G2 from the inversion coefficient, IC = ID·L/(I0·W). We prove it on one real block, the baseband gain amplifier of a wake-up receiver (`baseband_amp`), which runs from 3.3 V on the kit's thick-oxide devices sg13_hv_nmos and sg13_hv_pmos and must add as little noise as we can reach.
 
-So far the repository holds the core of the sizing tool (I0 and n extracted from the kit, W and L from IC, the grid) and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The sweep engine and the amplifier itself are not written yet.
+So far the repository holds the sizing tool (I0 and n extracted from the kit, W and L from IC, the grid, and the sweep engine with the reference thesis's cascode experiment) and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The amplifier itself is not written yet.
 
 ## Two commands on a fresh machine
 
 | command | what it does |
 |---|---|
-| `make` | the main job: builds every layout into `build/gds/`, extracts the I0 table into `build/vouch/` and runs the whole sign-off |
-| `make test` | the layout build, the I0 table with its IC = 1 check, the tcltest suite, the tie-piece check, the whole sign-off and the pending guard |
+| `make` | the main job: builds every layout into `build/gds/`, extracts the I0 table into `build/vouch/`, runs the short cascode sweep into `build/sweep/` and prints its ranked table, and runs the whole sign-off |
+| `make test` | the layout build, the I0 table with its IC = 1 check, the short cascode sweep, the tcltest suite, the tie-piece check, the whole sign-off and the pending guard |
 
 `.ci/run` installs the Debian packages it needs, checks every tool and then calls `make test`. It sets `PDK=ihp-sg13g2` and `PDK_ROOT` itself and runs with any HOME.
 
@@ -33,6 +33,7 @@ Vouch is a Tcl 8.6 package in `vouch/` with the front end `bin/vouch`. `bin/vouc
 |---|---|
 | `bin/vouch i0` | extracts n and I0 of both device types at the five locked corners and every listed length, runs the IC = 1 check, prints both tables and writes them to `build/vouch/` |
 | `bin/vouch size -type T -id I -ic IC -length L [-finger W]` | sizes one role: W, L, whole fingers and the IC after rounding |
+| `bin/vouch sweep FILE [-j N]` | runs every point of a sweep file, N ngspice processes at once (default: the cores), and writes the results, the failed log, the ranked table and the sized netlist to `build/sweep/NAME/` |
 | `bin/vouch grid START STOP` | START·10^(k/2) up to STOP, two points per decade |
 
 Every simulation runs in a run folder of its own beside a copy of the kit's `.spiceinit`, as `ngspice -b` with one thread. A deck prints its figures as `name = value`. An ngspice error line, a value that is not a number, a repeated or a missing name fails the run and names the deck, and no figure is ever taken as zero. Limits are counts (the Newton iteration limits itl1 and itl2, sweep points), never seconds.
@@ -68,9 +69,51 @@ W = 25.000 um  L = 3.000 um  fingers = 5 x 5.000 um
 IC = 0.06252 after rounding  I0 = 239.92 nA  n = 1.3656
 ```
 
-The length rule `thesis` is the reference thesis's: start at the minimum L and, where W would fall under the minimum W, stretch L until W comes back to it, taking I0 at each new L interpolated in log L. With the table starting at 1 µm it stops at the minimum length with an error until the short lengths are extracted (pending row `vouch:i0:short_lengths`). A size outside the model's range (L from 0.45 µm for NMOS and 0.4 µm for PMOS up to 10 µm, 0.3 to 10 µm per finger) fails with `out of model range` and is never clamped. A W under 0.71 of the given finger width fails too, because one finger would put the IC more than √2 off its target.
+The length rule `thesis` is the reference thesis's: start at the minimum L and, where W would fall under the minimum W, stretch L until W comes back to it, taking I0 at each new L interpolated in log L. With the table starting at 1 µm it stops at the minimum length with an error until the short lengths are extracted (pending row `vouch:i0:short_lengths`), so the cascode sweeps start the rule at 1 µm with `lmin 1` (`-lmin 1` for `vouch size`). A size outside the model's range (L from 0.45 µm for NMOS and 0.4 µm for PMOS up to 10 µm, 0.3 to 10 µm per finger) fails with `out of model range` and is never clamped. A W under 0.71 of the given finger width fails too, because one finger would put the IC more than √2 off its target.
 
 The reference thesis's own arithmetic (Appendix B, its constants and its n of 1.6, 1.45 and 1.3 by IC, minimum W 3 µm and L 0.9 µm) run through the same rule reproduces all 244 W/L pairs of the 122 rows of its Tables 3.1 to 3.7 to the printed 0.1 µm (`tests/thesis.test`). `tests/take_thesis_tables.tcl` copied the rows from the reference text into `tests/fixtures/thesis_tables.tsv`.
+
+### The cascode sweep
+
+The sweep engine rebuilds the reference thesis's cascode experiment (its Figure 3.1) on SG13G2. A sweep file is a Tcl dict, as in `sweeps/cascode_short.tcl`:
+
+```
+template cascode_n
+roles {
+    m1 {type sg13_hv_nmos ic {0.3 30} length thesis lmin 1}
+    m2 {type sg13_hv_nmos ic {0.3 300} length thesis lmin 1}
+}
+id 1u
+vbdiff {0.3 1}
+corner tt
+rank {by gain top 10}
+```
+
+| key | content |
+|---|---|
+| template | `cascode_n` (M1 at VBIAS, M2 on top at VBIAS + VBDIFF, an ideal current source from VDD = 3.3 V into the output) or `cascode_p`, its PMOS mirror image with VSG = VBIAS |
+| roles | for M1 and M2: type, IC, a listed length or `thesis`, and optionally finger (W per finger), wmin and lmin |
+| id, vbdiff | one value, or `{start stop}` at two points per decade |
+| corner | a locked corner's name |
+| load | a load capacitance, none by default |
+| rank | `by` gain, gbw or gbw_per_id, `top` N (20), and the filters wmax, wmin, lmax and lmin on every role and gain_min |
+
+Points run in grid order, VBDIFF outermost, then ID, then M1's IC and M2's IC. Each point is sized first, and a size the model cannot draw is failed as `out of model range` without a run. The rest run one ngspice process each, in the worker's own run folder. A coarse `.dc` of VBIAS from 0 to VDD − VBDIFF in 10 mV steps brackets the output crossing of 1.65 V, so M2's gate never rises above VDD. Bisection with `alter` and `op` then narrows VBIAS to 1 nV or 48 halvings, and the point fails when VOUT ends more than 0.1 V from 1.65 V. The final `op` gives every device's ID, VGS, VDS, VSB, VTH, VDSAT, gm, gds, gmb and its output capacitances, and `.ac` from 1 mHz to 10 GHz at 20 points per decade gives the gain and the −3 dB bandwidth, interpolated in log frequency. GBW is gain times bandwidth and GBW/ID is in Hz/µA, as in the reference thesis.
+
+A role is simulated as one kit device with the kit's own m set to its finger count, because 1,190 finger instances took 4 minutes a point. The model treats m as that many fingers in parallel, and the sized netlist of the first ranked point (`sized.spice`) holds the whole fingers. The test sweep-device-form runs one point both ways and finds the same bias, op values and gain.
+
+| file in `build/sweep/NAME/` | content |
+|---|---|
+| `results.tsv` | one row per point that ran: inputs, W, L, fingers and rounded IC of each role, VBIAS, VOUT, gain, bandwidth, GBW, GBW/ID, the hand figures, and the op and VDS − VDSAT of each device |
+| `failed.log` | one line per failed point with its reason: out of model range, no bracket, bias off, no convergence, no bandwidth, unreadable output or ngspice error |
+| `ranked.txt` | the top points by the rank figure after the filters, never a failed point; equal figures keep grid order |
+| `sized.spice` | the first ranked point as an ngspice subcircuit, one instance a finger |
+
+Every ranked point is checked against the reference thesis's equation 2.11 with the op values (gs2 is gmb2, GL is 0 for the ideal source). A hand gain more than 10 % off the `.ac` gain is reported and fails the command. The bandwidth has a second calculation, 1/(2π·Rout·Cout) with Rout from equation 2.11's denominator and Cout = cdd + cjd + cgdol of M2. It lies within 1.5 times of the `.ac` bandwidth at the short sweep's first point (test sweep-short-bandwidth). It is a single-pole estimate, and in the full run it misses by more than 1.5 times at 109 of the 1,370 points with a gain of at least 1,000, mostly where M1 sits at the edge of saturation.
+
+`make` runs the short sweep and prints its ranked table. In `build/sweep/cascode_short.txt` the 70 points gave 60 results and 10 failures (out of model range, all at M2's IC of 300), and the best gain is 2.10·10⁴ at VBDIFF = 0.95 V with both devices at IC = 0.3. `make sweep-full` runs `sweeps/cascode_full.tcl`: the reference thesis's ranges re-based on two points per decade (IC 0.003 to 300 for both roles, ID 0.1 to 10 µA, VBDIFF 0.01 to 1 V), 3,025 points. Here it took 56.2 s on 8 workers. 2,142 points ran and 883 failed (590 out of model range, 293 with no −3 dB point below 10 GHz, where M1 sits in triode and the gain stays near 2). All 2,142 lie within 10 % of equation 2.11. The comparison with the thesis's tables is the cascode study's (pending row `vouch:full_grid`).
+
+`make sweep-speed` (`bench/sweep_speed.tcl`) runs the first 20 points of the short sweep that the model can draw both ways, one run at a time: Vouch's one-process search, and the reference thesis's method of three `.dc` sweeps at 1 mV, 1 µV and 1 nV steps, then `op`, then `.ac`, each a separate ngspice run. In `build/bench/sweep_speed.txt` the thesis's method took 4.34 times as long (9.12 s against 2.10 s), and 3.1 to 5.9 times point by point. Both methods end within 6 µV of 1.65 V at the output, and their gains agree to 1 part in 10⁶.
 
 ## Layout
 
@@ -112,12 +155,13 @@ The hand gm at tt is 4.64 µS, from IC = 0.073 with the I0 of 240 nA and n of 1.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first and redoes the build before the named check must fail. The tcltest suite applies the second to a copy of `bin/` and `vouch/`.
+Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first and redoes the build before the named check must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`.
 
 | fault | patch | must fail |
 |---|---|---|
 | pair_third_area | the input pair shrinks to two fingers a side (W·L = 30 µm²) | spec:pair_offset_sigma, which read 2.13 mV under the fault in `make signoff` |
 | i0_double | the I0 extraction returns twice the current at IC = 1 | the IC = 1 check of `bin/vouch i0`, which read 0.499 to 0.502 for hv NMOS at tt under the fault (test i0-planted-double) |
+| hand_gain_swap | equation 2.11 takes gds where gm belongs and gm where gds belongs | the hand-gain check of `bin/vouch sweep` on the short sweep (test sweep-planted-swap) |
 
 ## Checks of our own
 
@@ -125,13 +169,16 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 |---|---|---|
 | tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device, the schematic's ports and the substrate on one of them, because signoff's lvs refuses a schematic without a device |
 | I0 extraction | `make i0` | n and I0 per type, corner and length, with the IC = 1 check of a 24 µm wide device at each length, against EKV curves of known n and I0 in `tests/i0.test` |
+| hand gain | `make sweep` | every ranked point's gain from equation 2.11 with its op values lies within 10 % of the `.ac` gain |
 | pending guard | `make guard` | fails when a row of `signoff/pending` covers a passing item of the last report, as a whole-check row (NAME:CHECK) does wherever its check has one |
 
 ## Repository
 
 | path | content |
 |---|---|
-| `bin/vouch`, `vouch/` | the sizing tool, and its committed I0 table in `vouch/data/` |
+| `bin/vouch`, `vouch/` | the sizing tool, its stage templates in `vouch/templates/` and its committed I0 table in `vouch/data/` |
+| `sweeps/` | sweep files |
+| `bench/` | speed benchmarks, not tests |
 | `design/` | the input pair's design source and its reader |
 | `cells/` | schematics, the generated one beside its generator |
 | `benches/` | ngspice testbenches that signoff runs |
