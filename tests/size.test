@@ -157,8 +157,8 @@ foreach {name role message} {
     unlisted-length {type sg13_hv_nmos id 125n ic 0.1 length 4} {role length 4.0 um is not a listed length*}
     garbled-length {type sg13_hv_nmos id 125n ic 0.1 length 3um} {role length: '3um' is not a number}
     bad-finger {type sg13_hv_nmos id 125n ic 0.1 length 3 finger wide} {role finger: 'wide' is not a number}
-    unknown-field {type sg13_hv_nmos id 125n ic 0.1 length 3 width 5} {unknown role field 'width'*}
-    odd-dict {type sg13_hv_nmos id 125n ic} {a role must be a dict*}
+    unknown-field {type sg13_hv_nmos id 125n ic 0.1 length 3 width 5} {the role: unknown key 'width'*}
+    odd-dict {type sg13_hv_nmos id 125n ic} {the role must be a dict*}
     bad-corner {type sg13_hv_nmos id 125n ic 0.1 length 3 corner hot} {the I0 table has no row for sg13_hv_nmos at corner hot}
 } {
     test role-$name "a role with $name fails" -body {

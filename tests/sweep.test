@@ -36,8 +36,8 @@ proc results {path} {
 # Sweep files
 
 foreach {name message} {
-    sweep_garbled {*sweep_garbled.tcl: not a Tcl dict of*}
-    sweep_no_id {*sweep_no_id.tcl: no id}
+    sweep_garbled {*sweep_garbled.tcl: the sweep must be a dict of*}
+    sweep_no_id {*sweep_no_id.tcl: the sweep has no id}
     sweep_negative {*sweep_negative.tcl: id: negative value '-1u'}
     sweep_wrong_type {*role m1 is sg13_hv_nmos in this template, not sg13_hv_pmos}
     sweep_rank_noise {*rank by 'noise': this template gives gain, gbw, gbw_per_id}
@@ -57,7 +57,7 @@ test sweep-check-unknown-template {a template that does not exist fails} -body {
 
 test sweep-check-unknown-key {a key the engine does not know fails} -body {
     vouch::sweep::check {template cascode_n roles {} id 1u vbdiff 0.5 corner tt stop 3} {}
-} -returnCodes error -match glob -result {unknown key 'stop'*}
+} -returnCodes error -match glob -result {the sweep: unknown key 'stop'*}
 
 test sweep-check-corner {a corner that is not locked fails} -body {
     vouch::sweep::check {template cascode_n roles {m1 {type sg13_hv_nmos ic 1 length 1}

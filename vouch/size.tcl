@@ -37,19 +37,7 @@ proc vouch::size::role {role {table_path {}}} {
 proc vouch::size::check_role {role} {
     variable keys
     variable required
-    if {[catch {dict size $role}]} {
-        error "a role must be a dict of [join $keys {, }]"
-    }
-    dict for {key value} $role {
-        if {$key ni $keys} {
-            error "unknown role field '$key' (known: [join $keys {, }])"
-        }
-    }
-    foreach key $required {
-        if {![dict exists $role $key]} {
-            error "the role has no $key"
-        }
-    }
+    vouch::check_dict $role $keys $required "the role"
     set type [dict get $role type]
     set device [vouch::kit::device $type]
     dict set role id [vouch::units::positive [dict get $role id] "role id"]

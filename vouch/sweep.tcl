@@ -48,19 +48,7 @@ proc vouch::sweep::load {path {limits {}}} {
 proc vouch::sweep::check {text limits} {
     variable keys
     variable required
-    if {[catch {dict size $text}] || [string trim $text] eq {}} {
-        error "not a Tcl dict of [join $keys {, }]"
-    }
-    dict for {key value} $text {
-        if {$key ni $keys} {
-            error "unknown key '$key' (known: [join $keys {, }])"
-        }
-    }
-    foreach key $required {
-        if {![dict exists $text $key]} {
-            error "no $key"
-        }
-    }
+    vouch::check_dict $text $keys $required "the sweep"
 
     set name [dict get $text template]
     set template [template $name]
@@ -114,19 +102,7 @@ proc vouch::sweep::check_roles {roles wanted} {
     set result {}
     dict for {role type} $wanted {
         set spec [dict get $roles $role]
-        if {[catch {dict size $spec}]} {
-            error "role $role must be a dict of [join $role_keys {, }]"
-        }
-        dict for {key value} $spec {
-            if {$key ni $role_keys} {
-                error "role $role: unknown key '$key' (known: [join $role_keys {, }])"
-            }
-        }
-        foreach key {type ic length} {
-            if {![dict exists $spec $key]} {
-                error "role $role has no $key"
-            }
-        }
+        vouch::check_dict $spec $role_keys {type ic length} "role $role"
         if {[dict get $spec type] ne $type} {
             error "role $role is $type in this template, not [dict get $spec type]"
         }
@@ -166,14 +142,9 @@ proc vouch::sweep::range {value what {zero 0}} {
 proc vouch::sweep::check_rank {rank figures} {
     variable rank_keys
     variable top
-    if {[catch {dict size $rank}]} {
-        error "rank must be a dict of [join $rank_keys {, }]"
-    }
+    vouch::check_dict $rank $rank_keys {} rank
     set result [dict create by gain top $top]
     dict for {key value} $rank {
-        if {$key ni $rank_keys} {
-            error "rank: unknown key '$key' (known: [join $rank_keys {, }])"
-        }
         switch $key {
             by {
                 if {$value ni $figures} {

@@ -8,6 +8,23 @@ namespace eval vouch {
     variable root [file dirname $home]
 }
 
+# A dict of named fields, as a role or a sweep file gives them: WHAT names it in the errors
+proc vouch::check_dict {value keys required what} {
+    if {[catch {dict size $value}]} {
+        error "$what must be a dict of [join $keys {, }]"
+    }
+    dict for {key -} $value {
+        if {$key ni $keys} {
+            error "$what: unknown key '$key' (known: [join $keys {, }])"
+        }
+    }
+    foreach key $required {
+        if {![dict exists $value $key]} {
+            error "$what has no $key"
+        }
+    }
+}
+
 foreach part {units kit spice corners grid i0 size sweep} {
     source [file join $vouch::home $part.tcl]
 }
