@@ -376,7 +376,7 @@ proc vouch::sweep::run {sweep folder workers {table {}}} {
     variable state
     set points [points $sweep]
     set state [dict create queue {} outcomes {} running 0 done 0 total [llength $points] \
-        failed 0 reported 0 name [dict get $sweep name]]
+        failed 0 reported 0 shown -1 name [dict get $sweep name]]
     foreach point $points {
         if {[catch {size_point $sweep $point $table} sized]} {
             settle [dict get $point index] [list failed [classify $sized] $sized]
@@ -459,8 +459,9 @@ proc vouch::sweep::progress {last} {
     set done [dict get $state done]
     set total [dict get $state total]
     set step [expr {max(1, $total / 10)}]
-    if {$last || $done / $step > [dict get $state reported]} {
+    if {($last && $done != [dict get $state shown]) || $done / $step > [dict get $state reported]} {
         dict set state reported [expr {$done / $step}]
+        dict set state shown $done
         puts stderr [format "sweep %s: %d of %d points, %d failed" [dict get $state name] $done $total \
             [dict get $state failed]]
     }
@@ -584,7 +585,8 @@ proc vouch::sweep::write {sweep folder points outcomes} {
 
     set rank [dict get $sweep rank]
     set ranked [rank $records $rank]
-    set lines [list "# [dict get $sweep name]: top [dict get $rank top] by [dict get $rank by] of [llength $records] points, $rank"]
+    set filters [dict remove $rank by top]
+    set lines [list "# [dict get $sweep name]: top [dict get $rank top] by [dict get $rank by] of [llength $records] points that ran[expr {[dict size $filters] ? ", filters $filters" : ""}]"]
     set header {rank point vbdiff id}
     set roles [dict keys [dict get $sweep roles]]
     foreach role $roles {
