@@ -82,8 +82,7 @@ proc thesis_method {folder point sized} {
 
 proc vouch_method {folder point sized} {
     global sweep
-    set text [vouch::spice::finish [vouch::spice::prepare $folder point [vouch::sweep::deck $sweep $point $sized]] \
-        [catch {exec {*}[vouch::spice::command $folder point]} message] $message]
+    set text [vouch::spice::run_log $folder point [vouch::sweep::deck $sweep $point $sized]]
     set record [vouch::sweep::measure $sweep $point $sized [file join $folder point.sp] $text [file join $folder ac.dat]]
     list [dict get $record vout] [dict get $record gain]
 }

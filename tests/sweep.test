@@ -283,9 +283,7 @@ test sweep-device-form {a role drawn as m = N gives the same op and gain as N fi
     set values {}
     foreach form {device fingers} {
         set folder [file join $sweep_root form_$form]
-        set path [vouch::spice::prepare $folder point [vouch::sweep::deck $sweep $point $sized $form]]
-        set code [catch {exec {*}[vouch::spice::command $folder point]} message]
-        set figures [vouch::spice::figures $path [vouch::spice::finish $path $code $message] {vbias m1_ids m2_ids m2_gds}]
+        set figures [vouch::spice::run $folder point [vouch::sweep::deck $sweep $point $sized $form] {vbias m1_ids m2_ids m2_gds}]
         set curve [vouch::spice::read_columns [file join $folder ac.dat] frequency gain_mag]
         dict set figures gain [lindex [dict get $curve gain_mag] 0]
         lappend values $figures

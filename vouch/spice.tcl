@@ -34,9 +34,14 @@ proc vouch::spice::corner_lines {corner} {
 # Writes DECK into FOLDER as NAME.sp beside the kit's .spiceinit, runs it and returns
 # the printed figures as a dict; every name in EXPECT must be among them.
 proc vouch::spice::run {folder name deck {expect {}}} {
+    figures [file join $folder $name.sp] [run_log $folder $name $deck] $expect
+}
+
+# Runs DECK as run does and returns the log's text
+proc vouch::spice::run_log {folder name deck} {
     set path [prepare $folder $name $deck]
     set code [catch {exec {*}[command $folder $name]} message]
-    return [figures $path [finish $path $code $message] $expect]
+    finish $path $code $message
 }
 
 # Starts DECK in the background and calls DONE with the outcome (0 and the log's
