@@ -111,9 +111,9 @@ A role is simulated as one kit device with the kit's own m set to its finger cou
 
 Every ranked point is checked against the reference thesis's equation 2.11 with the op values (gs2 is gmb2, GL is 0 for the ideal source). A hand gain more than 10 % off the `.ac` gain is reported and fails the command. The bandwidth has a second calculation, 1/(2π·Rout·Cout) with Rout from equation 2.11's denominator and Cout = cdd + cjd + cgdol of M2. It lies within 1.5 times of the `.ac` bandwidth at the short sweep's first point (test sweep-short-bandwidth). It is a single-pole estimate, and in the full run it misses by more than 1.5 times at 109 of the 1,370 points with a gain of at least 1,000, mostly where M1 sits at the edge of saturation.
 
-`make` runs the short sweep and prints its ranked table. In `build/sweep/cascode_short.txt` the 70 points gave 60 results and 10 failures (out of model range, all at M2's IC of 300), and the best gain is 2.10·10⁴ at VBDIFF = 0.95 V with both devices at IC = 0.3. `make sweep-full` runs `sweeps/cascode_full.tcl`: the reference thesis's ranges re-based on two points per decade (IC 0.003 to 300 for both roles, ID 0.1 to 10 µA, VBDIFF 0.01 to 1 V), 3,025 points. Here it took 56.2 s on 8 workers. 2,142 points ran and 883 failed (590 out of model range, 293 with no −3 dB point below 10 GHz, where M1 sits in triode and the gain stays near 2). All 2,142 lie within 10 % of equation 2.11. The comparison with the thesis's tables is the cascode study's (pending row `vouch:full_grid`).
+`make` runs the short sweep and prints its ranked table. In `build/sweep/cascode_short.txt` the 70 points gave 60 results and 10 failures (out of model range, all at M2's IC of 300), and the best gain is 2.10·10⁴ at VBDIFF = 0.95 V with both devices at IC = 0.3. `make sweep-full` runs `sweeps/cascode_full.tcl`: the reference thesis's ranges re-based on two points per decade (IC 0.003 to 300 for both roles, ID 0.1 to 10 µA, VBDIFF 0.01 to 1 V), 3,025 points. Here it took 52.0 s on 8 workers. 2,142 points ran and 883 failed (590 out of model range, 293 with no −3 dB point below 10 GHz, where M1 sits in triode and the gain stays near 2). All 2,142 lie within 10 % of equation 2.11. The comparison with the thesis's tables is the cascode study's (pending row `vouch:full_grid`).
 
-`make sweep-speed` (`bench/sweep_speed.tcl`) runs the first 20 points of the short sweep that the model can draw both ways, one run at a time: Vouch's one-process search, and the reference thesis's method of three `.dc` sweeps at 1 mV, 1 µV and 1 nV steps, then `op`, then `.ac`, each a separate ngspice run. In `build/bench/sweep_speed.txt` the thesis's method took 4.34 times as long (9.12 s against 2.10 s), and 3.1 to 5.9 times point by point. Both methods end within 6 µV of 1.65 V at the output, and their gains agree to 1 part in 10⁶.
+`make sweep-speed` (`bench/sweep_speed.tcl`) runs the first 20 points of the short sweep that the model can draw both ways, one run at a time: Vouch's one-process search, and the reference thesis's method of three `.dc` sweeps at 1 mV, 1 µV and 1 nV steps, then `op`, then `.ac`, each a separate ngspice run. In `build/bench/sweep_speed.txt` the thesis's method took 4.29 times as long (8.97 s against 2.09 s), and 3.2 to 4.9 times point by point. Both methods end within 6 µV of 1.65 V at the output, and their gains agree to 1 part in 10⁶.
 
 ## Layout
 
