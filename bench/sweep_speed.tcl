@@ -19,19 +19,14 @@ if {$out eq {}} {
 }
 
 set sweep [vouch::sweep::load $path]
-set template [vouch::sweep::template [dict get $sweep template]]
 set name [dict get $sweep template]
 set vdd $vouch::sweep::vdd
 set half [expr {$vdd / 2.0}]
 
-# The circuit lines both methods share
 proc circuit {point sized} {
-    global sweep template name vdd
-    set lines [list "* $name, point [dict get $point index], the reference thesis's method"]
-    lappend lines {*}[vouch::spice::corner_lines [dict get $sweep corner]] {.option itl1=200 itl2=100 itl4=10}
-    lappend lines {*}[${template}::subckt $name $sized device]
-    lappend lines {*}[${template}::bench $name $vdd [dict get $point vbdiff] [dict get $point id] [dict get $sweep load]]
-    return $lines
+    global sweep name
+    list "* $name, point [dict get $point index], the reference thesis's method" \
+        {*}[vouch::sweep::circuit $sweep $point $sized device]
 }
 
 proc timed {script} {

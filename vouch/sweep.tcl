@@ -234,6 +234,17 @@ proc vouch::sweep::vector {form role type value} {
     return "@n.xstage.$instance.n$type\[$value\]"
 }
 
+# The corner, the stage and its bench, without a title or a control section
+proc vouch::sweep::circuit {sweep point sized form} {
+    variable vdd
+    set name [dict get $sweep template]
+    set template [template $name]
+    set lines [vouch::spice::corner_lines [dict get $sweep corner]]
+    lappend lines {.option itl1=200 itl2=100 itl4=10}
+    lappend lines {*}[${template}::subckt $name $sized $form]
+    lappend lines {*}[${template}::bench $name $vdd [dict get $point vbdiff] [dict get $point id] [dict get $sweep load]]
+}
+
 proc vouch::sweep::deck {sweep point sized {form device}} {
     variable vdd
     variable coarse_step
@@ -242,12 +253,7 @@ proc vouch::sweep::deck {sweep point sized {form device}} {
     variable op_values
     variable ac_sweep
     set template [template [dict get $sweep template]]
-    set name [dict get $sweep template]
-
-    set lines [list "* $name, point [dict get $point index]"]
-    lappend lines {*}[vouch::spice::corner_lines [dict get $sweep corner]] {.option itl1=200 itl2=100 itl4=10}
-    lappend lines {*}[${template}::subckt $name $sized $form]
-    lappend lines {*}[${template}::bench $name $vdd [dict get $point vbdiff] [dict get $point id] [dict get $sweep load]]
+    set lines [list "* [dict get $sweep template], point [dict get $point index]" {*}[circuit $sweep $point $sized $form]]
 
     # The values the search updates live in the const plot, made before any analysis,
     # and each op's plot is destroyed after it is read.
@@ -318,7 +324,8 @@ proc vouch::sweep::bandwidth {frequencies magnitudes} {
 
 proc vouch::sweep::classify {message} {
     variable convergence
-    foreach {pattern reason} [list {out of model range} {out of model range} \
+    foreach {pattern reason} [list {^no bracket:} {no bracket} {^bias off:} {bias off} \
+        {out of model range} {out of model range} \
         $convergence {no convergence} \
         {unreadable value|no value printed|printed twice|no data|line [0-9]+|header|column|not a number} {unreadable output} \
         {no -3 dB point} {no bandwidth}] {
@@ -428,13 +435,7 @@ proc vouch::sweep::landed {worker point sized code result} {
         set outcome [list failed [classify $result] $result]
     } elseif {[catch {measure [dict get $state sweep] $point $sized $deck_path $result \
             [file join $worker ac.dat]} record]} {
-        set reason [classify $record]
-        if {[string match {no bracket*} $record]} {
-            set reason {no bracket}
-        } elseif {[string match {bias off*} $record]} {
-            set reason {bias off}
-        }
-        set outcome [list failed $reason $record]
+        set outcome [list failed [classify $record] $record]
     } else {
         set outcome [list ok $record]
     }
@@ -550,7 +551,7 @@ proc vouch::sweep::format_record {sweep record} {
     join $fields \t
 }
 
-proc vouch::sweep::failed_line {sweep point reason detail} {
+proc vouch::sweep::failed_line {point reason detail} {
     set inputs [list point [dict get $point index] vbdiff [format %g [dict get $point vbdiff]] \
         id [format %g [dict get $point id]]]
     dict for {role ic} [dict get $point ic] {
@@ -577,7 +578,7 @@ proc vouch::sweep::write {sweep folder points outcomes} {
             lappend results [format_record $sweep $record]
         } else {
             lassign $outcome status reason detail
-            lappend failed [failed_line $sweep $point $reason $detail]
+            lappend failed [failed_line $point $reason $detail]
         }
     }
     write_lines [file join $folder results.tsv] $results
