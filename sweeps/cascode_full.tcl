@@ -1,10 +1,9 @@
 # The reference thesis's cascode grid re-based on two points per decade, at tt
-# The I0 table starts at 1 um, so the thesis rule starts there too. VBDIFF ends at
-# 1 V, because M2's gate must stay within VDD of VSS.
+# VBDIFF ends at 1 V, because M2's gate must stay within VDD of VSS.
 template cascode_n
 roles {
-    m1 {type sg13_hv_nmos ic {0.003 300} length thesis lmin 1}
-    m2 {type sg13_hv_nmos ic {0.003 300} length thesis lmin 1}
+    m1 {type sg13_hv_nmos ic {0.003 300} length thesis}
+    m2 {type sg13_hv_nmos ic {0.003 300} length thesis}
 }
 id {0.1u 10u}
 vbdiff {0.01 1}

@@ -109,15 +109,20 @@ test i0-slope-falling-vgs {a VGS list that does not rise fails} -body {
     vouch::i0::slope_i0 {0 0.2 0.1 0.3} {1e-9 1e-8 1e-7 1e-6} 1.36 $ut27 10 3
 } -returnCodes error -result {VGS must rise along the curve}
 
-# The IC = 1 check on drawn curves: every listed length at 240 nA, and a check device
-# at 3 um whose own I0 is SCALE times lower, so the current the check asks for is IC = SCALE there
-proc drawn_check {scale {check_n 1.36} {at 3}} {
+# The IC = 1 check on drawn curves: every listed length and the unlisted one at 240 nA, and
+# a check device at AT um whose own I0 is SCALE times lower, so the current the check asks
+# for is IC = SCALE there
+proc drawn_checks {scale check_n at} {
     set ut $::ut27
     lassign [ekv_curve 1.36 240e-9 10 1 0.6 $ut] vgs
     set curves [dict create vgs $vgs]
-    foreach name [vouch::i0::device_names sg13_hv_nmos] length [vouch::kit::lengths sg13_hv_nmos] {
-        lassign [ekv_curve 1.36 240e-9 10 $length 0.6 $ut] - ids gm
-        dict set curves $name [dict create ids $ids gm $gm]
+    set names [vouch::i0::device_names sg13_hv_nmos]
+    set lengths [vouch::kit::lengths sg13_hv_nmos]
+    foreach name [concat $names U] length [concat $lengths $vouch::i0::unlisted_length] {
+        if {$name ne "U"} {
+            lassign [ekv_curve 1.36 240e-9 10 $length 0.6 $ut] - ids gm
+            dict set curves $name [dict create ids $ids gm $gm]
+        }
         if {$length == $at} {
             lassign [ekv_curve $check_n [expr {240e-9 / $scale}] 24 $length 0.6 $ut] - ids gm
         } else {
@@ -125,8 +130,11 @@ proc drawn_check {scale {check_n 1.36} {at 3}} {
         }
         dict set curves C$name [dict create ids $ids gm $gm]
     }
-    lassign [vouch::i0::reduce $curves sg13_hv_nmos {name tt process tt temp 27}] rows checks
-    lmap check $checks {
+    lindex [vouch::i0::reduce $curves sg13_hv_nmos {name tt process tt temp 27}] 1
+}
+
+proc drawn_check {scale {check_n 1.36} {at 3}} {
+    lmap check [drawn_checks $scale $check_n $at] {
         if {[dict get $check device] ne "24/$at"} continue
         list [dict get $check ic] [format %.3f [dict get $check ratio]] [dict get $check verdict]
     }
@@ -161,6 +169,18 @@ test i0-check-each-length {a check device at 10 um catches an error in that row 
     list [lindex [drawn_check 2.0 1.36 10] 0 2] [lindex [drawn_check 1.0 1.36 10] 0 2]
 } -result {MISS pass}
 
+test i0-check-minimum-length {a check device at the minimum length catches an error in that row alone} -body {
+    list [lindex [drawn_check 2.0 1.36 0.45] 0 2] [lindex [drawn_check 1.0 1.36 0.45] 0 2]
+} -result {MISS pass}
+
+test i0-check-unlisted {the check device at 0.6 um, between two rows, catches a device twice as strong} -body {
+    list [lindex [drawn_check 2.0 1.36 0.6] 0 2] [lindex [drawn_check 1.0 1.36 0.6] 0 2]
+} -result {MISS pass}
+
+test i0-check-devices {the check runs at every listed length and at one length between two rows} -body {
+    lsort -unique [lmap check [drawn_checks 1.0 1.36 3] {dict get $check device}]
+} -result {24/0.45 24/0.5 24/0.6 24/0.7 24/1 24/10 24/2 24/3 24/5}
+
 # A check device of larger n reads lower in weak inversion: 0.95 lies between n = 1.415 and 1.425
 test i0-weak-outside {the weak-inversion check just past 0.95} -body {
     lindex [drawn_check 1.0 1.425] 1 2
@@ -175,6 +195,12 @@ test i0-weak-inside {the weak-inversion check just inside 0.95} -body {
 set kit_folder [file join [tcltest::temporaryDirectory] i0_kit]
 set kit_corners [vouch::corners::pick [vouch::corners::read] {tt ss_hot_rcmax ff_cold_rcmax}]
 lassign [vouch::i0::extract_all $kit_folder $kit_corners [vouch::kit::types]] kit_rows kit_checks
+
+# The deck's name of the device at a listed length
+proc sweep_name {type length} {
+    set index [lsearch -exact -real [vouch::kit::lengths $type] $length]
+    lindex [vouch::i0::device_names $type] $index
+}
 
 proc kit_row {type corner length} {
     foreach row $::kit_rows {
@@ -197,7 +223,7 @@ test i0-kit-pmos-trend {hv PMOS I0 at ss and 125 C lies above tt, and tt above f
                 && [dict get [kit_row $type tt $length] i0] > [dict get [kit_row $type ff_cold_rcmax $length] i0]}
         }
     }
-} -result {{1 1 1 1 1} {1 1 1 1 1}}
+} -result {{1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1}}
 
 test i0-kit-checks {the IC = 1 and weak-inversion checks pass on the kit at three corners} -body {
     lsort -unique [lmap check $kit_checks {dict get $check verdict}]
@@ -206,7 +232,8 @@ test i0-kit-checks {the IC = 1 and weak-inversion checks pass on the kit at thre
 test i0-kit-slope {second calculation: I0 from the sqrt(ID) slope lies within 30 % of the extracted value, hv NMOS, tt, L = 3 um} -body {
     set curves [vouch::i0::sweep [file join $kit_folder slope] sg13_hv_nmos [lindex $kit_corners 0]]
     set row [kit_row sg13_hv_nmos tt 3]
-    set slope [vouch::i0::slope_i0 [dict get $curves vgs] [dict get $curves L3 ids] [dict get $row n] $ut27 10 3]
+    set slope [vouch::i0::slope_i0 [dict get $curves vgs] [dict get $curves [sweep_name sg13_hv_nmos 3] ids] \
+        [dict get $row n] $ut27 10 3]
     near $slope [dict get $row i0] 0.30
 } -result 1
 
@@ -230,14 +257,14 @@ proc swing_n {curves name row ut} {
 test i0-kit-swing-nmos {n of hv NMOS at tt, L = 3 um, against the subthreshold swing} -body {
     set curves [vouch::i0::sweep [file join $kit_folder swing_nmos] sg13_hv_nmos [lindex $kit_corners 0]]
     set row [kit_row sg13_hv_nmos tt 3]
-    set ratio [expr {[swing_n $curves L3 $row 0.025865] / [dict get $row n]}]
+    set ratio [expr {[swing_n $curves [sweep_name sg13_hv_nmos 3] $row 0.025865] / [dict get $row n]}]
     expr {$ratio >= 1.0 && $ratio < 1.02}
 } -result 1
 
 test i0-kit-swing-pmos-hot {n of hv PMOS at ss and 125 C, L = 10 um, against the subthreshold swing} -body {
     set curves [vouch::i0::sweep [file join $kit_folder swing_pmos] sg13_hv_pmos [lindex $kit_corners 1]]
     set row [kit_row sg13_hv_pmos ss_hot_rcmax 10]
-    set ratio [expr {[swing_n $curves L5 $row 0.034310] / [dict get $row n]}]
+    set ratio [expr {[swing_n $curves [sweep_name sg13_hv_pmos 10] $row 0.034310] / [dict get $row n]}]
     expr {$ratio >= 1.0 && $ratio < 1.02}
 } -result 1
 
@@ -282,20 +309,92 @@ test i0-planted-clean {the unpatched copy passes the check} -body {
     lindex [vouch_copy [file join [tcltest::temporaryDirectory] vouch_clean] {}] 0
 } -result 0
 
-test i0-planted-double {the copy with I0 doubled fails the IC = 1 check at every length} -body {
+test i0-planted-double {the copy with I0 doubled fails the IC = 1 check at every length, listed or not} -body {
     lassign [vouch_copy [file join [tcltest::temporaryDirectory] vouch_double] tests/faults/i0_double.patch] code text
-    set found [regexp -all -inline {sg13_hv_nmos 24/[0-9]+ at tt, IC = 1: ([0-9.]+)} $text]
-    set ratios [lmap {- ratio} $found {expr {abs($ratio - 0.5) < 0.02}}]
+    set found [regexp -all -inline {sg13_hv_nmos 24/([0-9.]+) at tt, IC = 1: ([0-9.]+)} $text]
+    set ratios [lmap {- length ratio} $found {expr {abs($ratio - 0.5) < 0.02 ? $length : "off"}}]
     list $code $ratios
-} -result {1 {1 1 1 1 1}}
+} -result {1 {0.45 0.5 0.7 1 2 3 5 10 0.6}}
 
 # Look-ups in the committed table
 
 set table [vouch::i0::load [vouch::i0::default_table]]
 
-test i0-table-rows {the committed table holds both types at five corners and five lengths} -body {
-    llength $table
-} -result 50
+# Interpolation against a direct extraction at 0.6 um, between the 0.5 and 0.7 um rows
+
+# I0 of one W = 10 um device at LENGTH, from its own sweep, written here apart from vouch::i0::deck
+proc direct_i0 {folder type corner length} {
+    set device "@n.xm.n$type"
+    set lines [list "* direct I0 extraction of $type at L = $length um" {*}[vouch::spice::corner_lines $corner] \
+        "VG g 0 0" "VD d 0 1.65" "XM d g 0 0 $type w=10u l=${length}u ng=1" .control \
+        "save $device\[ids\] $device\[gm\]" "dc VG 0 3.3 1m" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "wrdata direct.dat $device\[ids\] $device\[gm\]" .endc .end]
+    vouch::spice::run $folder direct [join $lines \n]\n
+    set data [vouch::spice::read_columns [file join $folder direct.dat] v-sweep [list "$device\[ids\]" "$device\[gm\]"]]
+    set found [vouch::i0::extract [dict get $data sweep] [dict get $data "$device\[ids\]"] \
+        [dict get $data "$device\[gm\]"] 10 $length [vouch::kit::thermal_voltage [dict get $corner temp]]]
+    dict get $found i0
+}
+
+set direct_06 [direct_i0 [file join $kit_folder direct] sg13_hv_nmos [lindex $kit_corners 0] 0.6]
+
+# I0 at each of LENGTHS from the committed table, looked up by a copy of Vouch with PATCH applied
+proc copied_i0 {folder patch lengths} {
+    file delete -force $folder
+    file mkdir $folder
+    file copy vouch $folder
+    if {$patch ne {}} {
+        exec patch -s -p1 -d $folder < $patch
+    }
+    set script [string map [list @folder@ [list $folder] @lengths@ [list $lengths]] {
+        lappend auto_path @folder@
+        package require vouch
+        set table [vouch::i0::load [vouch::i0::default_table]]
+        puts [lmap length @lengths@ {dict get [vouch::i0::at $table sg13_hv_nmos tt $length] i0}]
+    }]
+    exec tclsh << $script
+}
+
+test i0-interpolation-direct {I0 at 0.6 um from the table lies within 5 % of a direct extraction, and neither neighbouring row does} -body {
+    lmap length {0.6 0.5 0.7} {
+        near [dict get [vouch::i0::at $table sg13_hv_nmos tt $length] i0] $direct_06 0.05
+    }
+} -result {1 0 0}
+
+test i0-planted-nearer-row {a copy that returns the nearer row instead of interpolating misses the direct extraction by more than 5 %} -body {
+    set found [copied_i0 [file join [tcltest::temporaryDirectory] vouch_nearer] tests/faults/i0_nearer_row.patch 0.6]
+    near $found $direct_06 0.05
+} -result 0
+
+# Linear and log interpolation in L differ by about 1 % at 0.6 um, so the direct extraction
+# cannot tell them apart (design review T4); this case is a listed miss, and the next one
+# catches the same copy by the log-L arithmetic
+test i0-planted-linear-direct {a copy that interpolates linearly in L misses the direct extraction by more than 5 %} -body {
+    set found [copied_i0 [file join [tcltest::temporaryDirectory] vouch_linear] tests/faults/i0_linear_length.patch 0.6]
+    near $found $direct_06 0.05
+} -result 0
+
+test i0-planted-linear-formula {the same copy's I0 at 0.6 um is not the log-L interpolation of the 0.5 and 0.7 um rows} -body {
+    lassign [copied_i0 [file join [tcltest::temporaryDirectory] vouch_linear_formula] \
+        tests/faults/i0_linear_length.patch {0.5 0.7 0.6}] low high middle
+    set fraction [expr {log(0.6 / 0.5) / log(0.7 / 0.5)}]
+    near $middle [expr {$low + $fraction * ($high - $low)}] 1e-6
+} -result 0
+
+test i0-planted-clean-lookup {the unpatched copy's I0 at 0.6 um is the committed table's} -body {
+    set found [copied_i0 [file join [tcltest::temporaryDirectory] vouch_clean_lookup] {} 0.6]
+    near $found [dict get [vouch::i0::at [vouch::i0::load [vouch::i0::default_table]] sg13_hv_nmos tt 0.6] i0] 1e-12
+} -result 1
+
+test i0-table-rows {the committed table holds both types at five corners and eight lengths, from the minimum} -body {
+    list [llength $table] [lsort -unique -real [lmap row $table {
+        if {[dict get $row type] ne "sg13_hv_nmos"} continue
+        dict get $row length_um
+    }]] [lsort -unique -real [lmap row $table {
+        if {[dict get $row type] ne "sg13_hv_pmos"} continue
+        dict get $row length_um
+    }]]
+} -result {80 {0.45 0.5 0.7 1.0 2.0 3.0 5.0 10.0} {0.4 0.5 0.7 1.0 2.0 3.0 5.0 10.0}}
 
 test i0-at-listed-equal {a listed length returns exactly its row's n and I0} -body {
     foreach row $table {
@@ -335,13 +434,22 @@ test i0-at-end {a length a little past the last row, inside the tolerance, retur
     expr {[vouch::i0::at $table sg13_hv_nmos tt 10.000000001] eq [vouch::i0::at $table sg13_hv_nmos tt 10]}
 } -result 1
 
-test i0-at-below {a length under the table fails} -body {
-    vouch::i0::at $table sg13_hv_nmos tt 0.9
-} -returnCodes error -result {L = 0.9 um lies outside the I0 table of sg13_hv_nmos (1 to 10 um)}
+test i0-at-below {a length under the minimum fails} -body {
+    vouch::i0::at $table sg13_hv_nmos tt 0.3
+} -returnCodes error -result {L = 0.3 um lies outside the I0 table of sg13_hv_nmos (0.45 to 10 um)}
+
+test i0-at-below-pmos {a length just under the hv PMOS minimum fails, though hv NMOS has no row there either} -body {
+    vouch::i0::at $table sg13_hv_pmos tt 0.39
+} -returnCodes error -result {L = 0.39 um lies outside the I0 table of sg13_hv_pmos (0.4 to 10 um)}
+
+test i0-at-minimum {a look-up at each type's minimum length returns that row} -body {
+    list [format %.2f [expr {[dict get [vouch::i0::at $table sg13_hv_nmos tt 0.45] i0] * 1e9}]] \
+        [format %.2f [expr {[dict get [vouch::i0::at $table sg13_hv_pmos tt 0.4] i0] * 1e9}]]
+} -result {410.25 109.98}
 
 test i0-at-above {a length over the table fails} -body {
     vouch::i0::at $table sg13_hv_pmos tt 11
-} -returnCodes error -match glob -result {L = 11 um lies outside the I0 table*}
+} -returnCodes error -result {L = 11 um lies outside the I0 table of sg13_hv_pmos (0.4 to 10 um)}
 
 test i0-at-corner {a corner the table lacks fails} -body {
     vouch::i0::at $table sg13_hv_nmos ss_cold 3

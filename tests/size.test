@@ -138,9 +138,26 @@ test thesis-rule-just-past {a role that would settle at 10.01 um is out of model
     vouch::size::thesis_rule $id 1.0 0.45 10.0 0.3 falling_i0
 } -returnCodes error -match glob -result {out of model range: *}
 
-test size-thesis-table {the thesis rule starts at the minimum L, which the table does not hold yet} -body {
-    size type sg13_hv_nmos id 10n ic 1 length thesis
-} -returnCodes error -result {L = 0.45 um lies outside the I0 table of sg13_hv_nmos (1 to 10 um)}
+# The thesis rule on the committed table, which starts at each type's minimum length
+
+test size-thesis-minimum {a role wide enough at the minimum L keeps it and takes that row's I0} -body {
+    set sized [size type sg13_hv_pmos id 1u ic 1 length thesis]
+    set i0 [dict get [vouch::i0::at [vouch::size::table {}] sg13_hv_pmos tt 0.4 1] i0]
+    list [dict get $sized l] [near [dict get $sized w] [expr {1e-6 * 0.4 / $i0}] 1e-12]
+} -result {0.4 1}
+
+# 10 nA at IC = 1 needs W/L = 0.024 at 0.45 um, so W would be 0.011 um
+test size-thesis-settles {a role whose W falls under the minimum raises L until W is 0.3 um at that L's own I0} -body {
+    set sized [size type sg13_hv_nmos id 10n ic 1 length thesis]
+    set length [dict get $sized l]
+    set i0 [dict get [vouch::i0::at [vouch::size::table {}] sg13_hv_nmos tt $length] i0]
+    list [dict get $sized w] [expr {$length > 5 && $length < 10}] \
+        [near [expr {10e-9 * $length / ($i0 * 0.3)}] 1.0 1e-8] [near [dict get $sized ic] 1.0 1e-8]
+} -result {0.3 1 1 1}
+
+test size-thesis-out-of-range {a role that would need L over 10 um fails with out of model range} -body {
+    size type sg13_hv_nmos id 1n ic 1 length thesis
+} -returnCodes error -match glob -result {out of model range: W = * um at L = 10.0 um, under the minimum of 0.3 um}
 
 # Missing and garbled role fields
 

@@ -275,10 +275,12 @@ test sweep-short-bandwidth-hand {the second calculation's Rout and Cout, redone 
     near [expr {1 / (2 * acos(-1) * $rout * $cout)}] [dict get $row hand_bw_hz] 1e-4
 } -result 1
 
-# The kit device's own m against whole fingers, at a point of the short sweep where M2 has two
+# The kit device's own m against whole fingers, at the short sweep's first point taken
+# to 10 uA, where each role needs four fingers of at most 10 um
 test sweep-device-form {a role drawn as m = N gives the same op and gain as N finger instances} -body {
     set sweep [vouch::sweep::load sweeps/cascode_short.tcl]
     set point [lindex [vouch::sweep::points $sweep] 0]
+    dict set point id 1e-5
     set sized [vouch::sweep::size_point $sweep $point {}]
     set values {}
     foreach form {device fingers} {
@@ -295,7 +297,7 @@ test sweep-device-form {a role drawn as m = N gives the same op and gain as N fi
         [near [dict get $device m2_ids] [expr {$count * [dict get $fingers m2_ids]}] 1e-6] \
         [near [dict get $device m2_gds] [expr {$count * [dict get $fingers m2_gds]}] 1e-6] \
         [near [dict get $device gain] [dict get $fingers gain] 1e-6]
-} -result {2 2 1 1 1 1}
+} -result {4 4 1 1 1 1}
 
 test sweep-pmos {the PMOS template ranks points that pass the hand-gain check} -body {
     lassign [sweep_command tests/cases/sweep_pmos.tcl [file join $sweep_root pmos] -j 2] code text

@@ -8,9 +8,11 @@ namespace eval vouch::i0 {
     variable vdd 3.3
     variable step 1e-3
 
-    # The IC = 1 check: a device of another width at every listed length, and its window
+    # The IC = 1 check: a device of another width at every listed length and at one
+    # length between two rows, sized with I0 and n interpolated there, and its window
     variable check_width 24
     variable check_fingers 3
+    variable unlisted_length 0.6
     variable check_tolerance 0.10
     variable weak_ic 0.01
     variable weak_least 0.95
@@ -120,13 +122,15 @@ proc vouch::i0::check_curve {vgs ids gm} {
 
 # The kit sweep
 
-# Device names in the deck: L1, L2, ... for the listed lengths, and CL1, CL2, ... for their check devices
+# Device names in the deck: L1, L2, ... for the listed lengths, CL1, CL2, ... for their
+# check devices, and CU for the check device at the unlisted length
 proc vouch::i0::deck {type corner} {
     variable sweep_width
     variable vdd
     variable step
     variable check_width
     variable check_fingers
+    variable unlisted_length
     set polarity [dict get [vouch::kit::device $type] polarity]
     set lines [list "* I0 sweep of $type at corner [dict get $corner name]"]
     lappend lines {*}[vouch::spice::corner_lines $corner] {.option itl1=200 itl2=100}
@@ -144,6 +148,7 @@ proc vouch::i0::deck {type corner} {
         lappend lines "X$name $terminals $type w=${sweep_width}u l=${length}u ng=1" \
             "XC$name $terminals $type w=${check_width}u l=${length}u ng=$check_fingers"
     }
+    lappend lines "XCU $terminals $type w=${check_width}u l=${unlisted_length}u ng=$check_fingers"
     lappend lines .control "save [columns $type]" "dc VG 0 $vdd $step" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "wrdata sweep.dat [columns $type]" .endc .end
@@ -163,13 +168,16 @@ proc vouch::i0::vector {type device value} {
     return "@n.x[string tolower $device].n$type\[$value\]"
 }
 
+# Every device of the deck: each listed length's sweep and check devices, then CU
+proc vouch::i0::deck_devices {type} {
+    concat {*}[lmap name [device_names $type] {list $name C$name}] CU
+}
+
 proc vouch::i0::columns {type} {
     set result {}
-    foreach name [device_names $type] {
-        foreach device [list $name C$name] {
-            foreach value {ids gm} {
-                lappend result [vector $type $device $value]
-            }
+    foreach device [deck_devices $type] {
+        foreach value {ids gm} {
+            lappend result [vector $type $device $value]
         }
     }
     return $result
@@ -187,56 +195,69 @@ proc vouch::i0::sweep {folder type corner} {
         error "$folder: the sweep has [llength [dict get $data sweep]] points, not $points"
     }
     set curves [dict create vgs [dict get $data sweep]]
-    foreach name [device_names $type] {
-        foreach device [list $name C$name] {
-            foreach value {ids gm} {
-                dict set curves $device $value [dict get $data [vector $type $device $value]]
-            }
+    foreach device [deck_devices $type] {
+        foreach value {ids gm} {
+            dict set curves $device $value [dict get $data [vector $type $device $value]]
         }
     }
     return $curves
 }
 
 # Rows of the table and of the check for one type at one corner, from its curves.
-# Each check device is sized to IC = 1 and 0.01 with its length's I0 and n, and
+# Each check device is sized to IC = 1 and 0.01 with its length's I0 and n, the one at
+# the unlisted length with I0 and n interpolated between the rows around it, and
 # gm n UT/ID is read on its own curve at that current.
 proc vouch::i0::reduce {curves type corner} {
     variable sweep_width
+    variable unlisted_length
+    set name [dict get $corner name]
+    set ut [vouch::kit::thermal_voltage [dict get $corner temp]]
+    set vgs [dict get $curves vgs]
+    set rows {}
+    set checks {}
+    set table {}
+    foreach device [device_names $type] length [vouch::kit::lengths $type] {
+        set curve [dict get $curves $device]
+        if {[catch {extract $vgs [dict get $curve ids] [dict get $curve gm] $sweep_width $length $ut} found]} {
+            error "$type at $name, L = $length um: $found"
+        }
+        lappend rows [dict merge [dict create type $type corner $name \
+            process [dict get $corner process] temp [dict get $corner temp] length $length] $found]
+        lappend table [dict create type $type corner $name length_um $length \
+            n [dict get $found n] i0_na [expr {[dict get $found i0] * 1e9}]]
+        lappend checks {*}[check_device [dict get $curves C$device] $type $name $length \
+            [dict get $found n] [dict get $found i0] $ut]
+    }
+    set values [at $table $type $name $unlisted_length]
+    lappend checks {*}[check_device [dict get $curves CU] $type $name $unlisted_length \
+        [dict get $values n] [dict get $values i0] $ut]
+    return [list $rows $checks]
+}
+
+# The two check rows of one check device of LENGTH sized with N and I0
+proc vouch::i0::check_device {curve type corner length n i0 ut} {
     variable check_width
     variable check_tolerance
     variable ic1_ratio
     variable weak_ic
     variable weak_least
-    set ut [vouch::kit::thermal_voltage [dict get $corner temp]]
-    set vgs [dict get $curves vgs]
-    set rows {}
     set checks {}
-    foreach name [device_names $type] length [vouch::kit::lengths $type] {
-        set curve [dict get $curves $name]
-        if {[catch {extract $vgs [dict get $curve ids] [dict get $curve gm] $sweep_width $length $ut} found]} {
-            error "$type at [dict get $corner name], L = $length um: $found"
+    foreach ic [list 1.0 $weak_ic] {
+        set current [expr {$ic * $i0 * $check_width / $length}]
+        set ratio [ratio_at [dict get $curve ids] [dict get $curve gm] $n $ut $current]
+        if {$ic == 1.0} {
+            set least [expr {$ic1_ratio * (1 - $check_tolerance)}]
+            set most [expr {$ic1_ratio * (1 + $check_tolerance)}]
+        } else {
+            set least $weak_least
+            set most {}
         }
-        lappend rows [dict merge [dict create type $type corner [dict get $corner name] \
-            process [dict get $corner process] temp [dict get $corner temp] length $length] $found]
-
-        set check [dict get $curves C$name]
-        foreach ic [list 1.0 $weak_ic] {
-            set current [expr {$ic * [dict get $found i0] * $check_width / $length}]
-            set ratio [ratio_at [dict get $check ids] [dict get $check gm] [dict get $found n] $ut $current]
-            if {$ic == 1.0} {
-                set least [expr {$ic1_ratio * (1 - $check_tolerance)}]
-                set most [expr {$ic1_ratio * (1 + $check_tolerance)}]
-            } else {
-                set least $weak_least
-                set most {}
-            }
-            set pass [expr {$ratio >= $least && ($most eq {} || $ratio <= $most)}]
-            lappend checks [dict create type $type corner [dict get $corner name] \
-                device "$check_width/$length" ic $ic id $current ratio $ratio \
-                least $least most $most verdict [expr {$pass ? "pass" : "MISS"}]]
-        }
+        set pass [expr {$ratio >= $least && ($most eq {} || $ratio <= $most)}]
+        lappend checks [dict create type $type corner $corner \
+            device "$check_width/$length" ic $ic id $current ratio $ratio \
+            least $least most $most verdict [expr {$pass ? "pass" : "MISS"}]]
     }
-    return [list $rows $checks]
+    return $checks
 }
 
 # Every type at every corner; corners that share a process and temperature share one run
@@ -277,6 +298,7 @@ proc vouch::i0::format_check {check} {
 }
 
 proc vouch::i0::write_tables {folder rows checks} {
+    variable unlisted_length
     variable header
     variable columns
     variable check_columns
@@ -289,7 +311,7 @@ proc vouch::i0::write_tables {folder rows checks} {
     }
     close $channel
     set channel [open [file join $folder i0_check.tsv] w]
-    puts $channel "# Generated by bin/vouch i0: gm n UT/ID of a 24 um wide device at each listed length, sized with that length's I0 and n."
+    puts $channel "# Generated by bin/vouch i0: gm n UT/ID of a 24 um wide device at each listed length, sized with that length's I0 and n, and at $unlisted_length um with I0 and n interpolated in log L."
     puts $channel [join $check_columns \t]
     foreach check $checks {
         puts $channel [format_check $check]

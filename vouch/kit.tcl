@@ -10,8 +10,8 @@ namespace eval vouch::kit {
         sg13_hv_pmos {polarity p lmin 0.4 lmax 10.0 wmin 0.3 wmax 10.0}
     }
 
-    # The shared list of lengths: the I0 table and the leaf fingers, in um
-    variable lengths {1 2 3 5 10}
+    # The shared list of lengths after each type's minimum: the I0 table and the leaf fingers, in um
+    variable lengths {0.5 0.7 1 2 3 5 10}
 }
 
 proc vouch::kit::types {} {
@@ -29,8 +29,7 @@ proc vouch::kit::device {type} {
 
 proc vouch::kit::lengths {type} {
     variable lengths
-    device $type
-    return $lengths
+    list [dict get [device $type] lmin] {*}$lengths
 }
 
 proc vouch::kit::thermal_voltage {celsius} {
