@@ -56,10 +56,15 @@ sweep:
 	@mkdir -p build/sweep
 	tclsh bin/vouch sweep sweeps/cascode_short.tcl | tee build/sweep/cascode_short.txt
 
-# The full cascode grid, outside CI
+# The cascode study, outside CI: the full grid on hv NMOS and hv PMOS, the fixed runs at
+# VBDIFF = 0 V, the speed bench on the full grid's first 200 points, and the study report
+STUDY_SWEEPS := cascode_full cascode_full_p cascode_zero cascode_zero_p
+
 sweep-full:
-	@mkdir -p build/sweep
-	tclsh bin/vouch sweep sweeps/cascode_full.tcl | tee build/sweep/cascode_full.txt
+	@mkdir -p build/sweep build/bench
+	@for name in $(STUDY_SWEEPS); do tclsh bin/vouch sweep sweeps/$$name.tcl | tee build/sweep/$$name.txt || exit 1; done
+	tclsh bench/sweep_speed.tcl sweeps/cascode_full.tcl 200 build/bench/sweep_speed_full | tee build/bench/sweep_speed_full.txt
+	tclsh studies/cascode/study.tcl
 
 # Vouch's bias search against the reference thesis's method on 20 points, outside CI
 sweep-speed:

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Speed of Vouch's one-process bias search against the reference thesis's method, on the
-# first 20 points of the short sweep that the model can draw, one ngspice run at a time.
+# first COUNT points of a sweep (by default 20 of the short sweep) that the model can draw
+# and that Vouch's search measures, one ngspice run at a time. Points left out are counted
+# by reason; a failure of the thesis's method on a point that Vouch measures fails the bench.
 # usage: tclsh bench/sweep_speed.tcl [SWEEP_FILE] [COUNT] [OUT]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -89,14 +91,20 @@ if {$name ne "cascode_n"} {
 puts [format "%-6s %10s %10s %7s %14s %14s %10s" point vouch_s thesis_s ratio vouch_err_uv thesis_err_uv gain_ratio]
 set totals {0.0 0.0}
 set done 0
+set left_out {}
 foreach point [vouch::sweep::points $sweep] {
     if {$done == $count} {
         break
     }
     if {[catch {vouch::sweep::size_point $sweep $point {}} sized]} {
+        dict incr left_out [vouch::sweep::classify $sized]
         continue
     }
-    lassign [timed {vouch_method [file join $out vouch] $point $sized}] vouch_time vouch_result
+    if {[catch {timed {vouch_method [file join $out vouch] $point $sized}} timing]} {
+        dict incr left_out [vouch::sweep::classify $timing]
+        continue
+    }
+    lassign $timing vouch_time vouch_result
     lassign [timed {thesis_method [file join $out thesis] $point $sized}] thesis_time thesis_result
     lassign $vouch_result vouch_vout vouch_gain
     lassign $thesis_result thesis_vout thesis_gain
@@ -107,6 +115,13 @@ foreach point [vouch::sweep::points $sweep] {
     lset totals 1 [expr {[lindex $totals 1] + $thesis_time}]
     incr done
 }
+if {$done < $count} {
+    puts stderr "the sweep has only $done points that both methods can run, not $count"
+    exit 1
+}
 lassign $totals vouch_total thesis_total
+dict for {reason number} $left_out {
+    puts "# left out: $number $reason"
+}
 puts [format "# %d points: Vouch %.2f s, the thesis's method %.2f s, ratio %.2f" $done $vouch_total $thesis_total \
     [expr {$thesis_total / $vouch_total}]]

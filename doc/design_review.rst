@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (R1 to R9) and the cases of the second review of the plan (S1 to S3). Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
+This table follows the findings of the plan's design review (R1 to R9), the cases of the second review of the plan (S1 to S3) and, so far, T4 of the third review; T1, T2, T3 and T5 join the table with the parts they concern. Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ This table follows the findings of the plan's design review (R1 to R9) and the c
      - With L ≤ 10 µm and W ≥ 0.3 µm, 17 of the 20 rows of the reference thesis's Table 3.1 cannot be drawn, and an exponential VBDIFF range never reaches 0 V.
      - medium
      - The cascode study says which tables it compares, compares Table 3.1 at ID ≥ 3.16 µA and adds one run at VBDIFF = 0 V.
-     - The cascode study report. Part: the cascode study, held by ``vouch:full_grid``. The sweep engine already fails the points the model cannot draw with ``out of model range`` and counts them (``make sweep-full``, ``tests/sweep.test`` sweep-out-of-range).
+     - The cascode study report ``doc/cascode_study.md``, written by ``studies/cascode/study.tcl`` as the last step of ``make sweep-full`` from the full grid on hv NMOS and hv PMOS and the two fixed runs at VBDIFF = 0 V (``sweeps/cascode_zero.tcl``, ``sweeps/cascode_zero_p.tcl``). It counts the failures by reason, names each thesis row that has no counterpart with the role the model cannot draw, and takes Table 3.1's verdict from the ranking at ID ≥ 3.16 µA. Its readers and ranking are tested in ``tests/study.test``, and the sweep engine fails a point the model cannot draw with ``out of model range`` (``tests/sweep.test`` sweep-out-of-range).
    * - S1
      - Hot fast silicon is tried only in the crossing study, with the shortest bench. The probe gives a 20/2 hv PMOS at 500 nA a VSG of 0.459 V at ff and 125 °C, against 0.557 V at ss and 125 °C, which leaves about 60 mV for the two devices of the 0.4 V PMOS cascode load, under the 50 mV each that the headroom rule asks.
      - high
@@ -66,9 +66,14 @@ This table follows the findings of the plan's design review (R1 to R9) and the c
      - The I0 table starts at 1 µm, yet the thesis's rule sizes from 0.45 µm (NMOS) and 0.4 µm (PMOS). The probe gives hv NMOS I0 of 410 nA at 0.45 µm, 371 nA at 0.5 µm and 302 nA at 0.7 µm against 280 nA at 1 µm, so a held or extrapolated value is wrong by up to 46 %.
      - high
      - Extract I0 also at each type's minimum L and at 0.5 and 0.7 µm, fail any look-up outside the table, and run the IC = 1 check at minimum L and at an unlisted length.
-     - ``./run.sh sweep`` in ``studies/review`` for the device figures. Part: Vouch core, held by ``vouch:i0:short_lengths``.
+     - ``make i0`` extracts both types at their minimum L, 0.5 and 0.7 µm as well as 1 to 10 µm at the five corners (``vouch/data/i0.tsv``: hv NMOS at tt gives 410, 371 and 302 nA, as the probe did), and runs the IC = 1 check at every listed length and at 0.6 µm with interpolated I0 and n. In ``tests/i0.test``: i0-table-rows, i0-at-minimum, i0-at-below, i0-at-below-pmos and i0-at-above for the look-ups, i0-check-minimum-length and i0-check-unlisted for the check on drawn curves, i0-planted-double for a doubled I0 at all nine check lengths. In ``tests/size.test``: size-thesis-minimum, size-thesis-settles and size-thesis-out-of-range for the thesis rule from the minimum length.
    * - S3
      - Nothing ranks by noise, and the fixed 30 % margin under the 2 µA supply row keeps a quieter design out. Scaling the 24/3 input device and its 125 nA by 1.4 lowers its white input-referred density from 58.8 to 49.7 nV/√Hz (0.845, which is 1/√1.4).
      - high
      - Input-referred noise becomes a figure and a rank key of Vouch, the current margin covers only corner and mismatch spread below 2 µA, and the quietest sizing that meets every binding row is chosen.
      - ``./run.sh noise`` in ``studies/review`` for the device figures. Part: sizing, held by ``vouch:sizing:noise``.
+   * - T4
+     - The ±10 % window of the IC = 1 check accepts I0 from 0.69 to 1.44 times the true value, so it cannot see a wrong interpolation between two rows.
+     - medium
+     - Test the interpolation on I0 itself at 0.6 µm against a direct extraction, within 5 %, where both neighbouring rows are 7 to 14 % off.
+     - ``tests/i0.test`` i0-interpolation-direct: the direct extraction of hv NMOS at tt gives 325.1 nA, the table 333.9 nA (2.7 % off), and the 0.5 and 0.7 µm rows are 14.2 % and 7.0 % off. i0-planted-nearer-row applies ``tests/faults/i0_nearer_row.patch`` and fails the 5 % window. A copy that interpolates linearly in L (``tests/faults/i0_linear_length.patch``) is 3.6 % off and passes the window; that case, i0-planted-linear-direct, is a listed miss in ``tests/known_misses``, and i0-planted-linear-formula catches the same copy by the log-L arithmetic.

@@ -31,7 +31,7 @@ proc thesis_size {id_ua ic} {
 }
 
 proc thesis_rows {} {
-    set channel [open tests/fixtures/thesis_tables.tsv]
+    set channel [open studies/cascode/thesis_tables.tsv]
     set lines [split [string trim [read $channel]] \n]
     close $channel
     lmap line [lrange $lines 2 end] {split $line \t}

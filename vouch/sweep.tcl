@@ -634,6 +634,18 @@ proc vouch::sweep::write {sweep folder points outcomes} {
     list $ranked $misses
 }
 
+# The run record: what ran, how long it took and its failures by reason, as KEY<TAB>VALUE lines
+proc vouch::sweep::write_run {folder record failures} {
+    set lines [list "# Written by bin/vouch sweep: the run that made the files beside it"]
+    dict for {key value} $record {
+        lappend lines "$key\t$value"
+    }
+    dict for {reason number} $failures {
+        lappend lines "failed:$reason\t$number"
+    }
+    write_lines [file join $folder run.txt] $lines
+}
+
 proc vouch::sweep::write_lines {path lines} {
     set channel [open $path w]
     foreach line $lines {

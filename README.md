@@ -2,7 +2,7 @@
 
 Vouch sizes weak- and moderate-inversion amplifiers on IHP SG13G2 from the inversion coefficient, IC = ID·L/(I0·W). We prove it on one real block, the baseband gain amplifier of a wake-up receiver (`baseband_amp`), which runs from 3.3 V on the kit's thick-oxide devices sg13_hv_nmos and sg13_hv_pmos and must add as little noise as we can reach.
 
-So far the repository holds the sizing tool (I0 and n extracted from the kit, W and L from IC, the grid, and the sweep engine with the reference thesis's cascode experiment) and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The amplifier itself is not written yet.
+So far the repository holds the sizing tool (I0 and n extracted from the kit from each type's minimum length, W and L from IC, the grid, and the sweep engine with the reference thesis's cascode experiment and its study against the thesis's tables) and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The amplifier itself is not written yet.
 
 ## Two commands on a fresh machine
 
@@ -40,21 +40,27 @@ Every simulation runs in a run folder of its own beside a copy of the kit's `.sp
 
 ### I0 and n
 
-For each type and corner, one deck sweeps a W = 10 µm device of every listed length (1, 2, 3, 5 and 10 µm) from VGS = 0 to 3.3 V in 1 mV steps, at VDS = 1.65 V with source and bulk tied. The PMOS deck sweeps VSG the same way from VDD. n comes from the peak gm/ID, taken only where ID is at least 100 times the current at VGS = 0, because at 125 °C the leakage bends the curve. I0 is ID·L/W where gm·n·UT/ID falls to 1/(0.5 + √1.25) = 0.618, which is IC = 1 in the EKV interpolation. The rcmax and rcmin corners share one run, because the passives do not enter and the MOS process and temperature are the same.
+For each type and corner, one deck sweeps a W = 10 µm device of every listed length (the type's minimum, 0.45 µm for hv NMOS and 0.4 µm for hv PMOS, then 0.5, 0.7, 1, 2, 3, 5 and 10 µm) from VGS = 0 to 3.3 V in 1 mV steps, at VDS = 1.65 V with source and bulk tied. The PMOS deck sweeps VSG the same way from VDD. n comes from the peak gm/ID, taken only where ID is at least 100 times the current at VGS = 0, because at 125 °C the leakage bends the curve. I0 is ID·L/W where gm·n·UT/ID falls to 1/(0.5 + √1.25) = 0.618, which is IC = 1 in the EKV interpolation. The rcmax and rcmin corners share one run, because the passives do not enter and the MOS process and temperature are the same.
 
-These are the figures of `make i0` (`build/vouch/i0.txt`), which the committed copy `vouch/data/i0.tsv` holds too. The full table with its checks took 4.2 s here.
+These are the figures of `make i0` (`build/vouch/i0.txt`), which the committed copy `vouch/data/i0.tsv` holds too. The full table with its checks, 80 rows and 180 checks, took 5.8 s here.
 
 | L (µm) | NMOS n, tt | NMOS I0, tt (nA) | PMOS n, tt | PMOS I0, tt (nA) |
 |---|---|---|---|---|
+| 0.4 | | | 1.481 | 110.0 |
+| 0.45 | 1.374 | 410.3 | | |
+| 0.5 | 1.354 | 371.2 | 1.509 | 114.8 |
+| 0.7 | 1.318 | 302.4 | 1.529 | 119.1 |
 | 1 | 1.338 | 280.2 | 1.538 | 119.1 |
 | 2 | 1.359 | 251.6 | 1.542 | 114.1 |
 | 3 | 1.366 | 239.9 | 1.541 | 111.3 |
 | 5 | 1.371 | 229.7 | 1.541 | 108.6 |
 | 10 | 1.375 | 221.4 | 1.540 | 106.4 |
 
-At L = 3 µm, I0 is 352.4 nA (NMOS) and 152.0 nA (PMOS) at ss and 125 °C, and 158.1 nA and 83.8 nA at ff and −40 °C. The hv PMOS at ss and 125 °C leaks 3 to 41 pA at VSG = 0 and still gives n = 1.64.
+hv NMOS I0 rises by 71 % from 3 µm down to 0.45 µm, so the short lengths are extracted and never extrapolated; hv PMOS I0 peaks near 0.7 to 1 µm and falls again towards 0.4 µm. At L = 3 µm, I0 is 352.4 nA (NMOS) and 152.0 nA (PMOS) at ss and 125 °C, and 158.1 nA and 83.8 nA at ff and −40 °C. The hv PMOS at ss and 125 °C leaks 3 to 41 pA at VSG = 0 and still gives n = 1.64.
 
-The IC = 1 check sizes a 24 µm wide device (three fingers of 8 µm) at each listed length to IC = 1 with that length's I0 and n, and reads gm·n·UT/ID on its own transfer curve at that current. It must lie within ±10 % of 0.618, where a 2× error in I0 reads about 0.50 or 0.73. The same device at IC = 0.01 must read at least 0.95, which only confirms weak inversion. The check shares the length with its row, so it tests the W scaling and the arithmetic of each row, and it accepts I0 errors from 0.69 to 1.44 times. In `make i0` the IC = 1 figures lie from 0.617 to 0.621 and the IC = 0.01 figures from 0.997 to 1.000 for both types at all five corners and five lengths. A miss fails `bin/vouch i0` after the tables are printed.
+The IC = 1 check sizes a 24 µm wide device (three fingers of 8 µm) at each listed length, the minimum among them, to IC = 1 with that length's I0 and n, and reads gm·n·UT/ID on its own transfer curve at that current. One more check device sits at 0.6 µm, a length between two rows, sized with I0 and n interpolated there. It must lie within ±10 % of 0.618, where a 2× error in I0 reads about 0.50 or 0.73. The same device at IC = 0.01 must read at least 0.95, which only confirms weak inversion. The check shares the length with its row, so it tests the W scaling and the arithmetic of each row, and it accepts I0 errors from 0.69 to 1.44 times. In `make i0` (`build/vouch/i0.txt`) the IC = 1 figures lie from 0.617 to 0.626 for both types at all five corners and nine lengths, and the IC = 0.01 figures from 0.995 to 1.006. A miss fails `bin/vouch i0` after the tables are printed.
+
+A look-up between two listed lengths interpolates I0 and n in log L, a listed length returns its row, and a length outside the table (under the type's minimum or over 10 µm) is an error. The ±10 % window cannot see a wrong interpolation, so the interpolation has its own test (i0-interpolation-direct): a direct extraction of hv NMOS at 0.6 µm and tt, from a deck that the test writes itself, gives 325.1 nA, and the table gives 333.9 nA there (2.7 % off, within the 5 % the test allows), while the neighbouring rows at 0.5 and 0.7 µm are 14.2 % and 7.0 % off. A copy that returns the nearer row fails it. A copy that interpolates linearly in L is 3.6 % off and passes it, a listed miss in `tests/known_misses`; the arithmetic test of log-L interpolation catches that copy.
 
 As a second calculation, the steepest slope of √ID in strong inversion gives I0 = 4n²UT²(d√ID/dVGS)²·L/W. For hv NMOS at tt and L = 3 µm it gives 287 nA against the extracted 240 nA (`tests/i0.test`, test i0-kit-slope, which allows 30 %). It reads high because n falls towards strong inversion while the formula takes the weak-inversion n.
 
@@ -69,9 +75,9 @@ W = 25.000 um  L = 3.000 um  fingers = 5 x 5.000 um
 IC = 0.06252 after rounding  I0 = 239.92 nA  n = 1.3656
 ```
 
-The length rule `thesis` is the reference thesis's: start at the minimum L and, where W would fall under the minimum W, stretch L until W comes back to it, taking I0 at each new L interpolated in log L. With the table starting at 1 µm it stops at the minimum length with an error until the short lengths are extracted (pending row `vouch:i0:short_lengths`), so the cascode sweeps start the rule at 1 µm with `lmin 1` (`-lmin 1` for `vouch size`). A size outside the model's range (L from 0.45 µm for NMOS and 0.4 µm for PMOS up to 10 µm, 0.3 to 10 µm per finger) fails with `out of model range` and is never clamped. A W under 0.71 of the given finger width fails too, because one finger would put the IC more than √2 off its target.
+The length rule `thesis` is the reference thesis's: start at the type's minimum L and, where W would fall under the minimum W, stretch L until W comes back to it, taking I0 at each new L interpolated in log L. A role that would need more than 10 µm fails with `out of model range`. `lmin` (`-lmin` for `vouch size`) starts the rule at a longer length. A size outside the model's range (L from 0.45 µm for NMOS and 0.4 µm for PMOS up to 10 µm, 0.3 to 10 µm per finger) fails with `out of model range` and is never clamped. A W under 0.71 of the given finger width fails too, because one finger would put the IC more than √2 off its target.
 
-The reference thesis's own arithmetic (Appendix B, its constants and its n of 1.6, 1.45 and 1.3 by IC, minimum W 3 µm and L 0.9 µm) run through the same rule reproduces all 244 W/L pairs of the 122 rows of its Tables 3.1 to 3.7 to the printed 0.1 µm (`tests/thesis.test`). `tests/take_thesis_tables.tcl` copied the rows from the reference text into `tests/fixtures/thesis_tables.tsv`.
+The reference thesis's own arithmetic (Appendix B, its constants and its n of 1.6, 1.45 and 1.3 by IC, minimum W 3 µm and L 0.9 µm) run through the same rule reproduces all 244 W/L pairs of the 122 rows of its Tables 3.1 to 3.7 to the printed 0.1 µm (`tests/thesis.test`). `studies/cascode/take_thesis_tables.tcl` copied the rows, with their gain, bandwidth, GBW and GBW/ID, from the reference text into `studies/cascode/thesis_tables.tsv`.
 
 ### The cascode sweep
 
@@ -80,8 +86,8 @@ The sweep engine rebuilds the reference thesis's cascode experiment (its Figure 
 ```
 template cascode_n
 roles {
-    m1 {type sg13_hv_nmos ic {0.3 30} length thesis lmin 1}
-    m2 {type sg13_hv_nmos ic {0.3 300} length thesis lmin 1}
+    m1 {type sg13_hv_nmos ic {0.3 30} length thesis}
+    m2 {type sg13_hv_nmos ic {0.3 300} length thesis}
 }
 id 1u
 vbdiff {0.3 1}
@@ -111,9 +117,15 @@ A role is simulated as one kit device with the kit's own m set to its finger cou
 
 Every ranked point is checked against the reference thesis's equation 2.11 with the op values (gs2 is gmb2, GL is 0 for the ideal source). A hand gain more than 10 % off the `.ac` gain is reported and fails the command. The bandwidth has a second calculation, 1/(2π·Rout·Cout) with Rout from equation 2.11's denominator and Cout = cdd + cjd + cgdol of M2. It lies within 1.5 times of the `.ac` bandwidth at the short sweep's first point (test sweep-short-bandwidth). It is a single-pole estimate, and in the full run it misses by more than 1.5 times at 109 of the 1,370 points with a gain of at least 1,000, mostly where M1 sits at the edge of saturation.
 
-`make` runs the short sweep and prints its ranked table. In `build/sweep/cascode_short.txt` the 70 points gave 60 results and 10 failures (out of model range, all at M2's IC of 300), and the best gain is 2.10·10⁴ at VBDIFF = 0.95 V with both devices at IC = 0.3. `make sweep-full` runs `sweeps/cascode_full.tcl`: the reference thesis's ranges re-based on two points per decade (IC 0.003 to 300 for both roles, ID 0.1 to 10 µA, VBDIFF 0.01 to 1 V), 3,025 points. Here it took 52.0 s on 8 workers. 2,142 points ran and 883 failed (590 out of model range, 293 with no −3 dB point below 10 GHz, where M1 sits in triode and the gain stays near 2). All 2,142 lie within 10 % of equation 2.11. The comparison with the thesis's tables is the cascode study's (pending row `vouch:full_grid`).
+`make` runs the short sweep and prints its ranked table. In `build/sweep/cascode_short.txt` the 70 points gave 60 results and 10 failures (out of model range, all at M2's IC of 300), and the best gain is 9,146 at VBDIFF = 0.95 V with M1 at IC = 0.3 (3.66/0.45 µm) and M2 at IC = 95 (0.3/6.45 µm).
 
-`make sweep-speed` (`bench/sweep_speed.tcl`) runs the first 20 points of the short sweep that the model can draw both ways, one run at a time: Vouch's one-process search, and the reference thesis's method of three `.dc` sweeps at 1 mV, 1 µV and 1 nV steps, then `op`, then `.ac`, each a separate ngspice run. In `build/bench/sweep_speed.txt` the thesis's method took 4.29 times as long (8.97 s against 2.09 s), and 3.2 to 4.9 times point by point. Both methods end within 6 µV of 1.65 V at the output, and their gains agree to 1 part in 10⁶.
+### The cascode study
+
+`make sweep-full` reruns the reference thesis's Chapter 3 experiment and writes the study `doc/cascode_study.md` with `studies/cascode/study.tcl`. It runs four sweeps, all at tt with the thesis's length rule from each type's minimum L: `sweeps/cascode_full.tcl` (hv NMOS) and `sweeps/cascode_full_p.tcl` (hv PMOS) on the thesis's ranges re-based on two points per decade (IC 0.003 to 300 for both roles, ID 0.1 to 10 µA, VBDIFF 0.01 to 1 V, 3,025 points each), and `sweeps/cascode_zero.tcl` and `sweeps/cascode_zero_p.tcl` at a fixed VBDIFF = 0 V for Table 3.2 (605 points each). Each sweep writes a run record `run.txt` beside its results: the sweep file, the counts, the failures by reason, the time and when it finished. The study reads every run folder, fails unless each point stands once in the results or in the failed log and the counts agree with the record, and holds our top 20 against the thesis's rows of Tables 3.1 (highest gain), 3.2 (at VBDIFF = 0 V), 3.6 (highest GBW) and 3.7 (highest GBW/ID). For each thesis row it finds the nearest point of our grid and, where that point failed, says why, naming the role that the model cannot draw. The verdict of a table asks whether the inversion regions of M1 and M2 that most of the rows share agree; Table 3.1's verdict reads the ranking at ID ≥ 3.16 µA, because at the thesis's 0.3 µA M2 cannot be drawn at IC of 100 or 300 (design review R9).
+
+In the run of `doc/cascode_study.md` (its Runs table), the hv NMOS grid took 69.3 s on 8 workers, part of it beside another ngspice job; 2,187 points ran and 838 failed (590 out of model range, 248 with no −3 dB point below 10 GHz). The hv PMOS grid took 71.3 s: 2,451 ran and 574 failed (305 out of model range, 267 no bandwidth, one no convergence, one bias off). Every one of the 5,511 results rows of the four runs lies within 10 % of equation 2.11 (counted with awk on their results tables). Tables 3.2, 3.6 and 3.7 hold on both types. Table 3.1 differs: at ID ≥ 3.16 µA our highest gains put M2 mostly in weak inversion, where the thesis's rows put it in strong inversion, and 17 of its 20 rows have no counterpart. The best gains are 3.31·10⁴ on hv NMOS and 3.26·10⁶ on hv PMOS, against the thesis's 1.95·10⁶ with L up to 688 µm.
+
+`bench/sweep_speed.tcl` runs points both ways, one run at a time: Vouch's one-process search, and the reference thesis's method of three `.dc` sweeps at 1 mV, 1 µV and 1 nV steps, then `op`, then `.ac`, each a separate ngspice run. It takes the first points of a sweep that the model can draw and that Vouch's search measures, and counts those it leaves out. `make sweep-full` runs it on the full hv NMOS grid's first 200 such points: in `build/bench/sweep_speed_full.txt` the thesis's method took 4.56 times as long (90.19 s against 19.80 s), leaving out 104 points out of model range and 24 with no bandwidth on the way, and 2.9 to 6.2 times point by point. Both methods end within 1.3 µV of 1.65 V at the output there, and their gains agree to 1 part in 10⁶. `make sweep-speed` runs it on 20 points of the short sweep (`build/bench/sweep_speed.txt`; before the short lengths it gave 4.29).
 
 ## Layout
 
@@ -162,14 +174,17 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | pair_third_area | the input pair shrinks to two fingers a side (W·L = 30 µm²) | spec:pair_offset_sigma, which read 2.13 mV under the fault in `make signoff` |
 | i0_double | the I0 extraction returns twice the current at IC = 1 | the IC = 1 check of `bin/vouch i0`, which read 0.499 to 0.502 for hv NMOS at tt under the fault (test i0-planted-double) |
 | hand_gain_swap | equation 2.11 takes gds where gm belongs and gm where gds belongs | the hand-gain check of `bin/vouch sweep` on the short sweep (test sweep-planted-swap) |
+| i0_nearer_row | a look-up between two rows of the I0 table returns the row nearer in log L | the direct extraction at 0.6 µm within 5 % (test i0-planted-nearer-row) |
+| i0_linear_length | a look-up between two rows interpolates linearly in L | not the direct extraction, which it passes at 3.6 % (a listed miss, i0-planted-linear-direct), but the log-L arithmetic (test i0-planted-linear-formula) |
 
 ## Checks of our own
 
 | check | command | what it does |
 |---|---|---|
 | tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device, the schematic's ports and the substrate on one of them, because signoff's lvs refuses a schematic without a device |
-| I0 extraction | `make i0` | n and I0 per type, corner and length, with the IC = 1 check of a 24 µm wide device at each length, against EKV curves of known n and I0 in `tests/i0.test` |
+| I0 extraction | `make i0` | n and I0 per type, corner and length, with the IC = 1 check of a 24 µm wide device at each length and at 0.6 µm between two rows, against EKV curves of known n and I0 in `tests/i0.test` |
 | hand gain | `make sweep` | every ranked point's gain from equation 2.11 with its op values lies within 10 % of the `.ac` gain |
+| cascode study | `make sweep-full` | each point of the four runs stands once in the results or the failed log, the counts agree with the run record, and each compared table gets its verdict; the readers and ranking are tested in `tests/study.test` |
 | pending guard | `make guard` | fails when a row of `signoff/pending` covers a passing item of the last report, as a whole-check row (NAME:CHECK) does wherever its check has one |
 
 ## Repository
@@ -185,6 +200,6 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | `layout/` | leaf cells, the tiler and the leaf GDS writer |
 | `rules/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
-| `studies/` | short single-device runs and their reports |
-| `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/`, the rows taken from the reference thesis in `tests/fixtures/` and the planted patches in `tests/faults/` |
-| `doc/` | the project's table of the design review |
+| `studies/` | short single-device runs and their reports (`studies/review`), and the cascode study's generator and the thesis's rows (`studies/cascode`) |
+| `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/`, the planted patches in `tests/faults/` and the failing cases that stay in, `tests/known_misses` |
+| `doc/` | the project's table of the design review, and the cascode study (generated) |
