@@ -121,6 +121,14 @@ test study-verdict-holds {rows whose regions agree with the thesis's hold} -body
     vouch::study::verdict [list {ic_m1 3 ic_m2 94.87} {ic_m1 0.95 ic_m2 300}] [list {if1 3 if2 100} {if1 10 if2 300}]
 } -result {holds {}}
 
+test study-verdict-split {rows split evenly between the thesis's region and another hold in part} -body {
+    vouch::study::verdict [list {ic_m1 0.003 ic_m2 1} {ic_m1 0.3 ic_m2 3}] [list {if1 0.003 if2 1} {if1 0.003 if2 3}]
+} -result {{holds in part} {{M1 is split evenly between weak and moderate inversion, where the thesis's rows put it in weak inversion}}}
+
+test study-verdict-thesis-split {one region of ours that lies among the thesis's two, split evenly, holds} -body {
+    vouch::study::verdict [list {ic_m1 3 ic_m2 0.003} {ic_m1 9.49 ic_m2 0.0095}] [list {if1 3 if2 0.003} {if1 30 if2 0.01}]
+} -result {holds {}}
+
 test study-verdict-differs {rows with M2 in weak inversion differ from a thesis with M2 in strong} -body {
     vouch::study::verdict [list {ic_m1 3 ic_m2 0.003} {ic_m1 0.95 ic_m2 0.0095}] [list {if1 3 if2 100} {if1 10 if2 300}]
 } -result {differs {{M2 sits mostly in weak inversion where the thesis's rows put it in strong inversion}}}
@@ -170,7 +178,7 @@ proc short_study {speed} {
 test study-report {the report from a short run has each compared table, its verdicts and the speed} -body {
     lassign [short_study tests/cases/study_speed.txt] code text out
     set report [vouch::spice::read_text $out]
-    list $code [regexp -all -line {^## Table 3\.[1267]: } $report] [regexp -all -line {^\| 3\.[1267] \| .* \| (holds|differs|cannot be compared) \| (holds|differs|cannot be compared) \|$} $report] \
+    list $code [regexp -all -line {^## Table 3\.[1267]: } $report] [regexp -all -line {^\| 3\.[1267] \| .* \| (holds|holds in part|differs|cannot be compared) \| (holds|holds in part|differs|cannot be compared) \|$} $report] \
         [string match {*took 4.50 times as long*} $report]
 } -result {0 4 4 1}
 

@@ -279,24 +279,39 @@ proc vouch::study::majority {rows column} {
 }
 
 # The verdict of one ranking against the thesis's rows: do the regions of M1 and M2 that
-# most rows share agree? Returns holds or differs, and the ways it differs.
+# most rows share agree? A region of ours that lies among the thesis's (its rows may split
+# evenly too) agrees. Returns holds, holds in part (our rows split evenly between one of
+# the thesis's regions and another) or differs, and the ways it falls short.
 proc vouch::study::verdict {ours theirs} {
     set differences {}
+    set splits {}
     foreach device {M1 M2} ours_column {ic_m1 ic_m2} theirs_column {if1 if2} {
         set mine [majority $ours $ours_column]
         set reference [majority $theirs $theirs_column]
         set shared 0
+        set outside 0
         foreach name $mine {
             if {$name in $reference} {
                 set shared 1
+            } else {
+                set outside 1
             }
         }
-        if {!$shared} {
-            lappend differences "$device sits mostly in [join $mine { and }] inversion where the thesis's rows put it in [join $reference { and }] inversion"
+        if {!$outside} {
+            continue
+        }
+        set where "where the thesis's rows put it in [join $reference { and }] inversion"
+        if {$shared} {
+            lappend splits "$device is split evenly between [join $mine { and }] inversion, $where"
+        } else {
+            lappend differences "$device sits mostly in [join $mine { and }] inversion $where"
         }
     }
     if {[llength $differences]} {
-        return [list differs $differences]
+        return [list differs [concat $differences $splits]]
+    }
+    if {[llength $splits]} {
+        return [list {holds in part} $splits]
     }
     return [list holds {}]
 }
