@@ -57,7 +57,15 @@ test study-unparsable-failure {a failed-log line without its inputs fails} -body
 
 test study-count-mismatch {a run record whose point count disagrees with the files fails} -body {
     vouch::study::read_run [damaged_run count run.txt [list "points\t4" "points\t5"]]
-} -returnCodes error -match glob -result {*3 results and 1 failed points, where the run record has 3 of 5}
+} -returnCodes error -match glob -result {*3 results and 1 failed points, where the run record has 3 and 1 of 5}
+
+test study-failed-count {a run record whose failed count disagrees with the log fails} -body {
+    vouch::study::read_run [damaged_run failed_count run.txt [list "failed\t1" "failed\t2"]]
+} -returnCodes error -match glob -result {*3 results and 1 failed points, where the run record has 3 and 2 of 4}
+
+test study-leading-zero {a failed point written as 01 is point 1, which stands in the results too} -body {
+    vouch::study::read_run [damaged_run zero failed.log {{point 3} {point 01}}]
+} -returnCodes error -match glob -result {*point 1 stands in the results and in the failed log}
 
 test study-reason-mismatch {a run record whose failures by reason disagree with the log fails} -body {
     vouch::study::read_run [damaged_run reasons run.txt [list "failed:no bandwidth" "failed:no convergence"]]

@@ -112,6 +112,7 @@ proc vouch::study::read_failed {path} {
         if {$reason ni $reasons} {
             error "$path:$number: unknown reason '$reason'"
         }
+        scan $point %d point
         if {![vouch::units::all_plain [list $vbdiff $id $ic1 $ic2]]} {
             error "$path:$number: an input is not a number in '$line'"
         }
@@ -181,8 +182,9 @@ proc vouch::study::read_run {folder} {
         dict incr counts [dict get $row reason]
     }
     set total [expr {[llength $results] + [llength $failed]}]
-    if {$total != [dict get $record points] || [llength $results] != [dict get $record ran]} {
-        error "$folder: [llength $results] results and [llength $failed] failed points, where the run record has [dict get $record ran] of [dict get $record points]"
+    if {$total != [dict get $record points] || [llength $results] != [dict get $record ran] ||
+        [llength $failed] != [dict get $record failed]} {
+        error "$folder: [llength $results] results and [llength $failed] failed points, where the run record has [dict get $record ran] and [dict get $record failed] of [dict get $record points]"
     }
     foreach point [concat [dict keys $ran] [lmap row $failed {dict get $row point}]] {
         if {$point >= $total} {
