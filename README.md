@@ -125,7 +125,7 @@ Every ranked point is checked against the reference thesis's equation 2.11 with 
 
 In the run of `doc/cascode_study.md` (its Runs table), the hv NMOS grid took 50.4 s on 8 workers; 2,187 points ran and 838 failed (590 out of model range, 248 with no −3 dB point below 10 GHz). The hv PMOS grid took 59.2 s, with a short test run beside part of it: 2,451 ran and 574 failed (305 out of model range, 267 no bandwidth, one no convergence, one bias off). Every one of the 5,511 results rows of the four runs lies within 10 % of equation 2.11 (counted with awk on their results tables). Tables 3.2 and 3.6 hold on both types, and Table 3.7 holds on hv PMOS and in part on hv NMOS, where M1 splits evenly between weak and moderate inversion against the thesis's weak. Table 3.1 differs: at ID ≥ 3.16 µA our highest gains put M2 mostly in weak inversion, where the thesis's rows put it in strong inversion, and 17 of its 20 rows have no counterpart. The best gains are 3.31·10⁴ on hv NMOS and 3.26·10⁶ on hv PMOS, against the thesis's 1.95·10⁶ with L up to 688 µm.
 
-`bench/sweep_speed.tcl` runs points both ways, one run at a time: Vouch's one-process search, and the reference thesis's method of three `.dc` sweeps at 1 mV, 1 µV and 1 nV steps, then `op`, then `.ac`, each a separate ngspice run. It takes the first points of a sweep that the model can draw and that Vouch's search measures, and counts those it leaves out. `make sweep-full` runs it on the full hv NMOS grid's first 200 such points: in `build/bench/sweep_speed_full.txt` the thesis's method took 4.51 times as long (93.08 s against 20.63 s), leaving out 104 points out of model range and 24 with no bandwidth on the way, and 2.7 to 6.5 times point by point. Both methods end within 1.3 µV of 1.65 V at the output there, and their gains agree to 1 part in 10⁶. `make sweep-speed` runs it on 20 points of the short sweep (`build/bench/sweep_speed.txt`; before the short lengths it gave 4.29).
+`bench/sweep_speed.tcl` runs points both ways, one run at a time: Vouch's one-process search, and the reference thesis's method of three `.dc` sweeps at 1 mV, 1 µV and 1 nV steps, then `op`, then `.ac`, each a separate ngspice run. It takes the first points of a sweep that the model can draw and that Vouch's search measures, and counts those it leaves out. `make sweep-full` runs it on the full hv NMOS grid's first 200 such points: in `build/bench/sweep_speed_full.txt` the thesis's method took 4.51 times as long (93.08 s against 20.63 s), leaving out 104 points out of model range and 24 with no bandwidth on the way, and 2.7 to 6.5 times point by point. Both methods end within 1.3 µV of 1.65 V at the output there, and their gains agree to 1 part in 10⁶. `make sweep-speed` runs it on the short sweep's first 20 such points: in `build/bench/sweep_speed.txt` the ratio is 4.16 (9.26 s against 2.23 s, 3 points left out of model range).
 
 ## Layout
 
