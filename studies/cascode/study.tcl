@@ -83,19 +83,19 @@ if {[catch {
     }
     set speed [read_speed [dict get $options speed]]
     set thesis [vouch::study::read_thesis [dict get $options thesis]]
-    set table_path [vouch::i0::default_table]
-    vouch::size::table $table_path
+    vouch::size::table {}
 } message]} {
     fail $message
 }
 
-# Sweep inputs of a run, to find the point nearest a thesis row
-proc grid_values {run key} {
-    set values {}
-    foreach row [concat [dict get $run results] [dict get $run failed]] {
-        lappend values [dict get $row $key]
+# The values each sweep input takes in a run, to find the point nearest a thesis row
+proc grid {run} {
+    set rows [concat [dict get $run results] [dict get $run failed]]
+    set grid {}
+    foreach key {vbdiff id ic_m1 ic_m2} {
+        dict set grid $key [lsort -real -unique [lmap row $rows {dict get $row $key}]]
     }
-    lsort -real -unique $values
+    return $grid
 }
 
 proc nearest_linear {value list} {
@@ -112,12 +112,13 @@ proc same {a b} {
     expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b))}
 }
 
-# The point of RUN nearest a thesis row: a results row, or a failed row with its reason
-proc counterpart {run row} {
-    set vbdiff [nearest_linear [dict get $row vbdiff_v] [grid_values $run vbdiff]]
-    set id [vouch::study::nearest [expr {[dict get $row id_ua] * 1e-6}] [grid_values $run id]]
-    set ic1 [vouch::study::nearest [dict get $row if1] [grid_values $run ic_m1]]
-    set ic2 [vouch::study::nearest [dict get $row if2] [grid_values $run ic_m2]]
+# The point of RUN (whose GRID gives its inputs' values) nearest a thesis row: a results
+# row, or a failed row with its reason
+proc counterpart {run grid row} {
+    set vbdiff [nearest_linear [dict get $row vbdiff_v] [dict get $grid vbdiff]]
+    set id [vouch::study::nearest [expr {[dict get $row id_ua] * 1e-6}] [dict get $grid id]]
+    set ic1 [vouch::study::nearest [dict get $row if1] [dict get $grid ic_m1]]
+    set ic2 [vouch::study::nearest [dict get $row if2] [dict get $grid ic_m2]]
     foreach kind {results failed} {
         foreach candidate [dict get $run $kind] {
             if {[same [dict get $candidate vbdiff] $vbdiff] && [same [dict get $candidate id] $id] &&
@@ -242,11 +243,12 @@ foreach {number spec} $tables {
     # Counterparts of the thesis's rows on hv NMOS, the thesis's own device
     set name [lindex [dict get $spec runs] 0]
     set run [dict get $loaded $name]
+    set run_grid [grid $run]
     set none 0
     set counterpart_lines [list "| thesis VBDIFF (V) | ID (µA) | IC1 | IC2 | W1/L1 (µm) | W2/L2 (µm) | thesis $figure_name | our point | VBDIFF | ID (µA) | IC1 | IC2 | our $figure_name | why none |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach row $theirs {
-        lassign [counterpart $run $row] kind point
+        lassign [counterpart $run $run_grid $row] kind point
         set head [format "| %s | %s | %s | %s | %s | %s | %s |" [g [dict get $row vbdiff_v]] [g [dict get $row id_ua]] \
             [g [dict get $row if1]] [g [dict get $row if2]] [size_text [dict get $row w1_um] [dict get $row l1_um]] \
             [size_text [dict get $row w2_um] [dict get $row l2_um]] [g [dict get $row $thesis_column]]]
