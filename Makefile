@@ -16,7 +16,9 @@ VOUCH := $(wildcard bin/vouch vouch/*.tcl vouch/templates/*.tcl)
 
 all: layout i0 sweep signoff
 
-layout: $(LEAF_GDS) build/gds/input_pair.gds build/cells/input_pair.spice
+AMP_VIEWS := build/cells/baseband_amp.spice build/cells/baseband_amp_devices.inc
+
+layout: $(LEAF_GDS) build/gds/input_pair.gds build/cells/input_pair.spice $(AMP_VIEWS)
 
 # Magic reports a script error and still exits 0, so each GDS is checked for afterwards.
 $(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl
@@ -35,9 +37,15 @@ build/cells/input_pair.spice: cells/gen_input_pair.tcl design/input_pair.tcl des
 	@mkdir -p build/cells
 	tclsh cells/gen_input_pair.tcl design/input_pair.tcl $@
 
-# Rewrites the committed schematic; signoff's rebuilt check compares it with build/cells
+$(AMP_VIEWS) &: cells/gen_baseband_amp.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl
+	@mkdir -p build/cells
+	tclsh cells/gen_baseband_amp.tcl design/baseband_amp.tcl $(AMP_VIEWS)
+
+# Rewrites the committed schematics and the benches' device list; signoff's rebuilt
+# check compares them with build/cells
 schematics:
 	tclsh cells/gen_input_pair.tcl design/input_pair.tcl cells/input_pair.spice
+	tclsh cells/gen_baseband_amp.tcl design/baseband_amp.tcl cells/baseband_amp.spice benches/baseband_amp_devices.inc
 
 # I0 and n of both device types at the locked corners, with the IC = 1 check
 i0: build/vouch/i0.tsv

@@ -7,6 +7,13 @@ proc pair::fail {path message} {
 }
 
 proc pair::load {path} {
+    set design [pair::read_source $path input_pair]
+    pair::check $path $design
+    return $design
+}
+
+# The value of VARIABLE after a design source runs in a safe interpreter
+proc pair::read_source {path variable} {
     if {![file readable $path]} {
         pair::fail $path "design source not found"
     }
@@ -18,14 +25,13 @@ proc pair::load {path} {
         interp delete $reader
         pair::fail $path "does not read as Tcl: $message"
     }
-    if {![$reader eval {info exists input_pair}]} {
+    if {![$reader eval [list info exists $variable]]} {
         interp delete $reader
-        pair::fail $path "sets no input_pair dict"
+        pair::fail $path "sets no $variable dict"
     }
-    set design [$reader eval {set input_pair}]
+    set value [$reader eval [list set $variable]]
     interp delete $reader
-    pair::check $path $design
-    return $design
+    return $value
 }
 
 proc pair::check {path design} {
@@ -92,4 +98,20 @@ proc pair::check_centroid {path rows} {
     if {$sum(A,x) != $sum(B,x) || $sum(A,y) != $sum(B,y)} {
         pair::fail $path "the pattern [join $rows /] is not common-centroid"
     }
+}
+
+# Instance lines of the pattern ROWS with a dummy at each row end. PREFIX maps each of
+# A, B and D to the start of its instance names, NETS to its drain, gate, source and bulk.
+proc pair::instances {rows prefix nets device} {
+    set lines {}
+    set row_number 0
+    foreach row $rows {
+        incr row_number
+        set column 0
+        foreach side [concat D [split $row ""] D] {
+            lappend lines "[dict get $prefix $side]_r${row_number}c${column} [dict get $nets $side] $device"
+            incr column
+        }
+    }
+    return $lines
 }

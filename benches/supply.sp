@@ -1,0 +1,15 @@
+* supply: current from VDD of baseband_amp as a unity-gain follower, the reference included
+Xdut vdd vss inp out out ibias baseband_amp
+VDD vdd 0 {vdd}
+VSS vss 0 0
+IBIAS vdd ibias 100n
+VIN inp 0 {vdd/2}
+CLOAD out 0 {cload}
+
+.control
+set num_threads=1
+op
+let idd_ua = -i(vdd) * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

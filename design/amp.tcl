@@ -1,0 +1,272 @@
+# Reading and checking the amplifier's design source (design/baseband_amp.tcl)
+
+source [file join [file dirname [info script]] pair.tcl]
+
+namespace eval amp {
+    # Each role's devices as name, drain, gate, source and bulk. M15 sits in the VDD well, so
+    # its body effect makes VBDIFF; M19 sits in a well of its own, so VCN is one VSG above VSS.
+    variable topology {
+        pair                {M1 {d1 INP tail VSS} M2 {d2 INN tail VSS}}
+        cascode_n           {M3 {o1 vcasc d1 VSS} M4 {x vcasc d2 VSS}}
+        load                {M5 {p1 x VDD VDD} M6 {p2 x VDD VDD}}
+        cascode_p           {M7 {o1 vbpc p1 VDD} M8 {x vbpc p2 VDD}}
+        m9                  {M9 {OUT o1 VDD VDD}}
+        m10                 {M10 {OUT IBIAS VSS VSS}}
+        tail                {M11 {t1 IBIAS VSS VSS}}
+        tail_cascode        {M12 {tail vcn t1 VSS}}
+        reference           {M13 {r1 IBIAS VSS VSS}}
+        reference_cascode   {M14 {IBIAS vcn r1 VSS}}
+        vbdiff              {M15 {tail tail vcasc VDD}}
+        vbdiff_source       {M16 {vcasc vbpc VDD VDD}}
+        bias_p              {M17 {vbpc vbpc VDD VDD}}
+        bias_p_sink         {M18 {vbpc IBIAS VSS VSS}}
+        cascode_bias        {M19 {VSS VSS vcn vcn}}
+        cascode_bias_source {M20 {vcn vbpc VDD VDD}}
+    }
+
+    # Device groups of the benches' reports
+    variable groups {
+        pair         {pair}
+        cascode_n    {cascode_n}
+        load         {load}
+        cascode_p    {cascode_p}
+        tail         {tail tail_cascode reference reference_cascode}
+        second_stage {m9 m10}
+        bias         {vbdiff vbdiff_source bias_p bias_p_sink cascode_bias cascode_bias_source}
+    }
+
+    # Roles on one gate net, whose currents follow their finger counts
+    variable mirrors {
+        {reference tail m10 bias_p_sink}
+        {bias_p vbdiff_source cascode_bias_source}
+    }
+
+    # Roles that carry one current: pairs of roles, or a role and the design's ibias
+    variable same_current {
+        {pair cascode_n} {pair load} {pair cascode_p} {tail tail_cascode} {reference ibias}
+        {reference reference_cascode} {m9 m10} {vbdiff vbdiff_source} {bias_p bias_p_sink}
+        {cascode_bias cascode_bias_source}
+    }
+
+    variable role_keys {type w l fingers id}
+    variable role_required {type w l fingers id}
+    variable types {sg13_hv_nmos sg13_hv_pmos}
+    variable passive_keys {cmim rhigh c3 c1 c2 r1}
+    variable tolerance 1e-6
+}
+
+proc amp::fail {path message} {
+    error "$path: $message"
+}
+
+proc amp::load {path} {
+    set design [pair::read_source $path amp]
+    amp::check $path $design
+    return $design
+}
+
+proc amp::roles {} {
+    variable topology
+    dict keys $topology
+}
+
+# A length, width or current as a number: plain, or with a SPICE suffix (300n, 1u)
+proc amp::value {path what text} {
+    if {![regexp {^([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]} {
+        amp::fail $path "$what is not a number: '$text'"
+    }
+    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} $suffix]
+    set value [expr {$number * $scale}]
+    if {$value <= 0} {
+        amp::fail $path "$what must be above zero, not '$text'"
+    }
+    return $value
+}
+
+proc amp::whole {path what text} {
+    if {![string is integer -strict $text] || $text < 1} {
+        amp::fail $path "$what must be a whole number of at least 1, not '$text'"
+    }
+    return $text
+}
+
+proc amp::check {path design} {
+    variable topology
+    variable role_keys
+    variable role_required
+    variable types
+    variable passive_keys
+    if {[catch {dict size $design}]} {
+        amp::fail $path "amp is not a dict"
+    }
+    foreach key [list ibias roles pattern {*}$passive_keys] {
+        if {![dict exists $design $key]} {
+            amp::fail $path "key '$key' is missing"
+        }
+    }
+    amp::value $path ibias [dict get $design ibias]
+
+    set roles [dict get $design roles]
+    if {[catch {dict size $roles}]} {
+        amp::fail $path "roles is not a dict"
+    }
+    foreach role [dict keys $roles] {
+        if {![dict exists $topology $role]} {
+            amp::fail $path "unknown role '$role'"
+        }
+    }
+    foreach role [amp::roles] {
+        if {![dict exists $roles $role]} {
+            amp::fail $path "role '$role' is missing"
+        }
+        set sizes [dict get $roles $role]
+        if {[catch {dict size $sizes}]} {
+            amp::fail $path "role $role is not a dict"
+        }
+        foreach key $role_required {
+            if {![dict exists $sizes $key]} {
+                amp::fail $path "role $role has no '$key'"
+            }
+        }
+        foreach key [dict keys $sizes] {
+            if {$key ni $role_keys} {
+                amp::fail $path "role $role has an unknown key '$key'"
+            }
+        }
+        set type [dict get $sizes type]
+        if {$type ni $types} {
+            amp::fail $path "role $role has the type '$type', not one of [join $types {, }]"
+        }
+        foreach key {w l} {
+            amp::value $path "$key of role $role" [dict get $sizes $key]
+        }
+        amp::whole $path "fingers of role $role" [dict get $sizes fingers]
+        amp::value $path "id of role $role" [dict get $sizes id]
+    }
+    amp::check_pattern $path $design
+    amp::check_currents $path $design
+    amp::check_passives $path $design
+}
+
+# The pair's fingers must fill whole patterns of its rows
+proc amp::check_pattern {path design} {
+    set sizes [dict get $design roles pair]
+    set pattern [dict create unit - dummy - w [dict get $sizes w] l [dict get $sizes l] \
+        fingers [dict get $sizes fingers] rows [dict get $design pattern]]
+    if {[catch {pair::check $path $pattern} message]} {
+        error "$message (the pair's fingers must fill whole patterns)"
+    }
+}
+
+proc amp::current {path design role} {
+    if {$role eq "ibias"} {
+        return [amp::value $path ibias [dict get $design ibias]]
+    }
+    amp::value $path "id of role $role" [dict get $design roles $role id]
+}
+
+proc amp::near {a b} {
+    variable tolerance
+    expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b))}
+}
+
+proc amp::check_currents {path design} {
+    variable same_current
+    variable mirrors
+    foreach {first second} [concat {*}$same_current] {
+        set a [amp::current $path $design $first]
+        set b [amp::current $path $design $second]
+        if {![amp::near $a $b]} {
+            amp::fail $path "$first carries [format %g $a] A and $second [format %g $b] A, which must be equal"
+        }
+    }
+
+    set tail [amp::current $path $design tail]
+    set needed [expr {2 * [amp::current $path $design pair] + [amp::current $path $design vbdiff]}]
+    if {![amp::near $tail $needed]} {
+        amp::fail $path "tail carries [format %g $tail] A, not the pair's two sides and the vbdiff branch ([format %g $needed] A)"
+    }
+
+    foreach group $mirrors {
+        set first [lindex $group 0]
+        set unit [dict get $design roles $first]
+        set per_finger [expr {[amp::current $path $design $first] / [dict get $unit fingers]}]
+        foreach role [lrange $group 1 end] {
+            set sizes [dict get $design roles $role]
+            foreach key {type w l} {
+                if {[dict get $sizes $key] ne [dict get $unit $key]} {
+                    amp::fail $path "role $role mirrors $first, so its $key must be [dict get $unit $key], not [dict get $sizes $key]"
+                }
+            }
+            set share [expr {[amp::current $path $design $role] / [dict get $sizes fingers]}]
+            if {![amp::near $share $per_finger]} {
+                amp::fail $path "role $role mirrors $first at [format %g $share] A a finger, not [format %g $per_finger] A"
+            }
+        }
+    }
+}
+
+proc amp::check_passives {path design} {
+    foreach key {cmim rhigh} {
+        set sizes [dict get $design $key]
+        if {[catch {dict size $sizes}] || ![dict exists $sizes w] || ![dict exists $sizes l] || [dict size $sizes] != 2} {
+            amp::fail $path "$key must give w and l alone"
+        }
+        foreach size {w l} {
+            amp::value $path "$size of $key" [dict get $sizes $size]
+        }
+    }
+    foreach key {c3 c1 c2} {
+        amp::whole $path "units of $key" [dict get $design $key]
+    }
+    amp::whole $path "segments of r1" [dict get $design r1]
+}
+
+# The current that the block draws from VDD at its sizes, the reference included
+proc amp::supply {design} {
+    set total 0.0
+    foreach role {reference load load vbdiff_source bias_p cascode_bias_source m9} {
+        set total [expr {$total + [amp::current design $design $role]}]
+    }
+    return $total
+}
+
+# Every finger as a list: instance name, role, type, drain, gate, source, bulk, w, l
+proc amp::devices {design} {
+    variable topology
+    set devices {}
+    foreach role [amp::roles] {
+        set sizes [dict get $design roles $role]
+        dict with sizes {}
+        if {$role eq "pair"} {
+            set nets [dict create]
+            foreach {side device} {A M1 B M2} {
+                dict set nets $side [dict get $topology pair $device]
+            }
+            dict set nets D {VSS VSS VSS VSS}
+            foreach line [pair::instances [dict get $design pattern] {A XM1 B XM2 D XMD} $nets {}] {
+                lassign $line name drain gate source bulk
+                set owner [expr {[string match XMD_* $name] ? "dummy" : "pair"}]
+                lappend devices [list $name $owner $type $drain $gate $source $bulk $w $l]
+            }
+            continue
+        }
+        foreach {device nets} [dict get $topology $role] {
+            for {set finger 1} {$finger <= $fingers} {incr finger} {
+                lappend devices [list X${device}_$finger $role $type {*}$nets $w $l]
+            }
+        }
+    }
+    return $devices
+}
+
+# The device group of each role
+proc amp::group_of {role} {
+    variable groups
+    dict for {group roles} $groups {
+        if {$role in $roles} {
+            return $group
+        }
+    }
+    error "role $role is in no device group"
+}
