@@ -12,6 +12,10 @@ CLOAD out 0 {cload}
 LLOOP out inn 1G
 CLOOP inn 0 1
 
+* From zero volts the first Newton step meets a singular matrix in R1's segments, and
+* gmin stepping has to recover; a start near the operating point avoids that.
+.nodeset v(xdut.o1)={vdd-0.65} v(out)={vdd/2}
+
 .control
 set num_threads=1
 op

@@ -78,7 +78,7 @@ dict set amp roles cascode_bias_source {type sg13_hv_pmos w 0.3 l 10 fingers 1 i
 dict set amp roles vbdiff {type sg13_hv_pmos w 0.3 l 10 fingers 1 id 25n}
 dict set amp roles cascode_bias {type sg13_hv_pmos w 0.3 l 10 fingers 1 id 25n}
 
-# Compensation: C3 of 60 units (2.07 pF at tt) and R1 of 11 segments in series. R1 was
+# Compensation: C3 of 60 units (2.30 pF at tt) and R1 of 11 segments in series. R1 was
 # stepped by whole segments: 10 left ss_hot_rcmin at 60.0 degrees, and 12 put the crossing
 # at ff_cold_rcmax 1.7 times over gm1/(2 pi C3), onto the lead-zero plateau.
 dict set amp cmim {w 5 l 5}

@@ -1,0 +1,173 @@
+# The amplifier's design source, its generator, and the supply and headroom benches
+
+source tests/bench.tcl
+source design/amp.tcl
+
+set design_path design/baseband_amp.tcl
+set design [amp::load $design_path]
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# A copy of the design source with one substitution, which must take
+proc variant {name pattern replacement} {
+    set text [read_file $::design_path "design source"]
+    if {![regsub -line $pattern $text $replacement changed]} {
+        error "variant $name: '$pattern' is not in the design source"
+    }
+    write_text [file join [tcltest::temporaryDirectory] $name.tcl] $changed
+}
+
+proc generate {source} {
+    set folder [file join [tcltest::temporaryDirectory] generated]
+    file mkdir $folder
+    set code [catch {exec tclsh cells/gen_baseband_amp.tcl $source \
+        [file join $folder baseband_amp.spice] [file join $folder devices.inc] 2>@1} message]
+    list $code $message
+}
+
+# Device lines of a schematic as name, nets, model and parameters
+proc device_lines {path} {
+    regexp -all -inline -line {^X\S+ .*$} [read_file $path "schematic"]
+}
+
+# Generator
+
+test amp-generator-committed {the committed schematic and device list are what the generator writes now} -body {
+    lassign [generate $design_path] code message
+    set folder [file join [tcltest::temporaryDirectory] generated]
+    list $code [expr {[read_file [file join $folder baseband_amp.spice] new] eq [read_file cells/baseband_amp.spice old]}] \
+        [expr {[read_file [file join $folder devices.inc] new] eq [read_file benches/baseband_amp_devices.inc old]}]
+} -result {0 1 1}
+
+test amp-generator-fingers {one instance a finger with its role's W and L, every role present, no m=} -body {
+    set lines [device_lines cells/baseband_amp.spice]
+    set wrong {}
+    set count [dict create]
+    foreach device [amp::devices $design] {
+        lassign $device name role type drain gate source bulk w l
+        set line [lsearch -inline -regexp $lines "^$name "]
+        if {$line ne "$name $drain $gate $source $bulk $type w=${w}u l=${l}u ng=1"} {
+            lappend wrong $name
+        }
+        dict incr count $role
+    }
+    set missing {}
+    foreach role [amp::roles] {
+        set sizes [dict get $design roles $role]
+        set devices [expr {[llength [dict get $amp::topology $role]] / 2}]
+        if {![dict exists $count $role] || [dict get $count $role] != $devices * [dict get $sizes fingers]} {
+            lappend missing $role
+        }
+    }
+    set transistors [llength [lsearch -all -regexp $lines {sg13_hv_[np]mos}]]
+    list $wrong $missing [expr {$transistors == [llength [amp::devices $design]]}] \
+        [regexp -nocase {\mm\s*=} [read_file cells/baseband_amp.spice schematic]]
+} -result {{} {} 1 0}
+
+test amp-generator-passives {C3, C1 and C2 as cmim units and R1 as one chain of rhigh segments from o1 to C3} -body {
+    set lines [device_lines cells/baseband_amp.spice]
+    set cmim [dict get $design cmim]
+    set unit "cap_cmim w=[dict get $cmim w]u l=[dict get $cmim l]u"
+    set c3 [llength [lsearch -all -regexp $lines "^XC3_\\d+ nz OUT $unit\$"]]
+    set c1 [llength [lsearch -all -regexp $lines "^XC1_\\d+ o1 VDD $unit\$"]]
+    set c2 [llength [lsearch -all -regexp $lines "^XC2_\\d+ x VDD $unit\$"]]
+    set chain {}
+    foreach line [lsearch -all -inline -regexp $lines {^XR1_}] {
+        lassign $line name top bottom
+        dict set chain $top $bottom
+    }
+    set node o1
+    set steps 0
+    while {[dict exists $chain $node] && $steps <= [dict size $chain]} {
+        set node [dict get $chain $node]
+        incr steps
+    }
+    list [expr {$c3 == [dict get $design c3]}] $c1 $c2 $node [expr {$steps == [dict get $design r1]}]
+} -result {1 1 1 nz 1}
+
+foreach {name pattern replacement message} {
+    missing-role {^dict set amp roles m9 .*$} {} {*role 'm9' is missing*}
+    garbled-width {^(dict set amp roles load \{type sg13_hv_pmos w) 7} {\1 7x} {*w of role load is not a number: '7x'*}
+    garbled-current {^(dict set amp roles pair .* id) 300n} {\1 3OOn} {*id of role pair is not a number*}
+    pattern-count {^(dict set amp roles pair .* fingers) 6} {\1 4} {*not 4 (the pair's fingers must fill whole patterns)*}
+    unknown-role {^dict set amp roles m9 } {dict set amp roles m99 } {*unknown role 'm99'*}
+    mirror-current {^(dict set amp roles m10 .* fingers) 39} {\1 40} {*m10 mirrors reference*}
+    mirror-length {^(dict set amp roles tail \{type sg13_hv_nmos w 1 l) 10} {\1 5} {*tail mirrors reference, so its l must be 10*}
+    tail-current {^(dict set amp roles vbdiff .* id) 25n} {\1 50n} {*vbdiff carries*}
+    no-c3 {^dict set amp c3 .*$} {} {*key 'c3' is missing*}
+    zero-segments {^dict set amp r1 .*$} {dict set amp r1 0} {*segments of r1 must be a whole number*}
+    not-tcl {^dict set amp c1 1$} {dict set amp c1 "1} {*does not read as Tcl*}
+} {
+    test amp-generator-refuses-$name "a design source with $name fails with a clear message" -body {
+        lassign [generate [variant $name $pattern $replacement]] code output
+        list $code [string match $message $output] $output
+    } -match glob -result {1 1 *}
+}
+
+test amp-generator-missing-source {a design source that is not there fails} -body {
+    generate [file join [tcltest::temporaryDirectory] nothing.tcl]
+} -match glob -result {1 *design source not found*}
+
+# Supply
+
+test amp-supply-tt {idd_ua at tt lies within 5 % of the design's branch currents} -body {
+    set figures [bench_run supply cells/baseband_amp.spice benches/baseband_amp_devices.inc tt idd_ua]
+    set hand [expr {[amp::supply $design] * 1e6}]
+    set ratio [expr {[dict get $figures idd_ua] / $hand}]
+    expr {abs($ratio - 1) <= 0.05 ? "within" : "off by $ratio"}
+} -result within
+
+test amp-supply-hand {the design's branch currents add up to 1.750 uA: IBIAS, two load halves, three bias branches and M9} -body {
+    format %.3f [expr {[amp::supply $design] * 1e6}]
+} -result 1.750
+
+# Headroom on three devices at known bias: XSAT far out of triode, XLOW whose drain follows
+# the input from 1.15 V, XTRIODE at 20 mV across a gate 1.5 V high
+
+proc headroom_list {name groups} {
+    set lines [list ".control" "set amp_groups = ( [dict keys $groups] )"]
+    set items {}
+    dict for {group devices} $groups {
+        foreach device $devices {
+            lappend items $group n.xdut.$device.nsg13_hv_nmos
+        }
+    }
+    lappend lines "set amp_devices = ( $items )" ".endc"
+    write_text [file join [tcltest::temporaryDirectory] $name.inc] [join $lines \n]\n
+}
+
+proc headroom {name groups} {
+    bench_run headroom tests/cases/headroom_cell.spice [headroom_list $name $groups] tt \
+        [list margin_mv {*}[lmap group [dict keys $groups] {string cat margin_ ${group}_mv}]] _$name
+}
+
+test amp-headroom-alone {each device alone: XLOW's least margin is taken at the 1.15 V end, XTRIODE's is negative} -body {
+    set saturated [dict get [headroom alone_sat {only xsat}] margin_only_mv]
+    set low [dict get [headroom alone_low {only xlow}] margin_only_mv]
+    set triode [dict get [headroom alone_triode {only xtriode}] margin_only_mv]
+    list [expr {$saturated > $low}] [expr {$low > 900 && $low < 1150}] [expr {$triode < 0}]
+} -result {1 1 1}
+
+foreach {order devices} {saturated-first {xsat xlow} low-first {xlow xsat}} {
+    test amp-headroom-least-$order "the group's least margin is XLOW's whichever comes first ($devices)" -body {
+        set low [dict get [headroom alone_low {only xlow}] margin_only_mv]
+        set figures [headroom $order [dict create pair $devices triode xtriode]]
+        list [expr {[dict get $figures margin_pair_mv] == $low}] \
+            [expr {[dict get $figures margin_mv] == [dict get $figures margin_triode_mv]}] \
+            [expr {[dict get $figures margin_triode_mv] < 0}]
+    } -result {1 1 1}
+}
+
+test amp-headroom-unknown-device {a device list naming a device that the cell lacks fails the run} -body {
+    headroom unknown {pair {xsat xmissing}}
+} -returnCodes error -match glob -result *
+
+test amp-headroom-amplifier {the amplifier at tt keeps every group 50 mV out of triode} -body {
+    set figures [bench_run headroom cells/baseband_amp.spice benches/baseband_amp_devices.inc tt margin_mv]
+    expr {[dict get $figures margin_mv] >= 50}
+} -result 1
