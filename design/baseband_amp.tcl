@@ -5,8 +5,8 @@
 dict set amp ibias 100n
 dict set amp pattern {ABBAAB BAABBA ABBAAB BAABBA}
 
-# Input pair, two whole patterns a side. Against one pattern at IC = 0.125 it took the
-# noise at 10 kHz from 74 to 68 nV/rtHz at tt.
+# Input pair, two whole patterns a side, which halves its IC against one pattern for
+# more gm and less flicker noise at the same current
 # $ bin/vouch size -type sg13_hv_nmos -id 300n -ic 0.0625 -length 3 -finger 5
 # type sg13_hv_nmos  corner tt  ID 3e-07 A  IC target 0.0625
 # W = 60.000 um  L = 3.000 um  fingers = 12 x 5.000 um
@@ -79,10 +79,10 @@ dict set amp roles cascode_bias_source {type sg13_hv_pmos w 0.3 l 10 fingers 1 i
 dict set amp roles vbdiff {type sg13_hv_pmos w 0.3 l 10 fingers 1 id 25n}
 dict set amp roles cascode_bias {type sg13_hv_pmos w 0.3 l 10 fingers 1 id 25n}
 
-# Compensation: C3 of 65 units (2.49 pF at tt) and R1 of 21 segments in series. R1 has a
-# narrow window, so its segments are short: with C3 at 66 units, 10 segments of 5 um left
-# ss_hot_rcmin at 59.8 degrees, and 11 put the crossing at ff_cold_rcmax 1.59 times over
-# gm1/(2 pi C3), onto the lead-zero plateau.
+# Compensation: C3 of 65 units (2.49 pF at tt) and R1 of 21 segments in series. R1 sits
+# in a narrow window between the phase margin at ss_hot_rcmin and the crossing at
+# ff_cold_rcmax, which a longer R1 lifts onto the lead-zero plateau, so its segments are
+# short. It was stepped one segment at a time on the openloop bench at the five corners.
 dict set amp cmim {w 5 l 5}
 dict set amp c3 65
 dict set amp c1 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (R1 to R9), the cases of the second review of the plan (S1 to S3) and, so far, T4 of the third review; T1, T2, T3 and T5 join the table with the parts they concern. Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
+This table follows the findings of the plan's design review (R1 to R9), the cases of the second review of the plan (S1 to S3) and the review of the noise-first budget (T1 to T5). Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - The hand product gm1/(2π·C3) gave 307 kHz at ss_hot_rcmax, and the unity-gain frequency that the gbw row measures lies lower, so no R1 met both gbw and phase_margin at every corner.
      - high
      - Budget the simulated unity-gain frequency at 360 kHz at ss_hot_rcmax, with a 2 × 175 nA tail and a 700 nA second stage.
-     - The openloop bench at ss_hot_rcmax, then the gbw row after extraction. Part: the amplifier and its benches, held by ``baseband_amp:spec:gbw``.
+     - The openloop bench at every corner on the schematic, in ``make signoff``: the item gbw/schematic passes at all five corners, with 369 kHz at ss_hot_rcmax as the least (README, The amplifier). The gbw row after extraction waits for the layout, held by ``baseband_amp:spec:gbw`` and ``layout:baseband_amp``.
    * - R2
      - rhigh moves from 0.60 to 1.45 times its tt value over the corners, so at ss_hot_rcmin R1 falls to within 10 kΩ of 1/gm9 and the lead zero leaves for 15 MHz.
      - high
      - R1·gm9 ≥ 2.3 at tt, R1 above 1/gm9 at ss_hot_rcmin, and CI small enough that the first-stage-output pole stays above twice the unity-gain frequency at ff_cold_rcmax.
-     - The sizing report at all five corners and the phase_margin row. Part: sizing, held by ``vouch:sizing`` and ``baseband_amp:spec:phase_margin``.
+     - The phase_margin row on the schematic passes at all five corners in ``make signoff``, with R1 drawn from 21 rhigh segments at their corner values (least 60.8° at ss_hot_rcmin). The sizing report that prints R1, gm9, the zero and the poles at every corner belongs to Vouch's amplifier sizing, held by ``vouch:sizing``.
    * - R3
      - A strap across the output-side cascode leaves the amplifier at 105 to 112 dB, so the fault never fails the 90 dB dc_gain row.
      - high
@@ -31,7 +31,7 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - Reading v(out)/v(inp) through the LC loop gave 92.0 dB for a true 130 dB on an ideal amplifier.
      - high
      - Take the gain as v(out)/(v(inp) − v(inn)).
-     - A test that runs the openloop deck on an ideal amplifier of known gain and wants the printed gain within 0.1 dB. Part: the benches, held by ``baseband_amp:spec:dc_gain``.
+     - ``tests/openloop.test`` openloop-two-pole runs ``benches/openloop.sp`` on an ideal 130 dB two-pole amplifier and wants the gain within 0.1 dB, the crossing within 2 % and the phase margin within 1° of the analytic values; openloop-three-crossings wants three crossings and the least margin.
    * - R5
      - Vouch could size any length, while the leaves and the I0 table hold a few, and LVS compares sizes within 1 %.
      - high
@@ -41,7 +41,7 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - With the bulk at VSS the input device's source sits at 0.91 V (tt) and falls to 0.50 V at the trough of the THD sine, below what a plain cascode sink needs.
      - medium
      - A wide-swing cascode tail of about 0.25 V.
-     - For the pair alone, the row pair_tail_headroom in ``make signoff``: the extracted pair's tail node at a 1.15 V common mode stays at 0.49 V or above at the five corners, against 0.30 V needed. The op sweep of the input common mode from 1.0 to 2.3 V at every corner, with VDS − VDSAT of every device, comes with the amplifier. It has no row of its own, because the amplifier's spec items (``baseband_amp:spec:dc_gain`` and the others) hold the whole block open until then.
+     - For the pair alone, the row pair_tail_headroom in ``make signoff``: the extracted pair's tail node at a 1.15 V common mode stays at 0.49 V or above at the five corners, against 0.30 V needed. For the amplifier, ``benches/headroom.sp`` sweeps the input common mode over the range that the follower benches drive, 1.15 to 2.15 V, and the own row headroom_margin wants every device 50 mV out of triode at every corner; its schematic item passes in ``make signoff`` (least 88 mV, the PMOS load at ff_cold). The group minimum is tested in ``tests/amp.test`` (amp-headroom-least-saturated-first, amp-headroom-least-low-first, amp-headroom-alone).
    * - R7
      - n comes from the same gm/ID curve, so at IC = 0.01 the weak-inversion check passes an I0 off by 2 or 6 times.
      - medium
@@ -72,8 +72,28 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - high
      - Input-referred noise becomes a figure and a rank key of Vouch, the current margin covers only corner and mismatch spread below 2 µA, and the quietest sizing that meets every binding row is chosen.
      - ``./run.sh noise`` in ``studies/review`` for the device figures. Part: sizing, held by ``vouch:sizing:noise``.
+   * - T1
+     - With 2 × 375 nA and 800 nA in M9 the window of R1 that keeps the phase margin was at most 1.5 times wide, and that of C3 2 times, while a grid of two points per decade steps by 3.16 times.
+     - high
+     - Two phases: the grid sets C3 and R1 from hand rules, then C3 by bisection on the simulated crossing and R1 by a golden-section search on the least phase margin.
+     - Part: Vouch's amplifier sizing, held by ``vouch:sizing``. Until then the design source's R1 was stepped one rhigh segment at a time on the openloop bench at the five corners, in runs that were not kept, and the window was narrow enough to need segments of 2.5 µm (``design/baseband_amp.tcl``).
+   * - T2
+     - Where gm1·(R1 − 1/gm9) nears 1, the magnitude flattens near 0 dB and the crossing at ff_cold_rcmax runs to several MHz, where only extraction bounds the phase.
+     - high
+     - Keep the first crossing within 1.5 times gm1/(2π·C3) at every corner, and move current to M9.
+     - The openloop bench prints the first crossing, the number of crossings and gm1, gm9 and C3 from its own op at every corner (``make signoff``). In the current design the crossing at ff_cold_rcmax is 963 kHz against 645 kHz for gm1/(2π·C3), 1.49 times, with one crossing at every corner. The rule as a gate belongs to Vouch's amplifier sizing, held by ``vouch:sizing``.
+   * - T3
+     - The review's model put the crossing at 414 to 427 kHz where the probe gave 592 kHz, and blamed typical passives.
+     - medium
+     - Compare the bench's crossing with gm1/(2π·C3) from its own op values at tt, tightly enough to catch a factor of 2.
+     - ``tests/openloop.test`` openloop-hand-gbw: at tt the crossing is 550 kHz against 557 kHz from gm1 and C3 of the same run, inside 0.5 to 1.5 times; C3 read twice or half, or gm1 read twice, falls outside. openloop-hand-gbw-bounds tests the window at 0.499, 0.501, 1.499 and 1.501.
    * - T4
      - The ±10 % window of the IC = 1 check accepts I0 from 0.69 to 1.44 times the true value, so it cannot see a wrong interpolation between two rows.
      - medium
      - Test the interpolation on I0 itself at 0.6 µm against a direct extraction, within 5 %, where both neighbouring rows are 7 to 14 % off.
      - ``tests/i0.test`` i0-interpolation-direct: the direct extraction of hv NMOS at tt gives 325.1 nA, the table 333.9 nA (2.7 % off), and the 0.5 and 0.7 µm rows are 14.2 % and 7.0 % off. i0-planted-nearer-row applies ``tests/faults/i0_nearer_row.patch`` and fails the 5 % window. A copy that interpolates linearly in L (``tests/faults/i0_linear_length.patch``) is 3.6 % off and passes the window; that case, i0-planted-linear-direct, is a listed miss in ``tests/known_misses``, and i0-planted-linear-formula catches the same copy by the log-L arithmetic.
+   * - T5
+     - A role rounded only to whole fingers can need a count that the pair's common-centroid pattern cannot hold.
+     - medium
+     - Round each role to the finger multiple of its layout pattern before it is simulated.
+     - The generator refuses a pair whose fingers do not fill whole patterns (``tests/amp.test`` amp-generator-refuses-pattern-count), and the design source holds two whole patterns a side. Rounding inside the search is part of Vouch's amplifier sizing, held by ``vouch:sizing``.

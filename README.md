@@ -2,14 +2,14 @@
 
 Vouch sizes weak- and moderate-inversion amplifiers on IHP SG13G2 from the inversion coefficient, IC = ID·L/(I0·W). We prove it on one real block, the baseband gain amplifier of a wake-up receiver (`baseband_amp`), which runs from 3.3 V on the kit's thick-oxide devices sg13_hv_nmos and sg13_hv_pmos and must add as little noise as we can reach.
 
-So far the repository holds the sizing tool (I0 and n extracted from the kit from each type's minimum length, W and L from IC, the grid, and the sweep engine with the reference thesis's cascode experiment and its study against the thesis's tables) and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The amplifier itself is not written yet.
+So far the repository holds the sizing tool (I0 and n extracted from the kit from each type's minimum length, W and L from IC, the grid, and the sweep engine with the reference thesis's cascode experiment and its study against the thesis's tables), the amplifier as a kit-device schematic held by signoff to the specification's rows at the five locked corners, and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The amplifier is not laid out yet, so signoff judges it on its schematic.
 
 ## Two commands on a fresh machine
 
 | command | what it does |
 |---|---|
-| `make` | the main job: builds every layout into `build/gds/`, extracts the I0 table into `build/vouch/`, runs the short cascode sweep into `build/sweep/` and prints its ranked table, and runs the whole sign-off |
-| `make test` | the layout build, the I0 table with its IC = 1 check, the short cascode sweep, the tcltest suite, the tie-piece check, the whole sign-off and the pending guard |
+| `make` | the main job: builds every layout into `build/gds/` and the generated schematics into `build/cells/`, extracts the I0 table into `build/vouch/`, runs the short cascode sweep into `build/sweep/` and prints its ranked table, and runs the whole sign-off |
+| `make test` | the layout and schematic build, the I0 table with its IC = 1 check, the short cascode sweep, the tcltest suite, the tie-piece check, the whole sign-off and the pending guard |
 
 `.ci/run` installs the Debian packages it needs, checks every tool and then calls `make test`. It sets `PDK=ihp-sg13g2` and `PDK_ROOT` itself and runs with any HOME.
 
@@ -127,6 +127,68 @@ In the run of `doc/cascode_study.md` (its Runs table), the hv NMOS grid took 50.
 
 `bench/sweep_speed.tcl` runs points both ways, one run at a time: Vouch's one-process search, and the reference thesis's method of three `.dc` sweeps at 1 mV, 1 µV and 1 nV steps, then `op`, then `.ac`, each a separate ngspice run. It takes the first points of a sweep that the model can draw and that Vouch's search measures, and counts those it leaves out. `make sweep-full` runs it on the full hv NMOS grid's first 200 such points: in `build/bench/sweep_speed_full.txt` the thesis's method took 4.51 times as long (93.08 s against 20.63 s), leaving out 104 points out of model range and 24 with no bandwidth on the way, and 2.7 to 6.5 times point by point. Both methods end within 1.3 µV of 1.65 V at the output there, and their gains agree to 1 part in 10⁶. `make sweep-speed` runs it on the short sweep's first 20 such points: in `build/bench/sweep_speed.txt` the ratio is 4.16 (9.26 s against 2.23 s, 3 points left out of model range).
 
+## The amplifier
+
+`baseband_amp` is the reference thesis's two-stage amplifier (its Figure 4.1) on the kit's hv devices at 3.3 V. An NMOS pair with NMOS cascodes drives a wide-swing PMOS cascode load, a PMOS common-source stage drives the output, and C3 in series with R1 compensates from the output back to the first-stage output `o1`. Every current is mirrored from the 100 nA that the block sinks at IBIAS.
+
+| pin | function |
+|---|---|
+| VDD, VSS | 3.3 V supply and ground, VSS also the substrate |
+| INP, INN | non-inverting and inverting input |
+| OUT | output, 1 pF load in every bench |
+| IBIAS | 100 nA sunk from a source tied to VDD |
+
+| role | devices | size (W × fingers / L, µm) | current at tt |
+|---|---|---|---|
+| pair | M1, M2 | 5 × 12 / 3, two ABBAAB over BAABBA patterns a side | 300 nA each |
+| cascode_n | M3, M4, gates at VCASC | 5 × 2 / 3 | 300 nA |
+| load | M5, M6, gates on the diode side | 7 × 1 / 5 (PMOS) | 300 nA |
+| cascode_p | M7, M8, gates at VBPC | 5 × 4 / 0.5 (PMOS) | 300 nA |
+| m9, m10 | second stage | 5 × 4 / 1 (PMOS), 1 × 39 / 10 | 975 nA |
+| tail, tail_cascode | M11, M12 | 1 × 25 / 10, 5 × 6 / 3 | 625 nA |
+| reference, reference_cascode | M13, M14, the IBIAS branch | 1 × 4 / 10, 5 × 1 / 3 | 100 nA |
+| bias_p, bias_p_sink | M17 makes VBPC, M18 sinks it from IBIAS | 0.3 × 1 / 10 (PMOS), 1 × 1 / 10 | 25 nA |
+| vbdiff, vbdiff_source | M15 from VCASC to the tail, fed by M16 | 0.3 × 1 / 10 (PMOS) | 25 nA |
+| cascode_bias, cascode_bias_source | M19 from VCN to VSS, fed by M20 | 0.3 × 1 / 10 (PMOS) | 25 nA |
+| C3, C1, C2 | 65 units, and one unit from each first-stage output to VDD | cap_cmim 5 × 5 | |
+| R1 | 21 segments in series from `o1` to C3 | rhigh 1 × 2.5 | |
+
+The NMOS mirrors share one 1/10 µm unit of 25 nA on the IBIAS gate, and the PMOS bias mirrors share one 0.3/10 µm unit of 25 nA on VBPC, so every ratio is a finger count. In weak inversion the VGS of a diode moves only logarithmically with its current density, so an NMOS diode of 25 nA, even of the narrowest and longest finger, sits too little above the devices it biases to hold their drains out of triode. Two PMOS diodes therefore make the cascode gates. M15 sits in the VDD well with its source at VCASC and its gate and drain on the tail node, so its body effect adds to its VSG and lifts VCASC over the input, following the common mode as the plan's M15 and M16 do. M19 sits in a well of its own tied to its source, so VCN is one VSG above VSS. Neither is a chain of gate-tied fingers, so no device runs in triode by design.
+
+The design source `design/baseband_amp.tcl` holds each role's type, W per finger, L, finger count and current, and the passives as counts of one cmim unit and one rhigh segment. Each role was sized with `bin/vouch size`, and its command line and output stand in the file. `design/amp.tcl` reads it and refuses a missing or unknown role, a garbled number, a pair whose fingers do not fill whole patterns, currents that do not add up branch by branch, and mirror roles whose W, L or current a finger differ. `cells/gen_baseband_amp.tcl` writes the schematic `cells/baseband_amp.spice`, one instance a finger and no `m=`, and the benches' device list `benches/baseband_amp_devices.inc`. Run `make schematics` after changing the design source, because signoff compares both committed files with the ones rebuilt in `build/cells/`.
+
+### Benches
+
+Each bench is a plain ngspice deck in `benches/` that takes VDD from `{vdd}` and the load from `{cload}`, with an ideal 100 nA source from VDD into IBIAS. The device list gives the openloop and headroom decks the instance paths they read.
+
+| bench | set-up | figures |
+|---|---|---|
+| `openloop.sp` | DC loop through 1 GH from OUT to INN and 1 F to ground, AC on INP, `.ac` from 1 mHz to 100 MHz at 50 points a decade | gain_db at 1 mHz as v(out)/(v(inp) − v(inn)), stage1_gain_db from `o1`, crossings (every 0 dB crossing), gbw_khz (the first), pm_deg (the least 180° + phase over every crossing), gain_bw_khz (gain times the −3 dB frequency), and from the op gm1_us, gm9_us, c3_pf and hand_gbw_khz = gm1/(2π·C3) |
+| `supply.sp` | unity-gain follower at 1.65 V, op | idd_ua, IBIAS included |
+| `headroom.sp` | follower, `.dc` of the input from 1.15 V to 2.15 V in 0.1 V steps | the least VDS − VDSAT of each device group in mV (margin_pair_mv, margin_load_mv and so on) and of all (margin_mv) |
+
+The crossings are interpolated in log frequency between points, and the phase is the continuous phase from 1 mHz. Each deck starts from a node set of `o1` and OUT near the operating point, because from zero volts ngspice met a singular matrix in R1's segments and needed gmin stepping.
+
+Beside the specification's rows, the project's row headroom_margin wants every device 50 mV out of triode over that input range at every corner.
+
+### Figures
+
+From the sign-off run in `make test` at commit b98fbdf, on the schematic (`build/signoff/baseband_amp/spec/`). The rcmax and rcmin corners share their MOS figures, because the passives do not enter the DC benches.
+
+| figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row |
+|---|---|---|---|---|---|---|
+| DC gain (dB) | 146.1 | 135.7 | 135.6 | 147.8 | 147.7 | ≥ 90 |
+| first 0 dB crossing (kHz) | 550 | 369 | 446 | 963 | 784 | ≥ 300 |
+| gm1/(2π·C3) from the op (kHz) | 557 | 383 | 466 | 645 | 784 | |
+| phase margin (°) | 82.7 | 75.5 | 60.8 | 110.1 | 83.3 | ≥ 55 |
+| crossings | 1 | 1 | 1 | 1 | 1 | |
+| stage-1 gain (dB) | 104.6 | 96.5 | 96.5 | 104.3 | 104.3 | |
+| gain × −3 dB bandwidth (kHz) | 791 | 539 | 655 | 912 | 1105 | |
+| supply current (µA) | 1.784 | 1.773 | 1.773 | 1.796 | 1.796 | ≤ 2 |
+| least headroom (mV) | 92 (load) | 102 (load) | 102 (load) | 88 (load) | 88 (load) | ≥ 50 |
+
+The design's branch currents add up to 1.750 µA. The supply current is 2 % above that at tt, because M10 and M18 sit at a larger VDS than the reference. The crossing at ff_cold_rcmax is 1.49 times gm1/(2π·C3), the nearest of the five to the plan's 1.5, because the lead zero lifts the magnitude there. The least phase margin is at ss_hot_rcmin, where R1 is lowest and 1/gm9 highest. Noise and offset have no bench yet, and the layout-level items of every row stay open until the amplifier is tiled.
+
 ## Layout
 
 Every leaf is a Magic cell drawn rectangle by rectangle, not generated, and has its own SPICE schematic in `cells/leaf/`.
@@ -167,11 +229,12 @@ The hand gm at tt is 4.64 µS, from IC = 0.073 with the I0 of 240 nA and n of 1.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first and redoes the build before the named check must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`.
+Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first two and redoes the build before the named check must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`.
 
 | fault | patch | must fail |
 |---|---|---|
 | pair_third_area | the input pair shrinks to two fingers a side (W·L = 30 µm²) | spec:pair_offset_sigma, which read 2.13 mV under the fault in `make signoff` |
+| comp_cap_quarter | C3 falls from 65 cmim units to 16 in the amplifier's design source, and the build regenerates the schematic | spec:phase_margin, judged on the schematic item while the amplifier has no layout; in `make test` at commit b98fbdf it read 22.1° at ss_hot_rcmin |
 | i0_double | the I0 extraction returns twice the current at IC = 1 | the IC = 1 check of `bin/vouch i0`, which read 0.499 to 0.502 for hv NMOS at tt under the fault (test i0-planted-double) |
 | hand_gain_swap | equation 2.11 takes gds where gm belongs and gm where gds belongs | the hand-gain check of `bin/vouch sweep` on the short sweep (test sweep-planted-swap) |
 | i0_nearer_row | a look-up between two rows of the I0 table returns the row nearer in log L | the direct extraction at 0.6 µm within 5 % (test i0-planted-nearer-row) |
@@ -194,9 +257,9 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | `bin/vouch`, `vouch/` | the sizing tool, its stage templates in `vouch/templates/` and its committed I0 table in `vouch/data/` |
 | `sweeps/` | sweep files |
 | `bench/` | speed benchmarks, not tests |
-| `design/` | the input pair's design source and its reader |
-| `cells/` | schematics, the generated one beside its generator |
-| `benches/` | ngspice testbenches that signoff runs |
+| `design/` | the design sources of the input pair and the amplifier, and their readers |
+| `cells/` | schematics, the generated ones beside their generators |
+| `benches/` | ngspice testbenches that signoff runs, and the amplifier's generated device list |
 | `layout/` | leaf cells, the tiler and the leaf GDS writer |
 | `rules/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
