@@ -37,7 +37,7 @@ build/cells/input_pair.spice: cells/gen_input_pair.tcl design/input_pair.tcl des
 	@mkdir -p build/cells
 	tclsh cells/gen_input_pair.tcl design/input_pair.tcl $@
 
-$(AMP_VIEWS) &: cells/gen_baseband_amp.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl
+$(AMP_VIEWS) &: cells/gen_baseband_amp.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl vouch/units.tcl
 	@mkdir -p build/cells
 	tclsh cells/gen_baseband_amp.tcl design/baseband_amp.tcl $(AMP_VIEWS)
 

@@ -1,6 +1,8 @@
 # Reading and checking the amplifier's design source (design/baseband_amp.tcl)
 
 source [file join [file dirname [info script]] pair.tcl]
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require vouch
 
 namespace eval amp {
     # Each role's devices as name, drain, gate, source and bulk. M15 sits in the VDD well, so
@@ -55,10 +57,6 @@ namespace eval amp {
     variable tolerance 1e-6
 }
 
-proc amp::fail {path message} {
-    error "$path: $message"
-}
-
 proc amp::load {path} {
     set design [pair::read_source $path amp]
     amp::check $path $design
@@ -70,22 +68,17 @@ proc amp::roles {} {
     dict keys $topology
 }
 
-# A length, width or current as a number: plain, or with a SPICE suffix (300n, 1u)
+# A length, width or current above zero, plain or with a suffix (300n, 1u)
 proc amp::value {path what text} {
-    if {![regexp {^([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]} {
-        amp::fail $path "$what is not a number: '$text'"
-    }
-    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} $suffix]
-    set value [expr {$number * $scale}]
-    if {$value <= 0} {
-        amp::fail $path "$what must be above zero, not '$text'"
+    if {[catch {vouch::units::positive $text $what} value]} {
+        pair::fail $path $value
     }
     return $value
 }
 
 proc amp::whole {path what text} {
     if {![string is integer -strict $text] || $text < 1} {
-        amp::fail $path "$what must be a whole number of at least 1, not '$text'"
+        pair::fail $path "$what must be a whole number of at least 1, not '$text'"
     }
     return $text
 }
@@ -97,45 +90,45 @@ proc amp::check {path design} {
     variable types
     variable passive_keys
     if {[catch {dict size $design}]} {
-        amp::fail $path "amp is not a dict"
+        pair::fail $path "amp is not a dict"
     }
     foreach key [list ibias roles pattern {*}$passive_keys] {
         if {![dict exists $design $key]} {
-            amp::fail $path "key '$key' is missing"
+            pair::fail $path "key '$key' is missing"
         }
     }
     amp::value $path ibias [dict get $design ibias]
 
     set roles [dict get $design roles]
     if {[catch {dict size $roles}]} {
-        amp::fail $path "roles is not a dict"
+        pair::fail $path "roles is not a dict"
     }
     foreach role [dict keys $roles] {
         if {![dict exists $topology $role]} {
-            amp::fail $path "unknown role '$role'"
+            pair::fail $path "unknown role '$role'"
         }
     }
     foreach role [amp::roles] {
         if {![dict exists $roles $role]} {
-            amp::fail $path "role '$role' is missing"
+            pair::fail $path "role '$role' is missing"
         }
         set sizes [dict get $roles $role]
         if {[catch {dict size $sizes}]} {
-            amp::fail $path "role $role is not a dict"
+            pair::fail $path "role $role is not a dict"
         }
         foreach key $role_required {
             if {![dict exists $sizes $key]} {
-                amp::fail $path "role $role has no '$key'"
+                pair::fail $path "role $role has no '$key'"
             }
         }
         foreach key [dict keys $sizes] {
             if {$key ni $role_keys} {
-                amp::fail $path "role $role has an unknown key '$key'"
+                pair::fail $path "role $role has an unknown key '$key'"
             }
         }
         set type [dict get $sizes type]
         if {$type ni $types} {
-            amp::fail $path "role $role has the type '$type', not one of [join $types {, }]"
+            pair::fail $path "role $role has the type '$type', not one of [join $types {, }]"
         }
         foreach key {w l} {
             amp::value $path "$key of role $role" [dict get $sizes $key]
@@ -177,14 +170,14 @@ proc amp::check_currents {path design} {
         set a [amp::current $path $design $first]
         set b [amp::current $path $design $second]
         if {![amp::near $a $b]} {
-            amp::fail $path "$first carries [format %g $a] A and $second [format %g $b] A, which must be equal"
+            pair::fail $path "$first carries [format %g $a] A and $second [format %g $b] A, which must be equal"
         }
     }
 
     set tail [amp::current $path $design tail]
     set needed [expr {2 * [amp::current $path $design pair] + [amp::current $path $design vbdiff]}]
     if {![amp::near $tail $needed]} {
-        amp::fail $path "tail carries [format %g $tail] A, not the pair's two sides and the vbdiff branch ([format %g $needed] A)"
+        pair::fail $path "tail carries [format %g $tail] A, not the pair's two sides and the vbdiff branch ([format %g $needed] A)"
     }
 
     foreach group $mirrors {
@@ -195,12 +188,12 @@ proc amp::check_currents {path design} {
             set sizes [dict get $design roles $role]
             foreach key {type w l} {
                 if {[dict get $sizes $key] ne [dict get $unit $key]} {
-                    amp::fail $path "role $role mirrors $first, so its $key must be [dict get $unit $key], not [dict get $sizes $key]"
+                    pair::fail $path "role $role mirrors $first, so its $key must be [dict get $unit $key], not [dict get $sizes $key]"
                 }
             }
             set share [expr {[amp::current $path $design $role] / [dict get $sizes fingers]}]
             if {![amp::near $share $per_finger]} {
-                amp::fail $path "role $role mirrors $first at [format %g $share] A a finger, not [format %g $per_finger] A"
+                pair::fail $path "role $role mirrors $first at [format %g $share] A a finger, not [format %g $per_finger] A"
             }
         }
     }
@@ -210,7 +203,7 @@ proc amp::check_passives {path design} {
     foreach key {cmim rhigh} {
         set sizes [dict get $design $key]
         if {[catch {dict size $sizes}] || ![dict exists $sizes w] || ![dict exists $sizes l] || [dict size $sizes] != 2} {
-            amp::fail $path "$key must give w and l alone"
+            pair::fail $path "$key must give w and l alone"
         }
         foreach size {w l} {
             amp::value $path "$size of $key" [dict get $sizes $size]

@@ -92,8 +92,9 @@ test amp-generator-passives {C3, C1 and C2 as cmim units and R1 as one chain of 
 
 foreach {name pattern replacement message} {
     missing-role {^dict set amp roles m9 .*$} {} {*role 'm9' is missing*}
-    garbled-width {^(dict set amp roles load \{type sg13_hv_pmos w) 7} {\1 7x} {*w of role load is not a number: '7x'*}
-    garbled-current {^(dict set amp roles pair .* id) 300n} {\1 3OOn} {*id of role pair is not a number*}
+    garbled-width {^(dict set amp roles load \{type sg13_hv_pmos w) 7} {\1 7x} {*w of role load: '7x' is not a number*}
+    zero-width {^(dict set amp roles load \{type sg13_hv_pmos w) 7} {\1 0} {*w of role load: '0' must be greater than zero*}
+    garbled-current {^(dict set amp roles pair .* id) 300n} {\1 3OOn} {*id of role pair: '3OOn' is not a number*}
     pattern-count {^(dict set amp roles pair .* fingers) 12} {\1 8} {*not 8 (the pair's fingers must fill whole patterns)*}
     unknown-role {^dict set amp roles m9 } {dict set amp roles m99 } {*unknown role 'm99'*}
     mirror-current {^(dict set amp roles m10 .* fingers) 39} {\1 40} {*m10 mirrors reference*}
