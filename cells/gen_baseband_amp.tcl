@@ -28,10 +28,9 @@ foreach device $devices {
 
 set cmim [dict get $design cmim]
 set cap "cap_cmim w=[dict get $cmim w]u l=[dict get $cmim l]u"
-foreach {name plus minus} {XC3 nz OUT XC1 o1 VDD XC2 x VDD} {
-    set units [dict get $design [string tolower [string range $name 1 end]]]
-    for {set unit 1} {$unit <= $units} {incr unit} {
-        lappend lines "${name}_$unit $plus $minus $cap"
+foreach {key plus minus} {c3 nz OUT c1 o1 VDD c2 x VDD} {
+    for {set unit 1} {$unit <= [dict get $design $key]} {incr unit} {
+        lappend lines "X[string toupper $key]_$unit $plus $minus $cap"
     }
 }
 
