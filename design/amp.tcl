@@ -51,7 +51,6 @@ namespace eval amp {
     }
 
     variable role_keys {type w l fingers id}
-    variable role_required {type w l fingers id}
     variable types {sg13_hv_nmos sg13_hv_pmos}
     variable passive_keys {cmim rhigh c3 c1 c2 r1}
     variable tolerance 1e-6
@@ -86,7 +85,6 @@ proc amp::whole {path what text} {
 proc amp::check {path design} {
     variable topology
     variable role_keys
-    variable role_required
     variable types
     variable passive_keys
     if {[catch {dict size $design}]} {
@@ -116,7 +114,7 @@ proc amp::check {path design} {
         if {[catch {dict size $sizes}]} {
             pair::fail $path "role $role is not a dict"
         }
-        foreach key $role_required {
+        foreach key $role_keys {
             if {![dict exists $sizes $key]} {
                 pair::fail $path "role $role has no '$key'"
             }
