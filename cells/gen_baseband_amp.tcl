@@ -68,16 +68,21 @@ proc variable_lines {variable names} {
     return $lines
 }
 
+# Noise sources, as ngspice names each one's output noise: every transistor, the dummies
+# with the pair, and the kit's inner resistors of every cap_cmim unit and rhigh segment
 set pairs {}
+set noise {}
 set m1 {}
 set m9 {}
 foreach device $devices {
     lassign $device name role type
     if {$role eq "dummy"} {
+        lappend noise pair onoise_[path $name $type]
         continue
     }
     set group [amp::group_of $role]
     lappend pairs $group [path $name $type]
+    lappend noise $group onoise_[path $name $type]
     if {[string match XM1_* $name]} {
         lappend m1 [path $name $type]
     } elseif {$role eq "m9"} {
@@ -88,12 +93,22 @@ set c3 {}
 for {set unit 1} {$unit <= [dict get $design c3]} {incr unit} {
     lappend c3 c.xdut.xc3_$unit.c1
 }
+foreach key {c3 c1 c2} {
+    for {set unit 1} {$unit <= [dict get $design $key]} {incr unit} {
+        lappend noise compensation onoise_r.xdut.x${key}_$unit.r1
+    }
+}
+for {set segment 1} {$segment <= $segments} {incr segment} {
+    lappend noise compensation onoise_n.xdut.xr1_$segment.nr1
+}
 
 set lines {}
 lappend lines "* Devices of baseband_amp for the benches: $stamp"
 lappend lines ".control"
 lappend lines "set amp_groups = ( [dict keys $amp::groups] )"
 lappend lines {*}[variable_lines amp_devices $pairs]
+lappend lines "set amp_noise_groups = ( [dict keys $amp::groups] compensation )"
+lappend lines {*}[variable_lines amp_noise $noise]
 lappend lines {*}[variable_lines amp_m1 $m1]
 lappend lines {*}[variable_lines amp_m9 $m9]
 lappend lines {*}[variable_lines amp_c3 $c3]
