@@ -71,7 +71,7 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - Nothing ranks by noise, and the fixed 30 % margin under the 2 µA supply row keeps a quieter design out. Scaling the 24/3 input device and its 125 nA by 1.4 lowers its white input-referred density from 58.8 to 49.7 nV/√Hz (0.845, which is 1/√1.4).
      - high
      - Input-referred noise becomes a figure and a rank key of Vouch, the current margin covers only corner and mismatch spread below 2 µA, and the quietest sizing that meets every binding row is chosen.
-     - ``./run.sh noise`` in ``studies/review`` for the device figures. Part: sizing, held by ``vouch:sizing:noise``.
+     - ``./run.sh noise`` in ``studies/review`` for the device figures. The amplifier's noise bench (``benches/noise.sp``) gives the input-referred density and its split by device group at every corner: 68.1 nV/√Hz at tt and 90.9 nV/√Hz at ss_hot_rcmax, with 64 % of the power from the pair and 36 % from the load at tt, in ``make test`` at commit f46bbf4. Ranking by it is part of Vouch's amplifier sizing, held by ``vouch:sizing:noise``.
    * - T1
      - With 2 × 375 nA and 800 nA in M9 the window of R1 that keeps the phase margin was at most 1.5 times wide, and that of C3 2 times, while a grid of two points per decade steps by 3.16 times.
      - high

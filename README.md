@@ -159,17 +159,37 @@ The design source `design/baseband_amp.tcl` holds each role's type, W per finger
 
 ### Benches
 
-Each bench is a plain ngspice deck in `benches/` that takes VDD from `{vdd}` and the load from `{cload}`, with an ideal 100 nA source from VDD into IBIAS. The device list gives the openloop and headroom decks the instance paths they read.
+Each bench is a plain ngspice deck in `benches/` that takes VDD from `{vdd}` and the load from `{cload}`, with an ideal 100 nA source from VDD into IBIAS. The device list gives the openloop, headroom, noise and offset decks the instance paths and noise sources they read.
 
 | bench | set-up | figures |
 |---|---|---|
 | `openloop.sp` | DC loop through 1 GH from OUT to INN and 1 F to ground, AC on INP, `.ac` from 1 mHz to 100 MHz at 50 points a decade | gain_db at 1 mHz as v(out)/(v(inp) − v(inn)), stage1_gain_db from `o1`, crossings (every 0 dB crossing), gbw_khz (the first), pm_deg (the least 180° + phase over every crossing), gain_bw_khz (gain times the −3 dB frequency), and from the op gm1_us, gm9_us, c3_pf and hand_gbw_khz = gm1/(2π·C3) |
 | `supply.sp` | unity-gain follower at 1.65 V, op | idd_ua, IBIAS included |
 | `headroom.sp` | follower, `.dc` of the input from 1.15 V to 2.15 V in 0.1 V steps | the least VDS − VDSAT of each device group in mV (margin_pair_mv, margin_load_mv and so on) and of all (margin_mv) |
+| `noise.sp` | follower, `.noise` from OUT to the input source, 1 Hz to 1 MHz at 20 points a decade, then once more at 10 kHz alone with every source's contribution | vn_1k_nv, vn_10k_nv and vn_100k_nv (input-referred, nV/√Hz), each group's share of the output noise power at 10 kHz (noise_share_pair_pct and so on), and from the op each group's sums of sid, sfl, gm and gds with gm1_us, gm9_us and c3_pf |
+| `offset.sp` | follower, op | vos_mv = v(out) − v(inp), and from the op gm1_us and each group's sums of gm and gds |
 
 The crossings are interpolated in log frequency between points, and the phase is the continuous phase from 1 mHz. Each deck starts from a node set of `o1` and OUT near the operating point, because from zero volts ngspice met a singular matrix in R1's segments and needed gmin stepping.
 
 Beside the specification's rows, the project's row headroom_margin wants every device 50 mV out of triode over that input range at every corner.
+
+The noise split has one group more than the device groups: `compensation` holds R1's segments and the series resistor inside each cmim unit, the only other noise sources of the cell. The device list names every source's output-noise vector, the pair's dummies included, so a source left out of it shows as shares that no longer sum to 100 %. signoff runs the offset bench over 40 fixed-seed mismatch samples at tt for the offset_sigma row.
+
+### Hand noise and offset
+
+`benches/hand.tcl` works both figures out again from the op values that the benches print (`tclsh benches/hand.tcl noise LOG`, `offset LOG` or `shares LOG`). It fails on a missing, negative or unreadable value instead of taking it as zero.
+
+The noise figure adds each group's drain-noise density, sid plus sfl/f with the kit's flicker exponent of 1, and refers it to the input through gm1. The pair and the load count in full. A cascode's noise is scaled by the output conductance of the device below it over its own gm, and the second stage's by 2πf·C3/gm9, the first stage's gain above the dominant pole. The tail and the bias branches reach both sides alike, so they count as zero, and so do the passives.
+
+The offset sigma sums, for each matched pair of devices, √2·AVT/√(W·L·fingers) with the kit's AVT of 7 mV·µm (hv NMOS) and 4.5 mV·µm (hv PMOS). The load is referred to the input through gm_load/gm1 and each cascode through the output conductance below it over gm1. The tail is common to both sides and adds nothing.
+
+| test in `tests/noise.test` | what it compares |
+|---|---|
+| noise-hand-10k, noise-hand-points | the hand density within 25 % of vn_10k_nv at tt, and of vn_1k_nv and vn_100k_nv at their frequencies |
+| noise-hand-largest | the hand shares and the bench's shares put the same group first |
+| offset-hand-sigma | the sigma of the same 40 seeds that signoff uses, run by the test, between 0.7 and 1.4 times the hand sigma |
+| offset-hand-referral | a 1 mV VT shift of one load finger, then one pair finger, moves the offset by the hand's gain for that role over its finger count, within 5 % |
+| offset-hand-avt-kit | the hand script's AVT of each type is the kit's `delvto_mm` parameter |
 
 ### Figures
 
@@ -187,7 +207,29 @@ From the sign-off run in `make test` at commit b98fbdf, on the schematic (`build
 | supply current (µA) | 1.784 | 1.773 | 1.773 | 1.796 | 1.796 | ≤ 2 |
 | least headroom (mV) | 92 (load) | 102 (load) | 102 (load) | 88 (load) | 88 (load) | ≥ 50 |
 
-The design's branch currents add up to 1.750 µA. The supply current is 2 % above that at tt, because M10 and M18 sit at a larger VDS than the reference. The crossing at ff_cold_rcmax is 1.49 times gm1/(2π·C3), the nearest of the five to the plan's 1.5, because the lead zero lifts the magnitude there. The least phase margin is at ss_hot_rcmin, where R1 is lowest and 1/gm9 highest. Noise and offset have no bench yet, and the layout-level items of every row stay open until the amplifier is tiled.
+The design's branch currents add up to 1.750 µA. The supply current is 2 % above that at tt, because M10 and M18 sit at a larger VDS than the reference. The crossing at ff_cold_rcmax is 1.49 times gm1/(2π·C3), the nearest of the five to the plan's 1.5, because the lead zero lifts the magnitude there. The least phase margin is at ss_hot_rcmin, where R1 is lowest and 1/gm9 highest. The layout-level items of every row stay open until the amplifier is tiled.
+
+The noise and offset figures below come from the sign-off run in `make test` at commit f46bbf4, on the schematic. The hand densities are `tclsh benches/hand.tcl noise` on that run's logs, and the hand sigma is the one that `tests/noise.test` printed in the same `make test`.
+
+| figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row |
+|---|---|---|---|---|---|---|
+| input-referred noise at 1 kHz (nV/√Hz) | 105.4 | 134.5 | 134.5 | 84.9 | 84.9 | |
+| input-referred noise at 10 kHz (nV/√Hz) | 68.1 | 90.9 | 90.8 | 53.1 | 53.1 | ≤ 200 |
+| the same by hand (nV/√Hz) | 71.5 | 95.1 | 95.0 | 55.8 | 55.8 | |
+| input-referred noise at 100 kHz (nV/√Hz) | 65.2 | 89.8 | 88.3 | 50.2 | 49.7 | |
+| offset sigma over 40 samples (mV) | 0.824 | | | | | ≤ 2 |
+| the same by hand (mV) | 0.871 | | | | | |
+
+| group | share at tt (%) | by hand | share at ss_hot_rcmax (%) | by hand |
+|---|---|---|---|---|
+| pair | 64.2 | 58.2 | 62.5 | 57.1 |
+| load | 35.7 | 41.8 | 37.4 | 42.8 |
+| tail | 0.036 | 0 | 0.083 | 0 |
+| second_stage | 0.015 | 0.025 | 0.032 | 0.049 |
+| compensation | 0.009 | 0 | 0.015 | 0 |
+| cascode_n, cascode_p, bias | under 0.01 each | under 0.001 each | under 0.01 each | under 0.001 each |
+
+The pair and its PMOS load make all but 0.1 % of the noise at 10 kHz, so the load's third is the next figure for the sizing step to lower. The hand density runs 4 to 5 % above the bench at every corner and gives the load a few points more than the bench does. At 1 kHz flicker noise lifts the density about 60 % over its 100 kHz value. The hand sigma is 0.738 mV from the pair and 0.463 mV from the load (its 1.08 mV of AVT term times gm_load/gm1 = 0.43), and the cascodes add under 4 µV.
 
 ## Layout
 
@@ -229,7 +271,7 @@ The hand gm at tt is 4.64 µS, from IC = 0.073 with the I0 of 240 nA and n of 1.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first two and redoes the build before the named check must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`.
+Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first two and redoes the build before the named check must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`, or of `benches/hand.tcl` with `design/` and `vouch/`.
 
 | fault | patch | must fail |
 |---|---|---|
@@ -239,6 +281,9 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | hand_gain_swap | equation 2.11 takes gds where gm belongs and gm where gds belongs | the hand-gain check of `bin/vouch sweep` on the short sweep (test sweep-planted-swap) |
 | i0_nearer_row | a look-up between two rows of the I0 table returns the row nearer in log L | the direct extraction at 0.6 µm within 5 % (test i0-planted-nearer-row) |
 | i0_linear_length | a look-up between two rows interpolates linearly in L | not the direct extraction, which it passes at 3.6 % (a listed miss, i0-planted-linear-direct), but the log-L arithmetic (test i0-planted-linear-formula) |
+| hand_pair_current | the hand noise figure takes the pair as if it carried twice its current (gm1 and its white density doubled, its flicker density four times) | the 25 % comparison with vn_10k_nv, at 47.6 against 68.1 nV/√Hz (test noise-hand-planted-pair-current) |
+| hand_offset_fingers | the hand offset takes the W·L of one finger and leaves the finger count out | the 0.7 to 1.4 window, at 0.32 (test offset-hand-planted-fingers) |
+| hand_offset_avt_swapped | the hand offset swaps the NMOS and PMOS AVT | not the window, which it passes at 0.96 (a listed miss, offset-hand-planted-avt-swapped), because the pair's and the load's terms are close, but the comparison with the kit's values (test offset-hand-planted-avt-kit) |
 
 ## Checks of our own
 
@@ -247,6 +292,7 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device, the schematic's ports and the substrate on one of them, because signoff's lvs refuses a schematic without a device |
 | I0 extraction | `make i0` | n and I0 per type, corner and length, with the IC = 1 check of a 24 µm wide device at each length and at 0.6 µm between two rows, against EKV curves of known n and I0 in `tests/i0.test` |
 | hand gain | `make sweep` | every ranked point's gain from equation 2.11 with its op values lies within 10 % of the `.ac` gain |
+| hand noise and offset | `tclsh benches/hand.tcl noise LOG`, `offset LOG` | the white input-referred density and its group shares, and the offset sigma, from the op values that the noise and offset benches print; compared with the benches in `tests/noise.test` |
 | cascode study | `make sweep-full` | each point of the four runs stands once in the results or the failed log, the counts agree with the run record, and each compared table gets its verdict; the readers and ranking are tested in `tests/study.test` |
 | pending guard | `make guard` | fails when a row of `signoff/pending` covers a passing item of the last report, as a whole-check row (NAME:CHECK) does wherever its check has one |
 
@@ -259,7 +305,7 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | `bench/` | speed benchmarks, not tests |
 | `design/` | the design sources of the input pair and the amplifier, and their readers |
 | `cells/` | schematics, the generated ones beside their generators |
-| `benches/` | ngspice testbenches that signoff runs, and the amplifier's generated device list |
+| `benches/` | ngspice testbenches that signoff runs, the amplifier's generated device list, and the hand noise and offset script |
 | `layout/` | leaf cells, the tiler and the leaf GDS writer |
 | `rules/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
