@@ -33,3 +33,10 @@ proc bench_run {bench cell devices {corner tt} {expect {}} {tag {}}} {
     set folder [file join [tcltest::temporaryDirectory] bench $bench$tag]
     vouch::spice::run $folder $bench [bench_deck $bench $cell $devices $corner] $expect
 }
+
+# The bench's log, as its path and its text
+proc bench_log {bench cell devices {corner tt} {tag {}}} {
+    set folder [file join [tcltest::temporaryDirectory] bench $bench$tag]
+    set text [vouch::spice::run_log $folder $bench [bench_deck $bench $cell $devices $corner]]
+    list [file join $folder $bench.log] $text
+}

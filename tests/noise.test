@@ -5,11 +5,8 @@ source benches/hand.tcl
 
 set amp_design [amp::load design/baseband_amp.tcl]
 
-proc amp_bench_log {bench {tag {}}} {
-    set deck [bench_deck $bench cells/baseband_amp.spice benches/baseband_amp_devices.inc tt]
-    set folder [file join [tcltest::temporaryDirectory] bench $bench$tag]
-    set text [vouch::spice::run_log $folder $bench $deck]
-    list [file join $folder $bench.log] $text
+proc amp_bench_log {bench} {
+    bench_log $bench cells/baseband_amp.spice benches/baseband_amp_devices.inc
 }
 
 # Runs a copy of benches/hand.tcl, with PATCH applied when given, on a saved log
