@@ -150,19 +150,12 @@ proc hand::largest {shares} {
     return $best
 }
 
-proc hand::read_log {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc hand::main {arguments} {
     lassign $arguments command log design
     if {$command ni {noise offset shares} || $log eq {}} {
         error "usage: tclsh benches/hand.tcl noise LOG | offset LOG \[DESIGN\] | shares LOG"
     }
-    set text [read_log $log]
+    set text [vouch::spice::read_text $log]
     switch $command {
         noise {
             set hand [noise [vouch::spice::figures $log $text {}]]

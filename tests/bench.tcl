@@ -40,3 +40,7 @@ proc bench_log {bench cell devices {corner tt} {tag {}}} {
     set text [vouch::spice::run_log $folder $bench [bench_deck $bench $cell $devices $corner]]
     list [file join $folder $bench.log] $text
 }
+
+proc near {value expected tolerance} {
+    expr {abs($value / $expected - 1.0) <= $tolerance}
+}

@@ -25,10 +25,6 @@ proc hand_copy {folder patch command log} {
     vouch::spice::figures hand $text {}
 }
 
-proc within {value reference fraction} {
-    expr {abs($value / $reference - 1.0) <= $fraction}
-}
-
 # Noise
 
 lassign [amp_bench_log noise] noise_log noise_text
@@ -36,12 +32,12 @@ set noise_figures [vouch::spice::figures $noise_log $noise_text {vn_1k_nv vn_10k
 
 test noise-hand-10k {at tt the hand density at 10 kHz lies within 25 % of vn_10k_nv} -body {
     set hand [hand::noise $noise_figures 1e4]
-    within [dict get $hand vn_nv] [dict get $noise_figures vn_10k_nv] 0.25
+    near [dict get $hand vn_nv] [dict get $noise_figures vn_10k_nv] 0.25
 } -result 1
 
 test noise-hand-points {the hand density at 1 kHz and 100 kHz lies within 25 % of the bench's figure at each} -body {
-    list [within [dict get [hand::noise $noise_figures 1e3] vn_nv] [dict get $noise_figures vn_1k_nv] 0.25] \
-        [within [dict get [hand::noise $noise_figures 1e5] vn_nv] [dict get $noise_figures vn_100k_nv] 0.25]
+    list [near [dict get [hand::noise $noise_figures 1e3] vn_nv] [dict get $noise_figures vn_1k_nv] 0.25] \
+        [near [dict get [hand::noise $noise_figures 1e5] vn_nv] [dict get $noise_figures vn_100k_nv] 0.25]
 } -result {1 1}
 
 test noise-hand-largest {the hand shares and the bench's shares put the same group first} -body {
@@ -52,13 +48,13 @@ test noise-hand-largest {the hand shares and the bench's shares put the same gro
 
 test noise-hand-clean-copy {an unpatched copy of the hand script gives the same density} -body {
     set copy [hand_copy [file join [tcltest::temporaryDirectory] hand_clean] {} noise $noise_log]
-    within [dict get $copy hand_vn_10k_nv] [dict get [hand::noise $noise_figures 1e4] vn_nv] 1e-3
+    near [dict get $copy hand_vn_10k_nv] [dict get [hand::noise $noise_figures 1e4] vn_nv] 1e-3
 } -result 1
 
 test noise-hand-planted-pair-current {a copy that doubles the pair's current in the hand script falls outside 25 %} -body {
     set copy [hand_copy [file join [tcltest::temporaryDirectory] hand_pair_current] \
         tests/faults/hand_pair_current.patch noise $noise_log]
-    within [dict get $copy hand_vn_10k_nv] [dict get $noise_figures vn_10k_nv] 0.25
+    near [dict get $copy hand_vn_10k_nv] [dict get $noise_figures vn_10k_nv] 0.25
 } -result 0
 
 foreach name {sid_load_fa2 sfl_pair_fa2 gm1_us gds_pair_ns c3_pf} {
@@ -197,7 +193,7 @@ test offset-hand-terms {the pair gives the largest term, and the load's is its A
     set load [dict get $amp_design roles load]
     set bare [expr {sqrt(2.0) * 4.5 / sqrt([dict get $load w] * [dict get $load l] * [dict get $load fingers])}]
     set ratio [expr {[dict get $offset_figures gm_load_us] / [dict get $offset_figures gm_pair_us]}]
-    list [hand::largest $terms] [within [dict get $terms load] [expr {$bare * $ratio}] 1e-9]
+    list [hand::largest $terms] [near [dict get $terms load] [expr {$bare * $ratio}] 1e-9]
 } -result {pair 1}
 
 proc offset_copy_ratio {name patch} {
@@ -256,7 +252,7 @@ test offset-hand-referral {a 1 mV VT shift of one finger moves the offset by the
         set fingers [dict get $amp_design roles $role fingers]
         set hand [expr {[dict get $gains $role] / $fingers}]
         set change [expr {[dict get $shifts shift_${name}_mv] - [dict get $shifts vos_mv]}]
-        lappend result [within [expr {abs($change)}] $hand 0.05]
+        lappend result [near [expr {abs($change)}] $hand 0.05]
     }
     set result
 } -result {1 1}

@@ -102,10 +102,6 @@ proc transfer_crossings {transfer} {
     return $result
 }
 
-proc near {value expected tolerance} {
-    expr {abs($value / $expected - 1.0) <= $tolerance}
-}
-
 proc within {value expected difference} {
     expr {abs($value - $expected) <= $difference}
 }
