@@ -12,9 +12,9 @@ VOUCH := $(wildcard bin/vouch vouch/*.tcl vouch/templates/*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematics i0 i0-table sweep sweep-full sweep-speed unit-tests tie-lvs signoff guard test clean
+.PHONY: all layout schematics i0 i0-table sweep sweep-full sweep-speed size size-full size-design unit-tests tie-lvs signoff guard test clean
 
-all: layout i0 sweep signoff
+all: layout i0 sweep size signoff
 
 AMP_VIEWS := build/cells/baseband_amp.spice build/cells/baseband_amp_devices.inc
 
@@ -74,6 +74,24 @@ sweep-full:
 	tclsh bench/sweep_speed.tcl sweeps/cascode_full.tcl 200 build/bench/sweep_speed_full | tee build/bench/sweep_speed_full.txt
 	tclsh studies/cascode/study.tcl
 
+# The amplifier's short search: a cut of the full grid around its choice, which must choose
+# the committed design source; signoff compares build/sweep/baseband_amp_short/baseband_amp.tcl
+# with design/baseband_amp.tcl
+size:
+	@mkdir -p build/sweep
+	tclsh bin/vouch sweep sweeps/baseband_amp_short.tcl | tee build/sweep/baseband_amp_short.txt
+
+# The amplifier's full search, outside CI; rewrites the sizing report doc/sizing.md
+size-full:
+	@mkdir -p build/sweep
+	tclsh bin/vouch sweep sweeps/baseband_amp_full.tcl | tee build/sweep/baseband_amp_full.txt
+	cp build/sweep/baseband_amp_full/sizing.md doc/sizing.md
+
+# Rewrites the committed design source from the short search, then the schematics from it
+size-design: size
+	cp build/sweep/baseband_amp_short/baseband_amp.tcl design/baseband_amp.tcl
+	$(MAKE) schematics
+
 # Vouch's bias search against the reference thesis's method on 20 points, outside CI
 sweep-speed:
 	@mkdir -p build/bench
@@ -93,6 +111,7 @@ guard:
 
 test: layout i0
 	$(MAKE) sweep
+	$(MAKE) size
 	$(MAKE) unit-tests
 	$(MAKE) tie-lvs
 	$(MAKE) signoff

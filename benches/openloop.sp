@@ -33,6 +33,37 @@ let c3 = 0
 foreach name $amp_c3
   let c3 = c3 + @{$name}[capacitance]
 end
+* R1, the capacitance at the first-stage output (C1 and the gates of M9) and at the
+* mirror's gate node (C2 and the gates of the load), and gm of one load device, for the
+* compensation figures of the sizing report
+let r1 = 0
+foreach name $amp_r1
+  let r1 = r1 + @{$name}[r_ac]
+end
+let ci = 0
+foreach name $amp_c1
+  let ci = ci + @{$name}[capacitance]
+end
+foreach name $amp_m9
+  let ci = ci + @{$name}[cgg]
+end
+let cx = 0
+foreach name $amp_c2
+  let cx = cx + @{$name}[capacitance]
+end
+let gm_load = 0
+foreach name $amp_load
+  let cx = cx + @{$name}[cgg]
+  let gm_load = gm_load + @{$name}[gm] / 2
+end
+let r1_kohm = r1 / 1e3
+let ci_ff = ci * 1e15
+let cx_ff = cx * 1e15
+let gm_load_us = gm_load * 1e6
+echo "r1_kohm = $&r1_kohm"
+echo "ci_ff = $&ci_ff"
+echo "cx_ff = $&cx_ff"
+echo "gm_load_us = $&gm_load_us"
 let gm1_us = gm1 * 1e6
 let gm9_us = gm9 * 1e6
 let c3_pf = c3 * 1e12

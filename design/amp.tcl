@@ -261,3 +261,113 @@ proc amp::group_of {role} {
     }
     error "role $role is in no device group"
 }
+
+# The views that cells/gen_baseband_amp.tcl writes, and Vouch's template writes for each
+# point: the schematic and the benches' device list, as text. STAMP heads both.
+proc amp::schematic {design stamp} {
+    set lines {}
+    lappend lines "* baseband_amp: $stamp"
+    lappend lines "* [format {%.3f uA from VDD by the design's currents, IBIAS included} [expr {[amp::supply $design] * 1e6}]]"
+    lappend lines ".subckt baseband_amp VDD VSS INP INN OUT IBIAS"
+    foreach device [amp::devices $design] {
+        lassign $device name role type drain gate source bulk w l
+        lappend lines "$name $drain $gate $source $bulk $type w=${w}u l=${l}u ng=1"
+    }
+
+    set cmim [dict get $design cmim]
+    set cap "cap_cmim w=[dict get $cmim w]u l=[dict get $cmim l]u"
+    foreach {key plus minus} {c3 nz OUT c1 o1 VDD c2 x VDD} {
+        for {set unit 1} {$unit <= [dict get $design $key]} {incr unit} {
+            lappend lines "X[string toupper $key]_$unit $plus $minus $cap"
+        }
+    }
+
+    # R1 runs from the first-stage output to C3 through its segments in series
+    set rhigh [dict get $design rhigh]
+    set segments [dict get $design r1]
+    set top o1
+    for {set segment 1} {$segment <= $segments} {incr segment} {
+        set bottom [expr {$segment == $segments ? "nz" : "r1_$segment"}]
+        lappend lines "XR1_$segment $top $bottom VSS rhigh w=[dict get $rhigh w]u l=[dict get $rhigh l]u"
+        set top $bottom
+    }
+    lappend lines ".ends"
+    return [join $lines \n]\n
+}
+
+# An ngspice variable of NAMES, six to a line
+proc amp::variable_lines {variable names} {
+    set lines {}
+    set chunk 6
+    for {set first 0} {$first < [llength $names]} {incr first $chunk} {
+        set part [lrange $names $first [expr {$first + $chunk - 1}]]
+        if {$first == 0} {
+            lappend lines "set $variable = ( [join $part] )"
+        } else {
+            lappend lines "set $variable = ( \$$variable [join $part] )"
+        }
+    }
+    return $lines
+}
+
+# The OSDI instance path of a finger under the bench's xdut
+proc amp::osdi_path {name type} {
+    return "n.xdut.[string tolower $name].n$type"
+}
+
+# Device list: ngspice variables that name the benches' devices. Noise sources are named
+# as ngspice names each one's output noise: every transistor, the dummies with the pair,
+# and the kit's inner resistors of every cap_cmim unit and rhigh segment.
+proc amp::device_list {design stamp} {
+    variable groups
+    set devices [amp::devices $design]
+    set pairs {}
+    set noise {}
+    set lists [dict create amp_m1 {} amp_m9 {} amp_load {}]
+    foreach device $devices {
+        lassign $device name role type
+        set path [amp::osdi_path $name $type]
+        if {$role eq "dummy"} {
+            lappend noise pair onoise_$path
+            continue
+        }
+        set group [amp::group_of $role]
+        lappend pairs $group $path
+        lappend noise $group onoise_$path
+        if {[string match XM1_* $name]} {
+            dict lappend lists amp_m1 $path
+        } elseif {$role in {m9 load}} {
+            dict lappend lists amp_$role $path
+        }
+    }
+    foreach key {c3 c1 c2} {
+        set units {}
+        for {set unit 1} {$unit <= [dict get $design $key]} {incr unit} {
+            lappend units c.xdut.x${key}_$unit.c1
+            lappend noise compensation onoise_r.xdut.x${key}_$unit.r1
+        }
+        dict set lists amp_$key $units
+    }
+    set segments {}
+    for {set segment 1} {$segment <= [dict get $design r1]} {incr segment} {
+        lappend segments n.xdut.xr1_$segment.nr1
+        lappend noise compensation onoise_n.xdut.xr1_$segment.nr1
+    }
+    dict set lists amp_r1 $segments
+
+    set lines {}
+    lappend lines "* Devices of baseband_amp for the benches: $stamp"
+    lappend lines ".control"
+    lappend lines "set amp_groups = ( [dict keys $groups] )"
+    lappend lines {*}[amp::variable_lines amp_devices $pairs]
+    lappend lines "set amp_noise_groups = ( [dict keys $groups] compensation )"
+    lappend lines {*}[amp::variable_lines amp_noise $noise]
+    foreach variable {amp_m1 amp_m9 amp_c3} {
+        lappend lines {*}[amp::variable_lines $variable [dict get $lists $variable]]
+    }
+    foreach variable {amp_load amp_c1 amp_c2 amp_r1} {
+        lappend lines {*}[amp::variable_lines $variable [dict get $lists $variable]]
+    }
+    lappend lines ".endc"
+    return [join $lines \n]\n
+}

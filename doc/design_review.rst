@@ -21,7 +21,7 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - rhigh moves from 0.60 to 1.45 times its tt value over the corners, so at ss_hot_rcmin R1 falls to within 10 kΩ of 1/gm9 and the lead zero leaves for 15 MHz.
      - high
      - R1·gm9 ≥ 2.3 at tt, R1 above 1/gm9 at ss_hot_rcmin, and CI small enough that the first-stage-output pole stays above twice the unity-gain frequency at ff_cold_rcmax.
-     - The phase_margin row on the schematic passes at all five corners in ``make signoff``, with R1 drawn from 21 rhigh segments at their corner values (least 60.8° at ss_hot_rcmin). The sizing report that prints R1, gm9, the zero and the poles at every corner belongs to Vouch's amplifier sizing, held by ``vouch:sizing``.
+     - The architecture's compensation rule replaced the R1·gm9 bound with rules on simulated figures, and Vouch's amplifier search keeps a point only where the first crossing lies within 1.5 times gm1/(2π·C3), the pole 1/(2π·R1·CI) above twice the crossing and the phase margin at 60° or more at every corner (``vouch/search.tcl``). The sizing report ``doc/sizing.md`` prints R1, gm9, R1·gm9, the zero with its sign, both poles and the crossing at all five corners. For the chosen design R1·gm9 is 1.56 at tt, and the zero lies in the right half plane at ss_hot_rcmin, at 3.85 MHz against a crossing of 486 kHz, where the phase margin is the least (60.5°).
    * - R3
      - A strap across the output-side cascode leaves the amplifier at 105 to 112 dB, so the fault never fails the 90 dB dc_gain row.
      - high
@@ -36,7 +36,7 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - Vouch could size any length, while the leaves and the I0 table hold a few, and LVS compares sizes within 1 %.
      - high
      - One list of lengths serves the I0 table and the leaves, and W is rounded to whole fingers before a point is simulated. The first leaf, ``hvn_unit_3u``, is drawn at L = 3 µm, a length of that list.
-     - The LVS of ``input_pair`` in ``make signoff``, which matches 16 fingers of w = 5 µm and l = 3 µm. ``vouch size`` refuses a length off the list and rounds W to whole fingers of a given width, choosing the count whose IC lies nearer the target (``tests/size.test``). In the sweep engine, ``tests/sweep.test`` checks that the sized netlist of the first ranked point holds whole fingers of one width and one length that add up to the ranked W and L (sweep-short-netlist), and that a role simulated as the kit device's own m gives the same bias, op and gain as the same count of finger instances (sweep-device-form). The cascode sweeps use the thesis's length rule, whose L is off the leaf list on purpose; the amplifier's template keeps to listed lengths and is held by ``vouch:sizing``.
+     - The LVS of ``input_pair`` in ``make signoff``, which matches 16 fingers of w = 5 µm and l = 3 µm. ``vouch size`` refuses a length off the list and rounds W to whole fingers of a given width, choosing the count whose IC lies nearer the target (``tests/size.test``). In the sweep engine, ``tests/sweep.test`` checks that the sized netlist of the first ranked point holds whole fingers of one width and one length that add up to the ranked W and L (sweep-short-netlist), and that a role simulated as the kit device's own m gives the same bias, op and gain as the same count of finger instances (sweep-device-form). The cascode sweeps use the thesis's length rule, whose L is off the leaf list on purpose; the amplifier's template keeps to listed lengths, which its sweep file checks.
    * - R6
      - With the bulk at VSS the input device's source sits at 0.91 V (tt) and falls to 0.50 V at the trough of the THD sine, below what a plain cascode sink needs.
      - medium
@@ -71,17 +71,17 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - Nothing ranks by noise, and the fixed 30 % margin under the 2 µA supply row keeps a quieter design out. Scaling the 24/3 input device and its 125 nA by 1.4 lowers its white input-referred density from 58.8 to 49.7 nV/√Hz (0.845, which is 1/√1.4).
      - high
      - Input-referred noise becomes a figure and a rank key of Vouch, the current margin covers only corner and mismatch spread below 2 µA, and the quietest sizing that meets every binding row is chosen.
-     - ``./run.sh noise`` in ``studies/review`` for the device figures. The amplifier's noise bench (``benches/noise.sp``) gives the input-referred density and its split by device group at every corner: 68.1 nV/√Hz at tt and 90.9 nV/√Hz at ss_hot_rcmax, with 64 % of the power from the pair and 36 % from the load at tt, in ``make test`` at commit f46bbf4. Ranking by it is part of Vouch's amplifier sizing, held by ``vouch:sizing:noise``.
+     - ``./run.sh noise`` in ``studies/review`` for the device figures. The amplifier's noise bench (``benches/noise.sp``) gives the input-referred density and its split by device group at every corner. Vouch's amplifier search ranks its kept points by the worst-corner density at 10 kHz and spends the supply margin: a budget of 1.825 µA from VDD, 1.873 µA measured at ff_cold. The chosen design gives 66.2 nV/√Hz at tt and 88.2 nV/√Hz at ss_hot_rcmax, against 68.1 and 90.9 for the first cut, in the run of ``doc/sizing.md``. Ranking and the search are tested in ``tests/sizing.test``.
    * - T1
      - With 2 × 375 nA and 800 nA in M9 the window of R1 that keeps the phase margin was at most 1.5 times wide, and that of C3 2 times, while a grid of two points per decade steps by 3.16 times.
      - high
      - Two phases: the grid sets C3 and R1 from hand rules, then C3 by bisection on the simulated crossing and R1 by a golden-section search on the least phase margin.
-     - Part: Vouch's amplifier sizing, held by ``vouch:sizing``. Until then the design source's R1 was stepped one rhigh segment at a time on the openloop bench at the five corners, in runs that were not kept, and the window was narrow enough to need segments of 2.5 µm (``design/baseband_amp.tcl``).
+     - Vouch's amplifier search (``vouch/search.tcl``). Its C3 bisection and R1 golden-section search stop at their counts and fail on a bracket with no valid point (``tests/sizing.test`` sizing-bisect-*, sizing-golden-*). In the full search of ``doc/sizing.md`` the chosen point kept one R1 alone, 18 segments: 17 give 59.5° at ss_hot_rcmin, and 19 put the crossing at ff_cold_rcmax at 1.58 times gm1/(2π·C3).
    * - T2
      - Where gm1·(R1 − 1/gm9) nears 1, the magnitude flattens near 0 dB and the crossing at ff_cold_rcmax runs to several MHz, where only extraction bounds the phase.
      - high
      - Keep the first crossing within 1.5 times gm1/(2π·C3) at every corner, and move current to M9.
-     - The openloop bench prints the first crossing, the number of crossings and gm1, gm9 and C3 from its own op at every corner (``make signoff``). In the current design the crossing at ff_cold_rcmax is 963 kHz against 645 kHz for gm1/(2π·C3), 1.49 times, with one crossing at every corner. The rule as a gate belongs to Vouch's amplifier sizing, held by ``vouch:sizing``.
+     - The openloop bench prints the first crossing, the number of crossings and gm1, gm9 and C3 from its own op at every corner (``make signoff``). In the current design the crossing at ff_cold_rcmax is 963 kHz against 645 kHz for gm1/(2π·C3), 1.49 times, with one crossing at every corner. Vouch's amplifier search gates on it at every corner, and the chosen design's crossing at ff_cold_rcmax is 1.43 times gm1/(2π·C3) in the run of ``doc/sizing.md``.
    * - T3
      - The review's model put the crossing at 414 to 427 kHz where the probe gave 592 kHz, and blamed typical passives.
      - medium
@@ -96,4 +96,4 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - A role rounded only to whole fingers can need a count that the pair's common-centroid pattern cannot hold.
      - medium
      - Round each role to the finger multiple of its layout pattern before it is simulated.
-     - The generator refuses a pair whose fingers do not fill whole patterns (``tests/amp.test`` amp-generator-refuses-pattern-count), and the design source holds two whole patterns a side. Rounding inside the search is part of Vouch's amplifier sizing, held by ``vouch:sizing``.
+     - The generator refuses a pair whose fingers do not fill whole patterns (``tests/amp.test`` amp-generator-refuses-pattern-count), and the design source holds two whole patterns a side. Vouch's template rounds the pair to whole patterns of six fingers a side and builds every mirror role from whole unit fingers before a point is simulated; ``tests/sizing.test`` sizing-template-grid checks every point of both sweep files, and sizing-multiple the rounding.

@@ -6,13 +6,6 @@ source design/amp.tcl
 set design_path design/baseband_amp.tcl
 set design [amp::load $design_path]
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # A copy of the design source with one substitution, which must take
 proc variant {name pattern replacement} {
     set text [read_file $::design_path "design source"]
@@ -92,12 +85,12 @@ test amp-generator-passives {C3, C1 and C2 as cmim units and R1 as one chain of 
 
 foreach {name pattern replacement message} {
     missing-role {^dict set amp roles m9 .*$} {} {*role 'm9' is missing*}
-    garbled-width {^(dict set amp roles load \{type sg13_hv_pmos w) 7} {\1 7x} {*w of role load: '7x' is not a number*}
-    zero-width {^(dict set amp roles load \{type sg13_hv_pmos w) 7} {\1 0} {*w of role load: '0' must be greater than zero*}
-    garbled-current {^(dict set amp roles pair .* id) 300n} {\1 3OOn} {*id of role pair: '3OOn' is not a number*}
+    garbled-width {^(dict set amp roles load \{type sg13_hv_pmos w) [0-9.]+} {\1 7x} {*w of role load: '7x' is not a number*}
+    zero-width {^(dict set amp roles load \{type sg13_hv_pmos w) [0-9.]+} {\1 0} {*w of role load: '0' must be greater than zero*}
+    garbled-current {^(dict set amp roles pair .* id) [0-9.]+n} {\1 3OOn} {*id of role pair: '3OOn' is not a number*}
     pattern-count {^(dict set amp roles pair .* fingers) 12} {\1 8} {*not 8 (the pair's fingers must fill whole patterns)*}
     unknown-role {^dict set amp roles m9 } {dict set amp roles m99 } {*unknown role 'm99'*}
-    mirror-current {^(dict set amp roles m10 .* fingers) 39} {\1 40} {*m10 mirrors reference*}
+    mirror-current {^(dict set amp roles m10 .* fingers) [0-9]+} {\1 7} {*m10 mirrors reference*}
     mirror-length {^(dict set amp roles tail \{type sg13_hv_nmos w 1 l) 10} {\1 5} {*tail mirrors reference, so its l must be 10*}
     tail-current {^(dict set amp roles vbdiff .* id) 25n} {\1 50n} {*vbdiff carries*}
     no-c3 {^dict set amp c3 .*$} {} {*key 'c3' is missing*}
@@ -123,9 +116,9 @@ test amp-supply-tt {idd_ua at tt lies within 5 % of the design's branch currents
     expr {abs($ratio - 1) <= 0.05 ? "within" : "off by $ratio"}
 } -result within
 
-test amp-supply-hand {the design's branch currents add up to 1.750 uA: IBIAS, two load halves, three bias branches and M9} -body {
+test amp-supply-hand {the design's branch currents add up to 1.825 uA: IBIAS, two load halves of 325 nA, three bias branches and M9's 1 uA} -body {
     format %.3f [expr {[amp::supply $design] * 1e6}]
-} -result 1.750
+} -result 1.825
 
 # Headroom on three devices at known bias: XSAT far out of triode, XLOW whose drain follows
 # the input from 1.15 V, XTRIODE at 20 mV across a gate 1.5 V high

@@ -1,31 +1,14 @@
-# Runs a testbench of benches/ outside signoff: the corner's libraries, vdd and cload, the
-# cell file, then the deck less its title, with its device list read in as signoff does.
+# Runs a testbench of benches/ outside signoff, on a cell file and a device list, with
+# the deck that Vouch's amplifier search builds (vouch::bench::deck).
 
 lappend auto_path [pwd]
 package require vouch
 source rules/files.tcl
 
 proc bench_deck {bench cell devices corner} {
-    set corners [vouch::corners::read {}]
-    set chosen [vouch::corners::pick $corners [list $corner]]
-    set settings [lindex $chosen 0]
-    set res [expr {[dict exists $settings res] ? "res_[dict get $settings res]" : "res_typ"}]
-    set cap [expr {[dict exists $settings cap] ? "cap_[dict get $settings cap]" : "cap_typ"}]
-
-    set lines [list "* $bench on [file tail $cell] at $corner"]
-    lappend lines {*}[vouch::spice::corner_lines $settings]
-    lappend lines ".lib cornerRES.lib $res" ".lib cornerCAP.lib $cap"
-    lappend lines ".param vdd=[dict get $settings vdd] cload=1p"
-    lappend lines [read_file $cell "cell file"]
-    set body [lrange [split [read_file [file join benches $bench.sp] "bench"] \n] 1 end]
-    foreach line $body {
-        if {[regexp {^\.include\s+baseband_amp_devices\.inc\s*$} $line]} {
-            lappend lines [read_file $devices "device list"]
-        } else {
-            lappend lines $line
-        }
-    }
-    join $lines \n
+    set settings [lindex [vouch::corners::pick [vouch::corners::read {}] [list $corner]] 0]
+    set deck [vouch::bench::deck $bench $settings [read_file $cell "cell file"] [read_file $devices "device list"]]
+    return "* $bench on [file tail $cell] at $corner\n[join [lrange [split $deck \n] 1 end] \n]"
 }
 
 # The figures that the bench prints, as a dict; every name in EXPECT must be among them
@@ -43,4 +26,11 @@ proc bench_log {bench cell devices {corner tt} {tag {}}} {
 
 proc near {value expected tolerance} {
     expr {abs($value / $expected - 1.0) <= $tolerance}
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }

@@ -53,7 +53,7 @@ test sweep-load-missing {a missing sweep file fails} -body {
 
 test sweep-check-unknown-template {a template that does not exist fails} -body {
     vouch::sweep::check {template cascode_x roles {} id 1u vbdiff 0.5 corner tt} {}
-} -returnCodes error -result {unknown template 'cascode_x' (known: cascode_n, cascode_p)}
+} -returnCodes error -result {unknown template 'cascode_x' (known: baseband_amp, cascode_n, cascode_p)}
 
 test sweep-check-unknown-key {a key the engine does not know fails} -body {
     vouch::sweep::check {template cascode_n roles {} id 1u vbdiff 0.5 corner tt stop 3} {}

@@ -1,7 +1,7 @@
 # W and L of one role from its drain current and inversion coefficient, IC = ID L/(I0 W)
 
 namespace eval vouch::size {
-    variable keys {type id ic length finger corner wmin lmin}
+    variable keys {type id ic length finger multiple corner wmin lmin}
     variable required {type id ic length}
     variable settle_steps 50
     variable settle_tolerance 1e-9
@@ -9,8 +9,9 @@ namespace eval vouch::size {
 }
 
 # A role is a dict: type, id (A, or with a suffix such as 125n), ic, length (a listed
-# length in um, or thesis), and optionally finger (W per finger in um), corner, and for
-# the thesis rule wmin and lmin, the width it keeps and the length it starts from.
+# length in um, or thesis), and optionally finger (W per finger in um), multiple (the
+# finger count's step that the role's layout pattern needs), corner, and for the thesis
+# rule wmin and lmin, the width it keeps and the length it starts from.
 proc vouch::size::role {role {table_path {}}} {
     set role [check_role $role]
     dict with role {}
@@ -25,7 +26,7 @@ proc vouch::size::role {role {table_path {}}} {
         set values [vouch::i0::at $table $type $corner $length 1]
         set width [expr {$id * $length / ([dict get $values i0] * $ic)}]
     }
-    lassign [fingers $width $finger [dict get $device wmax]] count finger_width
+    lassign [fingers $width $finger [dict get $device wmax] $multiple] count finger_width
     vouch::kit::check_range $type $length $finger_width
     set total [expr {$count * $finger_width}]
     dict create type $type corner $corner id $id ic_target $ic \
@@ -57,6 +58,17 @@ proc vouch::size::check_role {role} {
         dict set role finger [vouch::units::positive [dict get $role finger] "role finger"]
     } else {
         dict set role finger {}
+    }
+    if {[dict exists $role multiple]} {
+        set multiple [dict get $role multiple]
+        if {![string is integer -strict $multiple] || $multiple < 1} {
+            error "role multiple must be a whole number of at least 1, not '$multiple'"
+        }
+        if {$multiple > 1 && [dict get $role finger] eq {}} {
+            error "role multiple needs a finger width"
+        }
+    } else {
+        dict set role multiple 1
     }
     if {[dict exists $role wmin]} {
         if {$length ne "thesis"} {
@@ -128,23 +140,26 @@ proc vouch::size::thesis_rule {id ic lmin lmax wmin i0_command} {
     error "L did not settle in $settle_steps steps"
 }
 
-# Whole fingers: with a finger width, the count whose IC lies nearest the target
-# (nearest in log, so the choice turns at the geometric mean of two counts, and
-# a W under 0.71 fingers has no count within that distance); without one, the
-# fewest equal fingers that each stay inside the model's width.
-proc vouch::size::fingers {width finger wmax} {
+# Whole fingers: with a finger width, the count among the multiples of MULTIPLE whose IC
+# lies nearest the target (nearest in log, so the choice turns at the geometric mean of
+# two counts, and a W under 0.71 times the smallest count has no count within that
+# distance); without one, the fewest equal fingers that each stay inside the model's width.
+proc vouch::size::fingers {width finger wmax {multiple 1}} {
     if {$finger eq {}} {
         set count [expr {max(1, int(ceil($width / $wmax)))}]
         return [list $count [expr {$width / $count}]]
     }
-    set ratio [expr {$width / $finger}]
+    set ratio [expr {double($width) / $finger / $multiple}]
     if {$ratio < sqrt(0.5)} {
-        error "W = [format %.4g $width] um is under one finger of [format %g $finger] um; take a narrower finger"
+        if {$multiple == 1} {
+            error "W = [format %.4g $width] um is under one finger of [format %g $finger] um; take a narrower finger"
+        }
+        error "W = [format %.4g $width] um is under one pattern of $multiple fingers of [format %g $finger] um; take a narrower finger"
     }
     set lower [expr {max(1, int(floor($ratio)))}]
     set upper [expr {$lower + 1}]
     if {$ratio <= $lower || abs(log($ratio / $lower)) <= abs(log($upper / $ratio))} {
-        return [list $lower $finger]
+        return [list [expr {$lower * $multiple}] $finger]
     }
-    return [list $upper $finger]
+    return [list [expr {$upper * $multiple}] $finger]
 }

@@ -165,10 +165,10 @@ proc vouch::sweep::check_rank {rank figures} {
     return $result
 }
 
-# Every point in grid order: VBDIFF outermost, then ID, then each role's IC
-proc vouch::sweep::points {sweep} {
+# Every combination of the roles' IC, the last role varying fastest
+proc vouch::sweep::combinations {roles} {
     set combinations {{}}
-    dict for {role spec} [dict get $sweep roles] {
+    dict for {role spec} $roles {
         set next {}
         foreach combination $combinations {
             foreach ic [dict get $spec ic] {
@@ -177,6 +177,12 @@ proc vouch::sweep::points {sweep} {
         }
         set combinations $next
     }
+    return $combinations
+}
+
+# Every point in grid order: VBDIFF outermost, then ID, then each role's IC
+proc vouch::sweep::points {sweep} {
+    set combinations [combinations [dict get $sweep roles]]
     set points {}
     foreach vbdiff [dict get $sweep vbdiff] {
         foreach id [dict get $sweep id] {

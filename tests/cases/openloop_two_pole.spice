@@ -7,6 +7,8 @@ RM9 b9 VSS 1meg
 XM9 b9 b9 VDD VDD sg13_hv_pmos w=5u l=1u ng=1
 RC3 VDD c1 1meg
 XC3 c1 VSS cap_cmim w=5u l=5u
+RR1 VDD r1 1meg
+XR1 r1 VSS VSS rhigh w=1u l=2.5u
 
 * First stage, 120 dB
 G1 0 o1 INP INN 1m

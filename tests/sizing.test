@@ -1,0 +1,471 @@
+# Vouch's amplifier search: the template, the keep conditions, the ranking, the bisection
+# and golden-section searches, the whole search on a stand-in for ngspice, and the chosen
+# design against the committed one and against signoff's own simulation
+
+source tests/bench.tcl
+source design/amp.tcl
+
+set sizing_limits [file normalize signoff/baseband_amp.limits.toml]
+set sizing_root [file join [tcltest::temporaryDirectory] sizing]
+file mkdir $sizing_root
+
+# A sweep file of the template with the pair's IC as its only range
+proc sweep_file {name {extra {}} {pair_ic {0.02 0.07}}} {
+    set text [string map [list @PAIR@ [list $pair_ic]] {
+template baseband_amp
+roles {
+    pair              {ic @PAIR@ length 3 finger 5}
+    cascode_n         {ic 0.375 length 3 finger 5}
+    load              {ic 2 length 5 finger 7}
+    cascode_p         {ic 0.065 length 0.5 finger 5}
+    m9                {ic 0.4 length 1 finger 5}
+    tail_cascode      {ic 0.26 length 3 finger 5}
+    reference_cascode {ic 0.25 length 3 finger 5}
+    mirror_n          {ic 1 length 10 finger 1}
+    mirror_p          {ic 8 length 10 finger 0.3}
+}
+split {300n}
+budget {1.75u}
+passives {cmim {w 5 l 5} rhigh {w 1 l 2.5} c1 1 c2 1}
+search {quietest 2 c3_steps 6 r1_steps 6}
+}]
+    write_text [file join $::sizing_root $name.tcl] "$text$extra\n"
+}
+
+# A stand-in for the pool: each run's log comes from fake_log, one event-loop turn later
+set fake_rules {}
+proc fake_count {deck pattern} {
+    llength [regexp -all -inline -line $pattern $deck]
+}
+
+proc fake_log {bench corner deck} {
+    set fingers [fake_count $deck {^XM1_\S+ }]
+    set c3 [fake_count $deck {^XC3_\S+ }]
+    set r1 [fake_count $deck {^XR1_\S+ }]
+    set pi [expr {acos(-1)}]
+    set hand [expr {8e-6 / (2 * $pi * $c3 * 40e-15) / 1e3}]
+    # Crossing at 0.97 of gm1/(2 pi C3); past 30 segments of R1 it runs onto the plateau
+    set ratio [expr {$r1 > 30 ? 2.0 : 0.97}]
+    set figures [dict create \
+        openloop [dict create gain_db 140 stage1_gain_db 100 crossings 1 gm1_us 8 gm9_us 20 \
+            c3_pf [expr {$c3 * 0.04}] hand_gbw_khz $hand gbw_khz [expr {$hand * $ratio}] \
+            pm_deg [expr {80.0 - ($r1 - 20) ** 2 / 4.0}] r1_kohm [expr {$r1 * 3.7}] ci_ff 80 cx_ff 230 \
+            gm_load_us 3.7] \
+        noise [dict create vn_1k_nv 150 vn_10k_nv [expr {600.0 / sqrt($fingers)}] vn_100k_nv 60 \
+            gm_pair_us 17 gds_pair_ns 35 gm_load_us 7.5 gds_load_ns 10 \
+            noise_share_pair_pct 64 noise_share_load_pct 36] \
+        supply [dict create idd_ua 1.8] \
+        headroom [dict create margin_mv 90]]
+    foreach rule $::fake_rules {
+        lassign $rule when_fingers when_corner when_bench figure value
+        if {$when_fingers == $fingers && $when_corner eq $corner && $when_bench eq $bench} {
+            if {$figure eq "fail"} {
+                return [list 0 "$value\n"]
+            }
+            dict set figures $bench $figure $value
+        }
+    }
+    set lines {}
+    dict for {name value} [dict get $figures $bench] {
+        lappend lines "$name = $value"
+    }
+    list 0 [join $lines \n]\n
+}
+
+proc fake_run {jobs} {
+    set caller [info coroutine]
+    after 0 [list $caller go]
+    yield
+    set outcomes {}
+    dict for {key job} $jobs {
+        lassign $key bench corner
+        dict set outcomes $key [fake_log $bench $corner [lindex $job 1]]
+    }
+    return $outcomes
+}
+
+# Runs the search of a sweep file on the stand-in: {code text state}
+proc fake_search {name rules {extra {}}} {
+    set ::fake_rules $rules
+    set path [sweep_file $name $extra]
+    rename vouch::pool::run real_pool_run
+    rename fake_run vouch::pool::run
+    set code [catch {vouch::search::main $path [file join $::sizing_root $name] 1 $::sizing_limits {}} text]
+    rename vouch::pool::run fake_run
+    rename real_pool_run vouch::pool::run
+    list $code $text $vouch::search::state
+}
+
+proc outcome {state phase index} {
+    dict get $state outcomes $phase $index
+}
+
+# The template
+
+test sizing-template-first-cut {the template at the first cut's ICs builds the first cut's roles} -body {
+    set sweep [vouch::search::load [sweep_file first_cut {} 0.0625] $sizing_limits]
+    lassign [vouch::search::design $sweep [lindex [vouch::search::points $sweep] 0] {} 65 21] design
+    set first [amp::load design/baseband_amp_first_cut.tcl]
+    set differ {}
+    foreach role [amp::roles] {
+        foreach key {type w l fingers id} {
+            set built [dict get $design roles $role $key]
+            set kept [dict get $first roles $role $key]
+            if {$key eq "type" ? $built ne $kept : abs([vouch::units::number $built $key] - [vouch::units::number $kept $key]) > 1e-12} {
+                lappend differ "$role $key $built $kept"
+            }
+        }
+    }
+    list $differ [expr {[amp::schematic $design x] eq [amp::schematic $first x]}]
+} -result {{} 1}
+
+test sizing-template-grid {every point of both sweep files lies on the layout grid: whole pair patterns, mirrors in unit fingers} -body {
+    set wrong {}
+    set count 0
+    foreach path {sweeps/baseband_amp_short.tcl sweeps/baseband_amp_full.tcl} {
+        set sweep [vouch::search::load $path $sizing_limits]
+        foreach point [vouch::search::points $sweep] {
+            if {[catch {vouch::search::design $sweep $point {}} built]} {
+                continue
+            }
+            incr count
+            set design [lindex $built 0]
+            set roles [dict get $design roles]
+            if {[dict get $roles pair fingers] % 6} {
+                lappend wrong "[dict get $point index] pair"
+            }
+            foreach role {m10 tail reference bias_p_sink} {
+                set units [expr {[vouch::units::number [dict get $roles $role id] id] / 25e-9}]
+                if {[dict get $roles $role fingers] != round($units) || [dict get $roles $role w] != [dict get $roles m10 w]} {
+                    lappend wrong "[dict get $point index] $role"
+                }
+            }
+        }
+    }
+    list [expr {$count > 0}] $wrong
+} -result {1 {}}
+
+test sizing-template-off-grid {a split whose tail is no whole number of mirror units fails with the reason} -body {
+    catch {vouch::templates::baseband_amp::currents 310e-9 1.75e-6 100e-9 25e-9} message
+    set message
+} -match glob -result {off the mirror grid: tail carries 6.45e-07 A*}
+
+test sizing-template-no-m9 {a split that leaves M9 no current fails} -body {
+    catch {vouch::templates::baseband_amp::currents 800e-9 1.75e-6 100e-9 25e-9} message
+    set message
+} -match glob -result {off the mirror grid: *leaves M9 no current*}
+
+test sizing-multiple {the pair rounds to whole patterns of six, nearest in log, and a W under one pattern fails} -body {
+    set counts {}
+    foreach width {40 46 100} {
+        lappend counts [lindex [vouch::size::fingers $width 5 10 6] 0]
+    }
+    lappend counts [catch {vouch::size::fingers 20 5 10 6} message] $message
+} -result {6 12 18 1 {W = 20 um is under one pattern of 6 fingers of 5 um; take a narrower finger}}
+
+# The sweep file
+
+foreach {name extra pattern} {
+    unknown-key {colour blue} {*unknown key 'colour'*}
+    bad-template {} {*takes the template baseband_amp*}
+    bracket-outside {search {c3_bracket {1.2 2}}} {*must hold the hand value*}
+    few-steps {search {r1_steps 2}} {*r1_steps must be at least 3*}
+    garbled-split {split {300x}} {*split*}
+    missing-compare {compare design/nothing.tcl} {*design source not found*}
+} {
+    test sizing-file-$name "a sweep file with $name fails" -body {
+        set path [sweep_file $name $extra]
+        if {$name eq "bad-template"} {
+            write_text $path [string map {"template baseband_amp" "template cascode_n"} [vouch::spice::read_text $path]]
+        }
+        list [catch {vouch::search::load $path $sizing_limits} message] $message
+    } -match glob -result [list 1 $pattern]
+}
+
+test sizing-file-missing {a sweep file that is not there fails} -body {
+    list [catch {vouch::search::load [file join $sizing_root absent.tcl] $sizing_limits} message] $message
+} -match glob -result {1 {*not found*}}
+
+# Keep conditions, each just past its limit and just inside it
+
+set record_base [dict create corners [dict create tt {gain_db 130 gbw_khz 500 crossing_ratio 1.0 pm_deg 70
+    pole_ratio 10 idd_ua 1.8 margin_mv 90 offset_mv 0.9 vn_10k_nv 70}]]
+foreach {figure past inside} {
+    gain_db 99.99 100.01  gbw_khz 359.9 360.1  crossing_ratio 1.501 1.499  pm_deg 59.99 60.01
+    pole_ratio 1.999 2.001  idd_ua 1.9001 1.8999  margin_mv 49.99 50.01  offset_mv 1.4001 1.3999
+} {
+    test sizing-keep-$figure "$figure just past its limit is a miss, just inside it is not" -body {
+        set names [dict keys $vouch::search::conditions]
+        set missed [vouch::search::misses [dict set record_base corners tt $figure $past] $names]
+        set clear [vouch::search::misses [dict set record_base corners tt $figure $inside] $names]
+        list [lmap miss $missed {lindex $miss 0}] $clear
+    } -result [list $figure {}]
+}
+
+test sizing-keep-missing-figure {a corner without a crossing misses the crossing conditions} -body {
+    set record [dict create corners [dict create ss_hot_rcmax {gain_db 130 idd_ua 1.8 margin_mv 90}]]
+    lmap miss [vouch::search::misses $record {gbw_khz pm_deg crossing_ratio}] {lrange $miss 0 2}
+} -result {{gbw_khz ss_hot_rcmax none} {crossing_ratio ss_hot_rcmax none} {pm_deg ss_hot_rcmax none}}
+
+test sizing-keep-offset-tt {the hand offset is judged at tt only} -body {
+    set record [dict create corners [dict create tt {offset_mv 1.0} ss_hot_rcmax {offset_mv 2.0}]]
+    vouch::search::misses $record offset_mv
+} -result {}
+
+foreach order {forward reverse} {
+    test sizing-limiting-$order "the limiting figure is the least margin whichever corner comes first ($order)" -body {
+        set corners [list tt {pm_deg 75 gain_db 130} ff_cold_rcmax {pm_deg 62 gain_db 140}]
+        if {$order eq "reverse"} {
+            set corners [list ff_cold_rcmax {pm_deg 62 gain_db 140} tt {pm_deg 75 gain_db 130}]
+        }
+        lrange [vouch::search::limiting [dict create corners $corners] {pm_deg gain_db}] 0 2
+    } -result {pm_deg ff_cold_rcmax 62}
+}
+
+# Ranking
+
+proc ranked_record {index noise c3} {
+    dict create index $index design [dict create c3 $c3 c1 1 c2 1] \
+        corners [dict create tt [dict create vn_10k_nv [expr {$noise * 0.75}]] ss_hot_rcmax [dict create vn_10k_nv $noise]]
+}
+
+foreach order {forward reverse} {
+    test sizing-rank-noise-$order "the lower worst-corner noise ranks first in either order ($order)" -body {
+        set records [list [ranked_record 0 91.0 50] [ranked_record 1 85.0 70]]
+        if {$order eq "reverse"} {
+            set records [lreverse $records]
+        }
+        lmap record [vouch::search::rank $records] {dict get $record index}
+    } -result {1 0}
+
+    test sizing-rank-capacitance-$order "equal noise goes to the smaller total capacitance in either order ($order)" -body {
+        set records [list [ranked_record 0 85.0 70] [ranked_record 1 85.0 50]]
+        if {$order eq "reverse"} {
+            set records [lreverse $records]
+        }
+        lmap record [vouch::search::rank $records] {dict get $record index}
+    } -result {1 0}
+}
+
+test sizing-worst-noise {the worst corner is the greatest density, not the last or the first} -body {
+    vouch::search::worst_noise [dict create index 0 corners {tt {vn_10k_nv 68} ss_hot_rcmax {vn_10k_nv 91} ff_cold_rcmax {vn_10k_nv 53}}]
+} -result {91 ss_hot_rcmax}
+
+# Bisection and golden section
+
+set calls 0
+proc counted_crossing {x} {
+    incr ::calls
+    expr {40000.0 / $x}
+}
+
+test sizing-bisect-steps {bisection stops at its step count, the two ends included} -body {
+    set ::calls 0
+    set found [vouch::search::bisect counted_crossing 10 1000 400 5]
+    list $::calls [lindex $found 2] [expr {[counted_crossing [lindex $found 0]] >= 400}]
+} -result {5 5 1}
+
+test sizing-bisect-converges {with enough steps bisection finds the largest whole X at or above the target} -body {
+    lrange [vouch::search::bisect counted_crossing 10 1000 400 20] 0 0
+} -result 100
+
+test sizing-bisect-low-end {a bracket whose best end misses the target fails and returns no end} -body {
+    list [catch {vouch::search::bisect counted_crossing 200 1000 400 8} message] $message
+} -match glob -result {1 {no value in 200 to 1000 reaches 400*}}
+
+test sizing-bisect-high-end {a bracket whose far end still meets the target fails and returns no end} -body {
+    list [catch {vouch::search::bisect counted_crossing 10 50 400 8} message] $message
+} -match glob -result {1 {every value in 10 to 50 stays at 400 or above*}}
+
+proc counted_margin {x} {
+    incr ::calls
+    if {$x > 30} {
+        return [list 0 {} "plateau at $x"]
+    }
+    list 1 [expr {80.0 - ($x - 21) ** 2}] {}
+}
+
+test sizing-golden-steps {the golden-section search stops at its count of evaluations} -body {
+    set ::calls 0
+    set found [vouch::search::golden counted_margin 10 48 4]
+    list $::calls [lindex $found 2]
+} -result {4 4}
+
+test sizing-golden-maximum {with enough steps the golden-section search finds the greatest valid value beside an invalid end} -body {
+    set ::calls 0
+    set found [vouch::search::golden counted_margin 10 48 12]
+    list [lindex $found 0] [expr {$::calls <= 12}]
+} -result {21 1}
+
+test sizing-golden-none-valid {a bracket with no valid value fails with the reasons, not an end} -body {
+    list [catch {vouch::search::golden counted_margin 31 60 6} message] $message
+} -match glob -result {1 {no value in 31 to 60 is valid after * steps: plateau at *}}
+
+test sizing-pool-outside {the pool refuses a caller that is not a coroutine} -body {
+    list [catch {vouch::pool::run {}} message] $message
+} -match glob -result {1 {*must be called from a coroutine}}
+
+# The whole search on the stand-in
+
+test sizing-search-quietest {both points kept, the one with more pair fingers is quieter and chosen} -body {
+    lassign [fake_search both {}] code text state
+    list $code [lmap record [dict get $state ranked] {dict get $record index}] \
+        [file exists [file join $sizing_root both baseband_amp.tcl]]
+} -result {0 {0 1} 1}
+
+test sizing-search-corner-fails {a point whose run at one corner does not converge is failed with the corner named, and never ranked} -body {
+    lassign [fake_search fails {{36 ss_hot_rcmin openloop fail {doAnalyses: iteration limit reached}}}] code text state
+    lassign [outcome $state 1 0] status reason detail
+    list $code $status $reason [string match "*at ss_hot_rcmin (openloop)*" $detail] \
+        [lmap record [dict get $state ranked] {dict get $record index}] \
+        [string match "*phase 1: failed: no convergence: *ss_hot_rcmin*" [vouch::spice::read_text [file join $sizing_root fails failed.log]]]
+} -result {0 failed {no convergence} 1 1 1}
+
+test sizing-search-one-miss {a point that misses one condition at one corner is dropped with it named} -body {
+    lassign [fake_search miss {{36 ff_cold_rcmin headroom margin_mv 49}}] code text state
+    lassign [outcome $state 1 0] status record missed
+    list $code $status [lmap miss $missed {vouch::search::format_miss $miss}] \
+        [lmap record [dict get $state ranked] {dict get $record index}]
+} -result {0 dropped {{margin_mv at ff_cold_rcmin: 49 (at least 50)}} 1}
+
+test sizing-search-none-kept {with no point kept the command fails and names the nearest points and their misses} -body {
+    lassign [fake_search none {{36 tt supply idd_ua 1.95} {12 tt supply idd_ua 1.97}}] code text state
+    list $code [regexp {no point is kept; the nearest:\n#   point 0 \(phase 1\): idd_ua at tt: 1.95 \(at most 1.9\)\n#   point 1 \(phase 1\): idd_ua at tt: 1.97} $text] \
+        [file exists [file join $sizing_root none baseband_amp.tcl]]
+} -result {1 1 0}
+
+test sizing-search-rounds {when the quietest point is dropped in phase 2, a second round searches the next and keeps it} -body {
+    lassign [fake_search rounds {{36 ss_hot_rcmin openloop pm_deg 50}} {search {quietest 1 rounds 2 c3_steps 6 r1_steps 6}}] code text state
+    list $code [dict get $state rounds] [dict get $state searched] [lindex [outcome $state 2 0] 0] \
+        [lmap record [dict get $state ranked] {dict get $record index}]
+} -result {0 2 {0 1} dropped 1}
+
+test sizing-search-rounds-limit {the rounds stop at their count, and with none kept the command fails} -body {
+    lassign [fake_search rounds_limit {{36 ss_hot_rcmin openloop pm_deg 50}} {search {quietest 1 rounds 1 c3_steps 6 r1_steps 6}}] code text state
+    list $code [dict get $state rounds] [dict get $state searched] [string match "*point 0 (phase 2): pm_deg at ss_hot_rcmin: 50 (at least 60)*" $text]
+} -result {1 1 0 1}
+
+test sizing-search-phase2 {phase 2 finds the stand-in's R1 of 20 segments and the C3 whose crossing stays at 400 kHz} -body {
+    lassign [fake_search phase2 {} {search {quietest 2 c3_steps 12 r1_steps 8}}] code text state
+    set design [dict get [lindex [dict get $state ranked] 0] design]
+    set c3 [dict get $design c3]
+    set crossing [expr {0.97 * 8e-6 / (2 * acos(-1) * $c3 * 40e-15)}]
+    set above [expr {0.97 * 8e-6 / (2 * acos(-1) * ($c3 + 1) * 40e-15)}]
+    list [dict get $design r1] [expr {$crossing >= 400e3 && $above < 400e3}]
+} -result {20 1}
+
+# Hand rules against the simulated figures (from the committed schematic's sign-off benches)
+
+test sizing-hand-cmim {one cmim unit by the kit's area and edge capacitance matches C3 over its units at tt and ss_hot_rcmax within 1 %} -body {
+    set design [amp::load design/baseband_amp.tcl]
+    set wrong {}
+    foreach corner {tt ss_hot_rcmax} {
+        set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc $corner {c3_pf r1_kohm} _$corner]
+        set settings [lindex [vouch::corners::pick [vouch::corners::read {}] [list $corner]] 0]
+        set hand [expr {[vouch::templates::baseband_amp::cmim_unit [dict get $design cmim] $settings] * [dict get $design c3]}]
+        if {![near [expr {[dict get $figures c3_pf] * 1e-12}] $hand 0.01]} {
+            lappend wrong "$corner [dict get $figures c3_pf] pF against $hand F"
+        }
+    }
+    set wrong
+} -result {}
+
+test sizing-hand-rhigh {one rhigh segment by sheet resistance times squares matches R1 over its segments at tt within 2 %} -body {
+    set design [amp::load design/baseband_amp.tcl]
+    set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {r1_kohm} _rhigh]
+    set settings [lindex [vouch::corners::pick [vouch::corners::read {}] tt] 0]
+    set hand [expr {[vouch::templates::baseband_amp::rhigh_segment [dict get $design rhigh] $settings] * [dict get $design r1]}]
+    near [expr {[dict get $figures r1_kohm] * 1e3}] $hand 0.02
+} -result 1
+
+test sizing-hand-gm1 {the hand gm1 of the C3 rule lies within 20 % of the bench's gm1 at ss_hot_rcmax} -body {
+    set sweep [vouch::search::load sweeps/baseband_amp_short.tcl $sizing_limits]
+    set design [amp::load design/baseband_amp.tcl]
+    set chosen {}
+    foreach point [vouch::search::points $sweep] {
+        lassign [vouch::search::design $sweep $point {}] built sizing
+        if {[amp::devices $built] eq [amp::devices $design]} {
+            set chosen [list $point $sizing]
+        }
+    }
+    if {$chosen eq {}} {
+        error "no point of the short sweep builds the committed design's roles"
+    }
+    lassign $chosen point sizing
+    set settings [lindex [vouch::corners::pick [vouch::corners::read {}] ss_hot_rcmax] 0]
+    set hand [vouch::templates::baseband_amp::hand_gm [dict get $sizing pair] [dict get $point split] $settings [vouch::size::table {}]]
+    set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc ss_hot_rcmax {gm1_us} _gm1]
+    near $hand [expr {[dict get $figures gm1_us] * 1e-6}] 0.2
+} -result 1
+
+# The chosen design against the committed one, and Vouch's figures against signoff's
+
+set short_folder build/sweep/baseband_amp_short
+
+test sizing-chosen-committed {the short search's chosen design is the committed design source, and it regenerates the committed schematic} -body {
+    set built [file join $short_folder baseband_amp.tcl]
+    if {![file exists $built]} {
+        error "$built is missing: run make size first"
+    }
+    set folder [file join $sizing_root regenerated]
+    file mkdir $folder
+    exec tclsh cells/gen_baseband_amp.tcl $built [file join $folder baseband_amp.spice] [file join $folder devices.inc]
+    list [expr {[vouch::spice::read_text $built] eq [vouch::spice::read_text design/baseband_amp.tcl]}] \
+        [expr {[vouch::spice::read_text [file join $folder baseband_amp.spice]] eq [vouch::spice::read_text cells/baseband_amp.spice]}]
+} -result {1 1}
+
+# The rows of the short search's results for its chosen point in phase 2, by corner
+proc chosen_rows {folder} {
+    set ranked [split [string trim [vouch::spice::read_text [file join $folder ranked.txt]]] \n]
+    set chosen [lindex [split [lindex $ranked 2] \t] 1]
+    set lines [split [string trim [vouch::spice::read_text [file join $folder results.tsv]]] \n]
+    set header [split [lindex $lines 0] \t]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set row {}
+        foreach name $header value [split $line \t] {
+            dict set row $name $value
+        }
+        if {[dict get $row point] eq $chosen && [dict get $row phase] == 2} {
+            dict set rows [dict get $row corner] $row
+        }
+    }
+    return $rows
+}
+
+# signoff sim prints a few figures of a bench; the rest stand in the ngspice log of its run folder
+proc signoff_figures {bench corner} {
+    exec signoff sim signoff/baseband_amp.toml $bench --corner $corner --schematic 2>@1
+    set logs [glob -nocomplain build/signoff/baseband_amp.sim.$bench/spec/$bench/${corner}_*/run.log]
+    if {[llength $logs] != 1} {
+        error "signoff sim left [llength $logs] logs of $bench at $corner"
+    }
+    set log [lindex $logs 0]
+    vouch::spice::figures $log [vouch::spice::read_text $log] {}
+}
+
+test sizing-second-simulation {Vouch's figures of the chosen point agree with signoff sim on the committed schematic at tt and ss_hot_rcmax} -body {
+    set rows [chosen_rows $short_folder]
+    set wrong {}
+    foreach corner {tt ss_hot_rcmax} {
+        if {![dict exists $rows $corner]} {
+            error "the short search's results hold no phase-2 row of its chosen point at $corner"
+        }
+        set row [dict get $rows $corner]
+        set open [signoff_figures openloop $corner]
+        set noise [signoff_figures noise $corner]
+        set supply [signoff_figures supply $corner]
+        foreach {name ours theirs tolerance kind} [list \
+            gain_db [dict get $row gain_db] [dict get $open gain_db] 0.5 absolute \
+            pm_deg [dict get $row pm_deg] [dict get $open pm_deg] 1.0 absolute \
+            gbw_khz [dict get $row gbw_khz] [dict get $open gbw_khz] 0.01 relative \
+            vn_10k_nv [dict get $row vn_10k_nv] [dict get $noise vn_10k_nv] 0.01 relative \
+            idd_ua [dict get $row idd_ua] [dict get $supply idd_ua] 0.01 relative] {
+            set ok [expr {$kind eq "absolute" ? abs($ours - $theirs) <= $tolerance : [near $ours $theirs $tolerance]}]
+            if {!$ok} {
+                lappend wrong "$corner $name: Vouch $ours, signoff $theirs"
+            }
+        }
+    }
+    set wrong
+} -result {}

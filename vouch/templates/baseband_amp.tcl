@@ -1,0 +1,190 @@
+# The whole baseband amplifier built from sized roles, through the generator of
+# cells/baseband_amp.spice
+
+namespace eval vouch::templates::baseband_amp {
+    # Sized roles and their types. mirror_n is the NMOS unit finger on the IBIAS gate
+    # (M10, the tail, the reference and M18); mirror_p the PMOS unit on VBPC (M16, M17,
+    # M20) and the diodes M15 and M19, at one unit current each.
+    variable roles {
+        pair sg13_hv_nmos cascode_n sg13_hv_nmos load sg13_hv_pmos cascode_p sg13_hv_pmos
+        m9 sg13_hv_pmos tail_cascode sg13_hv_nmos reference_cascode sg13_hv_nmos
+        mirror_n sg13_hv_nmos mirror_p sg13_hv_pmos
+    }
+    variable figures {noise}
+
+    # One pattern of the pair: six fingers a side, ABBAAB over BAABBA
+    variable pattern {ABBAAB BAABBA}
+    variable pattern_fingers 6
+
+    # Roles that carry a unit current each, and the design's roles that copy a sized role
+    variable unit_roles_n {bias_p_sink}
+    variable unit_roles_p {bias_p vbdiff_source cascode_bias_source vbdiff cascode_bias}
+
+    # cap_cmim: the kit's area capacitance in F/um^2 at each cap corner (typ, and 0.9 and
+    # 1.1 times it at bcs and wcs) and its edge capacitance in F/um
+    variable cmim_area {typ 1.5e-15 bcs 1.35e-15 wcs 1.65e-15}
+    variable cmim_edge 40e-18
+
+    # rhigh: the kit's sheet resistance in ohms at each res corner, and its width loss in um
+    # (0.04 in the subcircuit and 0.04 more in the model's xw)
+    variable rhigh_sheet {typ 1360 bcs 1020 wcs 1700}
+    variable rhigh_narrowing 0.08
+}
+
+# design/amp.tcl, the generator's procedures, which load Vouch in turn, is read on first use
+proc vouch::templates::baseband_amp::generator {} {
+    if {[info commands ::amp::schematic] eq {}} {
+        uplevel #0 [list source [file join $vouch::root design amp.tcl]]
+    }
+}
+
+# The current of the pair a side, of M9, of the tail and of the reference, in A, from
+# the pair's SPLIT, the design's current BUDGET from VDD (IBIAS included), IBIAS and the
+# mirrors' UNIT. Each mirror's current must be a whole number of units.
+proc vouch::templates::baseband_amp::currents {split budget ibias unit} {
+    set tail [expr {2 * $split + $unit}]
+    set m9 [expr {$budget - $ibias - 2 * $split - 3 * $unit}]
+    if {$m9 <= 0} {
+        error "off the mirror grid: the pair's [format %g $split] A a side leaves M9 no current of the [format %g $budget] A budget"
+    }
+    foreach {what current} [list tail $tail M9 $m9 IBIAS $ibias] {
+        set units [expr {$current / $unit}]
+        if {abs($units - round($units)) > 1e-6} {
+            error "off the mirror grid: $what carries [format %g $current] A, not a whole number of [format %g $unit] A units"
+        }
+    }
+    dict create pair $split m9 $m9 tail $tail reference $ibias
+}
+
+proc vouch::templates::baseband_amp::units {current unit} {
+    expr {int(round($current / $unit))}
+}
+
+# One sized role as the design source holds it, with its sizing beside it
+proc vouch::templates::baseband_amp::role_entry {sized current {fingers {}}} {
+    if {$fingers eq {}} {
+        set fingers [dict get $sized fingers]
+    }
+    dict create type [dict get $sized type] w [format %.6g [dict get $sized finger]] \
+        l [format %.6g [dict get $sized l]] fingers $fingers id [format %.6g $current]
+}
+
+# The design source of a point: SPECS maps each sized role to its type, length, finger
+# and IC; SETTINGS holds split, budget, ibias, unit, the passives (cmim, rhigh, c1, c2)
+# and c3 and r1 in units. Returns {design sizing}, where sizing holds each sized role's
+# vouch::size result.
+proc vouch::templates::baseband_amp::design {specs settings table_path} {
+    generator
+    variable roles
+    variable pattern
+    variable pattern_fingers
+    variable unit_roles_n
+    variable unit_roles_p
+    dict with settings {}
+    set current [currents $split $budget $ibias $unit]
+
+    set role_current [dict create pair $split cascode_n $split load $split cascode_p $split \
+        m9 [dict get $current m9] tail_cascode [dict get $current tail] reference_cascode $ibias \
+        mirror_n $unit mirror_p $unit]
+    set sizing {}
+    dict for {role type} $roles {
+        set spec [dict get $specs $role]
+        set request [dict create type $type id [dict get $role_current $role] ic [dict get $spec ic] \
+            length [dict get $spec length] finger [dict get $spec finger] corner tt]
+        if {$role eq "pair"} {
+            dict set request multiple $pattern_fingers
+        }
+        if {[catch {vouch::size::role $request $table_path} sized]} {
+            error "$role: $sized"
+        }
+        dict set sizing $role $sized
+    }
+    if {[dict get $sizing mirror_n fingers] != 1 || [dict get $sizing mirror_p fingers] != 1} {
+        error "off the mirror grid: a mirror unit must be one finger at [format %g $unit] A"
+    }
+
+    set design [dict create ibias [format %.6g $ibias]]
+    set side [dict get $sizing pair fingers]
+    set rows {}
+    for {set copy 0} {$copy < $side / $pattern_fingers} {incr copy} {
+        lappend rows {*}$pattern
+    }
+    dict set design pattern $rows
+    foreach role {pair cascode_n load cascode_p m9 tail_cascode reference_cascode} {
+        dict set design roles $role [role_entry [dict get $sizing $role] [dict get $role_current $role]]
+    }
+    set mirror_n [dict get $sizing mirror_n]
+    foreach {role amount} [list m10 [dict get $current m9] tail [dict get $current tail] \
+            reference $ibias bias_p_sink $unit] {
+        dict set design roles $role [role_entry $mirror_n $amount [units $amount $unit]]
+    }
+    foreach role $unit_roles_p {
+        dict set design roles $role [role_entry [dict get $sizing mirror_p] $unit]
+    }
+    # The design source lists roles in the generator's order
+    set ordered {}
+    foreach role [amp::roles] {
+        dict set ordered $role [dict get $design roles $role]
+    }
+    dict set design roles $ordered
+    foreach key {cmim c3 c1 c2 rhigh r1} {
+        dict set design $key [dict get $settings $key]
+    }
+    amp::check template $design
+    list $design $sizing
+}
+
+# gm of a sized role at a corner by the EKV interpolation, from the I0 table
+proc vouch::templates::baseband_amp::hand_gm {sized current corner table} {
+    set values [vouch::i0::at $table [dict get $sized type] [dict get $corner name] [dict get $sized l]]
+    set ic [expr {$current * [dict get $sized l] / ([dict get $values i0] * [dict get $sized w])}]
+    set ut [vouch::kit::thermal_voltage [dict get $corner temp]]
+    expr {$current / ([dict get $values n] * $ut) * 2.0 / (1.0 + sqrt(1.0 + 4.0 * $ic))}
+}
+
+proc vouch::templates::baseband_amp::cmim_unit {cmim corner} {
+    variable cmim_area
+    variable cmim_edge
+    set kind [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
+    set w [dict get $cmim w]
+    set l [dict get $cmim l]
+    expr {[dict get $cmim_area $kind] * $w * $l + $cmim_edge * 2 * ($w + $l)}
+}
+
+# One rhigh segment at 27 C, its heads left out
+proc vouch::templates::baseband_amp::rhigh_segment {rhigh corner} {
+    variable rhigh_sheet
+    variable rhigh_narrowing
+    set kind [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+    expr {[dict get $rhigh_sheet $kind] * [dict get $rhigh l] / ([dict get $rhigh w] - $rhigh_narrowing)}
+}
+
+# C3 in cmim units from the unity-gain budget: gm1/(2 pi C3) at TARGET Hz at the CORNER
+proc vouch::templates::baseband_amp::hand_c3 {sizing split cmim corner target table} {
+    set gm1 [hand_gm [dict get $sizing pair] $split $corner $table]
+    set c3 [expr {$gm1 / (2 * acos(-1) * $target)}]
+    expr {max(1, int(round($c3 / [cmim_unit $cmim $corner])))}
+}
+
+# R1 in rhigh segments from the zero: R1 = 1/gm9 + 1/(4 gm1) at tt, which puts the lead
+# zero 1/(2 pi C3 (R1 - 1/gm9)) at four times gm1/(2 pi C3)
+proc vouch::templates::baseband_amp::hand_r1 {sizing split m9 rhigh corner table} {
+    set gm1 [hand_gm [dict get $sizing pair] $split $corner $table]
+    set gm9 [hand_gm [dict get $sizing m9] $m9 $corner $table]
+    set r1 [expr {1.0 / $gm9 + 1.0 / (4.0 * $gm1)}]
+    expr {max(1, int(round($r1 / [rhigh_segment $rhigh $corner])))}
+}
+
+# The schematic and the device list of a design, as text
+proc vouch::templates::baseband_amp::views {design stamp} {
+    generator
+    list [amp::schematic $design $stamp] [amp::device_list $design $stamp]
+}
+
+# The hand offset sigma in mV of the pair and load, from the noise bench's op values
+proc vouch::templates::baseband_amp::hand_offset {design figures} {
+    if {[info commands ::hand::offset] eq {}} {
+        uplevel #0 [list source [file join $vouch::root benches hand.tcl]]
+    }
+    dict get [hand::offset $design $figures] sigma_mv
+}

@@ -2,14 +2,14 @@
 
 Vouch sizes weak- and moderate-inversion amplifiers on IHP SG13G2 from the inversion coefficient, IC = ID·L/(I0·W). We prove it on one real block, the baseband gain amplifier of a wake-up receiver (`baseband_amp`), which runs from 3.3 V on the kit's thick-oxide devices sg13_hv_nmos and sg13_hv_pmos and must add as little noise as we can reach.
 
-So far the repository holds the sizing tool (I0 and n extracted from the kit from each type's minimum length, W and L from IC, the grid, and the sweep engine with the reference thesis's cascode experiment and its study against the thesis's tables), the amplifier as a kit-device schematic held by signoff to the specification's rows at the five locked corners, and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The amplifier is not laid out yet, so signoff judges it on its schematic.
+So far the repository holds the sizing tool (I0 and n extracted from the kit from each type's minimum length, W and L from IC, the grid, the sweep engine with the reference thesis's cascode experiment and its study against the thesis's tables, and the amplifier's two-phase search for the quietest sizing), the amplifier as a kit-device schematic chosen by that search and held by signoff to the specification's rows at the five locked corners, and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The amplifier is not laid out yet, so signoff judges it on its schematic.
 
 ## Two commands on a fresh machine
 
 | command | what it does |
 |---|---|
-| `make` | the main job: builds every layout into `build/gds/` and the generated schematics into `build/cells/`, extracts the I0 table into `build/vouch/`, runs the short cascode sweep into `build/sweep/` and prints its ranked table, and runs the whole sign-off |
-| `make test` | the layout and schematic build, the I0 table with its IC = 1 check, the short cascode sweep, the tcltest suite, the tie-piece check, the whole sign-off and the pending guard |
+| `make` | the main job: builds every layout into `build/gds/` and the generated schematics into `build/cells/`, extracts the I0 table into `build/vouch/`, runs the short cascode sweep and the amplifier's short search into `build/sweep/` and prints their ranked tables, and runs the whole sign-off |
+| `make test` | the layout and schematic build, the I0 table with its IC = 1 check, the short cascode sweep, the amplifier's short search, the tcltest suite, the tie-piece check, the whole sign-off and the pending guard |
 
 `.ci/run` installs the Debian packages it needs, checks every tool and then calls `make test`. It sets `PDK=ihp-sg13g2` and `PDK_ROOT` itself and runs with any HOME.
 
@@ -33,7 +33,7 @@ Vouch is a Tcl 8.6 package in `vouch/` with the front end `bin/vouch`. `bin/vouc
 |---|---|
 | `bin/vouch i0` | extracts n and I0 of both device types at the five locked corners and every listed length, runs the IC = 1 check, prints both tables and writes them to `build/vouch/` |
 | `bin/vouch size -type T -id I -ic IC -length L [-finger W]` | sizes one role: W, L, whole fingers and the IC after rounding |
-| `bin/vouch sweep FILE [-j N]` | runs every point of a sweep file, N ngspice processes at once (default: the cores), and writes the results, the failed log, the ranked table and the sized netlist to `build/sweep/NAME/` |
+| `bin/vouch sweep FILE [-j N]` | runs every point of a sweep file, N ngspice processes at once (default: the cores), and writes the results, the failed log, the ranked table and the sized netlist to `build/sweep/NAME/`; a sweep file of the template `baseband_amp` runs the amplifier's two-phase search instead (see Sizing the amplifier) |
 | `bin/vouch grid START STOP` | START·10^(k/2) up to STOP, two points per decade |
 
 Every simulation runs in a run folder of its own beside a copy of the kit's `.spiceinit`, as `ngspice -b` with one thread. A deck prints its figures as `name = value`. An ngspice error line, a value that is not a number, a repeated or a missing name fails the run and names the deck, and no figure is ever taken as zero. Limits are counts (the Newton iteration limits itl1 and itl2, sweep points), never seconds.
@@ -119,6 +119,48 @@ Every ranked point is checked against the reference thesis's equation 2.11 with 
 
 `make` runs the short sweep and prints its ranked table. In `build/sweep/cascode_short.txt` the 70 points gave 60 results and 10 failures (out of model range, all at M2's IC of 300), and the best gain is 9,146 at VBDIFF = 0.95 V with M1 at IC = 0.3 (3.66/0.45 µm) and M2 at IC = 95 (0.3/6.45 µm).
 
+### Sizing the amplifier
+
+The template `baseband_amp` (`vouch/templates/baseband_amp.tcl`) builds the whole amplifier from roles. A sweep file gives each sized role's IC (one value or a range at two points per decade), its listed length and its finger width; the pair's current a side (`split`); the design's current from VDD (`budget`, IBIAS included), of which M9 takes what IBIAS, the pair and the three 25 nA bias branches leave; and the passives' units. `sweeps/baseband_amp_full.tcl` is the full search and `sweeps/baseband_amp_short.tcl` a cut of it around its choice.
+
+| sized role | design roles built from it |
+|---|---|
+| pair | M1 and M2, rounded to whole ABBAAB over BAABBA patterns of six fingers a side before anything is simulated |
+| cascode_n, load, cascode_p, m9, tail_cascode, reference_cascode | the role of that name |
+| mirror_n | one NMOS finger of 25 nA on the IBIAS gate: M10, the tail, the reference and M18 take as many fingers as their current holds units |
+| mirror_p | one PMOS finger of 25 nA: M16, M17, M20 and the diodes M15 and M19 |
+
+A point whose tail or M9 current is no whole number of units fails as `off the mirror grid`, and one whose pair falls under one pattern as `out of pattern`, both without a run. The template writes the design source of a point in the form of `design/baseband_amp.tcl` and hands it to the same procedures of `design/amp.tcl` that `cells/gen_baseband_amp.tcl` calls, so a point and the committed schematic are one generator's output. Each run is a deck of `benches/` built as signoff builds it: the corner's MOS, rhigh and cmim libraries, its temperature, `vdd` and `cload` = 1 pF, the point's schematic, then the bench with the point's device list read in (`vouch/bench.tcl`, which the tests' bench runner uses too).
+
+Phase 1 runs openloop, noise, supply and headroom at the five locked corners for every point, with C3 and R1 from hand rules: C3 such that gm1/(2π·C3) is 400 kHz at ss_hot_rcmax, and R1 = 1/gm9 + 1/(4·gm1) at tt, which puts the lead zero at four times gm1/(2π·C3). gm1 and gm9 come from the EKV interpolation with the I0 table, a cmim unit from the kit's area and edge capacitance, and an rhigh segment from its sheet resistance. A point that misses the gain, supply, headroom or offset condition is dropped there. The offset condition is the hand sigma of `benches/hand.tcl` from the noise bench's op values at tt.
+
+Phase 2 takes the quietest points of phase 1 by worst-corner noise at 10 kHz, in rounds of ten by default, and starts another round down the ranking only when a round keeps no point, up to three rounds. C3 is bisected in whole units for the largest C3 whose first crossing at ss_hot_rcmax stays at 400 kHz or above. R1 is then found in whole segments by a golden-section search for the greatest least phase margin over the five corners. An R1 that puts the crossing beyond 1.5 times gm1/(2π·C3), or the first-stage-output pole under twice the crossing, at any corner ranks below every other; where both inner points rank so, the search keeps the lower part of its bracket, because that end of R1 is the lead-zero plateau. Each search runs between 0.5 and 2 times its hand value and is limited by a count of runs (8 each by default). A bracket with no valid point fails the point with its reason, never returning an end. The point then runs every bench again at the five corners and is kept only where it meets every condition at every corner:
+
+| condition | limit |
+|---|---|
+| DC gain | at least 100 dB |
+| first 0 dB crossing | at least 360 kHz |
+| first crossing over gm1/(2π·C3) from the bench's own op | at most 1.5 |
+| phase margin, the least over every crossing | at least 60° |
+| 1/(2π·R1·CI) over the first crossing, CI being C1 and the gates of M9 | at least 2 |
+| supply current | at most 1.9 µA |
+| least VDS − VDSAT over an input common mode of 1.15 to 2.15 V | at least 50 mV |
+| hand offset sigma of the pair and load, at tt | at most 1.4 mV |
+
+The kept points are ranked by their worst-corner noise at 10 kHz, and equal noise goes to the smaller total capacitance. A run that fails or prints an unreadable line fails its point with the corner and the bench named, and a failed point is never kept or ranked. With no kept point the command fails and prints the nearest points with what each misses.
+
+| file in `build/sweep/NAME/` | content |
+|---|---|
+| `results.tsv` | one row per point, phase and corner: inputs, each sized role's finger, L, count and rounded IC, C3 and R1, the openloop figures with the crossing ratio and the pole ratio, the noise at 1, 10 and 100 kHz and its shares by group, the supply current, the headroom and the hand offset |
+| `failed.log` | each failed point with its phase and reason, and each dropped point with the conditions it misses and where |
+| `searches.log` | every C3 and R1 step of phase 2 with the figures it gave |
+| `ranked.txt` | the kept points, quietest first, with the figure whose margin is least |
+| `baseband_amp.tcl` | the chosen point as a design source, headed by the command that chose it |
+| `sizing.md` | the sizing report: the chosen point at the five corners, the next five, the noise split, the compensation figures and the comparison with the first cut |
+| `run.txt` | the run record: command, counts by phase and outcome, time and workers |
+
+`make size` runs the short search, which `make test` runs before the sign-off, and signoff compares its `baseband_amp.tcl` with the committed `design/baseband_amp.tcl`. `make size-design` copies it there and regenerates the schematics. `make size-full` runs the full search outside CI and copies its report to `doc/sizing.md`.
+
 ### The cascode study
 
 `make sweep-full` reruns the reference thesis's Chapter 3 experiment and writes the study `doc/cascode_study.md` with `studies/cascode/study.tcl`. It runs four sweeps, all at tt with the thesis's length rule from each type's minimum L: `sweeps/cascode_full.tcl` (hv NMOS) and `sweeps/cascode_full_p.tcl` (hv PMOS) on the thesis's ranges re-based on two points per decade (IC 0.003 to 300 for both roles, ID 0.1 to 10 µA, VBDIFF 0.01 to 1 V, 3,025 points each), and `sweeps/cascode_zero.tcl` and `sweeps/cascode_zero_p.tcl` at a fixed VBDIFF = 0 V for Table 3.2 (605 points each). Each sweep writes a run record `run.txt` beside its results: the sweep file, the counts, the failures by reason, the time and when it finished. The study reads every run folder, fails unless each point stands once in the results or in the failed log and the counts agree with the record, and holds our top 20 against the thesis's rows of Tables 3.1 (highest gain), 3.2 (at VBDIFF = 0 V), 3.6 (highest GBW) and 3.7 (highest GBW/ID). For each thesis row it finds the nearest point of our grid and, where that point failed, says why, naming the role that the model cannot draw. The verdict of a table asks whether the inversion regions of M1 and M2 that most of the rows share agree (holds, holds in part where our rows split evenly between the thesis's region and another, or differs); Table 3.1's verdict reads the ranking at ID ≥ 3.16 µA, because at the thesis's 0.3 µA M2 cannot be drawn at IC of 100 or 300 (design review R9).
@@ -140,22 +182,22 @@ In the run of `doc/cascode_study.md` (its Runs table), the hv NMOS grid took 50.
 
 | role | devices | size (W × fingers / L, µm) | current at tt |
 |---|---|---|---|
-| pair | M1, M2 | 5 × 12 / 3, two ABBAAB over BAABBA patterns a side | 300 nA each |
-| cascode_n | M3, M4, gates at VCASC | 5 × 2 / 3 | 300 nA |
-| load | M5, M6, gates on the diode side | 7 × 1 / 5 (PMOS) | 300 nA |
-| cascode_p | M7, M8, gates at VBPC | 5 × 4 / 0.5 (PMOS) | 300 nA |
-| m9, m10 | second stage | 5 × 4 / 1 (PMOS), 1 × 39 / 10 | 975 nA |
-| tail, tail_cascode | M11, M12 | 1 × 25 / 10, 5 × 6 / 3 | 625 nA |
+| pair | M1, M2 | 5 × 12 / 3, two ABBAAB over BAABBA patterns a side | 325 nA each |
+| cascode_n | M3, M4, gates at VCASC | 5 × 2 / 3 | 325 nA |
+| load | M5, M6, gates on the diode side | 2 × 4 / 5 (PMOS) | 325 nA |
+| cascode_p | M7, M8, gates at VBPC | 5 × 4 / 0.5 (PMOS) | 325 nA |
+| m9, m10 | second stage | 5 × 13 / 1 (PMOS), 1 × 40 / 10 | 1 µA |
+| tail, tail_cascode | M11, M12 | 1 × 27 / 10, 5 × 7 / 3 | 675 nA |
 | reference, reference_cascode | M13, M14, the IBIAS branch | 1 × 4 / 10, 5 × 1 / 3 | 100 nA |
 | bias_p, bias_p_sink | M17 makes VBPC, M18 sinks it from IBIAS | 0.3 × 1 / 10 (PMOS), 1 × 1 / 10 | 25 nA |
 | vbdiff, vbdiff_source | M15 from VCASC to the tail, fed by M16 | 0.3 × 1 / 10 (PMOS) | 25 nA |
 | cascode_bias, cascode_bias_source | M19 from VCN to VSS, fed by M20 | 0.3 × 1 / 10 (PMOS) | 25 nA |
-| C3, C1, C2 | 65 units, and one unit from each first-stage output to VDD | cap_cmim 5 × 5 | |
-| R1 | 21 segments in series from `o1` to C3 | rhigh 1 × 2.5 | |
+| C3, C1, C2 | 64 units, and one unit from each first-stage output to VDD | cap_cmim 5 × 5 | |
+| R1 | 18 segments in series from `o1` to C3 | rhigh 1 × 2.5 | |
 
 The NMOS mirrors share one 1/10 µm unit of 25 nA on the IBIAS gate, and the PMOS bias mirrors share one 0.3/10 µm unit of 25 nA on VBPC, so every ratio is a finger count. In weak inversion the VGS of a diode moves only logarithmically with its current density, so an NMOS diode of 25 nA, even of the narrowest and longest finger, sits too little above the devices it biases to hold their drains out of triode. Two PMOS diodes therefore make the cascode gates. M15 sits in the VDD well with its source at VCASC and its gate and drain on the tail node, so its body effect adds to its VSG and lifts VCASC over the input, following the common mode as the plan's M15 and M16 do. M19 sits in a well of its own tied to its source, so VCN is one VSG above VSS. Neither is a chain of gate-tied fingers, so no device runs in triode by design.
 
-The design source `design/baseband_amp.tcl` holds each role's type, W per finger, L, finger count and current, and the passives as counts of one cmim unit and one rhigh segment. Each role was sized with `bin/vouch size`, and its command line and output stand in the file. `design/amp.tcl` reads it and refuses a missing or unknown role, a garbled number, a pair whose fingers do not fill whole patterns, currents that do not add up branch by branch, and mirror roles whose W, L or current a finger differ. `cells/gen_baseband_amp.tcl` writes the schematic `cells/baseband_amp.spice`, one instance a finger and no `m=`, and the benches' device list `benches/baseband_amp_devices.inc`. Run `make schematics` after changing the design source, because signoff compares both committed files with the ones rebuilt in `build/cells/`.
+The design source `design/baseband_amp.tcl` holds each role's type, W per finger, L, finger count and current, and the passives as counts of one cmim unit and one rhigh segment. Vouch's amplifier search wrote it (see Sizing the amplifier), with each role's asked and built IC beside it. The first cut that came before, sized one role at a time with `bin/vouch size`, stays in `design/baseband_amp_first_cut.tcl` for the sizing report's comparison. `design/amp.tcl` reads it and refuses a missing or unknown role, a garbled number, a pair whose fingers do not fill whole patterns, currents that do not add up branch by branch, and mirror roles whose W, L or current a finger differ. `cells/gen_baseband_amp.tcl` writes the schematic `cells/baseband_amp.spice`, one instance a finger and no `m=`, and the benches' device list `benches/baseband_amp_devices.inc`. Run `make schematics` after changing the design source, because signoff compares both committed files with the ones rebuilt in `build/cells/`.
 
 ### Benches
 
