@@ -16,7 +16,7 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - The hand product gm1/(2π·C3) gave 307 kHz at ss_hot_rcmax, and the unity-gain frequency that the gbw row measures lies lower, so no R1 met both gbw and phase_margin at every corner.
      - high
      - Budget the simulated unity-gain frequency at 360 kHz at ss_hot_rcmax, with a 2 × 175 nA tail and a 700 nA second stage.
-     - The openloop bench at every corner on the schematic, in ``make signoff``: the item gbw/schematic passes at all five corners, with 369 kHz at ss_hot_rcmax as the least (README, The amplifier). The gbw row after extraction waits for the layout, held by ``baseband_amp:spec:gbw`` and ``layout:baseband_amp``.
+     - The openloop bench at every corner on the schematic, in ``make signoff``: the item gbw/schematic passes at all five corners, with 404 kHz at ss_hot_rcmax as the least in the sign-off run at commit a57c537 (README, The amplifier). The gbw row after extraction waits for the layout, held by ``baseband_amp:spec:gbw`` and ``layout:baseband_amp``.
    * - R2
      - rhigh moves from 0.60 to 1.45 times its tt value over the corners, so at ss_hot_rcmin R1 falls to within 10 kΩ of 1/gm9 and the lead zero leaves for 15 MHz.
      - high
@@ -41,7 +41,7 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - With the bulk at VSS the input device's source sits at 0.91 V (tt) and falls to 0.50 V at the trough of the THD sine, below what a plain cascode sink needs.
      - medium
      - A wide-swing cascode tail of about 0.25 V.
-     - For the pair alone, the row pair_tail_headroom in ``make signoff``: the extracted pair's tail node at a 1.15 V common mode stays at 0.49 V or above at the five corners, against 0.30 V needed. For the amplifier, ``benches/headroom.sp`` sweeps the input common mode over the range that the follower benches drive, 1.15 to 2.15 V, and the own row headroom_margin wants every device 50 mV out of triode at every corner; its schematic item passes in ``make signoff`` (least 88 mV, the PMOS load at ff_cold). The group minimum is tested in ``tests/amp.test`` (amp-headroom-least-saturated-first, amp-headroom-least-low-first, amp-headroom-alone).
+     - For the pair alone, the row pair_tail_headroom in ``make signoff``: the extracted pair's tail node at a 1.15 V common mode stays at 0.49 V or above at the five corners, against 0.30 V needed. For the amplifier, ``benches/headroom.sp`` sweeps the input common mode over the range that the follower benches drive, 1.15 to 2.15 V, and the own row headroom_margin wants every device 50 mV out of triode at every corner; its schematic item passes in ``make signoff`` (least 64 mV, the PMOS load cascodes at ss_hot, at commit a57c537). The group minimum is tested in ``tests/amp.test`` (amp-headroom-least-saturated-first, amp-headroom-least-low-first, amp-headroom-alone).
    * - R7
      - n comes from the same gm/ID curve, so at IC = 0.01 the weak-inversion check passes an I0 off by 2 or 6 times.
      - medium
@@ -81,12 +81,12 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - Where gm1·(R1 − 1/gm9) nears 1, the magnitude flattens near 0 dB and the crossing at ff_cold_rcmax runs to several MHz, where only extraction bounds the phase.
      - high
      - Keep the first crossing within 1.5 times gm1/(2π·C3) at every corner, and move current to M9.
-     - The openloop bench prints the first crossing, the number of crossings and gm1, gm9 and C3 from its own op at every corner (``make signoff``). In the current design the crossing at ff_cold_rcmax is 963 kHz against 645 kHz for gm1/(2π·C3), 1.49 times, with one crossing at every corner. Vouch's amplifier search gates on it at every corner, and the chosen design's crossing at ff_cold_rcmax is 1.43 times gm1/(2π·C3) in the run of ``doc/sizing.md``.
+     - The openloop bench prints the first crossing, the number of crossings and gm1, gm9 and C3 from its own op at every corner (``make signoff``). Vouch's amplifier search gates on the ratio at every corner. In the chosen design the crossing at ff_cold_rcmax is 1008 kHz against 704 kHz for gm1/(2π·C3), 1.43 times, with one crossing at every corner (sign-off run at commit a57c537, and the run of ``doc/sizing.md``).
    * - T3
      - The review's model put the crossing at 414 to 427 kHz where the probe gave 592 kHz, and blamed typical passives.
      - medium
      - Compare the bench's crossing with gm1/(2π·C3) from its own op values at tt, tightly enough to catch a factor of 2.
-     - ``tests/openloop.test`` openloop-hand-gbw: at tt the crossing is 550 kHz against 557 kHz from gm1 and C3 of the same run, inside 0.5 to 1.5 times; C3 read twice or half, or gm1 read twice, falls outside. openloop-hand-gbw-bounds tests the window at 0.499, 0.501, 1.499 and 1.501.
+     - ``tests/openloop.test`` openloop-hand-gbw: at tt the crossing is 601 kHz against 610 kHz from gm1 and C3 of the same run (commit a57c537), inside 0.5 to 1.5 times; C3 read twice or half, or gm1 read twice, falls outside. openloop-hand-gbw-bounds tests the window at 0.499, 0.501, 1.499 and 1.501.
    * - T4
      - The ±10 % window of the IC = 1 check accepts I0 from 0.69 to 1.44 times the true value, so it cannot see a wrong interpolation between two rows.
      - medium

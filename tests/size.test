@@ -294,3 +294,19 @@ test size-lmin-short {an lmin just under the model's minimum fails} -body {
 test size-lmin-long {an lmin just over the model's maximum fails} -body {
     vouch::size::role {type sg13_hv_pmos id 1u ic 1 length thesis lmin 10.01}
 } -returnCodes error -result {out of model range: role lmin 10.01 um lies outside 0.4 to 10.0 um}
+
+# Finger counts rounded to a pattern's multiple
+
+test size-multiple-role {a role with a multiple gets a finger count of that multiple} -body {
+    dict get [size type sg13_hv_nmos id 300n ic 0.02 length 3 finger 5 multiple 6] fingers
+} -result 36
+
+foreach {name settings message} {
+    no-finger {multiple 6} {role multiple needs a finger width}
+    fraction {finger 5 multiple 1.5} {role multiple must be a whole number of at least 1, not '1.5'}
+    zero {finger 5 multiple 0} {role multiple must be a whole number of at least 1, not '0'}
+} {
+    test size-multiple-$name "a multiple with $name fails" -body {
+        list [catch {size type sg13_hv_nmos id 300n ic 0.02 length 3 {*}$settings} found] $found
+    } -result [list 1 $message]
+}

@@ -378,6 +378,34 @@ test sizing-hand-rhigh {one rhigh segment by sheet resistance times squares matc
     near [expr {[dict get $figures r1_kohm] * 1e3}] $hand 0.02
 } -result 1
 
+# The gate oxide of hv PMOS is 6.945 nm (toxo in the kit's sg13g2_moshv_parm.lib), so
+# Cox = 3.9 e0 / tox = 4.97 fF/um2. In weak inversion the gate sees Cox W L (n - 1)/n to the
+# bulk, and each edge about 10 nm of overlap.
+test sizing-hand-ci {CI, C1 and the gates of M9, lies within 15 % of the cmim unit and M9's weak-inversion gate capacitance by hand at tt} -body {
+    set design [amp::load design/baseband_amp.tcl]
+    set settings [lindex [vouch::corners::pick [vouch::corners::read {}] tt] 0]
+    set m9 [dict get $design roles m9]
+    set cox [expr {3.9 * 8.854e-12 / 6.945e-9 * 1e-12}]
+    set area [expr {[dict get $m9 w] * [dict get $m9 l] * [dict get $m9 fingers]}]
+    set n [dict get [vouch::i0::at [vouch::size::table {}] sg13_hv_pmos tt [dict get $m9 l]] n]
+    set overlap [expr {2 * 0.01 * [dict get $m9 w] * [dict get $m9 fingers] * $cox}]
+    set hand [expr {[vouch::templates::baseband_amp::cmim_unit [dict get $design cmim] $settings] * [dict get $design c1] \
+        + $cox * $area * ($n - 1) / $n + $overlap}]
+    set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {ci_ff gm_load_us} _ci]
+    near [expr {[dict get $figures ci_ff] * 1e-15}] $hand 0.15
+} -result 1
+
+test sizing-hand-gm-load {gm of one load device lies within 20 % of the EKV figure at its IC at tt} -body {
+    set design [amp::load design/baseband_amp.tcl]
+    set load [dict get $design roles load]
+    set current [vouch::units::number [dict get $load id] id]
+    set sized [dict create type sg13_hv_pmos l [dict get $load l] w [expr {[dict get $load w] * [dict get $load fingers]}]]
+    set settings [lindex [vouch::corners::pick [vouch::corners::read {}] tt] 0]
+    set hand [vouch::templates::baseband_amp::hand_gm $sized $current $settings [vouch::size::table {}]]
+    set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {gm_load_us} _gm_load]
+    near [expr {[dict get $figures gm_load_us] * 1e-6}] $hand 0.2
+} -result 1
+
 test sizing-hand-gm1 {the hand gm1 of the C3 rule lies within 20 % of the bench's gm1 at ss_hot_rcmax} -body {
     set sweep [vouch::search::load sweeps/baseband_amp_short.tcl $sizing_limits]
     set design [amp::load design/baseband_amp.tcl]

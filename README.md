@@ -32,7 +32,7 @@ Vouch is a Tcl 8.6 package in `vouch/` with the front end `bin/vouch`. `bin/vouc
 | command | what it does |
 |---|---|
 | `bin/vouch i0` | extracts n and I0 of both device types at the five locked corners and every listed length, runs the IC = 1 check, prints both tables and writes them to `build/vouch/` |
-| `bin/vouch size -type T -id I -ic IC -length L [-finger W]` | sizes one role: W, L, whole fingers and the IC after rounding |
+| `bin/vouch size -type T -id I -ic IC -length L [-finger W] [-multiple K]` | sizes one role: W, L, whole fingers (a multiple of K, for a layout pattern) and the IC after rounding |
 | `bin/vouch sweep FILE [-j N]` | runs every point of a sweep file, N ngspice processes at once (default: the cores), and writes the results, the failed log, the ranked table and the sized netlist to `build/sweep/NAME/`; a sweep file of the template `baseband_amp` runs the amplifier's two-phase search instead (see Sizing the amplifier) |
 | `bin/vouch grid START STOP` | START·10^(k/2) up to STOP, two points per decade |
 
@@ -235,43 +235,43 @@ The offset sigma sums, for each matched pair of devices, √2·AVT/√(W·L·fin
 
 ### Figures
 
-From the sign-off run in `make test` at commit b98fbdf, on the schematic (`build/signoff/baseband_amp/spec/`). The rcmax and rcmin corners share their MOS figures, because the passives do not enter the DC benches.
+From the sign-off run of `.ci/run` on a clean clone at commit a57c537, on the schematic (`build/signoff/baseband_amp/spec/`), and the same in the sizing report's run. The rcmax and rcmin corners share their MOS figures, because the passives do not enter the DC benches.
 
 | figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row |
 |---|---|---|---|---|---|---|
-| DC gain (dB) | 146.1 | 135.7 | 135.6 | 147.8 | 147.7 | ≥ 90 |
-| first 0 dB crossing (kHz) | 550 | 369 | 446 | 963 | 784 | ≥ 300 |
-| gm1/(2π·C3) from the op (kHz) | 557 | 383 | 466 | 645 | 784 | |
-| phase margin (°) | 82.7 | 75.5 | 60.8 | 110.1 | 83.3 | ≥ 55 |
+| DC gain (dB) | 147.5 | 135.5 | 135.5 | 149.5 | 149.5 | ≥ 90 |
+| first 0 dB crossing (kHz) | 601 | 404 | 486 | 1008 | 857 | ≥ 300 |
+| gm1/(2π·C3) from the op (kHz) | 610 | 419 | 510 | 704 | 857 | |
+| phase margin (°) | 81.6 | 74.3 | 60.5 | 108.0 | 82.8 | ≥ 55 |
 | crossings | 1 | 1 | 1 | 1 | 1 | |
-| stage-1 gain (dB) | 104.6 | 96.5 | 96.5 | 104.3 | 104.3 | |
-| gain × −3 dB bandwidth (kHz) | 791 | 539 | 655 | 912 | 1105 | |
-| supply current (µA) | 1.784 | 1.773 | 1.773 | 1.796 | 1.796 | ≤ 2 |
-| least headroom (mV) | 92 (load) | 102 (load) | 102 (load) | 88 (load) | 88 (load) | ≥ 50 |
+| stage-1 gain (dB) | 104.3 | 95.0 | 94.9 | 104.2 | 104.1 | |
+| gain × −3 dB bandwidth (kHz) | 863 | 589 | 715 | 992 | 1202 | |
+| supply current (µA) | 1.860 | 1.849 | 1.849 | 1.873 | 1.873 | ≤ 2 |
+| least headroom (mV) | 92 (load) | 64 (cascode_p) | 64 (cascode_p) | 89 (load) | 89 (load) | ≥ 50 |
 
-The design's branch currents add up to 1.750 µA. The supply current is 2 % above that at tt, because M10 and M18 sit at a larger VDS than the reference. The crossing at ff_cold_rcmax is 1.49 times gm1/(2π·C3), the nearest of the five to the plan's 1.5, because the lead zero lifts the magnitude there. The least phase margin is at ss_hot_rcmin, where R1 is lowest and 1/gm9 highest. The layout-level items of every row stay open until the amplifier is tiled.
+The design's branch currents add up to 1.825 µA, and the supply current lies up to 2.6 % above that, because M10 and M18 sit at a larger VDS than the reference. The crossing at ff_cold_rcmax is 1.43 times gm1/(2π·C3), where the lead zero lifts the magnitude, and the least phase margin is at ss_hot_rcmin, where R1 is lowest and 1/gm9 highest. These two bound R1 from both sides (see the sizing report). The layout-level items of every row stay open until the amplifier is tiled.
 
-The noise and offset figures below come from the sign-off run in `make test` at commit f46bbf4, on the schematic. The hand densities are `tclsh benches/hand.tcl noise` on that run's logs, and the hand sigma is the one that `tests/noise.test` printed in the same `make test`.
+The noise and offset figures come from the same run. The hand densities are `tclsh benches/hand.tcl noise` on that run's logs, and the 40-sample sigma is the row's, which `tests/noise.test` reproduced in the same run.
 
 | figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row |
 |---|---|---|---|---|---|---|
-| input-referred noise at 1 kHz (nV/√Hz) | 105.4 | 134.5 | 134.5 | 84.9 | 84.9 | |
-| input-referred noise at 10 kHz (nV/√Hz) | 68.1 | 90.9 | 90.8 | 53.1 | 53.1 | ≤ 200 |
-| the same by hand (nV/√Hz) | 71.5 | 95.1 | 95.0 | 55.8 | 55.8 | |
-| input-referred noise at 100 kHz (nV/√Hz) | 65.2 | 89.8 | 88.3 | 50.2 | 49.7 | |
-| offset sigma over 40 samples (mV) | 0.824 | | | | | ≤ 2 |
-| the same by hand (mV) | 0.871 | | | | | |
+| input-referred noise at 1 kHz (nV/√Hz) | 103.3 | 131.4 | 131.4 | 83.4 | 83.4 | |
+| input-referred noise at 10 kHz (nV/√Hz) | 66.2 | 88.2 | 88.1 | 51.7 | 51.7 | ≤ 200 |
+| the same by hand (nV/√Hz) | 69.4 | 92.1 | 92.1 | 54.3 | 54.3 | |
+| input-referred noise at 100 kHz (nV/√Hz) | 62.7 | 85.8 | 84.8 | 48.4 | 48.1 | |
+| offset sigma over 40 samples (mV) | 0.876 | | | | | ≤ 2 |
+| the same by hand (mV) | 0.863 | | | | | |
 
 | group | share at tt (%) | by hand | share at ss_hot_rcmax (%) | by hand |
 |---|---|---|---|---|
-| pair | 64.2 | 58.2 | 62.5 | 57.1 |
-| load | 35.7 | 41.8 | 37.4 | 42.8 |
-| tail | 0.036 | 0 | 0.083 | 0 |
-| second_stage | 0.015 | 0.025 | 0.032 | 0.049 |
-| compensation | 0.009 | 0 | 0.015 | 0 |
+| pair | 63.9 | 58.1 | 62.3 | 57.1 |
+| load | 36.0 | 41.9 | 37.6 | 42.9 |
+| tail | 0.022 | 0 | 0.055 | 0 |
+| second_stage | 0.009 | 0.010 | 0.019 | 0.021 |
+| compensation | 0.007 | 0 | 0.011 | 0 |
 | cascode_n, cascode_p, bias | under 0.01 each | under 0.001 each | under 0.01 each | under 0.001 each |
 
-The pair and its PMOS load make all but 0.1 % of the noise at 10 kHz, so the load's third is the next figure for the sizing step to lower. The hand density runs 4 to 5 % above the bench at every corner and gives the load a few points more than the bench does. At 1 kHz flicker noise lifts the density about 60 % over its 100 kHz value. The hand sigma is 0.738 mV from the pair and 0.463 mV from the load (its 1.08 mV of AVT term times gm_load/gm1 = 0.43), and the cascodes add under 4 µV.
+The pair and its PMOS load still make all but 0.1 % of the noise at 10 kHz. Against the first cut (68.1 nV/√Hz at tt and 90.9 at ss_hot_rcmax) the search spent the supply margin on 25 nA more a side in the pair and 25 nA more in M9, and widened M9 from 4 to 13 fingers (IC 0.13), whose larger gm9 keeps the phase margin at ss_hot_rcmin with the pair's larger gm1. The load stays near IC 2. A load of higher IC would lower its share further, but at IC 6.3 it missed the 50 mV headroom in every point of the full search. The hand density runs 4 to 5 % above the bench at every corner. The hand sigma is 0.738 mV from the pair and 0.447 mV from the load, and the cascodes add under 4 µV.
 
 ## Layout
 
