@@ -159,7 +159,7 @@ The kept points are ranked by their worst-corner noise at 10 kHz, and equal nois
 | `sizing.md` | the sizing report: the chosen point at the five corners, the next five, the noise split, the compensation figures and the comparison with the first cut |
 | `run.txt` | the run record: command, counts by phase and outcome, time and workers |
 
-The full search's run, whose report is `doc/sizing.md`, took 1,676 s on 5 workers here, with a CI run beside it for its first minutes. Of its 60 points, 20 were dropped in phase 1, every one of them with the load at IC 6.3, whose headroom fell to 48 to 49.5 mV. Phase 2 ran two rounds on 20 points and kept two. The other 18 missed 60° of phase margin at ss_hot_rcmin, because the R1 that would lift it there puts the crossing at ff_cold_rcmax beyond 1.5 times gm1/(2π·C3). The chosen point gives 88.2 nV/√Hz at ss_hot_rcmax and 66.2 at tt, against 90.9 and 68.1 for the first cut and 91 and 68 for the plan's probe. Its phase margin at ss_hot_rcmin, 60.5°, is the figure that limits it. The short search keeps the four points of the full grid at the chosen split with the pair at either IC and M9 at either IC, and on this machine it took 137 s on 8 workers alone and 231 s in the CI run beside the full search.
+The full search's run, whose report is `doc/sizing.md`, took 1,676 s on 5 workers here, with a CI run beside it for its first minutes. Of its 60 points, 20 were dropped in phase 1, every one of them with the load at IC 6.3, whose least headroom fell to between 33 and 48 mV. Phase 2 ran two rounds on 20 points and kept two. The other 18 missed 60° of phase margin at ss_hot_rcmin, because the R1 that would lift it there puts the crossing at ff_cold_rcmax beyond 1.5 times gm1/(2π·C3). The chosen point gives 88.2 nV/√Hz at ss_hot_rcmax and 66.2 at tt, against 90.9 and 68.1 for the first cut and 91 and 68 for the plan's probe. Its phase margin at ss_hot_rcmin, 60.5°, is the figure that limits it. The short search keeps the four points of the full grid at the chosen split with the pair at either IC and M9 at either IC, and on this machine it took 137 s on 8 workers alone and 231 s in the CI run beside the full search.
 
 `make size` runs the short search, which `make test` runs before the sign-off, and signoff compares its `baseband_amp.tcl` with the committed `design/baseband_amp.tcl`. `make size-design` copies it there and regenerates the schematics. `make size-full` runs the full search outside CI and copies its report to `doc/sizing.md`.
 
