@@ -10,14 +10,12 @@ namespace eval vouch::templates::baseband_amp {
         m9 sg13_hv_pmos tail_cascode sg13_hv_nmos reference_cascode sg13_hv_nmos
         mirror_n sg13_hv_nmos mirror_p sg13_hv_pmos
     }
-    variable figures {noise}
 
     # One pattern of the pair: six fingers a side, ABBAAB over BAABBA
     variable pattern {ABBAAB BAABBA}
     variable pattern_fingers 6
 
-    # Roles that carry a unit current each, and the design's roles that copy a sized role
-    variable unit_roles_n {bias_p_sink}
+    # Design roles of one PMOS unit finger each
     variable unit_roles_p {bias_p vbdiff_source cascode_bias_source vbdiff cascode_bias}
 
     # cap_cmim: the kit's area capacitance in F/um^2 at each cap corner (typ, and 0.9 and
@@ -78,7 +76,6 @@ proc vouch::templates::baseband_amp::design {specs settings table_path} {
     variable roles
     variable pattern
     variable pattern_fingers
-    variable unit_roles_n
     variable unit_roles_p
     dict with settings {}
     set current [currents $split $budget $ibias $unit]
