@@ -3,13 +3,11 @@
 namespace eval vouch::pool {
     variable free {}
     variable queue {}
-    variable runs 0
 }
 
 proc vouch::pool::setup {folder workers} {
     variable free
     variable queue
-    variable runs
     if {![string is integer -strict $workers] || $workers < 1} {
         error "the pool needs a whole number of workers of at least 1, not '$workers'"
     }
@@ -18,7 +16,6 @@ proc vouch::pool::setup {folder workers} {
         lappend free [file join $folder work w$worker]
     }
     set queue {}
-    set runs 0
 }
 
 # Runs JOBS, a dict of key and {name deck}, and returns a dict of key and {code text}:
@@ -60,8 +57,6 @@ proc vouch::pool::dispatch {} {
 
 proc vouch::pool::landed {worker caller key code text} {
     variable free
-    variable runs
-    incr runs
     lappend free $worker
     after 0 [list $caller [list $key $code $text]]
     dispatch

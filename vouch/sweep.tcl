@@ -29,15 +29,20 @@ foreach template [glob -directory [file join $vouch::home templates] *.tcl] {
     source $template
 }
 
-# A sweep file is a Tcl dict; lines starting with # are comments.
-proc vouch::sweep::load {path {limits {}}} {
+# A sweep file's text less its comment lines
+proc vouch::sweep::read_text {path} {
     if {![file readable $path]} {
         error "sweep file $path not found"
     }
     set lines [split [vouch::spice::read_text $path] \n]
-    set text [join [lmap line $lines {
+    join [lmap line $lines {
         expr {[string match #* [string trimleft $line]] ? {} : $line}
-    }] \n]
+    }] \n
+}
+
+# A sweep file is a Tcl dict; lines starting with # are comments.
+proc vouch::sweep::load {path {limits {}}} {
+    set text [read_text $path]
     if {[catch {check $text $limits} sweep]} {
         error "$path: $sweep"
     }
