@@ -12,7 +12,7 @@ VOUCH := $(wildcard bin/vouch vouch/*.tcl vouch/templates/*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematics i0 i0-table sweep sweep-full sweep-speed size size-full size-design unit-tests tie-lvs signoff guard test clean
+.PHONY: all layout schematics i0 i0-table sweep sweep-full sweep-speed size size-full size-design psrr-study unit-tests tie-lvs signoff guard test clean
 
 all: layout i0 sweep size signoff
 
@@ -71,7 +71,7 @@ STUDY_SWEEPS := cascode_full cascode_full_p cascode_zero cascode_zero_p
 sweep-full:
 	@mkdir -p build/sweep build/bench
 	@for name in $(STUDY_SWEEPS); do tclsh bin/vouch sweep sweeps/$$name.tcl | tee build/sweep/$$name.txt || exit 1; done
-	tclsh bench/sweep_speed.tcl sweeps/cascode_full.tcl 200 build/bench/sweep_speed_full | tee build/bench/sweep_speed_full.txt
+	tclsh studies/speed/sweep_speed.tcl sweeps/cascode_full.tcl 200 build/bench/sweep_speed_full | tee build/bench/sweep_speed_full.txt
 	tclsh studies/cascode/study.tcl
 
 # The amplifier's short search: a cut of the full grid around its choice, which must choose
@@ -92,10 +92,15 @@ size-design: size
 	cp build/sweep/baseband_amp_short/baseband_amp.tcl design/baseband_amp.tcl
 	$(MAKE) schematics
 
+# The amplifier's PSRR at 100 Hz beside its open-loop differential and supply gains, outside CI
+psrr-study:
+	@mkdir -p build/psrr
+	tclsh studies/psrr/run.tcl | tee build/psrr/supply_gain.txt
+
 # Vouch's bias search against the reference thesis's method on 20 points, outside CI
 sweep-speed:
 	@mkdir -p build/bench
-	tclsh bench/sweep_speed.tcl | tee build/bench/sweep_speed.txt
+	tclsh studies/speed/sweep_speed.tcl | tee build/bench/sweep_speed.txt
 
 unit-tests: layout
 	tclsh tests/all.tcl

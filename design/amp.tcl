@@ -323,7 +323,7 @@ proc amp::device_list {design stamp} {
     set devices [amp::devices $design]
     set pairs {}
     set noise {}
-    set lists [dict create amp_m1 {} amp_m9 {} amp_load {}]
+    set lists [dict create amp_m1 {} amp_m2 {} amp_m9 {} amp_m10 {} amp_load {}]
     foreach device $devices {
         lassign $device name role type
         set path [amp::osdi_path $name $type]
@@ -336,7 +336,9 @@ proc amp::device_list {design stamp} {
         lappend noise $group onoise_$path
         if {[string match XM1_* $name]} {
             dict lappend lists amp_m1 $path
-        } elseif {$role in {m9 load}} {
+        } elseif {[string match XM2_* $name]} {
+            dict lappend lists amp_m2 $path
+        } elseif {$role in {m9 m10 load}} {
             dict lappend lists amp_$role $path
         }
     }
@@ -362,7 +364,7 @@ proc amp::device_list {design stamp} {
     lappend lines {*}[amp::variable_lines amp_devices $pairs]
     lappend lines "set amp_noise_groups = ( [dict keys $groups] compensation )"
     lappend lines {*}[amp::variable_lines amp_noise $noise]
-    foreach variable {amp_m1 amp_m9 amp_c3} {
+    foreach variable {amp_m1 amp_m2 amp_m9 amp_m10 amp_c3} {
         lappend lines {*}[amp::variable_lines $variable [dict get $lists $variable]]
     }
     foreach variable {amp_load amp_c1 amp_c2 amp_r1} {

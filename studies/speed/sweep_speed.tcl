@@ -3,9 +3,9 @@
 # first COUNT points of a sweep (by default 20 of the short sweep) that the model can draw
 # and that Vouch's search measures, one ngspice run at a time. Points left out are counted
 # by reason; a failure of the thesis's method on a point that Vouch measures fails the bench.
-# usage: tclsh bench/sweep_speed.tcl [SWEEP_FILE] [COUNT] [OUT]
+# usage: tclsh studies/speed/sweep_speed.tcl [SWEEP_FILE] [COUNT] [OUT]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path $root
 package require vouch
 
