@@ -34,3 +34,14 @@ proc write_text {path text} {
     close $channel
     return $path
 }
+
+# A copy of benches/ with PATCH applied, under the test's temporary folder as NAME; set
+# vouch::bench::folder to the result to run its decks
+proc patched_benches {name patch} {
+    set folder [file join [tcltest::temporaryDirectory] patched $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy benches [file join $folder benches]
+    exec patch -s -p1 -d $folder < $patch
+    file join $folder benches
+}

@@ -79,6 +79,18 @@ test cmrr-small {a common-mode gain of 1e-3 against 130 dB, as small as the ampl
         [within [dict get $figures cmrr_1k_db] [expr {20 * log10([differential_gain 1e3] / 1e-3)}] 0.2]
 } -result {1 1}
 
+# With the common-mode source under the loop's capacitor the residue across the pins is
+# about 1/(w^2 L C) of the output, 2.5e-15 at 100 Hz, so this copy passes; a listed miss
+test cmrr-planted-output-ratio {a copy that takes the ratio of the two runs' outputs misses the small common-mode gain} -setup {
+    set saved $vouch::bench::folder
+    set vouch::bench::folder [patched_benches cmrr_output_ratio tests/faults/cmrr_output_ratio.patch]
+} -body {
+    set figures [rejection_case cmrr cmrr_small cmrr_100_db _ratio]
+    within [dict get $figures cmrr_100_db] [expr {20 * log10([differential_gain 100] / 1e-3)}] 0.2
+} -cleanup {
+    set vouch::bench::folder $saved
+} -result 0
+
 test cmrr-no-point {an AC grid with no point at 100 Hz fails the run} -setup {
     set saved $vouch::bench::folder
     set vouch::bench::folder [shifted_grid_bench cmrr]

@@ -2,8 +2,8 @@
 
 source tests/bench.tcl
 
-proc transient_case {bench name expect} {
-    bench_run $bench tests/cases/$name.spice tests/cases/ideal_devices.inc tt $expect _$name
+proc transient_case {bench name expect {tag {}}} {
+    bench_run $bench tests/cases/$name.spice tests/cases/ideal_devices.inc tt $expect _$name$tag
 }
 
 # Slew
@@ -11,6 +11,22 @@ proc transient_case {bench name expect} {
 test slew-clipped {0.3 V/us up and 0.5 V/us down, with the input edge fed through 10 fF} -body {
     set figures [transient_case slew slew_clipped {slew_rise_vus slew_fall_vus settle_rise_us settle_fall_us}]
     list [near [dict get $figures slew_rise_vus] 0.3 0.03] [near [dict get $figures slew_fall_vus] 0.5 0.03]
+} -result {1 1}
+
+# Settling of the clipped case by hand: after the edge's feedthrough the output slews until
+# the error falls to the clip current over gm, then decays with C/gm to 1 mV
+proc hand_settle_us {slew current} {
+    set capacitance 2.01e-12
+    set gm 10e-6
+    set feedthrough [expr {10e-15 / $capacitance}]
+    set linear [expr {$current / $gm}]
+    expr {(1.0 - $feedthrough - $linear) / $slew + $capacitance / $gm * log($linear / 1e-3) * 1e6}
+}
+
+test slew-settle-clipped {the clipped case settles to 1 mV when the hand calculation does} -body {
+    set figures [transient_case slew slew_clipped {settle_rise_us settle_fall_us}]
+    list [near [dict get $figures settle_rise_us] [hand_settle_us 0.3 0.603e-6] 0.02] \
+        [near [dict get $figures settle_fall_us] [hand_settle_us 0.5 1.005e-6] 0.02]
 } -result {1 1}
 
 # The rising current steps up at 1.5 V, 35 % of the way: 0.2667 V/us from 20 % to 80 %,
@@ -22,6 +38,16 @@ test slew-two-rates {a rising slope that changes partway reads its 20 % to 80 % 
         [near [dict get $figures slew_rise_vus] [expr {0.8 / (0.25 / 0.1 + 0.55 / 0.6)}] 0.03] \
         [near [dict get $figures slew_fall_vus] 0.5 0.03]
 } -result {1 0 1}
+
+test slew-planted-greatest-slope {a copy that reads the greatest slope misses both clipped slews} -setup {
+    set saved $vouch::bench::folder
+    set vouch::bench::folder [patched_benches slew_greatest_slope tests/faults/slew_greatest_slope.patch]
+} -body {
+    set figures [transient_case slew slew_clipped {slew_rise_vus slew_fall_vus} _greatest]
+    list [near [dict get $figures slew_rise_vus] 0.3 0.03] [near [dict get $figures slew_fall_vus] 0.5 0.03]
+} -cleanup {
+    set vouch::bench::folder $saved
+} -result {0 0}
 
 test slew-never-crosses {an output that never reaches the 20 % level fails the run} -body {
     transient_case slew slew_stuck {slew_rise_vus slew_fall_vus}
@@ -100,6 +126,16 @@ test thd-static {a known static nonlinearity reads its hand THD in both spectra}
     set hand [hand_thd_pct 0.5 0.004 0.0032]
     list [near [dict get $figures thd_pct] $hand 0.02] [near [dict get $figures thd_fft_pct] $hand 0.02]
 } -result {1 1}
+
+test thd-planted-fft-bins {a copy whose FFT reads the wrong bins misses the hand THD} -setup {
+    set saved $vouch::bench::folder
+    set vouch::bench::folder [patched_benches thd_fft_bins tests/faults/thd_fft_bins.patch]
+} -body {
+    set figures [transient_case thd thd_static {thd_pct thd_fft_pct} _bins]
+    near [dict get $figures thd_fft_pct] [hand_thd_pct 0.5 0.004 0.0032] 0.02
+} -cleanup {
+    set vouch::bench::folder $saved
+} -result 0
 
 test thd-linear {a linear follower reads under 0.001 % in both spectra} -body {
     set figures [transient_case thd thd_linear {thd_pct thd_fft_pct}]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# The amplifier's PSRR at 100 Hz beside its open-loop differential and supply gains there,
+# The amplifier's PSRR at 100 Hz beside its open-loop differential and supply gains at 1 mHz and 100 Hz,
 # on the committed schematic at the five locked corners.
 # usage: tclsh studies/psrr/run.tcl [OUT_FOLDER]
 
@@ -24,11 +24,14 @@ proc figures {folder bench corner expect} {
     vouch::spice::run [file join $out [dict get $corner name] $bench] $bench $deck $expect
 }
 
-puts [format "%-14s %10s %10s %10s %10s" corner ad_100_db supply_db ad-supply psrr_100]
+puts "Open-loop gain Ad and supply-to-output gain As in dB, and the follower's psrr_100_db"
+puts [format "%-14s %9s %9s %9s %9s %9s %9s %9s" corner Ad_1m As_1m Ad-As_1m Ad_100 As_100 Ad-As_100 psrr_100]
 foreach corner $corners {
-    set open [figures [file join studies psrr] supply_gain $corner {ad_100_db supply_100_db rejection_100_db}]
+    set open [figures [file join studies psrr] supply_gain $corner \
+        {ad_1m_db supply_1m_db rejection_1m_db ad_100_db supply_100_db rejection_100_db}]
     set follower [figures benches psrr $corner psrr_100_db]
-    puts [format "%-14s %10.2f %10.3f %10.2f %10.2f" [dict get $corner name] \
-        [dict get $open ad_100_db] [dict get $open supply_100_db] \
-        [dict get $open rejection_100_db] [dict get $follower psrr_100_db]]
+    puts [format "%-14s %9.2f %9.3f %9.2f %9.2f %9.3f %9.2f %9.2f" [dict get $corner name] \
+        {*}[lmap name {ad_1m_db supply_1m_db rejection_1m_db ad_100_db supply_100_db rejection_100_db} {
+            dict get $open $name
+        }] [dict get $follower psrr_100_db]]
 }

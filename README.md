@@ -2,7 +2,7 @@
 
 Vouch sizes weak- and moderate-inversion amplifiers on IHP SG13G2 from the inversion coefficient, IC = ID·L/(I0·W). We prove it on one real block, the baseband gain amplifier of a wake-up receiver (`baseband_amp`), which runs from 3.3 V on the kit's thick-oxide devices sg13_hv_nmos and sg13_hv_pmos and must add as little noise as we can reach.
 
-So far the repository holds the sizing tool (I0 and n extracted from the kit from each type's minimum length, W and L from IC, the grid, the sweep engine with the reference thesis's cascode experiment and its study against the thesis's tables, and the amplifier's two-phase search for the quietest sizing), the amplifier as a kit-device schematic chosen by that search and held by signoff to the specification's rows at the five locked corners, and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The amplifier is not laid out yet, so signoff judges it on its schematic.
+So far the repository holds the sizing tool (I0 and n extracted from the kit from each type's minimum length, W and L from IC, the grid, the sweep engine with the reference thesis's cascode experiment and its study against the thesis's tables, and the amplifier's two-phase search for the quietest sizing), the amplifier as a kit-device schematic chosen by that search, with nine benches from open-loop gain to THD, held by signoff to the specification's rows at the five locked corners, and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The amplifier is not laid out yet, so signoff judges it on its schematic.
 
 ## Two commands on a fresh machine
 
@@ -169,7 +169,7 @@ The full search's run, whose report is `doc/sizing.md`, took 1,676 s on 5 worker
 
 In the run of `doc/cascode_study.md` (its Runs table), the hv NMOS grid took 50.4 s on 8 workers; 2,187 points ran and 838 failed (590 out of model range, 248 with no −3 dB point below 10 GHz). The hv PMOS grid took 59.2 s, with a short test run beside part of it: 2,451 ran and 574 failed (305 out of model range, 267 no bandwidth, one no convergence, one bias off). Every one of the 5,511 results rows of the four runs lies within 10 % of equation 2.11 (counted with awk on their results tables). Tables 3.2 and 3.6 hold on both types, and Table 3.7 holds on hv PMOS and in part on hv NMOS, where M1 splits evenly between weak and moderate inversion against the thesis's weak. Table 3.1 differs: at ID ≥ 3.16 µA our highest gains put M2 mostly in weak inversion, where the thesis's rows put it in strong inversion, and 17 of its 20 rows have no counterpart. The best gains are 3.31·10⁴ on hv NMOS and 3.26·10⁶ on hv PMOS, against the thesis's 1.95·10⁶ with L up to 688 µm.
 
-`bench/sweep_speed.tcl` runs points both ways, one run at a time: Vouch's one-process search, and the reference thesis's method of three `.dc` sweeps at 1 mV, 1 µV and 1 nV steps, then `op`, then `.ac`, each a separate ngspice run. It takes the first points of a sweep that the model can draw and that Vouch's search measures, and counts those it leaves out. `make sweep-full` runs it on the full hv NMOS grid's first 200 such points: in `build/bench/sweep_speed_full.txt` the thesis's method took 4.51 times as long (93.08 s against 20.63 s), leaving out 104 points out of model range and 24 with no bandwidth on the way, and 2.7 to 6.5 times point by point. Both methods end within 1.3 µV of 1.65 V at the output there, and their gains agree to 1 part in 10⁶. `make sweep-speed` runs it on the short sweep's first 20 such points: in `build/bench/sweep_speed.txt` the ratio is 4.16 (9.26 s against 2.23 s, 3 points left out of model range).
+`studies/speed/sweep_speed.tcl` runs points both ways, one run at a time: Vouch's one-process search, and the reference thesis's method of three `.dc` sweeps at 1 mV, 1 µV and 1 nV steps, then `op`, then `.ac`, each a separate ngspice run. It takes the first points of a sweep that the model can draw and that Vouch's search measures, and counts those it leaves out. `make sweep-full` runs it on the full hv NMOS grid's first 200 such points: in `build/bench/sweep_speed_full.txt` the thesis's method took 4.51 times as long (93.08 s against 20.63 s), leaving out 104 points out of model range and 24 with no bandwidth on the way, and 2.7 to 6.5 times point by point. Both methods end within 1.3 µV of 1.65 V at the output there, and their gains agree to 1 part in 10⁶. `make sweep-speed` runs it on the short sweep's first 20 such points: in `build/bench/sweep_speed.txt` the ratio is 4.16 (9.26 s against 2.23 s, 3 points left out of model range).
 
 ## The amplifier
 
@@ -203,7 +203,7 @@ The design source `design/baseband_amp.tcl` holds each role's type, W per finger
 
 ### Benches
 
-Each bench is a plain ngspice deck in `benches/` that takes VDD from `{vdd}` and the load from `{cload}`, with an ideal 100 nA source from VDD into IBIAS. The device list gives the openloop, headroom, noise and offset decks the instance paths and noise sources they read.
+Each bench is a plain ngspice deck in `benches/` that takes VDD from `{vdd}` and the load from `{cload}`, with an ideal 100 nA source from VDD into IBIAS. The device list gives the openloop, headroom, noise, offset and slew decks the instance paths and noise sources they read.
 
 | bench | set-up | figures |
 |---|---|---|
@@ -212,10 +212,16 @@ Each bench is a plain ngspice deck in `benches/` that takes VDD from `{vdd}` and
 | `headroom.sp` | follower, `.dc` of the input from 1.15 V to 2.15 V in 0.1 V steps | the least VDS − VDSAT of each device group in mV (margin_pair_mv, margin_load_mv and so on) and of all (margin_mv) |
 | `noise.sp` | follower, `.noise` from OUT to the input source, 1 Hz to 1 MHz at 20 points a decade, then once more at 10 kHz alone with every source's contribution | vn_1k_nv, vn_10k_nv and vn_100k_nv (input-referred, nV/√Hz), each group's share of the output noise power at 10 kHz (noise_share_pair_pct and so on), and from the op each group's sums of sid, sfl, gm and gds with gm1_us, gm9_us and c3_pf |
 | `offset.sp` | follower, op | vos_mv = v(out) − v(inp), and from the op gm1_us and each group's sums of gm and gds |
+| `psrr.sp` | follower at 1.65 V, AC on VDD alone, 1 Hz to 1 MHz at 20 points a decade | psrr_100_db, psrr_1k_db and psrr_10k_db as −20·log10\|v(out)/v(vdd)\| |
+| `cmrr.sp` | the openloop bench's DC loop with a common-mode source under its capacitor, two AC runs (INP alone, then INP and that source) on one op | cmrr_100_db and cmrr_1k_db from Ad and Acm solved out of both runs |
+| `slew.sp` | follower, input steps from 1.15 V to 2.15 V at 5 µs and back at 35 µs with 10 ns edges, `.tran` to 65 µs at 20 ns | slew_rise_vus and slew_fall_vus (0.6 V over the time from the 20 % to the 80 % point), settle_rise_us and settle_fall_us (from the input edge until v(out) stays within 1 mV of its value at the end of the flat part), and from the op tail_ua (the pair's current), m10_ua, c3_pf and cload_pf |
+| `thd.sp` | follower, 0.5 V peak sine at 4 kHz around 1.65 V, one period to settle and two analysed on a grid of 4,096 points | thd_pct from `fourier` (harmonics 2 to 9) and thd_fft_pct from an FFT of the same waveform over the same harmonics |
 
 The crossings are interpolated in log frequency between points, and the phase is the continuous phase from 1 mHz. Each deck starts from a node set of `o1` and OUT near the operating point, because from zero volts ngspice met a singular matrix in R1's segments and needed gmin stepping.
 
-Beside the specification's rows, the project's row headroom_margin wants every device 50 mV out of triode over that input range at every corner.
+Beside the specification's rows, the project's row headroom_margin wants every device 50 mV out of triode over that input range at every corner. Four more rows of ours are stretch rows, which gate nothing but put every corner's figure into signoff's table: cmrr_100 (at least 90 dB), slew_rise and slew_fall (at least 0.2 V/µs each) and thd_4k (at most 0.1 %). The specification's own stretch row psrr_100 wants 70 dB.
+
+The slew is the mean slope between the 20 % and 80 % points of each step, not the greatest slope. The input edge feeds through to the output, and on a rising step the tail node charges through the input device just past the 10 % point, so a greatest slope reads several times the slew (design review U1). In the CMRR bench the DC loop leaves a small differential voltage across the pins in the common-mode run, and the differential gain times that residue can swamp a common-mode gain near 1e-3. The bench therefore solves v(out) = Ad·vd + Acm·vcm for both gains from the pin voltages of both runs, which is exact for any L and C (design review U5). The THD bench's grid ends one step short of its second period, so `fft` needs no zero padding and each harmonic falls on a bin of a rectangular window. The AC benches read their figures at points of the grid, and a grid with no point at 100 Hz fails the run instead of printing a figure.
 
 The noise split has one group more than the device groups: `compensation` holds R1's segments and the series resistor inside each cmim unit, the only other noise sources of the cell. The device list names every source's output-noise vector, the pair's dummies included, so a source left out of it shows as shares that no longer sum to 100 %. signoff runs the offset bench over 40 fixed-seed mismatch samples at tt for the offset_sigma row.
 
@@ -234,6 +240,25 @@ The offset sigma sums, for each matched pair of devices, √2·AVT/√(W·L·fin
 | offset-hand-sigma | the sigma of the same 40 seeds that signoff uses, run by the test, between 0.7 and 1.4 times the hand sigma |
 | offset-hand-referral | a 1 mV VT shift of one load finger, then one pair finger, moves the offset by the hand's gain for that role over its finger count, within 5 % |
 | offset-hand-avt-kit | the hand script's AVT of each type is the kit's `delvto_mm` parameter |
+
+### Tests of the PSRR, CMRR, slew and THD benches
+
+Each of these benches runs first on behavioural amplifiers in `tests/cases/` whose figures are known by hand, then once on the amplifier at tt against a second calculation.
+
+| test | case | what must hold |
+|---|---|---|
+| psrr-coupling, psrr-double-coupling | a 120 dB follower whose input sees 1e-4 of VDD, rising from 1 kHz | psrr_100_db, psrr_1k_db and psrr_10k_db within 0.2 dB of the hand values, and 6.0 dB less with twice the coupling |
+| cmrr-40db, cmrr-small | 130 dB with a pole at 1 Hz, and a common-mode gain 40 dB under it, or flat at 1e-3 | cmrr_100_db and cmrr_1k_db within 0.2 dB of the hand values |
+| slew-clipped | an output current clipped to 0.3 V/µs up and 0.5 V/µs down on 2 pF, with 10 fF from the input to the output | both slews within 3 %, so a swapped edge or a reading of the feedthrough fails |
+| slew-settle-clipped | the same case | both settling times within 2 % of the hand figure: a slew until the error falls to the clip current over gm, then a decay with C/gm to 1 mV (3.94 and 2.72 µs) |
+| slew-two-rates | a rising current that steps from 0.1 to 0.6 V/µs at 35 % of the step | the 20 % to 80 % mean (0.267 V/µs) within 3 %, and not the 10 % to 90 % mean (0.234 V/µs). At 50 % both means would agree. |
+| thd-static, thd-linear | a follower with second and third harmonics of 0.1 % and 0.02 %, and a linear one | both spectra within 2 % of the reference thesis's Equation 5.11 by hand, and under 0.001 % for the linear one |
+| psrr-no-point, cmrr-no-point, slew-never-crosses | the bench's AC grid moved to start at 2 Hz, and an output that never rises | the run fails with the reason and prints no figure |
+| psrr-open-loop | the amplifier at tt | psrr_100_db within 0.2 dB of the open-loop gain over the open-loop supply gain from `studies/psrr/supply_gain.sp` |
+| slew-hand, slew-hand-doubled | the amplifier at tt | both slews within 0.5 to 1.5 times the hand slew from the same run's op, and outside it with twice C3 or twice both currents |
+| thd-amplifier | the amplifier at tt | thd_pct and thd_fft_pct within 10 % of each other |
+
+A hand slew with half of C3 reads 0.505 times the rising slew and stays inside the window, so that case (slew-hand-halved) is a listed miss in `tests/known_misses`.
 
 ### Figures
 
@@ -275,6 +300,23 @@ The noise and offset figures come from the same run. The hand densities are `tcl
 
 The pair and its PMOS load still make all but 0.1 % of the noise at 10 kHz. Against the first cut (68.1 nV/√Hz at tt and 90.9 at ss_hot_rcmax) the search spent the supply margin on 25 nA more a side in the pair and 25 nA more in M9, and widened M9 from 4 to 13 fingers (IC 0.13), whose larger gm9 keeps the phase margin at ss_hot_rcmin with the pair's larger gm1. The load stays near IC 2. A load of higher IC would lower its share further, but at IC 6.3 it missed the 50 mV headroom in every point of the full search. The hand density runs 4 to 5 % above the bench at every corner. The hand sigma is 0.738 mV from the pair and 0.447 mV from the load, and the cascodes add under 4 µV.
 
+The PSRR, CMRR, slew and THD figures come from the sign-off run of `.ci/run` on a clean clone at commit COMMIT, on the schematic (`build/signoff/baseband_amp/spec/`), with the settling times and the hand slews from that run's logs. The hand slew is the pair's current over C3 rising, and the lesser of that and M10's current over the load plus C3 falling, with the currents and C3 from each run's own op. The reference thesis's Table 5.1 gives one figure for its design at ±1.5 V.
+
+| figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row | thesis |
+|---|---|---|---|---|---|---|---|
+| PSRR at 100 Hz (dB) | 75.6 | 72.4 | 74.1 | 76.9 | 78.6 | ≥ 70 (stretch) | 132.1 |
+| PSRR at 1 kHz (dB) | 55.6 | 52.4 | 54.1 | 56.9 | 58.6 | | |
+| CMRR at 100 Hz (dB) | 131.5 | 134.5 | 134.5 | 130.0 | 130.0 | ≥ 90 (own stretch) | 134.3 |
+| CMRR at 1 kHz (dB) | 131.8 | 135.2 | 135.2 | 130.2 | 130.1 | | |
+| rising slew (V/µs) | 0.267 | 0.242 | 0.296 | 0.242 | 0.302 | ≥ 0.2 (own stretch) | 0.279 |
+| falling slew (V/µs) | 0.243 | 0.222 | 0.261 | 0.224 | 0.268 | ≥ 0.2 (own stretch) | |
+| the pair's current over C3 (V/µs) | 0.265 | 0.241 | 0.294 | 0.241 | 0.293 | | |
+| settling to 1 mV, rising (µs) | 4.28 | 4.67 | 4.27 | 5.05 | 3.67 | | |
+| settling to 1 mV, falling (µs) | 5.22 | 6.03 | 5.69 | 5.20 | 4.56 | | |
+| THD at 0.5 V peak and 4 kHz (%) | 0.0058 | 0.0101 | 0.0083 | 0.0041 | 0.0034 | ≤ 0.1 (own stretch) | 0.111 |
+
+Every one of these meets its row at every corner. The PSRR at 100 Hz is the open-loop gain there and nothing more. `make psrr-study` runs `studies/psrr/supply_gain.sp`, the openloop bench's loop with AC on INP in one run and on VDD in a second, and in `build/psrr/supply_gain.txt` the open amplifier's supply-to-output gain at 100 Hz is 0.02 to 0.03 dB at all five corners. The output rides VDD one to one above the dominant pole, so the follower's error is the supply ripple over the loop gain, and the PSRR falls at 20 dB a decade with the open-loop gain. The open-loop gain at 100 Hz less that supply gain equals psrr_100_db to 0.01 dB at every corner. The thesis quotes its PSRR "at low frequencies", below its dominant pole. The same study at 1 mHz gives 137 to 155 dB. The slews follow the pair's 649 nA into C3. The rising slew lies within 3 % of the hand figure and the falling one 7 to 11 % under it, the least at ss_hot_rcmax with 0.222 V/µs, 11 % over its row. THD stays under 0.011 % because the follower's loop gain at 4 kHz is about 150 at tt, and `fourier` and the FFT agree to five digits.
+
 ## Layout
 
 Every leaf is a Magic cell drawn rectangle by rectangle, not generated, and has its own SPICE schematic in `cells/leaf/`.
@@ -315,7 +357,7 @@ The hand gm at tt is 4.64 µS, from IC = 0.073 with the I0 of 240 nA and n of 1.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first two and redoes the build before the named check must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`, or of `benches/hand.tcl` with `design/` and `vouch/`.
+Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first two and redoes the build before the named check must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`, of `benches/hand.tcl` with `design/` and `vouch/`, or of `benches/`.
 
 | fault | patch | must fail |
 |---|---|---|
@@ -328,6 +370,9 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | hand_pair_current | the hand noise figure takes the pair as if it carried twice its current (gm1 and its white density doubled, its flicker density four times) | the 25 % comparison with vn_10k_nv, at 47.6 against 68.1 nV/√Hz (test noise-hand-planted-pair-current) |
 | hand_offset_fingers | the hand offset takes the W·L of one finger and leaves the finger count out | the 0.7 to 1.4 window, at 0.32 (test offset-hand-planted-fingers) |
 | hand_offset_avt_swapped | the hand offset swaps the NMOS and PMOS AVT | not the window, which it passes at 0.96 (a listed miss, offset-hand-planted-avt-swapped), because the pair's and the load's terms are close, but the comparison with the kit's values (test offset-hand-planted-avt-kit) |
+| slew_greatest_slope | the slew bench reads the greatest slope of each step | the clipped case's 0.3 and 0.5 V/µs within 3 %, at 0.80 and 1.00 V/µs under the fault (test slew-planted-greatest-slope) |
+| thd_fft_bins | the THD bench's FFT takes harmonic k at bin k, where the two-period window puts it at bin 2k | thd_fft_pct of the static-nonlinearity case within 2 % of the hand THD (test thd-planted-fft-bins) |
+| cmrr_output_ratio | the CMRR bench takes the ratio of its two runs' outputs instead of solving them for Ad and Acm | not the 0.2 dB window, which it passes (a listed miss, cmrr-planted-output-ratio), because the common-mode source under the loop's capacitor leaves a residue of about 2.5e-15 of the output across the pins at 100 Hz |
 
 ## Checks of our own
 
@@ -338,6 +383,7 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | hand gain | `make sweep` | every ranked point's gain from equation 2.11 with its op values lies within 10 % of the `.ac` gain |
 | hand noise and offset | `tclsh benches/hand.tcl noise LOG`, `offset LOG` | the white input-referred density and its group shares, and the offset sigma, from the op values that the noise and offset benches print; compared with the benches in `tests/noise.test` |
 | cascode study | `make sweep-full` | each point of the four runs stands once in the results or the failed log, the counts agree with the run record, and each compared table gets its verdict; the readers and ranking are tested in `tests/study.test` |
+| PSRR against the open loop | `make psrr-study` | the open-loop gain and the open-loop supply-to-output gain at 1 mHz and 100 Hz beside psrr_100_db at the five corners; psrr-open-loop in `tests/rejection.test` compares them at tt |
 | pending guard | `make guard` | fails when a row of `signoff/pending` covers a passing item of the last report, as a whole-check row (NAME:CHECK) does wherever its check has one |
 
 ## Repository
@@ -346,13 +392,12 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 |---|---|
 | `bin/vouch`, `vouch/` | the sizing tool, its stage templates in `vouch/templates/` and its committed I0 table in `vouch/data/` |
 | `sweeps/` | sweep files |
-| `bench/` | speed benchmarks, not tests |
 | `design/` | the design sources of the input pair and the amplifier, and their readers |
 | `cells/` | schematics, the generated ones beside their generators |
 | `benches/` | ngspice testbenches that signoff runs, the amplifier's generated device list, and the hand noise and offset script |
 | `layout/` | leaf cells, the tiler and the leaf GDS writer |
 | `rules/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
-| `studies/` | short single-device runs and their reports (`studies/review`), and the cascode study's generator and the thesis's rows (`studies/cascode`) |
+| `studies/` | short single-device runs and their reports (`studies/review`), the cascode study's generator and the thesis's rows (`studies/cascode`), the speed benchmark of the bias search (`studies/speed`) and the open-loop supply gain beside the PSRR (`studies/psrr`) |
 | `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/`, the planted patches in `tests/faults/` and the failing cases that stay in, `tests/known_misses` |
 | `doc/` | the project's table of the design review, and the cascode study (generated) |
