@@ -101,9 +101,9 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - On a kit-device follower a 10 ns input edge lifted the output by 7.9 mV within 12 ns, so the greatest slope read 1.60 and 1.69 V/µs against a slew near 0.29 V/µs. The greatest slope between 10 % and 90 % still read 0.52 to 0.80 V/µs, because just past the 10 % point the tail node charges through the input device and adds its current to the tail's.
      - high
      - Take the mean slope between the 20 % and 80 % points of each step, and test the bench on a case with input feedthrough and on one whose slope changes partway.
-     - ``benches/slew.sp`` prints slew_rise_vus and slew_fall_vus as 0.6 V over the time between the 20 % and 80 % points. ``tests/transient.test`` slew-clipped reads 0.3 and 0.5 V/µs within 3 % with 10 fF from the input to the output, and slew-planted-greatest-slope runs a copy of the bench that reads the greatest slope (``tests/faults/slew_greatest_slope.patch``), which reads 0.80 and 1.00 V/µs there and fails; slew-two-rates reads the 20 % to 80 % mean (0.267 V/µs) and not the 10 % to 90 % mean (0.234 V/µs) or the greatest slope (0.6 V/µs); slew-hand holds the amplifier's slews at tt within 0.5 to 1.5 times the pair's current over C3 from the same run's op. In the sign-off run at commit COMMIT the rising slew lies within 3 % of that hand figure at every corner.
+     - ``benches/slew.sp`` prints slew_rise_vus and slew_fall_vus as 0.6 V over the time between the 20 % and 80 % points. ``tests/transient.test`` slew-clipped reads 0.3 and 0.5 V/µs within 3 % with 10 fF from the input to the output, and slew-planted-greatest-slope runs a copy of the bench that reads the greatest slope (``tests/faults/slew_greatest_slope.patch``), which reads 0.80 and 1.00 V/µs there and fails; slew-two-rates reads the 20 % to 80 % mean (0.267 V/µs) and not the 10 % to 90 % mean (0.234 V/µs) or the greatest slope (0.6 V/µs); slew-hand holds the amplifier's slews at tt within 0.5 to 1.5 times the pair's current over C3 from the same run's op. In the sign-off run at commit d2c885d the rising slew lies within 3 % of that hand figure at every corner.
    * - U5
      - In the common-mode run the L and C loop leaves a residue across the pins, and the differential gain times that residue adds to a true common-mode gain near 1e-3, which read about 112 dB where the truth was 134 dB.
      - high
      - Solve both AC runs together for Ad and Acm from v(out) = Ad·vd + Acm·vcm with each run's pin voltages, and test on a common-mode gain of 1e-3 against 130 dB.
-     - ``benches/cmrr.sp`` solves the two runs at every frequency and puts the common-mode source under the loop's capacitor, so the same DC point serves both runs. ``tests/rejection.test`` cmrr-small reads 150.0 dB at 100 Hz for 130 dB with a pole at 1 Hz against a flat 1e-3, and cmrr-40db reads 40.0 dB, each within 0.2 dB of the hand value; cmrr-no-point fails a grid with no point at 100 Hz. With the common-mode source under the loop's capacitor the residue is about 2.5e-15 of the output at 100 Hz, so a copy that takes the plain ratio of the two outputs (``tests/faults/cmrr_output_ratio.patch``) still reads within 0.2 dB; that case, cmrr-planted-output-ratio, is a listed miss in ``tests/known_misses``. The amplifier reads 130.0 to 134.5 dB at 100 Hz over the five corners in the sign-off run at commit COMMIT.
+     - ``benches/cmrr.sp`` solves the two runs at every frequency and puts the common-mode source under the loop's capacitor, so the same DC point serves both runs. ``tests/rejection.test`` cmrr-small reads 150.0 dB at 100 Hz for 130 dB with a pole at 1 Hz against a flat 1e-3, and cmrr-40db reads 40.0 dB, each within 0.2 dB of the hand value; cmrr-no-point fails a grid with no point at 100 Hz. With the common-mode source under the loop's capacitor the residue is about 2.5e-15 of the output at 100 Hz, so a copy that takes the plain ratio of the two outputs (``tests/faults/cmrr_output_ratio.patch``) still reads within 0.2 dB; that case, cmrr-planted-output-ratio, is a listed miss in ``tests/known_misses``. The amplifier reads 130.0 to 134.5 dB at 100 Hz over the five corners in the sign-off run at commit d2c885d.

@@ -300,7 +300,7 @@ The noise and offset figures come from the same run. The hand densities are `tcl
 
 The pair and its PMOS load still make all but 0.1 % of the noise at 10 kHz. Against the first cut (68.1 nV/√Hz at tt and 90.9 at ss_hot_rcmax) the search spent the supply margin on 25 nA more a side in the pair and 25 nA more in M9, and widened M9 from 4 to 13 fingers (IC 0.13), whose larger gm9 keeps the phase margin at ss_hot_rcmin with the pair's larger gm1. The load stays near IC 2. A load of higher IC would lower its share further, but at IC 6.3 it missed the 50 mV headroom in every point of the full search. The hand density runs 4 to 5 % above the bench at every corner. The hand sigma is 0.738 mV from the pair and 0.447 mV from the load, and the cascodes add under 4 µV.
 
-The PSRR, CMRR, slew and THD figures come from the sign-off run of `.ci/run` on a clean clone at commit COMMIT, on the schematic (`build/signoff/baseband_amp/spec/`), with the settling times and the hand slews from that run's logs. The hand slew is the pair's current over C3 rising, and the lesser of that and M10's current over the load plus C3 falling, with the currents and C3 from each run's own op. The reference thesis's Table 5.1 gives one figure for its design at ±1.5 V.
+The PSRR, CMRR, slew and THD figures come from the sign-off run of `.ci/run` on a clean clone at commit d2c885d, on the schematic (`build/signoff/baseband_amp/spec/`), with the settling times and the hand slews from that run's logs. The hand slew is the pair's current over C3 rising, and the lesser of that and M10's current over the load plus C3 falling, with the currents and C3 from each run's own op. The reference thesis's Table 5.1 gives one figure for its design at ±1.5 V.
 
 | figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row | thesis |
 |---|---|---|---|---|---|---|---|
@@ -315,7 +315,7 @@ The PSRR, CMRR, slew and THD figures come from the sign-off run of `.ci/run` on 
 | settling to 1 mV, falling (µs) | 5.22 | 6.03 | 5.69 | 5.20 | 4.56 | | |
 | THD at 0.5 V peak and 4 kHz (%) | 0.0058 | 0.0101 | 0.0083 | 0.0041 | 0.0034 | ≤ 0.1 (own stretch) | 0.111 |
 
-Every one of these meets its row at every corner. The PSRR at 100 Hz is the open-loop gain there and nothing more. `make psrr-study` runs `studies/psrr/supply_gain.sp`, the openloop bench's loop with AC on INP in one run and on VDD in a second, and in `build/psrr/supply_gain.txt` the open amplifier's supply-to-output gain at 100 Hz is 0.02 to 0.03 dB at all five corners. The output rides VDD one to one above the dominant pole, so the follower's error is the supply ripple over the loop gain, and the PSRR falls at 20 dB a decade with the open-loop gain. The open-loop gain at 100 Hz less that supply gain equals psrr_100_db to 0.01 dB at every corner. The thesis quotes its PSRR "at low frequencies", below its dominant pole. The same study at 1 mHz gives 137 to 155 dB. The slews follow the pair's 649 nA into C3. The rising slew lies within 3 % of the hand figure and the falling one 7 to 11 % under it, the least at ss_hot_rcmax with 0.222 V/µs, 11 % over its row. THD stays under 0.011 % because the follower's loop gain at 4 kHz is about 150 at tt, and `fourier` and the FFT agree to five digits.
+Every one of these meets its row at every corner. The PSRR at 100 Hz is the open-loop gain there and nothing more. `make psrr-study` runs `studies/psrr/supply_gain.sp`, the openloop bench's loop with AC on INP in one run and on VDD in a second, and in its `build/psrr/supply_gain.txt` at commit d2c885d the open amplifier's supply-to-output gain at 100 Hz is 0.02 to 0.03 dB at all five corners. The output rides VDD one to one above the dominant pole, so the follower's error is the supply ripple over the loop gain, and the PSRR falls at 20 dB a decade with the open-loop gain. The open-loop gain at 100 Hz less that supply gain equals psrr_100_db to 0.01 dB at every corner. The thesis quotes its PSRR "at low frequencies", below its dominant pole. The same study at 1 mHz gives 137 to 155 dB. The slews follow the pair's 649 nA into C3. The rising slew lies within 3 % of the hand figure and the falling one 7 to 11 % under it, the least at ss_hot_rcmax with 0.222 V/µs, 11 % over its row. THD stays under 0.011 % because the follower's loop gain at 4 kHz is about 150 at tt, and `fourier` and the FFT agree to five digits.
 
 ## Layout
 
