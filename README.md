@@ -300,7 +300,7 @@ The noise and offset figures come from the same run. The hand densities are `tcl
 
 The pair and its PMOS load still make all but 0.1 % of the noise at 10 kHz. Against the first cut (68.1 nV/√Hz at tt and 90.9 at ss_hot_rcmax) the search spent the supply margin on 25 nA more a side in the pair and 25 nA more in M9, and widened M9 from 4 to 13 fingers (IC 0.13), whose larger gm9 keeps the phase margin at ss_hot_rcmin with the pair's larger gm1. The load stays near IC 2. A load of higher IC would lower its share further, but at IC 6.3 it missed the 50 mV headroom in every point of the full search. The hand density runs 4 to 5 % above the bench at every corner. The hand sigma is 0.738 mV from the pair and 0.447 mV from the load, and the cascodes add under 4 µV.
 
-The PSRR, CMRR, slew and THD figures come from the sign-off run of `.ci/run` on a clean clone at commit d2c885d, on the schematic (`build/signoff/baseband_amp/spec/`), with the settling times and the hand slews from that run's logs. The hand slew is the pair's current over C3 rising, and the lesser of that and M10's current over the load plus C3 falling, with the currents and C3 from each run's own op. The reference thesis's Table 5.1 gives one figure for its design at ±1.5 V.
+The PSRR, CMRR, slew and THD figures come from the sign-off run of `.ci/run` on a clean clone at commit d2c885d, on the schematic (`build/signoff/baseband_amp/spec/`), with the settling times and the hand slews from that run's logs. The hand slew is the pair's current over C3 rising, and the lesser of that and M10's current over the load plus C3 falling, with the currents and C3 from each run's own op. The reference thesis's Table 5.1 gives one figure for its design at ±1.5 V. Its slew is the greatest slope in the first microsecond of the step (its Equation 5.10), which on our amplifier would read the edge's feedthrough instead (design review U1).
 
 | figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row | thesis |
 |---|---|---|---|---|---|---|---|
