@@ -28,6 +28,10 @@ proc near {value expected tolerance} {
     expr {abs($value / $expected - 1.0) <= $tolerance}
 }
 
+proc within {value expected difference} {
+    expr {abs($value - $expected) <= $difference}
+}
+
 proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text

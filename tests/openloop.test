@@ -102,10 +102,6 @@ proc transfer_crossings {transfer} {
     return $result
 }
 
-proc within {value expected difference} {
-    expr {abs($value - $expected) <= $difference}
-}
-
 # Ideal amplifiers
 
 test openloop-two-pole {gain, unity-gain frequency and phase margin of a 130 dB two-pole amplifier} -body {

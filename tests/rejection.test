@@ -30,10 +30,6 @@ proc shifted_grid_bench {bench} {
     return $folder
 }
 
-proc within {value expected difference} {
-    expr {abs($value - $expected) <= $difference}
-}
-
 # -20 log10 of COUPLING times |1 + j f / 1 kHz|, through a follower of gain 1e6
 proc psrr_hand_db {coupling f} {
     set follower [expr {1e6 / (1 + 1e6)}]
