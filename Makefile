@@ -12,7 +12,7 @@ VOUCH := $(wildcard bin/vouch vouch/*.tcl vouch/templates/*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematics i0 i0-table sweep sweep-full sweep-speed size size-full size-design psrr-study unit-tests tie-lvs signoff guard test clean
+.PHONY: all layout schematics i0 i0-table sweep sweep-full sweep-speed size size-full size-design psrr-study unit-tests tie-lvs rules signoff guard test clean
 
 all: layout i0 sweep size signoff
 
@@ -108,6 +108,10 @@ unit-tests: layout
 tie-lvs: $(TIES:%=build/gds/%.gds)
 	@for cell in $(TIES); do tclsh rules/tie_lvs.tcl build/gds/$$cell.gds cells/leaf/$$cell.spice || exit 1; done
 
+# Own layout rules (latch-up distance, wide-metal spacing, guard rings) on every built layout
+rules: layout
+	tclsh rules/run.tcl | tee build/rules.log
+
 signoff: layout i0
 	signoff run $(CONFIG) | tee build/signoff.log
 
@@ -119,6 +123,7 @@ test: layout i0
 	$(MAKE) size
 	$(MAKE) unit-tests
 	$(MAKE) tie-lvs
+	$(MAKE) rules
 	$(MAKE) signoff
 	$(MAKE) guard
 
