@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (R1 to R9), the cases of the second review of the plan (S1 to S3), the review of the noise-first budget (T1 to T5) and the benches' rows of the review of the remaining benches, the own rules and the leaves (U1 and U5). Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
+This table follows the findings of the plan's design review (R1 to R9), the cases of the second review of the plan (S1 to S3), the review of the noise-first budget (T1 to T5) and the rows of the review of the remaining benches, the own rules and the leaves (U1 to U5). Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,21 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - high
      - Take the mean slope between the 20 % and 80 % points of each step, and test the bench on a case with input feedthrough and on one whose slope changes partway.
      - ``benches/slew.sp`` prints slew_rise_vus and slew_fall_vus as 0.6 V over the time between the 20 % and 80 % points. ``tests/transient.test`` slew-clipped reads 0.3 and 0.5 V/µs within 3 % with 10 fF from the input to the output, and slew-planted-greatest-slope runs a copy of the bench that reads the greatest slope (``tests/faults/slew_greatest_slope.patch``), which reads 0.80 and 1.00 V/µs there and fails; slew-two-rates reads the 20 % to 80 % mean (0.267 V/µs) and not the 10 % to 90 % mean (0.234 V/µs) or the greatest slope (0.6 V/µs); slew-hand holds the amplifier's slews at tt within 0.5 to 1.5 times the pair's current over C3 from the same run's op. In the sign-off run at commit d2c885d the rising slew lies within 3 % of that hand figure at every corner.
+   * - U2
+     - A rule that counted no shapes of a layer it needs failed correct layouts: cmim_unit and rhigh_segment hold no active area, and the pair holds no TopMetal2.
+     - medium
+     - Print such a rule as not applicable with its reason, never as a pass, and require the built input pair, which holds N+ outside an NWell, ties, Metal1 and Metal2, to count each of them non-zero, so a wrong layer number still fails.
+     - ``rules/layout_rules.py`` prints "not applicable" with the missing layer or group. ``tests/rules.test`` rules-latchup-not-applicable, rules-wide-not-applicable and rules-ring-not-applicable read those lines. rules-pair-counts requires non-zero counts of the four layers on the built pair, and rules-pair-moved-Activ, -pSD, -Cont, -Metal1 and -Metal2 run the pair with a copy of the kit's layer table in which that layer is moved to 99/0, and each finds a count of zero. In the ``make rules`` run at commit e300763 the latch-up and guard-ring rules were not applicable on the two tie pieces, and Metal4, Metal5 and TopMetal2 on every built layout.
+   * - U3
+     - KLayout's default grow of a tie by 20 µm is a square, which covers N+ 28.3 µm away on the diagonal, and a test of whether an N+ area touches the grown tie passes a 40 µm strip that starts 5 µm from the tie. A gap of 19.9 against 20.1 µm along an axis passes both wrong scripts.
+     - high
+     - Measure LU.b as the N+ left uncovered by the ties grown with round corners, and draw cases measured to the farthest point of the N+: a strip that straddles 20 µm and diagonal squares at 19.8 and 20.1 µm.
+     - ``rules/layout_rules.py`` grows the ties by a Minkowski sum with a 256-sided polygon of 20 µm radius. ``tests/rules.test`` holds the axis cases at 19.9 and 20.1 µm, the diagonal squares at 14.0 and 14.2 µm in x and y, the strip, N+ between two ties whose middle is 20.1 µm from both (with either tie the farther), N+ inside an NWell and an uncontacted tie. rules-planted-square-grow and rules-planted-touching run copies of the rule with each wrong grow (``tests/faults/latchup_square_grow.patch``, ``tests/faults/latchup_touching.patch``), and the diagonal and strip cases fail them.
+   * - U4
+     - A tie row between the pair's two rows, joined to the ring at both ends, is a correct guard but splits the ring's hole in two, so a rule that asks one hole to hold every gate fails it.
+     - medium
+     - Merge the ring's diffusion, fill its holes, and require one filled shape to cover every gate of the group. A ring with a piece missing has no hole, so the gap is still caught.
+     - ``tests/rules.test`` rules-ring-split passes a ring split by a tie row, and rules-planted-one-hole runs a copy that asks one hole for every gate (``tests/faults/guard_ring_one_hole.patch``), which fails the split ring. rules-ring-gap, rules-ring-part, rules-ring-two and rules-ring-none fail a ring with a piece out, a ring around part of the group, two rings each around part of it and no ring. The guard_ring_gap fault leaves one piece out of the input pair's ring, and in ``make signoff`` at commit e300763 the guard-ring rule caught it on all 16 gates. The kit's DRC deck reported no violation on that faulted pair.
    * - U5
      - In the common-mode run the L and C loop leaves a residue across the pins, and the differential gain times that residue adds to a true common-mode gain near 1e-3, which read about 112 dB where the truth was 134 dB.
      - high

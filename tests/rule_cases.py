@@ -57,27 +57,32 @@ class Drawing:
         self.layout.write(path)
 
 
-def finger_cell(drawing, well=False):
+def fingers(drawing, places, well=False):
     finger = drawing.cell("finger")
     drawing.box("Activ", 0, 0, 4, 2, finger)
     drawing.box("GatPoly", 1.5, -0.3, 2.5, 2.3, finger)
     if well:
         drawing.box("pSD", -0.1, -0.1, 4.1, 2.1, finger)
-    return finger
+    for x, y in places:
+        drawing.place(finger, x, y)
+
+
+STACKED = [(3, 2), (3, 8)]
+SIDE_BY_SIDE = [(3, 2), (14, 2)]
 
 
 # Latch-up: a contacted tie at (0, 0) to (1, 1); distances are to the farthest N+ point
 def latchup_axis(far):
     def draw(drawing):
         drawing.tie(0, 0, 1, 1)
-        drawing.box("Activ", 1 + far - 1, 0, 1 + far, 1)
+        drawing.box("Activ", far, 0, 1 + far, 1)
     return draw
 
 
 def latchup_diagonal(offset):
     def draw(drawing):
         drawing.tie(0, 0, 1, 1)
-        drawing.box("Activ", 1 + offset - 1, 1 + offset - 1, 1 + offset, 1 + offset)
+        drawing.box("Activ", offset, offset, 1 + offset, 1 + offset)
     return draw
 
 
@@ -93,6 +98,12 @@ def latchup_two_ties(left, right):
         drawing.box("Activ", 2, 0, 39, 1)
         drawing.tie(40 + right, 0, 41 + right, 1)
     return draw
+
+
+def latchup_ring_centre(drawing):
+    # 29.4 um from the inner edge of a 60 um ring, so only a grow that keeps the hole sees it
+    drawing.ring(0, 0, 60, 60)
+    drawing.box("Activ", 29.5, 29.5, 30.5, 30.5)
 
 
 def latchup_in_well(drawing):
@@ -130,9 +141,7 @@ def wide_notch(drawing):
 
 # Guard rings: fingers in the group cell "finger", a ring of contacted ties around them
 def ring_closed(drawing):
-    finger = finger_cell(drawing)
-    drawing.place(finger, 3, 2)
-    drawing.place(finger, 3, 8)
+    fingers(drawing, STACKED)
     drawing.ring(0, 0, 10, 12)
 
 
@@ -142,16 +151,12 @@ def ring_split(drawing):
 
 
 def ring_gap(drawing):
-    finger = finger_cell(drawing)
-    drawing.place(finger, 3, 2)
-    drawing.place(finger, 3, 8)
+    fingers(drawing, STACKED)
     drawing.ring(0, 0, 10, 12, gap=True)
 
 
 def ring_part(drawing):
-    finger = finger_cell(drawing)
-    drawing.place(finger, 3, 2)
-    drawing.place(finger, 14, 2)
+    fingers(drawing, SIDE_BY_SIDE)
     drawing.ring(0, 0, 10, 12)
 
 
@@ -161,17 +166,13 @@ def ring_two(drawing):
 
 
 def ring_none(drawing):
-    finger = finger_cell(drawing)
-    drawing.place(finger, 3, 2)
-    drawing.place(finger, 3, 8)
+    fingers(drawing, STACKED)
     drawing.tie(0, -2, 10, -1.4)
 
 
 def ring_well(tie_in_well):
     def draw(drawing):
-        finger = finger_cell(drawing, well=True)
-        drawing.place(finger, 3, 2)
-        drawing.place(finger, 3, 8)
+        fingers(drawing, STACKED, well=True)
         drawing.box("NWell", -1, -1, 11, 13)
         drawing.ring(0, 0, 10, 12, well=tie_in_well)
     return draw
@@ -186,6 +187,7 @@ CASES = {
     "latchup_two_ties": latchup_two_ties(0, 0),
     "latchup_two_ties_left_far": latchup_two_ties(1.2, 0),
     "latchup_two_ties_right_far": latchup_two_ties(0, 1.2),
+    "latchup_ring_centre": latchup_ring_centre,
     "latchup_in_well": latchup_in_well,
     "latchup_uncontacted": latchup_uncontacted,
     "latchup_metal_only": latchup_metal_only,

@@ -115,6 +115,10 @@ test rules-latchup-two-ties-right-far {the same with the right tie farther} -bod
     case latchup_two_ties_right_far latchup
 } -result {1 {latchup: 1 violation}}
 
+test rules-latchup-ring-centre {N+ in the middle of a 60 um ring of ties, 29.4 um from it, fails} -body {
+    case latchup_ring_centre latchup
+} -result {1 {latchup: 1 violation}}
+
 test rules-latchup-well {N+ inside an NWell is not measured at 20.1 um, and near N+ outside it passes} -body {
     lassign [rules [draw latchup_in_well] case --rule latchup] code text
     list $code [regexp -line {^latchup: 0 violations; N\+ areas outside an NWell 1,} $text]

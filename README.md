@@ -9,7 +9,7 @@ So far the repository holds the sizing tool (I0 and n extracted from the kit fro
 | command | what it does |
 |---|---|
 | `make` | the main job: builds every layout into `build/gds/` and the generated schematics into `build/cells/`, extracts the I0 table into `build/vouch/`, runs the short cascode sweep and the amplifier's short search into `build/sweep/` and prints their ranked tables, and runs the whole sign-off |
-| `make test` | the layout and schematic build, the I0 table with its IC = 1 check, the short cascode sweep, the amplifier's short search, the tcltest suite, the tie-piece check, the whole sign-off and the pending guard |
+| `make test` | the layout and schematic build, the I0 table with its IC = 1 check, the short cascode sweep, the amplifier's short search, the tcltest suite, the tie-piece check, the own layout rules, the whole sign-off and the pending guard |
 
 `.ci/run` installs the Debian packages it needs, checks every tool and then calls `make test`. It sets `PDK=ihp-sg13g2` and `PDK_ROOT` itself and runs with any HOME.
 
@@ -20,6 +20,7 @@ So far the repository holds the sizing tool (I0 and n extracted from the kit fro
 | `signoff` | the project's sign-off (`signoff run signoff/baseband_amp.toml`): DRC with the kit's KLayout deck, LVS and extraction with Magic and netgen, the specification's rows over the locked corners |
 | Magic | leaf cells (`layout/leaf/*.mag`), the tiler (`layout/tile.tcl`) and GDS output |
 | ngspice, netgen, KLayout | called by signoff |
+| `$PYTHON_EXE` with the klayout module | the own layout rules (`rules/layout_rules.py`) and their drawn test cases |
 | tclsh 8.6 with tcltest and tcllib | Vouch, the tests, the generators and the project's own checks |
 | ngspice 45 | Vouch's I0 extraction, and the benches that signoff runs |
 
@@ -341,6 +342,20 @@ The input pair (`input_pair`) is tiled by `layout/tile.tcl` from the design sour
 
 The current pattern is ABBAAB over BAABBA with six fingers a side (W·L = 90 µm² a device) and a dummy at each row end. The bottom row is flipped about the horizontal axis, so both gate strips face the channel between the rows, and every finger keeps its source on the left. Each row carries three Metal2 buses over its fingers with the source bus in the middle. The two drain buses swap places between the rows, so each drain runs once beside the gate strips and once beside the tie rail, and D1 and D2 see the same wiring load. The whole pair sits in a closed ring of ptap pieces.
 
+## Layout rules of our own
+
+`make rules` runs `rules/layout_rules.py` on every layout that `make layout` builds, through `rules/run.tcl`. The layer numbers come from the kit's layer table (`sg13g2.lyp` under `$PDK_ROOT`). Each violation is printed on one line with its rule and its place in µm, and each rule then prints its count and the number of shapes it measured. A rule that finds none of its layers prints "not applicable" with the reason. A violation, a GDS that is missing or unreadable, or a top cell that is not there fails the target with the file and rule named.
+
+| rule | what it measures |
+|---|---|
+| latchup (LU.b) | The N+ active outside an NWell that is left uncovered when every contacted substrate tie (p+ active outside an NWell with a contact under Metal1) is grown by 20 µm with round corners. Any area left over is a violation. The grow is a Minkowski sum with a 256-sided polygon, because KLayout's default grow still reaches 28 µm on the diagonal, and a test of whether an N+ area touches the grown tie passes a long strip. |
+| wide_metal | The space beside the wide part of each metal (the shape opened by half the width), over a parallel run: 0.22 µm on Metal1 beside a line wider than 0.3 µm and 0.24 µm on Metal2 to Metal5 beside a line wider than 0.39 µm, over a run above 1 µm; 0.6 µm where width and run pass 10 µm; 5 µm on TopMetal2 beside a line wider than 5 µm over a run above 50 µm. The check is not shielded, so a notch between two wide arms of one shape counts too. |
+| guard_ring | Each device group of a tiled layout, named in its design source, must lie inside one closed ring of ties (ptap for a group outside an NWell, ntap inside one). The merged tie diffusion has its holes filled, and one filled shape must cover every gate of the group. A tie row across the ring splits its hole but leaves the filled shape whole, and a ring with a piece missing has no hole, so its gates stay uncovered. |
+
+In the `make rules` run at commit e300763 (`build/rules.log`) all three rules ran on the five built layouts: `hvn_dummy_3u`, `hvn_unit_3u`, `input_pair`, `ptap_corner` and `ptap_piece`. Every rule that applied found no violation. The input pair measured 16 N+ areas outside an NWell against one merged substrate tie, 37 Metal1, 8 Metal2 and 4 Metal3 shapes, and its 16 gates (`input_pair` = `hvn_unit_3u` and `hvn_dummy_3u`) inside the ring. Metal4, Metal5 and TopMetal2 were not applicable there. The tie pieces hold no N+, and no leaf has a device group, so on those the latch-up and guard-ring rules were not applicable. The cases of `tests/rules.test` are drawn by `tests/rule_cases.py` into the test's temporary folder.
+
+The kit's DRC deck does not catch a missing ring piece, because every finger has its own tie and so the N+ stays within 20 µm of one. We ran the deck by hand, outside CI, on the pair with and without the guard_ring_gap patch, as tiled at commit e300763, with the three sets of options that signoff uses (front end, back end and the maximal deck). No run reported a violation on either pair, and LU.b ran in the front-end runs.
+
 ## Input pair figures
 
 The testbench `benches/pair_dc.sp` holds the pair at its planned operating point: 175 nA a side from a 350 nA tail, both drains at 1.65 V and both gates at a 1.65 V common mode. It runs on the extracted netlist. signoff judges two rows of the pair's own beside the specification's. The tail node at a 1.15 V common mode must stay at 0.30 V or above, which is the 0.25 V of the wide-swing tail plus 50 mV of margin. The offset sigma over 40 mismatch samples must stay at or below 1.4 mV, the pair's share of the offset budget.
@@ -357,11 +372,12 @@ The hand gm at tt is 4.64 µS, from IC = 0.073 with the I0 of 240 nA and n of 1.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first two and redoes the build before the named check must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`, of `benches/hand.tcl` with `design/` and `vouch/`, or of `benches/`.
+Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first three and redoes the build before the named check or command must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`, of `benches/hand.tcl` with `design/` and `vouch/`, of `benches/`, or of `rules/`.
 
 | fault | patch | must fail |
 |---|---|---|
 | pair_third_area | the input pair shrinks to two fingers a side (W·L = 30 µm²) | spec:pair_offset_sigma, which read 2.13 mV under the fault in `make signoff` |
+| guard_ring_gap | the tiler leaves the fourth ptap_piece of the left side out of the input pair's ring, beside the channel between the rows | the guard-ring rule (`tclsh rules/run.tcl --rule guard_ring input_pair`), which in `make signoff` at commit e300763 printed a gate outside every closed ptap ring for all 16 gates; the kit's DRC deck passes the faulted pair |
 | comp_cap_quarter | C3 falls from 65 cmim units to 16 in the amplifier's design source, and the build regenerates the schematic | spec:phase_margin, judged on the schematic item while the amplifier has no layout; in `make test` at commit b98fbdf it read 22.1° at ss_hot_rcmin |
 | i0_double | the I0 extraction returns twice the current at IC = 1 | the IC = 1 check of `bin/vouch i0`, which read 0.499 to 0.502 for hv NMOS at tt under the fault (test i0-planted-double) |
 | hand_gain_swap | equation 2.11 takes gds where gm belongs and gm where gds belongs | the hand-gain check of `bin/vouch sweep` on the short sweep (test sweep-planted-swap) |
@@ -372,12 +388,16 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | hand_offset_avt_swapped | the hand offset swaps the NMOS and PMOS AVT | not the window, which it passes at 0.96 (a listed miss, offset-hand-planted-avt-swapped), because the pair's and the load's terms are close, but the comparison with the kit's values (test offset-hand-planted-avt-kit) |
 | slew_greatest_slope | the slew bench reads the greatest slope of each step | the clipped case's 0.3 and 0.5 V/µs within 3 %, at 0.80 and 1.00 V/µs under the fault (test slew-planted-greatest-slope) |
 | thd_fft_bins | the THD bench's FFT takes harmonic k at bin k, where the two-period window puts it at bin 2k | thd_fft_pct of the static-nonlinearity case within 2 % of the hand THD (test thd-planted-fft-bins) |
+| latchup_square_grow | the latch-up rule grows each tie as a square | the diagonal case at 14.2 µm in x and y (test rules-planted-square-grow) |
+| latchup_touching | the latch-up rule passes every N+ area that touches a tie's reach | the strip from 5 to 45 µm off the tie (test rules-planted-touching) |
+| guard_ring_one_hole | the guard-ring rule asks one hole of the ring to hold every gate | the correct ring split by a tie row (test rules-planted-one-hole) |
 | cmrr_output_ratio | the CMRR bench takes the ratio of its two runs' outputs instead of solving them for Ad and Acm | not the 0.2 dB window, which it passes (a listed miss, cmrr-planted-output-ratio), because the common-mode source under the loop's capacitor leaves a residue of about 2.5e-15 of the output across the pins at 100 Hz |
 
 ## Checks of our own
 
 | check | command | what it does |
 |---|---|---|
+| layout rules | `make rules` | LU.b, wide-metal spacing and guard-ring closure on every built layout (Layout rules of our own), with cases just inside and just outside each value in `tests/rules.test` |
 | tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device, the schematic's ports and the substrate on one of them, because signoff's lvs refuses a schematic without a device |
 | I0 extraction | `make i0` | n and I0 per type, corner and length, with the IC = 1 check of a 24 µm wide device at each length and at 0.6 µm between two rows, against EKV curves of known n and I0 in `tests/i0.test` |
 | hand gain | `make sweep` | every ranked point's gain from equation 2.11 with its op values lies within 10 % of the `.ac` gain |
