@@ -111,7 +111,7 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - KLayout's default grow of a tie by 20 µm is a square, which covers N+ 28.3 µm away on the diagonal, and a test of whether an N+ area touches the grown tie passes a 40 µm strip that starts 5 µm from the tie. A gap of 19.9 against 20.1 µm along an axis passes both wrong scripts.
      - high
      - Measure LU.b as the N+ left uncovered by the ties grown with round corners, and draw cases measured to the farthest point of the N+: a strip that straddles 20 µm and diagonal squares at 19.8 and 20.1 µm.
-     - ``rules/layout_rules.py`` grows the ties by a Minkowski sum with a 256-sided polygon of 20 µm radius. ``tests/rules.test`` holds the axis cases at 19.9 and 20.1 µm, the diagonal squares at 14.0 and 14.2 µm in x and y, the strip, N+ between two ties whose middle is 20.1 µm from both (with either tie the farther), N+ inside an NWell and an uncontacted tie. rules-planted-square-grow and rules-planted-touching run copies of the rule with each wrong grow (``tests/faults/latchup_square_grow.patch``, ``tests/faults/latchup_touching.patch``), and the diagonal and strip cases fail them.
+     - ``rules/layout_rules.py`` grows the ties by a Minkowski sum with a 256-sided polygon of 20 µm radius. ``tests/rules.test`` holds the axis cases at 19.9 and 20.1 µm, the diagonal squares at 14.0 and 14.2 µm in x and y, the strip, N+ between two ties whose middle is 20.1 µm from both (with either tie the farther), N+ in the middle of a 60 µm ring of ties, N+ inside an NWell and an uncontacted tie. rules-planted-square-grow and rules-planted-touching run copies of the rule with each wrong grow (``tests/faults/latchup_square_grow.patch``, ``tests/faults/latchup_touching.patch``), and the diagonal and strip cases fail them.
    * - U4
      - A tie row between the pair's two rows, joined to the ring at both ends, is a correct guard but splits the ring's hole in two, so a rule that asks one hole to hold every gate fails it.
      - medium
