@@ -4,9 +4,11 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Magic writes rhigh without EXTBlock and nSD; every GDS is finished after Magic writes it
+FINISH_GDS := $${PYTHON_EXE:?must name a Python with the klayout module} layout/finish_gds.py
 LEAVES := $(basename $(notdir $(wildcard layout/leaf/*.mag)))
 LEAF_GDS := $(LEAVES:%=build/gds/%.gds)
-TIES := ptap_piece ptap_corner
+TIES := ptap_piece ptap_corner ntap_piece ntap_corner
 CONFIG := signoff/baseband_amp.toml
 VOUCH := $(wildcard bin/vouch vouch/*.tcl vouch/templates/*.tcl)
 
@@ -21,17 +23,19 @@ AMP_VIEWS := build/cells/baseband_amp.spice build/cells/baseband_amp_devices.inc
 layout: $(LEAF_GDS) build/gds/input_pair.gds build/cells/input_pair.spice $(AMP_VIEWS)
 
 # Magic reports a script error and still exits 0, so each GDS is checked for afterwards.
-$(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl
+$(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl layout/finish_gds.py
 	@mkdir -p build/gds
 	rm -f $(LEAF_GDS)
 	$(MAGIC) layout/leaf_gds.tcl < /dev/null > build/leaf_gds.log 2>&1
 	@for gds in $(LEAF_GDS); do test -s $$gds || { echo "missing $$gds, see build/leaf_gds.log"; exit 1; }; done
+	@for cell in $(LEAVES); do $(FINISH_GDS) build/gds/$$cell.gds $$cell || { rm -f $(LEAF_GDS); exit 1; }; done
 
-build/gds/input_pair.gds: layout/tile.tcl design/input_pair.tcl design/pair.tcl $(wildcard layout/leaf/*.mag)
+build/gds/input_pair.gds: layout/tile.tcl design/input_pair.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
 	@mkdir -p build/gds
 	rm -f $@
 	$(MAGIC) layout/tile.tcl < /dev/null > build/tile.log 2>&1
 	@test -s $@ || { echo "missing $@, see build/tile.log"; exit 1; }
+	@$(FINISH_GDS) $@ input_pair
 
 build/cells/input_pair.spice: cells/gen_input_pair.tcl design/input_pair.tcl design/pair.tcl
 	@mkdir -p build/cells

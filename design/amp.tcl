@@ -213,6 +213,76 @@ proc amp::check_passives {path design} {
     amp::whole $path "segments of r1" [dict get $design r1]
 }
 
+# Unit and dummy leaf of a device type and length (3 um gives hvn_unit_3u, 0.5 um hvp_unit_0u5)
+proc amp::leaf_pair {type l} {
+    set prefix [dict get {sg13_hv_nmos hvn sg13_hv_pmos hvp} $type]
+    set length [format %g $l]
+    if {[string first . $length] >= 0} {
+        set length [string map {. u} $length]
+    } else {
+        append length u
+    }
+    list ${prefix}_unit_$length ${prefix}_dummy_$length
+}
+
+# The leaves that a design's roles and passives use, as its design source names them
+proc amp::leaves_for {design} {
+    variable types
+    set leaves [dict create]
+    foreach type $types {
+        set lengths {}
+        dict for {role sizes} [dict get $design roles] {
+            if {[dict get $sizes type] eq $type} {
+                lappend lengths [format %g [dict get $sizes l]]
+            }
+        }
+        set entry {}
+        foreach l [lsort -real -unique $lengths] {
+            lappend entry $l [amp::leaf_pair $type $l]
+        }
+        dict set leaves $type $entry
+    }
+    dict set leaves cmim cmim_unit
+    dict set leaves rhigh rhigh_segment
+    return $leaves
+}
+
+# Each role's unit and dummy leaf as the design source names them, and the passives' leaves
+proc amp::leaves {path design} {
+    variable types
+    if {![dict exists $design leaves]} {
+        pair::fail $path "key 'leaves' is missing"
+    }
+    set leaves [dict get $design leaves]
+    if {[catch {dict size $leaves}]} {
+        pair::fail $path "leaves is not a dict"
+    }
+    set result [dict create]
+    foreach key {cmim rhigh} {
+        if {![dict exists $leaves $key] || [llength [dict get $leaves $key]] != 1} {
+            pair::fail $path "leaves must name one $key leaf"
+        }
+        dict set result $key [dict get $leaves $key]
+    }
+    dict for {role sizes} [dict get $design roles] {
+        set type [dict get $sizes type]
+        set l [dict get $sizes l]
+        set found {}
+        if {[dict exists $leaves $type] && [llength [dict get $leaves $type]] % 2 == 0} {
+            foreach {length names} [dict get $leaves $type] {
+                if {[string is double -strict $length] && [amp::near $length $l]} {
+                    set found $names
+                }
+            }
+        }
+        if {[llength $found] != 2} {
+            pair::fail $path "role $role ($type, L = $l um) has no unit and dummy leaf"
+        }
+        dict set result $role $found
+    }
+    return $result
+}
+
 # The current that the block draws from VDD at its sizes, the reference included
 proc amp::supply {design} {
     set total 0.0

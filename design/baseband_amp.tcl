@@ -41,6 +41,12 @@ dict set amp roles bias_p_sink {type sg13_hv_nmos w 1 l 10 fingers 1 id 25n}
 dict set amp roles cascode_bias {type sg13_hv_pmos w 0.3 l 10 fingers 1 id 25n}
 dict set amp roles cascode_bias_source {type sg13_hv_pmos w 0.3 l 10 fingers 1 id 25n}
 
+# Leaf cells: a unit finger and its dummy for each device type and length, and the passives' units
+dict set amp leaves sg13_hv_nmos {3 {hvn_unit_3u hvn_dummy_3u} 10 {hvn_unit_10u hvn_dummy_10u}}
+dict set amp leaves sg13_hv_pmos {0.5 {hvp_unit_0u5 hvp_dummy_0u5} 1 {hvp_unit_1u hvp_dummy_1u} 5 {hvp_unit_5u hvp_dummy_5u} 10 {hvp_unit_10u hvp_dummy_10u}}
+dict set amp leaves cmim cmim_unit
+dict set amp leaves rhigh rhigh_segment
+
 # Compensation: C3 by bisection on the first crossing at ss_hot_rcmax (hand rule 59 units),
 # R1 by the golden-section search on the least phase margin of the five corners (hand rule 20 segments)
 dict set amp cmim {w 5 l 5}

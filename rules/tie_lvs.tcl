@@ -1,10 +1,15 @@
 #!/usr/bin/env tclsh
-# Stands in for signoff's lvs on substrate-tie pieces, which hold no device.
+# Stands in for signoff's lvs on substrate-tie and NWell-tie pieces, which hold no device.
 # The piece is extracted by Magic from its GDS and must hold no device and the schematic's ports,
-# with the substrate on one of them.
+# with the substrate or its NWell on one of them.
 # usage: tclsh rules/tie_lvs.tcl CELL.gds CELL.spice [run folder]
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
+
+# A tied NWell joins its port's node and leaves no trace of itself in the .ext, where only an
+# untied one is a node of its own (w_X_Y#, after its lower-left corner). So the extraction
+# labels the NWell, and the .ext's equiv line names the node it joined.
+set well_probe nwell_probe
 
 # A netlist as a dict: name, ports and devices of its one subcircuit
 proc parse_netlist {path what} {
@@ -53,6 +58,13 @@ proc extract {gds cell folder} {
     set channel [open $script w]
     puts $channel "gds read [file normalize $gds]"
     puts $channel "load $cell"
+    puts $channel "select top cell"
+    puts $channel "select area nwell"
+    puts $channel "if {\[lindex \[what -list\] 0\] ne {}} {"
+    puts $channel "    box values {*}\[select bbox\]"
+    puts $channel "    label $::well_probe FreeSans 0.1um 0 0 0 c nwell"
+    puts $channel "}"
+    puts $channel "select clear"
     puts $channel "extract all"
     puts $channel "ext2spice lvs"
     puts $channel "ext2spice -o [file normalize [file join $folder $cell.spice]]"
@@ -78,6 +90,26 @@ proc substrate_node {path} {
     return $node
 }
 
+# The names of the NWell's node in Magic's extraction, none where the piece has no NWell
+proc well_names {path} {
+    set text [read_file $path "extraction"]
+    if {![regexp -line "^(node|equiv) .*\"$::well_probe\"" $text]} {
+        return {}
+    }
+    set names [list $::well_probe]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach {-> first second} [regexp -all -line -inline {^equiv "([^"]+)" "([^"]+)"} $text] {
+            if {($first in $names) != ($second in $names)} {
+                lappend names [expr {$first in $names ? $second : $first}]
+                set grown 1
+            }
+        }
+    }
+    return $names
+}
+
 proc check {gds schematic folder} {
     set cell [file rootname [file tail $gds]]
     set wanted [parse_netlist $schematic schematic]
@@ -94,11 +126,24 @@ proc check {gds schematic folder} {
     if {[dict get $found ports] ne [dict get $wanted ports]} {
         error "$cell: the layout has ports {[dict get $found ports]}, the schematic {[dict get $wanted ports]}"
     }
+    set ports [dict get $found ports]
     set substrate [substrate_node [file join $folder $cell.ext]]
-    if {$substrate ni [dict get $found ports]} {
-        error "$cell: the substrate is node $substrate, on no port, so the piece ties nothing"
+    if {$substrate ni $ports} {
+        set well [well_names [file join $folder $cell.ext]]
+        if {![llength $well]} {
+            error "$cell: the substrate is node $substrate, on no port, so the piece ties nothing"
+        }
+        set tied {}
+        foreach name $well {
+            if {$name in $ports} {
+                lappend tied $name
+            }
+        }
+        if {![llength $tied]} {
+            error "$cell: the NWell is on no port, so the piece ties nothing"
+        }
     }
-    return "$cell: no device, ports {[dict get $found ports]} match"
+    return "$cell: no device, ports {$ports} match"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -107,6 +107,53 @@ test amp-generator-missing-source {a design source that is not there fails} -bod
     generate [file join [tcltest::temporaryDirectory] nothing.tcl]
 } -match glob -result {1 *design source not found*}
 
+# Leaves
+
+test amp-leaf-names {leaf names carry the device kind and the length, with u for the point} -body {
+    list [amp::leaf_pair sg13_hv_nmos 3] [amp::leaf_pair sg13_hv_pmos 0.5] [amp::leaf_pair sg13_hv_pmos 10.0]
+} -result {{hvn_unit_3u hvn_dummy_3u} {hvp_unit_0u5 hvp_dummy_0u5} {hvp_unit_10u hvp_dummy_10u}}
+
+test amp-leaves-written {the design source names the leaves that its roles and passives use} -body {
+    expr {[amp::leaves_for $design] eq [dict get $design leaves]}
+} -result 1
+
+test amp-leaves-roles {each role finds its unit and dummy leaf, and the passives theirs} -body {
+    set leaves [amp::leaves $design_path $design]
+    list [dict get $leaves pair] [dict get $leaves m10] [dict get $leaves cascode_p] \
+        [dict get $leaves cmim] [dict get $leaves rhigh]
+} -result {{hvn_unit_3u hvn_dummy_3u} {hvn_unit_10u hvn_dummy_10u} {hvp_unit_0u5 hvp_dummy_0u5} cmim_unit rhigh_segment}
+
+test amp-leaves-drawn {every leaf that the design source names is drawn, has a schematic and is a signoff cell} -body {
+    set config [read_file signoff/baseband_amp.toml "signoff configuration"]
+    set missing {}
+    foreach leaf [lsort -unique [concat {*}[dict values [amp::leaves $design_path $design]]]] {
+        if {![file exists layout/leaf/$leaf.mag] || ![file exists cells/leaf/$leaf.spice]
+                || ![regexp "\\nname = \"$leaf\"\\n" $config]} {
+            lappend missing $leaf
+        }
+    }
+    set missing
+} -result {}
+
+foreach {name pattern replacement wanted} {
+    length {^(dict set amp leaves sg13_hv_nmos) .*$} {\1 {3 {hvn_unit_3u hvn_dummy_3u}}} {*role m10 (sg13_hv_nmos, L = 10 um) has no unit and dummy leaf*}
+    kind {^dict set amp leaves sg13_hv_pmos .*$} {} {*role load (sg13_hv_pmos, L = 5 um) has no unit and dummy leaf*}
+    dummy {^(dict set amp leaves sg13_hv_pmos .* 1) \{hvp_unit_1u hvp_dummy_1u\}} {\1 hvp_unit_1u} {*role m9 (sg13_hv_pmos, L = 1 um) has no unit and dummy leaf*}
+    cmim {^dict set amp leaves cmim .*$} {} {*leaves must name one cmim leaf*}
+} {
+    test amp-leaves-refuses-$name "a design source whose leaves lack a $name fails with the role or key named" -body {
+        set path [variant leaves_$name $pattern $replacement]
+        list [catch {amp::leaves $path [amp::load $path]} message] [string match $wanted $message] $message
+    } -match glob -result {1 1 *}
+}
+
+test amp-leaves-refuses-none {a design source that names no leaves fails} -body {
+    set path [file join [tcltest::temporaryDirectory] leaves_none.tcl]
+    regsub -all -line {^dict set amp leaves .*$} [read_file $design_path "design source"] {} text
+    write_text $path $text
+    list [catch {amp::leaves $path [amp::load $path]} message] $message
+} -match glob -result {1 {*key 'leaves' is missing*}}
+
 # Supply
 
 test amp-supply-tt {idd_ua at tt lies within 5 % of the design's branch currents} -body {

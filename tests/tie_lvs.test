@@ -16,6 +16,14 @@ test tie-corner {the corner piece matches its schematic} -body {
     lindex [tie build/gds/ptap_corner.gds cells/leaf/ptap_corner.spice] 0
 } -result 0
 
+test tie-ntap-piece {the straight NWell-tie piece matches its schematic} -body {
+    tie build/gds/ntap_piece.gds cells/leaf/ntap_piece.spice
+} -result {0 {tie_lvs: ntap_piece: no device, ports {VDD} match}}
+
+test tie-ntap-corner {the corner NWell-tie piece matches its schematic} -body {
+    lindex [tie build/gds/ntap_corner.gds cells/leaf/ntap_corner.spice] 0
+} -result 0
+
 test tie-device {a layout with a device fails against a schematic without one} -body {
     tie build/gds/hvn_unit_3u.gds tests/cases/tie_unit_no_device.spice
 } -match glob -result {1 {*the layout holds 1 devices, the schematic none*}}
@@ -62,3 +70,18 @@ test tie-uncontacted {a piece whose metal never reaches the substrate fails} -bo
     lassign [magic_run $script {}] code
     list $code {*}[tie [file join $folder ptap_piece.gds] cells/leaf/ptap_piece.spice]
 } -match glob -result {0 1 {*the substrate is node *, on no port, so the piece ties nothing*}}
+
+# tests/cases/ntap_uncontacted holds ntap_piece without its contacts
+test tie-ntap-uncontacted {an NWell-tie piece whose metal never reaches the NWell fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] ntap_uncontacted]
+    file mkdir $folder
+    set script [file join $folder write.tcl]
+    set channel [open $script w]
+    puts $channel "addpath [file normalize tests/cases/ntap_uncontacted]"
+    puts $channel "load ntap_piece"
+    puts $channel "gds write [file normalize $folder]/ntap_piece.gds"
+    puts $channel "quit -noprompt"
+    close $channel
+    lassign [magic_run $script {}] code
+    list $code {*}[tie [file join $folder ntap_piece.gds] cells/leaf/ntap_piece.spice]
+} -match glob -result {0 1 {*the NWell is on no port, so the piece ties nothing*}}

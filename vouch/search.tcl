@@ -920,6 +920,7 @@ proc vouch::search::nearest {state count} {
 
 # The chosen design as a design source
 proc vouch::search::design_text {sweep state record command} {
+    vouch::templates::baseband_amp::generator
     set design [dict get $record design]
     set sizing [dict get $record sizing]
     set point [dict get $record point]
@@ -952,6 +953,10 @@ proc vouch::search::design_text {sweep state record command} {
         set entry [dict create type [dict get $sizes type] w [dict get $sizes w] l [dict get $sizes l] \
             fingers [dict get $sizes fingers] id [nano [vouch::units::number [dict get $sizes id] "current of $role"]]]
         lappend lines "dict set amp roles $role [list $entry]"
+    }
+    lappend lines "" "# Leaf cells: a unit finger and its dummy for each device type and length, and the passives' units"
+    dict for {key leaf} [amp::leaves_for $design] {
+        lappend lines "dict set amp leaves $key [list $leaf]"
     }
     set hand [dict get $record hand]
     lappend lines "" \
