@@ -2,7 +2,7 @@
 
 Vouch sizes weak- and moderate-inversion amplifiers on IHP SG13G2 from the inversion coefficient, IC = ID·L/(I0·W). We prove it on one real block, the baseband gain amplifier of a wake-up receiver (`baseband_amp`), which runs from 3.3 V on the kit's thick-oxide devices sg13_hv_nmos and sg13_hv_pmos and must add as little noise as we can reach.
 
-So far the repository holds the sizing tool (I0 and n extracted from the kit from each type's minimum length, W and L from IC, the grid, the sweep engine with the reference thesis's cascode experiment and its study against the thesis's tables, and the amplifier's two-phase search for the quietest sizing), the amplifier as a kit-device schematic chosen by that search, with nine benches from open-loop gain to THD, held by signoff to the specification's rows at the five locked corners, and the physical path that the amplifier will land on: leaf cells drawn directly in Magic, the common-centroid input pair tiled from them, and a sign-off run of both in CI. The amplifier is not laid out yet, so signoff judges it on its schematic.
+So far the repository holds the sizing tool (I0 and n extracted from the kit from each type's minimum length, W and L from IC, the grid, the sweep engine with the reference thesis's cascode experiment and its study against the thesis's tables, and the amplifier's two-phase search for the quietest sizing), the amplifier as a kit-device schematic chosen by that search, with nine benches from open-loop gain to THD, held by signoff to the specification's rows at the five locked corners, and the physical path that the amplifier will land on: the whole set of leaf cells that its design source names, drawn directly in Magic, the common-centroid input pair tiled from them, our own layout rules, and a sign-off run of all of them in CI. The amplifier is not laid out yet, so signoff judges it on its schematic.
 
 ## Two commands on a fresh machine
 
@@ -320,16 +320,31 @@ Every one of these meets its row at every corner. The PSRR at 100 Hz is the open
 
 ## Layout
 
-Every leaf is a Magic cell drawn rectangle by rectangle, not generated, and has its own SPICE schematic in `cells/leaf/`.
+Every leaf is a Magic cell drawn rectangle by rectangle, not generated, and has its own SPICE schematic in `cells/leaf/`. The amplifier's design source names the leaves that it uses, a unit finger and its dummy for each device type and length and one unit for each passive. `tests/amp.test` fails when a role's type and length has no leaf there, or when a named leaf has no cell, schematic or signoff entry.
 
-| leaf | content | ports |
-|---|---|---|
-| `hvn_unit_3u` | one sg13_hv_nmos finger, W = 5 µm, L = 3 µm, with a substrate-tie strip along its top edge | D, G, S, B |
-| `hvn_dummy_3u` | the same finger with gate, source and drain joined | T, B |
-| `ptap_piece` | straight substrate-tie piece, 2.4 µm by 0.6 µm | VSS |
-| `ptap_corner` | corner substrate-tie piece, 0.6 µm by 0.6 µm | VSS |
+| leaf | content | size (µm) | area (µm²) | ports | used for |
+|---|---|---|---|---|---|
+| `hvn_unit_3u` | one sg13_hv_nmos finger, W = 5 µm, L = 3 µm, with a substrate-tie strip along its top edge | 4.8 × 6.9 | 38.3 | D, G, S, B | the input pair (M1, M2), the NMOS cascodes (M3, M4) and the tail and reference cascodes (M12, M14) |
+| `hvn_unit_10u` | one sg13_hv_nmos finger, W = 1 µm, L = 10 µm, with its substrate-tie strip | 11.8 × 2.9 | 39.1 | D, G, S, B | the NMOS mirrors (M10, M11, M13, M18) |
+| `hvp_unit_5u` | one sg13_hv_pmos finger, W = 2 µm, L = 5 µm, in its NWell with an ntap strip along its top edge | 5.9 × 3.73 | 31.3 | D, G, S, B | the load (M5, M6) |
+| `hvp_unit_1u` | the same with W = 5 µm, L = 1 µm | 1.9 × 6.73 | 23.4 | D, G, S, B | the second stage (M9) |
+| `hvp_unit_0u5` | the same with W = 5 µm, L = 0.5 µm | 1.4 × 6.73 | 19.8 | D, G, S, B | the PMOS cascodes (M7, M8) |
+| `hvp_unit_10u` | the same with W = 0.3 µm, L = 10 µm | 10.9 × 2.03 | 32.3 | D, G, S, B | the PMOS bias devices (M15, M16, M17, M19, M20) |
+| `hvn_dummy_3u`, `hvn_dummy_10u`, `hvp_dummy_5u`, `hvp_dummy_1u`, `hvp_dummy_0u5`, `hvp_dummy_10u` | each unit finger above with gate, source and drain joined | as its unit | as its unit | T, B | row ends |
+| `ptap_piece` | straight substrate-tie piece | 2.4 × 0.6 | 3.35 | VSS | guard rings of NMOS groups |
+| `ptap_corner` | corner substrate-tie piece | 0.6 × 0.6 | 1.30 | VSS | their corners |
+| `ntap_piece` | straight NWell-tie piece in its own NWell | 2.4 × 0.6 | 6.70 | VDD | guard rings of PMOS groups |
+| `ntap_corner` | corner NWell-tie piece in its own NWell | 0.6 × 0.6 | 3.39 | VDD | their corners |
+| `cmim_unit` | one cap_cmim of 5 µm by 5 µm on a 6.2 µm Metal5 plate, the top plate out on a TopMetal1 tab at the top edge and the bottom plate on a Metal5 tab at the bottom edge | 6.2 × 10.2 | 63.2 | PLUS (top), MINUS (bottom) | the units of C3, C1 and C2 |
+| `rhigh_segment` | one rhigh bar, W = 1 µm, L = 2.5 µm between its contact heads, with a Metal1 and a Metal2 pad at each end and a substrate tap for the body terminal | 2.2 × 4.56 | 11.1 | A, B, SUB | the segments of R1 |
 
-Each finger carries its own tie because the kit's LU.b rule wants every N+ area within 20 µm of a substrate tie, and a lone finger would fail it. The tie strips of a row abut into one rail, which meets the guard ring at both ends. The finger pitch is 4.8 µm.
+The size is the box that meets the neighbours when leaves abut, without the NWell around it. The area is signoff's figure for the cell, the bounding box of every layer, in `signoff run signoff/baseband_amp.toml --only drc,lvs,pex` at commit d5bcc9e, where every leaf passed drc and pex and every leaf with a device passed lvs. The tie pieces stand under `tool:` rows for lvs, and `make tie-lvs` checks them instead.
+
+Each NMOS finger carries its own tie because the kit's LU.b rule wants every N+ area within 20 µm of a substrate tie, and a lone finger would fail it. The tie strips of a row abut into one rail, which meets the guard ring at both ends. The NMOS finger pitch is the cell width, 4.8 µm at L = 3 µm.
+
+The PMOS fingers abut at a pitch of L + 0.9 µm, set by 0.34 µm source and drain diffusions and 0.22 µm spaces. Their NWell runs 0.62 µm past both side edges and above the tie strip, which is the kit's NW.e1 for an N+ tie under ThickGateOx, so the wells of neighbours overlap into one. Two fingers merged by KLayout alone show 0.10 µm pSD notches at the channel ends (pSD.b of the maximal deck), which Magic fills when it writes the parent, so PMOS rows are tiled in Magic as the input pair is. The ntap pieces carry the same 0.62 µm of NWell on every side. Placed as the ptap pieces are, on a 2.4 µm pitch with a corner at each ring corner, their wells overlap into one ring of NWell around one ring of tie diffusion (`tests/leaves.test`, leaves-ntap-ring).
+
+Magic writes an rhigh body without EXTBlock and nSD, so neither the kit's decks nor Magic reading the GDS back see a resistor there. `make layout` therefore runs `layout/finish_gds.py` on every GDS that Magic writes. It adds both layers over each rhigh body, as the resistor's whole poly grown by 0.18 µm (Rhi.b, Rhi.c and Rhi.e), and leaves a GDS with no unfinished body byte for byte. The passive units are read twice in `tests/leaf_passives.test`. The extracted cmim unit gave 38.30 fF in an ngspice AC run at tt, against 38.30 fF from 1.5 fF/µm² over 25 µm² plus 40 aF/µm over 20 µm of edge. The extracted rhigh segment gave 3855.66 Ω in an op run, against 3855.65 Ω from 1360 Ω/sq over 2.5/0.92 squares plus two 80 Ω ends. The test holds each within 5 %, and we printed the figures from its decks at commit d5bcc9e.
 
 The input pair (`input_pair`) is tiled by `layout/tile.tcl` from the design source `design/input_pair.tcl`, which holds the finger count and the pattern. The same source gives the schematic `cells/input_pair.spice` through `cells/gen_input_pair.tcl`. Run `make schematics` after changing the design source, because signoff compares the committed schematic with the one rebuilt in `build/cells/`.
 
@@ -352,7 +367,7 @@ The current pattern is ABBAAB over BAABBA with six fingers a side (W·L = 90 µm
 | wide_metal | The space beside the wide part of each metal (the shape opened by half the width), over a parallel run: 0.22 µm on Metal1 beside a line wider than 0.3 µm and 0.24 µm on Metal2 to Metal5 beside a line wider than 0.39 µm, over a run above 1 µm; 0.6 µm where width and run pass 10 µm; 5 µm on TopMetal2 beside a line wider than 5 µm over a run above 50 µm. The check is not shielded, so a notch between two wide arms of one shape counts too. |
 | guard_ring | Each device group of a tiled layout, named in its design source, must lie inside one closed ring of ties (ptap for a group outside an NWell, ntap inside one). The merged tie diffusion has its holes filled, and one filled shape must cover every gate of the group. A tie row across the ring splits its hole but leaves the filled shape whole, and a ring with a piece missing has no hole, so its gates stay uncovered. |
 
-In the `make rules` run at commit e300763 (`build/rules.log`) all three rules ran on the five built layouts: `hvn_dummy_3u`, `hvn_unit_3u`, `input_pair`, `ptap_corner` and `ptap_piece`. Every rule that applied found no violation. The input pair measured 16 N+ areas outside an NWell against one merged substrate tie, 37 Metal1, 8 Metal2 and 4 Metal3 shapes, and its 16 gates (`input_pair` = `hvn_unit_3u` and `hvn_dummy_3u`) inside the ring. Metal4, Metal5 and TopMetal2 were not applicable there. The tie pieces hold no N+, and no leaf has a device group, so on those the latch-up and guard-ring rules were not applicable. The cases of `tests/rules.test` are drawn by `tests/rule_cases.py` into the test's temporary folder.
+In the `make rules` run at commit e300763 (`build/rules.log`) all three rules ran on the five built layouts: `hvn_dummy_3u`, `hvn_unit_3u`, `input_pair`, `ptap_corner` and `ptap_piece`. Every rule that applied found no violation. The input pair measured 16 N+ areas outside an NWell against one merged substrate tie, 37 Metal1, 8 Metal2 and 4 Metal3 shapes, and its 16 gates (`input_pair` = `hvn_unit_3u` and `hvn_dummy_3u`) inside the ring. Metal4, Metal5 and TopMetal2 were not applicable there. The tie pieces hold no N+, and no leaf has a device group, so on those the latch-up and guard-ring rules were not applicable. With the whole leaf set at commit d5bcc9e, `tclsh rules/run.tcl` passed on all 19 built layouts. The cases of `tests/rules.test` are drawn by `tests/rule_cases.py` into the test's temporary folder.
 
 The kit's DRC deck does not catch a missing ring piece, because every finger has its own tie and so the N+ stays within 20 µm of one. We ran the deck by hand, outside CI, on the pair with and without the guard_ring_gap patch, as tiled at commit e300763, with the three sets of options that signoff uses (front end, back end and the maximal deck). No run reported a violation on either pair, and LU.b ran in the front-end runs.
 
@@ -398,7 +413,7 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | check | command | what it does |
 |---|---|---|
 | layout rules | `make rules` | LU.b, wide-metal spacing and guard-ring closure on every built layout (Layout rules of our own), with cases just inside and just outside each value in `tests/rules.test` |
-| tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device, the schematic's ports and the substrate on one of them, because signoff's lvs refuses a schematic without a device |
+| tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device, the schematic's ports and the substrate or the piece's NWell on one of them, because signoff's lvs refuses a schematic without a device |
 | I0 extraction | `make i0` | n and I0 per type, corner and length, with the IC = 1 check of a 24 µm wide device at each length and at 0.6 µm between two rows, against EKV curves of known n and I0 in `tests/i0.test` |
 | hand gain | `make sweep` | every ranked point's gain from equation 2.11 with its op values lies within 10 % of the `.ac` gain |
 | hand noise and offset | `tclsh benches/hand.tcl noise LOG`, `offset LOG` | the white input-referred density and its group shares, and the offset sigma, from the op values that the noise and offset benches print; compared with the benches in `tests/noise.test` |
@@ -415,7 +430,7 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | `design/` | the design sources of the input pair and the amplifier, and their readers |
 | `cells/` | schematics, the generated ones beside their generators |
 | `benches/` | ngspice testbenches that signoff runs, the amplifier's generated device list, and the hand noise and offset script |
-| `layout/` | leaf cells, the tiler and the leaf GDS writer |
+| `layout/` | leaf cells, the tiler, the leaf GDS writer and the GDS finisher for rhigh |
 | `rules/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
 | `studies/` | short single-device runs and their reports (`studies/review`), the cascode study's generator and the thesis's rows (`studies/cascode`), the speed benchmark of the bias search (`studies/speed`) and the open-loop supply gain beside the PSRR (`studies/psrr`) |
