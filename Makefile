@@ -20,7 +20,9 @@ all: layout i0 sweep size signoff
 
 AMP_VIEWS := build/cells/baseband_amp.spice build/cells/baseband_amp_devices.inc
 
-layout: $(LEAF_GDS) build/gds/input_pair.gds build/cells/input_pair.spice $(AMP_VIEWS)
+PASSIVE_VIEWS := build/cells/cap_array.spice build/cells/r1_string.spice
+
+layout: $(LEAF_GDS) build/gds/input_pair.gds build/gds/cap_array.gds build/gds/r1_string.gds build/cells/input_pair.spice $(AMP_VIEWS) $(PASSIVE_VIEWS)
 
 # Magic reports a script error and still exits 0, so each GDS is checked for afterwards.
 $(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl layout/finish_gds.py
@@ -37,6 +39,20 @@ build/gds/input_pair.gds: layout/tile.tcl design/input_pair.tcl design/pair.tcl 
 	@test -s $@ || { echo "missing $@, see build/tile.log"; exit 1; }
 	@$(FINISH_GDS) $@ input_pair
 
+build/gds/cap_array.gds: layout/tile_cap_array.tcl design/baseband_amp.tcl design/passives.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) layout/tile_cap_array.tcl < /dev/null > build/tile_cap_array.log 2>&1
+	@test -s $@ || { echo "missing $@, see build/tile_cap_array.log"; exit 1; }
+	@$(FINISH_GDS) $@ cap_array
+
+build/gds/r1_string.gds: layout/tile_r1.tcl design/baseband_amp.tcl design/passives.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) layout/tile_r1.tcl < /dev/null > build/tile_r1.log 2>&1
+	@test -s $@ || { echo "missing $@, see build/tile_r1.log"; exit 1; }
+	@$(FINISH_GDS) $@ r1_string
+
 build/cells/input_pair.spice: cells/gen_input_pair.tcl design/input_pair.tcl design/pair.tcl
 	@mkdir -p build/cells
 	tclsh cells/gen_input_pair.tcl design/input_pair.tcl $@
@@ -45,11 +61,16 @@ $(AMP_VIEWS) &: cells/gen_baseband_amp.tcl design/baseband_amp.tcl design/amp.tc
 	@mkdir -p build/cells
 	tclsh cells/gen_baseband_amp.tcl design/baseband_amp.tcl $(AMP_VIEWS)
 
+$(PASSIVE_VIEWS) &: cells/gen_passives.tcl design/baseband_amp.tcl design/passives.tcl design/pair.tcl
+	@mkdir -p build/cells
+	tclsh cells/gen_passives.tcl design/baseband_amp.tcl $(PASSIVE_VIEWS)
+
 # Rewrites the committed schematics and the benches' device list; signoff's rebuilt
 # check compares them with build/cells
 schematics:
 	tclsh cells/gen_input_pair.tcl design/input_pair.tcl cells/input_pair.spice
 	tclsh cells/gen_baseband_amp.tcl design/baseband_amp.tcl cells/baseband_amp.spice benches/baseband_amp_devices.inc
+	tclsh cells/gen_passives.tcl design/baseband_amp.tcl cells/cap_array.spice cells/r1_string.spice
 
 # I0 and n of both device types at the locked corners, with the IC = 1 check
 i0: build/vouch/i0.tsv

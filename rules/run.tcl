@@ -22,7 +22,7 @@ if {![llength $layouts]} {
     foreach mag [lsort [glob -nocomplain layout/leaf/*.mag]] {
         lappend layouts [file rootname [file tail $mag]]
     }
-    lappend layouts input_pair
+    lappend layouts input_pair cap_array r1_string
 }
 
 if {![info exists env(PYTHON_EXE)]} {

@@ -6,28 +6,10 @@ source design/amp.tcl
 
 # Device lines of a leaf's extraction as {model w l}, sizes in um
 proc leaf_fingers {leaf} {
-    set gds build/gds/$leaf.gds
-    if {![file readable $gds]} {
-        error "layout $gds not found"
-    }
-    set folder [file normalize [file join [tcltest::temporaryDirectory] leaves $leaf]]
-    file mkdir $folder
-    set script [file join $folder extract.tcl]
-    set channel [open $script w]
-    puts $channel "gds read [file normalize $gds]"
-    puts $channel "load $leaf"
-    puts $channel "cd $folder"
-    puts $channel "extract all"
-    puts $channel "ext2spice lvs"
-    puts $channel "ext2spice -o $folder/$leaf.spice"
-    puts $channel "quit -noprompt"
-    close $channel
-    lassign [magic_run $script {}] code text
-    if {$code} {
-        error "magic failed on $gds: $text"
-    }
+    set folder [file join [tcltest::temporaryDirectory] leaves $leaf]
+    set netlist [magic_extract build/gds/$leaf.gds $leaf $folder]
     set fingers {}
-    foreach line [regexp -all -inline -line {^X\S+ .*$} [read_file $folder/$leaf.spice "extracted netlist"]] {
+    foreach line [regexp -all -inline -line {^X\S+ .*$} [read_file $netlist "extracted netlist"]] {
         if {![regexp {\s(sg13_\S+)\s.*\sw=([0-9.]+)u\s+l=([0-9.]+)u} $line -> model w l]} {
             error "$leaf: device line not understood: $line"
         }
