@@ -357,6 +357,29 @@ The input pair (`input_pair`) is tiled by `layout/tile.tcl` from the design sour
 
 The current pattern is ABBAAB over BAABBA with six fingers a side (W·L = 90 µm² a device) and a dummy at each row end. The bottom row is flipped about the horizontal axis, so both gate strips face the channel between the rows, and every finger keeps its source on the left. Each row carries three Metal2 buses over its fingers with the source bus in the middle. The two drain buses swap places between the rows, so each drain runs once beside the gate strips and once beside the tie rail, and D1 and D2 see the same wiring load. The whole pair sits in a closed ring of ptap pieces.
 
+## Capacitor array and R1
+
+`layout/tile_cap_array.tcl` and `layout/tile_r1.tcl` tile the compensation network from the amplifier's design source, and `cells/gen_passives.tcl` writes their schematics from the same source. `design/passives.tcl` holds the array's grid, which both read. signoff compares the committed schematics with those rebuilt in `build/cells/`.
+
+The array holds C3's 64 units in a square core of 8 by 8, split in two halves about a middle row. The middle row holds C1 and C2 side by side at the array's centre, so they are mirror images about its axis. A ring of dummy units closes the whole, 11 rows by 10 columns at a pitch of 7.0 µm by 10.0 µm. Each C3 row has a TopMetal1 bus for its top plates in the channel above it, and these buses join on one TopMetal2 strap down the axis to NZ. The bottom plates reach Metal4 buses in the channel below each row through Via4, and these join on Metal4 straps at both sides to OUT. C3's top plate is therefore on NZ and its bottom plate, with the larger parasitic, on OUT, as the schematic has it. The dummies tie both plates to VDD, the bottom plate of C1 and C2. R1's 18 segments stand in two rows of nine at a 2.8 µm pitch, joined end to end by Metal2 straps in a serpentine, with every body terminal on one Metal1 rail (SUB).
+
+| cell | ports | size (µm) | area (µm²) |
+|---|---|---|---|
+| `cap_array` | NZ (TopMetal2), OUT (Metal4), O1, X (TopMetal2), VDD (Metal5) | 77.0 × 110.2 | 8485 |
+| `r1_string` | A, B (Metal2), SUB (Metal1) | 24.6 × 10.5 | 261 |
+
+The areas are signoff's, in `signoff run signoff/baseband_amp.toml --only drc,lvs,pex,rebuilt` at commit b050dc4, where both cells passed drc, lvs (110 and 18 devices), pex and the rebuilt check. `tests/compensation.test` reads both cells from Magic's flat extraction of the built GDS, with every wiring capacitance kept, and runs them in ngspice at tt. The figures below were printed from its decks at that commit.
+
+| figure | extracted | by hand |
+|---|---|---|
+| C3, NZ to OUT at 1 MHz | 2523.2 fF | 2451.2 fF, 64 units of 38.30 fF |
+| R1, A to B | 69 401.7 Ω | 69 401.7 Ω, 18 segments of 3855.65 Ω |
+| NZ (C3's top plate) to the substrate | 21.1 fF | |
+| OUT (C3's bottom plate) to the substrate | 78.6 fF | |
+| O1 and X, all wiring | 7.26 fF each (1.94 fF to the substrate) | |
+
+C3 reads 2.9 % above its units by hand, which is 72.0 fF of wiring between NZ and OUT in the extraction. About 32 fF of that is the 0.50 fF that each unit's TopMetal1 tab adds over its own Metal5 plate. The rest is the buses. The test holds C3 within 3 % of the hand value, so a missing row of units (12.5 %) fails. A single unit on the wrong net (1.6 %) does not fail that window. It is caught by the unit count, which requires 64 units on NZ and OUT, one on O1 and VDD, one on X and VDD, and 44 dummies on VDD. A copy of the tiler that swaps C3's plates (`tests/faults/cap_plates_swapped.patch`) makes NZ the heavier plate and fails the plate test (compensation-planted-plates).
+
 ## Layout rules of our own
 
 `make rules` runs `rules/layout_rules.py` on every layout that `make layout` builds, through `rules/run.tcl`. The layer numbers come from the kit's layer table (`sg13g2.lyp` under `$PDK_ROOT`). Each violation is printed on one line with its rule and its place in µm, and each rule then prints its count and the number of shapes it measured. A rule that finds none of its layers prints "not applicable" with the reason. A violation, a GDS that is missing or unreadable, or a top cell that is not there fails the target with the file and rule named.
@@ -367,7 +390,7 @@ The current pattern is ABBAAB over BAABBA with six fingers a side (W·L = 90 µm
 | wide_metal | The space beside the wide part of each metal (the shape opened by half the width), over a parallel run: 0.22 µm on Metal1 beside a line wider than 0.3 µm and 0.24 µm on Metal2 to Metal5 beside a line wider than 0.39 µm, over a run above 1 µm; 0.6 µm where width and run pass 10 µm; 5 µm on TopMetal2 beside a line wider than 5 µm over a run above 50 µm. The check is not shielded, so a notch between two wide arms of one shape counts too. |
 | guard_ring | Each device group of a tiled layout, named in its design source, must lie inside one closed ring of ties (ptap for a group outside an NWell, ntap inside one). The merged tie diffusion has its holes filled, and one filled shape must cover every gate of the group. A tie row across the ring splits its hole but leaves the filled shape whole, and a ring with a piece missing has no hole, so its gates stay uncovered. |
 
-In the `make rules` run at commit e300763 (`build/rules.log`) all three rules ran on the five built layouts: `hvn_dummy_3u`, `hvn_unit_3u`, `input_pair`, `ptap_corner` and `ptap_piece`. Every rule that applied found no violation. The input pair measured 16 N+ areas outside an NWell against one merged substrate tie, 37 Metal1, 8 Metal2 and 4 Metal3 shapes, and its 16 gates (`input_pair` = `hvn_unit_3u` and `hvn_dummy_3u`) inside the ring. Metal4, Metal5 and TopMetal2 were not applicable there. The tie pieces hold no N+, and no leaf has a device group, so on those the latch-up and guard-ring rules were not applicable. With the whole leaf set at commit d5bcc9e, `tclsh rules/run.tcl` passed on all 19 built layouts. The cases of `tests/rules.test` are drawn by `tests/rule_cases.py` into the test's temporary folder.
+In the `make rules` run at commit e300763 (`build/rules.log`) all three rules ran on the five built layouts: `hvn_dummy_3u`, `hvn_unit_3u`, `input_pair`, `ptap_corner` and `ptap_piece`. Every rule that applied found no violation. The input pair measured 16 N+ areas outside an NWell against one merged substrate tie, 37 Metal1, 8 Metal2 and 4 Metal3 shapes, and its 16 gates (`input_pair` = `hvn_unit_3u` and `hvn_dummy_3u`) inside the ring. Metal4, Metal5 and TopMetal2 were not applicable there. The tie pieces hold no N+, and no leaf has a device group, so on those the latch-up and guard-ring rules were not applicable. With the whole leaf set at commit d5bcc9e, `tclsh rules/run.tcl` passed on all 19 built layouts, and at commit b050dc4 on 21 with the capacitor array and R1. The cases of `tests/rules.test` are drawn by `tests/rule_cases.py` into the test's temporary folder.
 
 The kit's DRC deck does not catch a missing ring piece, because every finger has its own tie and so the N+ stays within 20 µm of one. We ran the deck by hand, outside CI, on the pair with and without the guard_ring_gap patch, as tiled at commit e300763, with the three sets of options that signoff uses (front end, back end and the maximal deck). No run reported a violation on either pair, and LU.b ran in the front-end runs.
 
@@ -430,7 +453,7 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | `design/` | the design sources of the input pair and the amplifier, and their readers |
 | `cells/` | schematics, the generated ones beside their generators |
 | `benches/` | ngspice testbenches that signoff runs, the amplifier's generated device list, and the hand noise and offset script |
-| `layout/` | leaf cells, the tiler, the leaf GDS writer and the GDS finisher for rhigh |
+| `layout/` | leaf cells, the tilers of the input pair, the capacitor array and R1, the leaf GDS writer and the GDS finisher for rhigh |
 | `rules/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
 | `studies/` | short single-device runs and their reports (`studies/review`), the cascode study's generator and the thesis's rows (`studies/cascode`), the speed benchmark of the bias search (`studies/speed`) and the open-loop supply gain beside the PSRR (`studies/psrr`) |
