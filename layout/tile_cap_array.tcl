@@ -10,7 +10,11 @@ if {[catch {passives::load $design_path} design]} {
     puts stderr "tile_cap_array: $design"
     exit 1
 }
-set unit [expr {[dict exists $design leaves cmim] ? [dict get $design leaves cmim] : "cmim_unit"}]
+if {![dict exists $design leaves cmim]} {
+    puts stderr "tile_cap_array: $design_path: key 'leaves cmim' is missing"
+    exit 1
+}
+set unit [dict get $design leaves cmim]
 set grid [passives::grid $design]
 
 drc off
