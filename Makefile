@@ -32,21 +32,21 @@ $(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl layout/finish_g
 	@for gds in $(LEAF_GDS); do test -s $$gds || { echo "missing $$gds, see build/leaf_gds.log"; exit 1; }; done
 	@for cell in $(LEAVES); do $(FINISH_GDS) build/gds/$$cell.gds $$cell || { rm -f $(LEAF_GDS); exit 1; }; done
 
-build/gds/input_pair.gds: layout/tile.tcl design/input_pair.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
+build/gds/input_pair.gds: layout/tile.tcl layout/draw.tcl design/input_pair.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
 	@mkdir -p build/gds
 	rm -f $@
 	$(MAGIC) layout/tile.tcl < /dev/null > build/tile.log 2>&1
 	@test -s $@ || { echo "missing $@, see build/tile.log"; exit 1; }
 	@$(FINISH_GDS) $@ input_pair
 
-build/gds/cap_array.gds: layout/tile_cap_array.tcl design/baseband_amp.tcl design/passives.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
+build/gds/cap_array.gds: layout/tile_cap_array.tcl layout/draw.tcl design/baseband_amp.tcl design/passives.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
 	@mkdir -p build/gds
 	rm -f $@
 	$(MAGIC) layout/tile_cap_array.tcl < /dev/null > build/tile_cap_array.log 2>&1
 	@test -s $@ || { echo "missing $@, see build/tile_cap_array.log"; exit 1; }
 	@$(FINISH_GDS) $@ cap_array
 
-build/gds/r1_string.gds: layout/tile_r1.tcl design/baseband_amp.tcl design/passives.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
+build/gds/r1_string.gds: layout/tile_r1.tcl layout/draw.tcl design/baseband_amp.tcl design/passives.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
 	@mkdir -p build/gds
 	rm -f $@
 	$(MAGIC) layout/tile_r1.tcl < /dev/null > build/tile_r1.log 2>&1

@@ -13,6 +13,7 @@ if {[catch {pair::load $design_path} design]} {
 
 drc off
 addpath layout/leaf
+source layout/draw.tcl
 
 # Leaf geometry in um, read off hvn_unit_3u.mag
 set pitch 4.80
@@ -21,30 +22,6 @@ set source_strip {0.40 0.70}
 set drain_strip {4.10 4.40}
 set piece_length 2.40
 set ring_width 0.60
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {type x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $type
-}
-
-proc place {cell orientation x y} {
-    box 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
-    select clear
-}
-
-proc pin {name index type x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name FreeSans 0.1um 0 0 0 c $type
-    port make $index
-    port class bidirectional
-    port use signal
-    select clear
-}
 
 # A via of 0.30 um centred on (x, y)
 proc via {type x y} {

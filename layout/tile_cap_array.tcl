@@ -19,6 +19,7 @@ set grid [passives::grid $design]
 
 drc off
 addpath layout/leaf
+source layout/draw.tcl
 
 # Leaf geometry in um, read off cmim_unit.mag; the origin is the MIM's lower left corner
 set plate {-0.60 5.60}
@@ -40,30 +41,6 @@ set strap_space 0.40
 set extract_step 7.00
 set top_strap_width 2.40
 set landing 3.30
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {type x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $type
-}
-
-proc place {cell orientation x y} {
-    box 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
-    select clear
-}
-
-proc pin {name index type x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name FreeSans 0.1um 0 0 0 c $type
-    port make $index
-    port class bidirectional
-    port use signal
-    select clear
-}
 
 proc top_net {kind} {
     return [lindex [dict get $passives::plates $kind] 0]
