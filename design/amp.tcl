@@ -249,7 +249,6 @@ proc amp::leaves_for {design} {
 
 # Each role's unit and dummy leaf as the design source names them, and the passives' leaves
 proc amp::leaves {path design} {
-    variable types
     if {![dict exists $design leaves]} {
         pair::fail $path "key 'leaves' is missing"
     }

@@ -32,6 +32,14 @@ proc within {value expected difference} {
     expr {abs($value - $expected) <= $difference}
 }
 
+# An empty folder under the tests' temporary folder, as a normalized path
+proc fresh_folder {args} {
+    set folder [file normalize [file join [tcltest::temporaryDirectory] {*}$args]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
 proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -11,10 +11,7 @@ namespace eval compensation {
 }
 
 proc compensation::folder {name} {
-    set folder [file normalize [file join [tcltest::temporaryDirectory] compensation $name]]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
+    fresh_folder compensation $name
 }
 
 # The flat extracted netlist of CELL from GDS, wiring capacitance kept

@@ -9,10 +9,7 @@ source design/amp.tcl
 namespace eval passive_leaves {}
 
 proc passive_leaves::folder {name} {
-    set folder [file join [tcltest::temporaryDirectory] passives $name]
-    file delete -force $folder
-    file mkdir $folder
-    return [file normalize $folder]
+    fresh_folder passives $name
 }
 
 proc passive_leaves::bytes {path} {
