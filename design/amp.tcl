@@ -211,6 +211,32 @@ proc amp::check_passives {path design} {
         amp::whole $path "units of $key" [dict get $design $key]
     }
     amp::whole $path "segments of r1" [dict get $design r1]
+    amp::check_wiring $path $design
+}
+
+# The wiring allowance, when a design source gives one: a capacitance to VSS on nets of the
+# schematic, which only Vouch's own decks add
+proc amp::check_wiring {path design} {
+    variable topology
+    if {![dict exists $design wiring]} {
+        return
+    }
+    set wiring [dict get $design wiring]
+    if {[catch {dict size $wiring}]} {
+        pair::fail $path "wiring is not a dict of nets and capacitances"
+    }
+    set nets {nz}
+    dict for {role devices} $topology {
+        foreach {device terminals} $devices {
+            lappend nets {*}$terminals
+        }
+    }
+    dict for {net value} $wiring {
+        if {$net ni $nets || $net eq "VSS"} {
+            pair::fail $path "wiring names '$net', which is no net of the schematic above VSS"
+        }
+        amp::value $path "wiring on $net" $value
+    }
 }
 
 # Unit and dummy leaf of a device type and length (3 um gives hvn_unit_3u, 0.5 um hvp_unit_0u5)

@@ -1,8 +1,9 @@
 # The amplifier's two-phase search over the template baseband_amp
 
 namespace eval vouch::search {
-    variable keys {template roles split budget ibias unit passives search compare}
-    variable required {template roles split budget passives}
+    variable keys {template roles split budget ibias unit passives wiring crossings search compare}
+    variable required {template roles split budget passives wiring}
+    variable crossing_keys {process temp vdd}
     variable role_keys {ic length finger}
     variable passive_keys {cmim rhigh c1 c2}
     variable search_keys {quietest rounds c3_target c3_corner c3_bracket c3_steps r1_bracket r1_steps}
@@ -116,6 +117,16 @@ proc vouch::search::check {text limits} {
     }
     dict set sweep passives $passives
 
+    set wiring [dict get $text wiring]
+    if {[catch {dict size $wiring}]} {
+        error "wiring must be a dict of nets and capacitances"
+    }
+    dict for {net value} $wiring {
+        vouch::units::positive $value "wiring on $net"
+    }
+    dict set sweep wiring $wiring
+    dict set sweep crossings [crossing_corners [expr {[dict exists $text crossings] ? [dict get $text crossings] : {}}]]
+
     set search [dict get $defaults search]
     if {[dict exists $text search]} {
         set given [dict get $text search]
@@ -161,6 +172,35 @@ proc vouch::search::check {text limits} {
     return $sweep
 }
 
+# The crossings at which the headroom bench also runs: every combination of the listed
+# processes, temperatures and supplies, named as ff_125c_3v0 or ss_m40c_3v6
+proc vouch::search::crossing_corners {text} {
+    variable crossing_keys
+    if {$text eq {}} {
+        return {}
+    }
+    vouch::check_dict $text $crossing_keys $crossing_keys crossings
+    set corners {}
+    foreach process [dict get $text process] {
+        foreach temp [dict get $text temp] {
+            foreach vdd [dict get $text vdd] {
+                if {![vouch::units::is_number $vdd] || $vdd <= 0} {
+                    error "crossings: the supply '$vdd' is not a number above 0"
+                }
+                set degrees [expr {$temp < 0 ? "m[string range $temp 1 end]" : $temp}]
+                set name ${process}_${degrees}c_[string map {. v} [format %.1f $vdd]]
+                lappend corners [vouch::corners::finish crossings \
+                    [dict create name $name process $process temp $temp vdd $vdd]]
+            }
+        }
+    }
+    set names [lmap corner $corners {dict get $corner name}]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "crossings repeat: [join $names {, }]"
+    }
+    return $corners
+}
+
 # Every point in grid order: the budget outermost, then the split, then each role's IC in
 # the template's order
 proc vouch::search::points {sweep} {
@@ -188,7 +228,7 @@ proc vouch::search::design {sweep point table {c3 {}} {r1 {}}} {
     set settings [dict create split [dict get $point split] budget [dict get $point budget] \
         ibias [dict get $sweep ibias] unit [dict get $sweep unit] \
         cmim [dict get $passives cmim] rhigh [dict get $passives rhigh] \
-        c1 [dict get $passives c1] c2 [dict get $passives c2] c3 1 r1 1]
+        c1 [dict get $passives c1] c2 [dict get $passives c2] c3 1 r1 1 wiring [dict get $sweep wiring]]
     lassign [${template}::design $specs $settings $table] design sizing
 
     set tt [corner $sweep tt]
@@ -302,7 +342,11 @@ proc vouch::search::judged {record names} {
         if {$figure ni $names} {
             continue
         }
-        dict for {corner values} [dict get $record corners] {
+        set corners [dict get $record corners]
+        if {$figure eq "margin_mv" && [dict exists $record crossings]} {
+            set corners [dict merge $corners [dict get $record crossings]]
+        }
+        dict for {corner values} $corners {
             if {$figure eq "offset_mv" && $corner ne "tt"} {
                 continue
             }
@@ -561,9 +605,17 @@ proc vouch::search::measure {sweep design stamp benches corners} {
     return $result
 }
 
-proc vouch::search::record {point design sizing corners phase} {
+proc vouch::search::record {point design sizing corners phase {crossings {}}} {
     dict create index [dict get $point index] point $point design $design sizing $sizing \
-        phase $phase corners $corners
+        phase $phase corners $corners crossings $crossings
+}
+
+# The headroom bench at the sweep's crossings
+proc vouch::search::crossings {sweep design stamp} {
+    if {![llength [dict get $sweep crossings]]} {
+        return {}
+    }
+    measure $sweep $design $stamp headroom [dict get $sweep crossings]
 }
 
 proc vouch::search::phase1 {sweep point table} {
@@ -572,7 +624,7 @@ proc vouch::search::phase1 {sweep point table} {
     variable phase1_conditions
     lassign [design $sweep $point $table] design sizing
     set corners [measure $sweep $design [stamp $sweep $point] $benches [dict get $sweep corners]]
-    set record [record $point $design $sizing $corners 1]
+    set record [record $point $design $sizing $corners 1 [crossings $sweep $design [stamp $sweep $point]]]
     set missed [misses $record $phase1_conditions]
     dict set state outcomes 1 [dict get $point index] \
         [list [expr {[llength $missed] ? "dropped" : "ok"}] $record $missed]
@@ -649,7 +701,7 @@ proc vouch::search::phase2 {sweep first table} {
 
     lassign [design $sweep $point $table $c3 $r1] design sizing
     set corners [measure $sweep $design [stamp $sweep $point] $benches [dict get $sweep corners]]
-    set record [record $point $design $sizing $corners 2]
+    set record [record $point $design $sizing $corners 2 [crossings $sweep $design [stamp $sweep $point]]]
     dict set record hand [list c3 $hand_c3 r1 $hand_r1 c3_bracket [list $c3_low $c3_high] \
         r1_bracket [list $r1_low $r1_high]]
     set missed [misses $record [dict keys $conditions]]
@@ -662,8 +714,13 @@ proc vouch::search::compared {sweep path} {
     set full [expr {[file pathtype $path] eq "relative" ? [file join $vouch::root $path] : $path}]
     vouch::templates::baseband_amp::generator
     set design [amp::load $full]
-    set corners [measure $sweep $design "the compared design $path" $benches [dict get $sweep corners]]
-    dict set state compare [dict create index compare design $design corners $corners path $path]
+    if {![dict exists $design wiring]} {
+        dict set design wiring [dict get $sweep wiring]
+    }
+    set stamp "the compared design $path"
+    set corners [measure $sweep $design $stamp $benches [dict get $sweep corners]]
+    dict set state compare [dict create index compare design $design corners $corners path $path \
+        crossings [crossings $sweep $design $stamp]]
 }
 
 # The whole search; returns the state: outcomes by phase and index, steps, compare
@@ -783,7 +840,7 @@ proc vouch::search::result_lines {sweep state} {
                 continue
             }
             set design [dict get $record design]
-            dict for {corner values} [dict get $record corners] {
+            dict for {corner values} [dict merge [dict get $record corners] [dict get $record crossings]] {
                 set fields [point_fields $sweep $point]
                 lappend fields $phase $corner [nano [vouch::units::number [dict get $design roles m9 id] "M9 current"]] [dict get $design c3] [dict get $design r1]
                 dict for {role sized} [dict get $record sizing] {
@@ -937,8 +994,8 @@ proc vouch::search::design_text {sweep state record command} {
     set sized_for {
         pair pair cascode_n cascode_n load load cascode_p cascode_p m9 m9 m10 mirror_n tail mirror_n
         tail_cascode tail_cascode reference mirror_n reference_cascode reference_cascode
-        vbdiff mirror_p vbdiff_source mirror_p bias_p mirror_p bias_p_sink mirror_n
-        cascode_bias mirror_p cascode_bias_source mirror_p
+        vbdiff diode_p vbdiff_source bias_p bias_p bias_p bias_p_sink mirror_n
+        cascode_bias diode_p cascode_bias_source bias_p
     }
     set described {}
     dict for {role sizes} [dict get $design roles] {
@@ -967,7 +1024,10 @@ proc vouch::search::design_text {sweep state record command} {
         "dict set amp c1 [dict get $design c1]" \
         "dict set amp c2 [dict get $design c2]" \
         "dict set amp rhigh [list [dict get $design rhigh]]" \
-        "dict set amp r1 [dict get $design r1]"
+        "dict set amp r1 [dict get $design r1]" \
+        "" \
+        "# Wiring allowance: capacitance to VSS that Vouch's decks add and the schematic leaves out" \
+        "dict set amp wiring [list [dict get $design wiring]]"
     join $lines \n
 }
 
@@ -1073,6 +1133,10 @@ proc vouch::search::report_text {sweep state command seconds workers revision} {
 
     lappend lines "## The search" ""
     lappend lines "Phase 1 ran [llength $points] points with C3 and R1 from the hand rules (C3 from gm1/(2π·C3) = [format %g [expr {[dict get $sweep search c3_target] / 1e3}]] kHz at [dict get $sweep search c3_corner name], R1 = 1/gm9 + 1/(4·gm1) at tt, both by the EKV interpolation with the I0 table) and judged the gain, supply, headroom and offset conditions."
+    if {[llength [dict get $sweep crossings]]} {
+        lappend lines "The headroom bench also ran at [llength [dict get $sweep crossings]] crossing corners beyond the locked ones, every combination of process, temperature and VDD that the sweep lists, with typical passives ([join [lmap corner [dict get $sweep crossings] {dict get $corner name}] {, }], where m40c is −40 °C and 3v0 is 3.0 V). The headroom condition held there too."
+    }
+    lappend lines "Every deck of the search carries the wiring allowance of the design source, capacitors to VSS of [join [lmap {net value} [dict get $sweep wiring] {format {%s on %s} $value $net}] {, }], which the schematic leaves out."
     set parts {}
     foreach key [lsort [dict keys $counts]] {
         lassign $key phase what
@@ -1083,7 +1147,7 @@ proc vouch::search::report_text {sweep state command seconds workers revision} {
     set rows {}
     foreach {figure bench sense limit} $conditions {
         lappend rows [list $figure $bench [expr {$sense eq "least" ? "at least" : "at most"}] $limit \
-            [expr {$figure eq "offset_mv" ? "tt" : "every corner"}]]
+            [expr {$figure eq "offset_mv" ? "tt" : $figure eq "margin_mv" && [llength [dict get $sweep crossings]] ? "every corner and crossing corner" : "every corner"}]]
     }
     lappend lines {*}[table_lines {condition bench sense limit where} $rows] ""
 
@@ -1119,6 +1183,25 @@ proc vouch::search::report_text {sweep state command seconds workers revision} {
         [corner_rows $chosen]] ""
     lappend lines [format "Noise in nV/√Hz. The hand offset sigma of the pair and load at tt is %.3f mV; the limiting figure is %s." \
         [dict get $chosen corners tt offset_mv] [format_limit [limiting $chosen [dict keys $conditions]]]] ""
+
+    if {[llength [dict get $chosen crossings]]} {
+        lappend lines "## Headroom at the crossing corners" ""
+        set rows {}
+        set compare [expr {[dict exists $state compare] && [dict get $state compare] ne {} ? [dict get $state compare] : {}}]
+        dict for {corner values} [dict get $chosen crossings] {
+            set row [list $corner [cell $values margin_mv %.0f]]
+            if {$compare ne {}} {
+                lappend row [cell [dict get $compare crossings $corner] margin_mv %.0f]
+            }
+            lappend rows $row
+        }
+        set header {{crossing corner} {margin (mV)}}
+        if {$compare ne {}} {
+            lappend header {first cut (mV)}
+        }
+        lappend lines {*}[table_lines $header $rows] ""
+        lappend lines "The least VDS − VDSAT of every device for an input common mode from 1.15 V to 2.15 V, from the headroom bench at each crossing corner." ""
+    }
 
     lappend lines "## The next five points" ""
     set rows {}
@@ -1176,7 +1259,7 @@ proc vouch::search::report_text {sweep state command seconds workers revision} {
     lappend lines "Noise at 10 kHz in nV/√Hz. The plan's probe gives 68 at tt, 91 at ss and 125 °C and 53 at ff and −40 °C, one figure for both passive corners." ""
     if {[dict exists $state compare] && [dict get $state compare] ne {}} {
         set first [dict get $state compare]
-        set missed [misses [dict create corners [dict get $first corners]] [dict keys $conditions]]
+        set missed [misses [dict create corners [dict get $first corners] crossings [dict get $first crossings]] [dict keys $conditions]]
         lappend lines "The first cut, with its own C3 of [dict get $first design c3] units and R1 of [dict get $first design r1] segments:" ""
         lappend lines {*}[table_lines {corner {gain (dB)} {crossing (kHz)} {ratio to gm1/(2π·C3)} {PM (°)} crossings {IDD (µA)} {margin (mV)} {vn 1 kHz} {vn 10 kHz} {vn 100 kHz}} \
             [corner_rows $first]] ""

@@ -2,21 +2,23 @@
 # cells/baseband_amp.spice
 
 namespace eval vouch::templates::baseband_amp {
-    # Sized roles and their types. mirror_n is the NMOS unit finger on the IBIAS gate
-    # (M10, the tail, the reference and M18); mirror_p the PMOS unit on VBPC (M16, M17,
-    # M20) and the diodes M15 and M19, at one unit current each.
+    # Sized roles and their types. mirror_n is the NMOS unit on the IBIAS gate (M10, the
+    # tail, the reference and M18), bias_p the PMOS unit on VBPC (M17 and its copies M16
+    # and M20), and diode_p the unit of the diodes M15 and M19; each unit carries 25 nA.
     variable roles {
         pair sg13_hv_nmos cascode_n sg13_hv_nmos load sg13_hv_pmos cascode_p sg13_hv_pmos
         m9 sg13_hv_pmos tail_cascode sg13_hv_nmos reference_cascode sg13_hv_nmos
-        mirror_n sg13_hv_nmos mirror_p sg13_hv_pmos
+        mirror_n sg13_hv_nmos bias_p sg13_hv_pmos diode_p sg13_hv_pmos
     }
 
     # One pattern of the pair: six fingers a side, ABBAAB over BAABBA
     variable pattern {ABBAAB BAABBA}
     variable pattern_fingers 6
 
-    # Design roles of one PMOS unit finger each
-    variable unit_roles_p {bias_p vbdiff_source cascode_bias_source vbdiff cascode_bias}
+    # Design roles of one PMOS unit each, by the sized role that sets them
+    variable unit_roles_p {
+        bias_p bias_p vbdiff_source bias_p cascode_bias_source bias_p vbdiff diode_p cascode_bias diode_p
+    }
 
     # cap_cmim: the kit's area capacitance in F/um^2 at each cap corner (typ, and 0.9 and
     # 1.1 times it at bcs and wcs) and its edge capacitance in F/um
@@ -82,7 +84,7 @@ proc vouch::templates::baseband_amp::design {specs settings table_path} {
 
     set role_current [dict create pair $split cascode_n $split load $split cascode_p $split \
         m9 [dict get $current m9] tail_cascode [dict get $current tail] reference_cascode $ibias \
-        mirror_n $unit mirror_p $unit]
+        mirror_n $unit bias_p $unit diode_p $unit]
     set sizing {}
     dict for {role type} $roles {
         set spec [dict get $specs $role]
@@ -96,8 +98,8 @@ proc vouch::templates::baseband_amp::design {specs settings table_path} {
         }
         dict set sizing $role $sized
     }
-    if {[dict get $sizing mirror_n fingers] != 1 || [dict get $sizing mirror_p fingers] != 1} {
-        error "off the mirror grid: a mirror unit must be one finger at [format %g $unit] A"
+    if {[dict get $sizing mirror_n fingers] != 1} {
+        error "off the mirror grid: the NMOS mirror unit must be one finger at [format %g $unit] A"
     }
 
     set design [dict create ibias [format %.6g $ibias]]
@@ -115,8 +117,8 @@ proc vouch::templates::baseband_amp::design {specs settings table_path} {
             reference $ibias bias_p_sink $unit] {
         dict set design roles $role [role_entry $mirror_n $amount [units $amount $unit]]
     }
-    foreach role $unit_roles_p {
-        dict set design roles $role [role_entry [dict get $sizing mirror_p] $unit]
+    dict for {role source} $unit_roles_p {
+        dict set design roles $role [role_entry [dict get $sizing $source] $unit]
     }
     # The design source lists roles in the generator's order
     set ordered {}
@@ -124,7 +126,7 @@ proc vouch::templates::baseband_amp::design {specs settings table_path} {
         dict set ordered $role [dict get $design roles $role]
     }
     dict set design roles $ordered
-    foreach key {cmim c3 c1 c2 rhigh r1} {
+    foreach key {cmim c3 c1 c2 rhigh r1 wiring} {
         dict set design $key [dict get $settings $key]
     }
     amp::check template $design
@@ -172,10 +174,37 @@ proc vouch::templates::baseband_amp::hand_r1 {sizing split m9 rhigh corner table
     expr {max(1, int(round($r1 / [rhigh_segment $rhigh $corner])))}
 }
 
-# The schematic and the device list of a design, as text
+# The schematic and the device list of a design, as text, for Vouch's own decks: the
+# design's wiring allowance goes in as capacitors to VSS, and those on o1 and x count in the
+# openloop bench's CI and CX. The committed schematic holds none of them.
 proc vouch::templates::baseband_amp::views {design stamp} {
     generator
-    list [amp::schematic $design $stamp] [amp::device_list $design $stamp]
+    set cell [amp::schematic $design $stamp]
+    set devices [amp::device_list $design $stamp]
+    if {![dict exists $design wiring]} {
+        return [list $cell $devices]
+    }
+    set lines {}
+    set names {}
+    dict for {net value} [dict get $design wiring] {
+        lappend lines "CW_$net $net VSS $value"
+        dict set names $net c.xdut.cw_[string tolower $net]
+    }
+    if {![regsub {\n\.ends\n$} $cell "\n[join $lines \n]\n.ends\n" cell]} {
+        error "the schematic of the design does not end in .ends"
+    }
+    set extra {}
+    foreach {net variable} {o1 amp_c1 x amp_c2} {
+        if {[dict exists $names $net]} {
+            lappend extra "set $variable = ( \$$variable [dict get $names $net] )"
+        }
+    }
+    if {[llength $extra]} {
+        if {![regsub {\n\.endc\n$} $devices "\n[join $extra \n]\n.endc\n" devices]} {
+            error "the device list of the design does not end in .endc"
+        }
+    }
+    list $cell $devices
 }
 
 # The hand offset sigma in mV of the pair and load, from the noise bench's op values
