@@ -57,8 +57,8 @@ test leaves-mos-wrong-width {a leaf read against another width is a mismatch} -b
 } -match glob -result {hvn_unit_3u holds {{sg13_hv_nmos 5 3}}, the design wants *W 2.5 um*}
 
 test leaves-mos-wrong-length {a leaf read against another length is a mismatch} -body {
-    leaf_mismatch hvn_unit_10u sg13_hv_nmos 1 5
-} -match glob -result {hvn_unit_10u holds {{sg13_hv_nmos 1 10}}*}
+    leaf_mismatch hvn_unit_10u sg13_hv_nmos 0.5 5
+} -match glob -result {hvn_unit_10u holds {{sg13_hv_nmos 0.5 10}}*}
 
 test leaves-mos-wrong-kind {a leaf read against the other device kind is a mismatch} -body {
     leaf_mismatch hvn_unit_3u sg13_hv_pmos 5 3
