@@ -19,13 +19,13 @@ set segments [dict get $design r1]
 
 # Leaf geometry in um, read off rhigh_segment.mag
 set leaf_w 1.0
-set leaf_l 2.5
+set leaf_l 1.0
 set bar_width 1.00
-set bar_top 3.36
+set bar_top 1.86
 set pad_bottom {-0.60 -0.10}
-set pad_top {3.46 3.96}
+set pad_top {1.96 2.46}
 set tap_x {1.60 2.20}
-set tap_y {1.38 1.98}
+set tap_y {0.63 1.23}
 set leaf_width 2.20
 
 foreach {size value} [list w $leaf_w l $leaf_l] {

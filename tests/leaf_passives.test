@@ -99,7 +99,7 @@ test passives-finish-rhigh {Magic finds no rhigh in the rhigh segment as Magic w
     set after [passive_leaves::extract $gds rhigh_segment finish_rhigh_after]
     set size [passive_leaves::size [passive_leaves::device $after rhigh]]
     list [passive_leaves::ports $before rhigh_segment] [llength [passive_leaves::devices $before rhigh]] \
-        $code [llength [passive_leaves::devices $after rhigh]] [within [dict get $size w] 1 1e-6] [within [dict get $size l] 2.5 1e-6]
+        $code [llength [passive_leaves::devices $after rhigh]] [within [dict get $size w] 1 1e-6] [within [dict get $size l] 1 1e-6]
 } -result {{A B SUB} 0 0 1 1 1}
 
 test passives-finish-no-rhigh {a GDS with no rhigh is left byte for byte} -body {
