@@ -91,7 +91,7 @@ foreach {name pattern replacement message} {
     pattern-count {^(dict set amp roles pair .* fingers) 12} {\1 8} {*not 8 (the pair's fingers must fill whole patterns)*}
     unknown-role {^dict set amp roles m9 } {dict set amp roles m99 } {*unknown role 'm99'*}
     mirror-current {^(dict set amp roles m10 .* fingers) [0-9]+} {\1 7} {*m10 mirrors reference*}
-    mirror-length {^(dict set amp roles tail \{type sg13_hv_nmos w 1 l) 10} {\1 5} {*tail mirrors reference, so its l must be 10*}
+    mirror-length {^(dict set amp roles tail \{type sg13_hv_nmos w [0-9.]+ l) 10} {\1 5} {*tail mirrors reference, so its l must be 10*}
     tail-current {^(dict set amp roles vbdiff .* id) 25n} {\1 50n} {*vbdiff carries*}
     no-c3 {^dict set amp c3 .*$} {} {*key 'c3' is missing*}
     zero-segments {^dict set amp r1 .*$} {dict set amp r1 0} {*segments of r1 must be a whole number*}
