@@ -325,7 +325,7 @@ Every leaf is a Magic cell drawn rectangle by rectangle, not generated, and has 
 | leaf | content | size (µm) | area (µm²) | ports | used for |
 |---|---|---|---|---|---|
 | `hvn_unit_3u` | one sg13_hv_nmos finger, W = 5 µm, L = 3 µm, with a substrate-tie strip along its top edge | 4.8 × 6.9 | 38.3 | D, G, S, B | the input pair (M1, M2), the NMOS cascodes (M3, M4) and the tail and reference cascodes (M12, M14) |
-| `hvn_unit_10u` | one sg13_hv_nmos finger, W = 1 µm, L = 10 µm, with its substrate-tie strip | 11.8 × 2.9 | 39.1 | D, G, S, B | the NMOS mirrors (M10, M11, M13, M18) |
+| `hvn_unit_10u` | one sg13_hv_nmos finger, W = 0.5 µm, L = 10 µm, with its substrate-tie strip | 11.8 × 2.4 | 32.9 | D, G, S, B | the NMOS mirrors (M10, M11, M13, M18) |
 | `hvp_unit_5u` | one sg13_hv_pmos finger, W = 2 µm, L = 5 µm, in its NWell with an ntap strip along its top edge | 5.9 × 3.73 | 31.3 | D, G, S, B | the load (M5, M6) |
 | `hvp_unit_1u` | the same with W = 5 µm, L = 1 µm | 1.9 × 6.73 | 23.4 | D, G, S, B | the second stage (M9) |
 | `hvp_unit_0u5` | the same with W = 5 µm, L = 0.5 µm | 1.4 × 6.73 | 19.8 | D, G, S, B | the PMOS cascodes (M7, M8) |
@@ -336,15 +336,15 @@ Every leaf is a Magic cell drawn rectangle by rectangle, not generated, and has 
 | `ntap_piece` | straight NWell-tie piece in its own NWell | 2.4 × 0.6 | 6.70 | VDD | guard rings of PMOS groups |
 | `ntap_corner` | corner NWell-tie piece in its own NWell | 0.6 × 0.6 | 3.39 | VDD | their corners |
 | `cmim_unit` | one cap_cmim of 5 µm by 5 µm on a 6.2 µm Metal5 plate, the top plate out on a TopMetal1 tab at the top edge and the bottom plate on a Metal5 tab at the bottom edge | 6.2 × 10.2 | 63.2 | PLUS (top), MINUS (bottom) | the units of C3, C1 and C2 |
-| `rhigh_segment` | one rhigh bar, W = 1 µm, L = 2.5 µm between its contact heads, with a Metal1 and a Metal2 pad at each end and a substrate tap for the body terminal | 2.2 × 4.56 | 11.1 | A, B, SUB | the segments of R1 |
+| `rhigh_segment` | one rhigh bar, W = 1 µm, L = 1 µm between its contact heads, with a Metal1 and a Metal2 pad at each end and a substrate tap for the body terminal | 2.2 × 3.06 | 7.44 | A, B, SUB | the segments of R1 |
 
-The size is the box that meets the neighbours when leaves abut, without the NWell around it. The area is signoff's figure for the cell, the bounding box of every layer, in `signoff run signoff/baseband_amp.toml --only drc,lvs,pex` at commit d5bcc9e, where every leaf passed drc and pex and every leaf with a device passed lvs. The tie pieces stand under `tool:` rows for lvs, and `make tie-lvs` checks them instead.
+The size is the box that meets the neighbours when leaves abut, without the NWell around it. The area is signoff's figure for the cell, the bounding box of every layer, in `signoff run signoff/baseband_amp.toml --only drc,lvs,pex` at commit d5bcc9e, where every leaf passed drc and pex and every leaf with a device passed lvs. The areas of `hvn_unit_10u`, its dummy and `rhigh_segment` come from that command run again after they were redrawn at their present sizes, where each of them passed drc, lvs and pex. The tie pieces stand under `tool:` rows for lvs, and `make tie-lvs` checks them instead.
 
 Each NMOS finger carries its own tie because the kit's LU.b rule wants every N+ area within 20 µm of a substrate tie, and a lone finger would fail it. The tie strips of a row abut into one rail, which meets the guard ring at both ends. The NMOS finger pitch is the cell width, 4.8 µm at L = 3 µm.
 
 The PMOS fingers abut at a pitch of L + 0.9 µm, set by 0.34 µm source and drain diffusions and 0.22 µm spaces. Their NWell runs 0.62 µm past both side edges and above the tie strip, which is the kit's NW.e1 for an N+ tie under ThickGateOx, so the wells of neighbours overlap into one. Two fingers merged by KLayout alone show 0.10 µm pSD notches at the channel ends (pSD.b of the maximal deck), which Magic fills when it writes the parent, so PMOS rows are tiled in Magic as the input pair is. The ntap pieces carry the same 0.62 µm of NWell on every side. Placed as the ptap pieces are, on a 2.4 µm pitch with a corner at each ring corner, their wells overlap into one ring of NWell around one ring of tie diffusion (`tests/leaves.test`, leaves-ntap-ring).
 
-Magic writes an rhigh body without EXTBlock and nSD, so neither the kit's decks nor Magic reading the GDS back see a resistor there. `make layout` therefore runs `layout/finish_gds.py` on every GDS that Magic writes. It adds both layers over each rhigh body, as the resistor's whole poly grown by 0.18 µm (Rhi.b, Rhi.c and Rhi.e), and leaves a GDS with no unfinished body byte for byte. The passive units are read twice in `tests/leaf_passives.test`. The extracted cmim unit gave 38.30 fF in an ngspice AC run at tt, against 38.30 fF from 1.5 fF/µm² over 25 µm² plus 40 aF/µm over 20 µm of edge. The extracted rhigh segment gave 3855.66 Ω in an op run, against 3855.65 Ω from 1360 Ω/sq over 2.5/0.92 squares plus two 80 Ω ends. The test holds each within 5 %, and we printed the figures from its decks at commit d5bcc9e.
+Magic writes an rhigh body without EXTBlock and nSD, so neither the kit's decks nor Magic reading the GDS back see a resistor there. `make layout` therefore runs `layout/finish_gds.py` on every GDS that Magic writes. It adds both layers over each rhigh body, as the resistor's whole poly grown by 0.18 µm (Rhi.b, Rhi.c and Rhi.e), and leaves a GDS with no unfinished body byte for byte. The passive units are read twice in `tests/leaf_passives.test`. The extracted cmim unit gave 38.30 fF in an ngspice AC run at tt, against 38.30 fF from 1.5 fF/µm² over 25 µm² plus 40 aF/µm over 20 µm of edge. The extracted rhigh segment gave 1638.28 Ω in an op run, against 1638.26 Ω from 1360 Ω/sq over 1/0.92 squares plus two 80 Ω ends. The test holds each within 5 %. The cmim figures were printed from its decks at commit d5bcc9e and the rhigh figures after the segment was shortened to 1 µm.
 
 The input pair (`input_pair`) is tiled by `layout/tile.tcl` from the design source `design/input_pair.tcl`, which holds the finger count and the pattern. The same source gives the schematic `cells/input_pair.spice` through `cells/gen_input_pair.tcl`. Run `make schematics` after changing the design source, because signoff compares the committed schematic with the one rebuilt in `build/cells/`.
 
