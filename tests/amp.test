@@ -88,7 +88,7 @@ foreach {name pattern replacement message} {
     garbled-width {^(dict set amp roles load \{type sg13_hv_pmos w) [0-9.]+} {\1 7x} {*w of role load: '7x' is not a number*}
     zero-width {^(dict set amp roles load \{type sg13_hv_pmos w) [0-9.]+} {\1 0} {*w of role load: '0' must be greater than zero*}
     garbled-current {^(dict set amp roles pair .* id) [0-9.]+n} {\1 3OOn} {*id of role pair: '3OOn' is not a number*}
-    pattern-count {^(dict set amp roles pair .* fingers) 12} {\1 8} {*not 8 (the pair's fingers must fill whole patterns)*}
+    pattern-count {^(dict set amp roles pair .* fingers) [0-9]+} {\1 8} {*not 8 (the pair's fingers must fill whole patterns)*}
     unknown-role {^dict set amp roles m9 } {dict set amp roles m99 } {*unknown role 'm99'*}
     mirror-current {^(dict set amp roles m10 .* fingers) [0-9]+} {\1 7} {*m10 mirrors reference*}
     mirror-length {^(dict set amp roles tail \{type sg13_hv_nmos w [0-9.]+ l) 10} {\1 5} {*tail mirrors reference, so its l must be 10*}
@@ -96,6 +96,10 @@ foreach {name pattern replacement message} {
     no-c3 {^dict set amp c3 .*$} {} {*key 'c3' is missing*}
     zero-segments {^dict set amp r1 .*$} {dict set amp r1 0} {*segments of r1 must be a whole number*}
     not-tcl {^dict set amp c1 1$} {dict set amp c1 "1} {*does not read as Tcl*}
+    wiring-net {^(dict set amp wiring \{o1 50f x 50f nz 100f) OUT} {\1 VSS} {*wiring names 'VSS'*}
+    wiring-unknown-net {^(dict set amp wiring \{)o1} {\1o9} {*wiring names 'o9'*}
+    wiring-value {^(dict set amp wiring \{o1) 50f} {\1 -5f} {*wiring on o1*}
+    wiring-garbled {^dict set amp wiring .*$} {dict set amp wiring {o1 50f x}} {*wiring is not a dict*}
 } {
     test amp-generator-refuses-$name "a design source with $name fails with a clear message" -body {
         lassign [generate [variant $name $pattern $replacement]] code output

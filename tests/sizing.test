@@ -22,11 +22,13 @@ roles {
     tail_cascode      {ic 0.26 length 3 finger 5}
     reference_cascode {ic 0.25 length 3 finger 5}
     mirror_n          {ic 1 length 10 finger 1}
-    mirror_p          {ic 8 length 10 finger 0.3}
+    bias_p            {ic 8 length 10 finger 0.3}
+    diode_p           {ic 8 length 10 finger 0.3}
 }
 split {300n}
 budget {1.75u}
 passives {cmim {w 5 l 5} rhigh {w 1 l 2.5} c1 1 c2 1}
+wiring {o1 50f x 50f nz 100f OUT 100f}
 search {quietest 2 c3_steps 6 r1_steps 6}
 }]
     write_text [file join $::sizing_root $name.tcl] "$text$extra\n"
@@ -212,6 +214,84 @@ test sizing-keep-offset-tt {the hand offset is judged at tt only} -body {
     vouch::search::misses $record offset_mv
 } -result {}
 
+# Headroom at the crossing corners
+
+test sizing-crossing-margin {a crossing corner's margin of 49.9 mV is a miss named by the crossing, 50.1 mV is not} -body {
+    set record [dict create corners [dict create tt {margin_mv 90}] crossings [dict create ff_125c_3v0 {margin_mv 49.9}]]
+    set missed [vouch::search::misses $record margin_mv]
+    dict set record crossings ff_125c_3v0 margin_mv 50.1
+    list [lmap miss $missed {lrange $miss 0 2}] [vouch::search::misses $record margin_mv]
+} -result {{{margin_mv ff_125c_3v0 49.9}} {}}
+
+test sizing-crossing-other-figures {a crossing corner is judged on the headroom alone, not on the figures it does not run} -body {
+    set record [dict create corners [dict create tt {gain_db 130 margin_mv 90}] crossings [dict create ss_m40c_3v6 {margin_mv 80}]]
+    vouch::search::misses $record {gain_db margin_mv}
+} -result {}
+
+foreach order {forward reverse} {
+    test sizing-crossing-limiting-$order "the least margin over corners and crossing corners is the limiting one ($order)" -body {
+        set crossings [list sf_125c_3v0 {margin_mv 61} fs_125c_3v0 {margin_mv 55}]
+        if {$order eq "reverse"} {
+            set crossings [list fs_125c_3v0 {margin_mv 55} sf_125c_3v0 {margin_mv 61}]
+        }
+        set record [dict create corners [dict create tt {margin_mv 90}] crossings $crossings]
+        lrange [vouch::search::limiting $record margin_mv] 0 2
+    } -result {margin_mv fs_125c_3v0 55}
+}
+
+test sizing-crossing-names {the crossing corners are every combination, named by process, temperature and supply} -body {
+    lmap corner [vouch::search::crossing_corners {process {ss ff} temp {-40 125} vdd {3.0 3.6}}] {
+        list [dict get $corner name] [dict get $corner process] [dict get $corner temp] [dict get $corner vdd]
+    }
+} -result {{ss_m40c_3v0 ss -40 3.0} {ss_m40c_3v6 ss -40 3.6} {ss_125c_3v0 ss 125 3.0} {ss_125c_3v6 ss 125 3.6} {ff_m40c_3v0 ff -40 3.0} {ff_m40c_3v6 ff -40 3.6} {ff_125c_3v0 ff 125 3.0} {ff_125c_3v6 ff 125 3.6}}
+
+test sizing-crossing-bad-process {a crossing of an unknown process fails} -body {
+    list [catch {vouch::search::crossing_corners {process {tt xx} temp 125 vdd 3.0}} message] $message
+} -match glob -result {1 {*process 'xx'*}}
+
+test sizing-crossing-bad-supply {a crossing supply that is no number fails} -body {
+    list [catch {vouch::search::crossing_corners {process tt temp 125 vdd 3.0V}} message] $message
+} -result {1 {crossings: the supply '3.0V' is not a number above 0}}
+
+test sizing-crossing-missing-key {crossings without a temperature fail} -body {
+    list [catch {vouch::search::crossing_corners {process tt vdd 3.0}} message] $message
+} -result {1 {crossings has no temp}}
+
+test sizing-crossing-repeat {a crossing listed twice fails} -body {
+    list [catch {vouch::search::crossing_corners {process {tt tt} temp 125 vdd 3.0}} message] $message
+} -match glob -result {1 {crossings repeat: *}}
+
+test sizing-wiring-missing {a sweep file without a wiring allowance fails} -body {
+    set path [file join $sizing_root no_wiring.tcl]
+    write_text $path [string map [list "wiring {o1 50f x 50f nz 100f OUT 100f}\n" ""] [vouch::spice::read_text [sweep_file with_wiring]]]
+    list [catch {vouch::search::load $path $sizing_limits} message] $message
+} -match glob -result {1 {*the sweep has no wiring*}}
+
+test sizing-wiring-negative {a wiring allowance that is not above zero fails} -body {
+    list [catch {vouch::search::load [sweep_file bad_wiring "wiring {o1 -50f}"] $sizing_limits} message] $message
+} -match glob -result {1 {*wiring on o1*}}
+
+# The committed design's decks carry its wiring allowance, the schematic none of it
+test sizing-wiring-decks {each deck of a point holds the four capacitors of the design source, and the schematic none} -body {
+    set design [amp::load design/baseband_amp.tcl]
+    set corners [vouch::corners::pick [vouch::corners::read {}] tt]
+    set found {}
+    dict for {key job} [vouch::search::jobs $design {openloop noise supply headroom} $corners test] {
+        set deck [lindex $job 1]
+        set capacitors [regexp -all -inline -line {^CW_\S+ \S+ VSS \S+$} $deck]
+        lappend found [lindex $key 0] [lsort $capacitors]
+    }
+    set schematic [vouch::spice::read_text cells/baseband_amp.spice]
+    list [dict get $design wiring] $found [regexp -all -line {^[Cc]} $schematic]
+} -result {{o1 50f x 50f nz 100f OUT 100f} {openloop {{CW_OUT OUT VSS 100f} {CW_nz nz VSS 100f} {CW_o1 o1 VSS 50f} {CW_x x VSS 50f}} noise {{CW_OUT OUT VSS 100f} {CW_nz nz VSS 100f} {CW_o1 o1 VSS 50f} {CW_x x VSS 50f}} supply {{CW_OUT OUT VSS 100f} {CW_nz nz VSS 100f} {CW_o1 o1 VSS 50f} {CW_x x VSS 50f}} headroom {{CW_OUT OUT VSS 100f} {CW_nz nz VSS 100f} {CW_o1 o1 VSS 50f} {CW_x x VSS 50f}}} 0}
+
+test sizing-wiring-ci {the allowance on o1 and x counts in the openloop bench's CI and CX} -body {
+    set design [amp::load design/baseband_amp.tcl]
+    lassign [vouch::templates::baseband_amp::views $design test] cell devices
+    list [regexp -line {^set amp_c1 = \( \$amp_c1 c\.xdut\.cw_o1 \)$} $devices] \
+        [regexp -line {^set amp_c2 = \( \$amp_c2 c\.xdut\.cw_x \)$} $devices]
+} -result {1 1}
+
 foreach order {forward reverse} {
     test sizing-limiting-$order "the limiting figure is the least margin whichever corner comes first ($order)" -body {
         set corners [list tt {pm_deg 75 gain_db 130} ff_cold_rcmax {pm_deg 62 gain_db 140}]
@@ -328,6 +408,13 @@ test sizing-search-one-miss {a point that misses one condition at one corner is 
         [lmap record [dict get $state ranked] {dict get $record index}]
 } -result {0 dropped {{margin_mv at ff_cold_rcmin: 49 (at least 50)}} 1}
 
+test sizing-search-crossing-miss {a point whose headroom misses at a crossing corner is dropped with the crossing named, and the other is kept} -body {
+    lassign [fake_search crossing {{36 sf_125c_3v0 headroom margin_mv 49}} "crossings {process {ff sf} temp 125 vdd 3.0}"] code text state
+    lassign [outcome $state 1 0] status record missed
+    list $code $status [lmap miss $missed {vouch::search::format_miss $miss}] [dict keys [dict get $record crossings]] \
+        [lmap record [dict get $state ranked] {dict get $record index}]
+} -result {0 dropped {{margin_mv at sf_125c_3v0: 49 (at least 50)}} {ff_125c_3v0 sf_125c_3v0} 1}
+
 test sizing-search-none-kept {with no point kept the command fails and names the nearest points and their misses} -body {
     lassign [fake_search none {{36 tt supply idd_ua 1.95} {12 tt supply idd_ua 1.97}}] code text state
     list $code [regexp {no point is kept; the nearest:\n#   point 0 \(phase 1\): idd_ua at tt: 1.95 \(at most 1.9\)\n#   point 1 \(phase 1\): idd_ua at tt: 1.97} $text] \
@@ -370,7 +457,7 @@ test sizing-hand-cmim {one cmim unit by the kit's area and edge capacitance matc
     set wrong
 } -result {}
 
-test sizing-hand-rhigh {one rhigh segment by sheet resistance times squares matches R1 over its segments at tt within 2 %} -body {
+test sizing-hand-rhigh {one rhigh segment by sheet resistance times squares and its two ends matches R1 over its segments at tt within 2 %} -body {
     set design [amp::load design/baseband_amp.tcl]
     set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {r1_kohm} _rhigh]
     set settings [lindex [vouch::corners::pick [vouch::corners::read {}] tt] 0]
@@ -472,6 +559,9 @@ proc signoff_figures {bench corner} {
     vouch::spice::figures $log [vouch::spice::read_text $log] {}
 }
 
+# The search's decks carry the wiring allowance and signoff's schematic does not, so the
+# phase margin and the crossing are compared on Vouch's deck of the committed schematic alone,
+# and the search's own rows only on the figures that the allowance leaves alone.
 test sizing-second-simulation {Vouch's figures of the chosen point agree with signoff sim on the committed schematic at tt and ss_hot_rcmax} -body {
     set rows [chosen_rows $short_folder]
     set wrong {}
@@ -483,16 +573,20 @@ test sizing-second-simulation {Vouch's figures of the chosen point agree with si
         set open [signoff_figures openloop $corner]
         set noise [signoff_figures noise $corner]
         set supply [signoff_figures supply $corner]
+        set bare [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc $corner {gbw_khz pm_deg} _bare_$corner]
         foreach {name ours theirs tolerance kind} [list \
             gain_db [dict get $row gain_db] [dict get $open gain_db] 0.5 absolute \
-            pm_deg [dict get $row pm_deg] [dict get $open pm_deg] 1.0 absolute \
-            gbw_khz [dict get $row gbw_khz] [dict get $open gbw_khz] 0.01 relative \
+            pm_deg [dict get $bare pm_deg] [dict get $open pm_deg] 1.0 absolute \
+            gbw_khz [dict get $bare gbw_khz] [dict get $open gbw_khz] 0.01 relative \
             vn_10k_nv [dict get $row vn_10k_nv] [dict get $noise vn_10k_nv] 0.01 relative \
             idd_ua [dict get $row idd_ua] [dict get $supply idd_ua] 0.01 relative] {
             set ok [expr {$kind eq "absolute" ? abs($ours - $theirs) <= $tolerance : [near $ours $theirs $tolerance]}]
             if {!$ok} {
                 lappend wrong "$corner $name: Vouch $ours, signoff $theirs"
             }
+        }
+        if {[dict get $row pm_deg] >= [dict get $bare pm_deg]} {
+            lappend wrong "$corner: the allowance left the phase margin at [dict get $row pm_deg] against [dict get $bare pm_deg] without it"
         }
     }
     set wrong

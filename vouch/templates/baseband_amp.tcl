@@ -25,10 +25,12 @@ namespace eval vouch::templates::baseband_amp {
     variable cmim_area {typ 1.5e-15 bcs 1.35e-15 wcs 1.65e-15}
     variable cmim_edge 40e-18
 
-    # rhigh: the kit's sheet resistance in ohms at each res corner, and its width loss in um
-    # (0.04 in the subcircuit and 0.04 more in the model's xw)
+    # rhigh: the kit's sheet resistance in ohms at each res corner, its width loss in um
+    # (0.04 in the subcircuit and 0.04 more in the model's xw), and each end's resistance
+    # times the width in ohm um (rzspec), the same at every corner
     variable rhigh_sheet {typ 1360 bcs 1020 wcs 1700}
     variable rhigh_narrowing 0.08
+    variable rhigh_end 80
 }
 
 # design/amp.tcl, the generator's procedures, which load Vouch in turn, is read on first use
@@ -150,12 +152,14 @@ proc vouch::templates::baseband_amp::cmim_unit {cmim corner} {
     expr {[dict get $cmim_area $kind] * $w * $l + $cmim_edge * 2 * ($w + $l)}
 }
 
-# One rhigh segment at 27 C, its heads left out
+# One rhigh segment at 27 C with its two ends
 proc vouch::templates::baseband_amp::rhigh_segment {rhigh corner} {
     variable rhigh_sheet
     variable rhigh_narrowing
+    variable rhigh_end
     set kind [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
-    expr {[dict get $rhigh_sheet $kind] * [dict get $rhigh l] / ([dict get $rhigh w] - $rhigh_narrowing)}
+    set w [dict get $rhigh w]
+    expr {[dict get $rhigh_sheet $kind] * [dict get $rhigh l] / ($w - $rhigh_narrowing) + 2.0 * $rhigh_end / $w}
 }
 
 # C3 in cmim units from the unity-gain budget: gm1/(2 pi C3) at TARGET Hz at the CORNER
