@@ -25,5 +25,8 @@ unit 25n
 passives {cmim {w 5 l 5} rhigh {w 1 l 1} c1 1 c2 1}
 wiring {o1 50f x 50f nz 100f OUT 100f}
 crossings {process {ss tt ff sf fs} temp {-40 125} vdd {3.0 3.6}}
-search {quietest 10 rounds 3 c3_target 400k c3_corner ss_hot_rcmax c3_bracket {0.5 2} c3_steps 8 r1_bracket {0.5 2} r1_steps 11}
+search {quietest 10 rounds 3 c3_target 390k c3_corner ss_hot_rcmax c3_bracket {0.5 2} c3_steps 8 r1_bracket {0.5 2} r1_steps 11}
+# With M9 moved to IC 0.56 for the hot corners, gm9 is lower, and a 400 kHz crossing at
+# ss_hot_rcmax left at most 59.6 deg at ss_hot_rcmin under the 1.5 crossing ratio at
+# ff_cold_rcmax; 390 kHz keeps 60 deg and stays 8 % over the 360 kHz condition.
 compare design/baseband_amp_first_cut.tcl

@@ -122,20 +122,23 @@ Every ranked point is checked against the reference thesis's equation 2.11 with 
 
 ### Sizing the amplifier
 
-The template `baseband_amp` (`vouch/templates/baseband_amp.tcl`) builds the whole amplifier from roles. A sweep file gives each sized role's IC (one value or a range at two points per decade), its listed length and its finger width; the pair's current a side (`split`); the design's current from VDD (`budget`, IBIAS included), of which M9 takes what IBIAS, the pair and the three 25 nA bias branches leave; and the passives' units. `sweeps/baseband_amp_full.tcl` is the full search and `sweeps/baseband_amp_short.tcl` a cut of it around its choice.
+The template `baseband_amp` (`vouch/templates/baseband_amp.tcl`) builds the whole amplifier from roles. A sweep file gives each sized role's IC (one value or a range at two points per decade), its listed length and its finger width; the pair's current a side (`split`); the design's current from VDD (`budget`, IBIAS included), of which M9 takes what IBIAS, the pair and the three 25 nA bias branches leave; the passives' units; the wiring allowance; and the crossing corners at which the headroom bench also runs. `sweeps/baseband_amp_full.tcl` is the full search and `sweeps/baseband_amp_short.tcl` a cut of it around its choice.
 
 | sized role | design roles built from it |
 |---|---|
 | pair | M1 and M2, rounded to whole ABBAAB over BAABBA patterns of six fingers a side before anything is simulated |
 | cascode_n, load, cascode_p, m9, tail_cascode, reference_cascode | the role of that name |
 | mirror_n | one NMOS finger of 25 nA on the IBIAS gate: M10, the tail, the reference and M18 take as many fingers as their current holds units |
-| mirror_p | one PMOS finger of 25 nA: M16, M17, M20 and the diodes M15 and M19 |
+| bias_p | the PMOS unit of 25 nA that sets VBPC: the diode M17 and its copies M16 and M20 |
+| diode_p | the PMOS unit of 25 nA of the diodes M15 (VBDIFF) and M19 (VCN) |
+
+The wiring allowance (`wiring` in the sweep file, 50 fF on `o1` and `x` and 100 fF on `nz` and OUT) goes into the design source and into every deck of the search as capacitors to VSS, and those on `o1` and `x` count in the openloop bench's CI and CX. The schematic that the generator writes holds none of them, so signoff's figures of the schematic are a little better than the search's. The layout's wiring must stay inside the allowance.
 
 A point whose tail or M9 current is no whole number of units fails as `off the mirror grid`, and one whose pair falls under one pattern as `out of pattern`, both without a run. The template writes the design source of a point in the form of `design/baseband_amp.tcl` and hands it to the same procedures of `design/amp.tcl` that `cells/gen_baseband_amp.tcl` calls, so a point and the committed schematic are one generator's output. Each run is a deck of `benches/` built as signoff builds it: the corner's MOS, rhigh and cmim libraries, its temperature, `vdd` and `cload` = 1 pF, the point's schematic, then the bench with the point's device list read in (`vouch/bench.tcl`, which the tests' bench runner uses too).
 
-Phase 1 runs openloop, noise, supply and headroom at the five locked corners for every point, with C3 and R1 from hand rules: C3 such that gm1/(2π·C3) is 400 kHz at ss_hot_rcmax, and R1 = 1/gm9 + 1/(4·gm1) at tt, which puts the lead zero at four times gm1/(2π·C3). gm1 and gm9 come from the EKV interpolation with the I0 table, a cmim unit from the kit's area and edge capacitance, and an rhigh segment from its sheet resistance. A point that misses the gain, supply, headroom or offset condition is dropped there. The offset condition is the hand sigma of `benches/hand.tcl` from the noise bench's op values at tt.
+Phase 1 runs openloop, noise, supply and headroom at the five locked corners for every point, with C3 and R1 from hand rules: C3 such that gm1/(2π·C3) is 400 kHz at ss_hot_rcmax, and R1 = 1/gm9 + 1/(4·gm1) at tt, which puts the lead zero at four times gm1/(2π·C3). gm1 and gm9 come from the EKV interpolation with the I0 table, a cmim unit from the kit's area and edge capacitance, and an rhigh segment from its sheet resistance. The headroom bench also runs at every crossing corner that the sweep file lists (`crossings {process {ss tt ff sf fs} temp {-40 125} vdd {3.0 3.6}}` gives twenty, named such as `ff_125c_3v0`), because the locked corners never put a fast device at 125 °C. A point that misses the gain, supply, headroom or offset condition is dropped there. The offset condition is the hand sigma of `benches/hand.tcl` from the noise bench's op values at tt.
 
-Phase 2 takes the quietest points of phase 1 by worst-corner noise at 10 kHz, in rounds of ten by default, and starts another round down the ranking only when a round keeps no point, up to three rounds. C3 is bisected in whole units for the largest C3 whose first crossing at ss_hot_rcmax stays at 400 kHz or above. R1 is then found in whole segments by a golden-section search for the greatest least phase margin over the five corners. An R1 that puts the crossing beyond 1.5 times gm1/(2π·C3), or the first-stage-output pole under twice the crossing, at any corner ranks below every other; where both inner points rank so, the search keeps the lower part of its bracket, because that end of R1 is the lead-zero plateau. Each search runs between 0.5 and 2 times its hand value and is limited by a count of runs (8 each by default). A bracket with no valid point fails the point with its reason, never returning an end. The point then runs every bench again at the five corners and is kept only where it meets every condition at every corner:
+Phase 2 takes the quietest points of phase 1 by worst-corner noise at 10 kHz, in rounds of ten by default, and starts another round down the ranking only when a round keeps no point, up to three rounds. C3 is bisected in whole units for the largest C3 whose first crossing at ss_hot_rcmax stays at 400 kHz or above. R1 is then found in whole segments by a golden-section search for the greatest least phase margin over the five corners. An R1 that puts the crossing beyond 1.5 times gm1/(2π·C3), or the first-stage-output pole under twice the crossing, at any corner ranks below every other; where both inner points rank so, the search keeps the lower part of its bracket, because that end of R1 is the lead-zero plateau. Each search runs between 0.5 and 2 times its hand value and is limited by a count of runs (8 each by default, 11 for R1 in both sweep files, because a segment is now under 3 % of R1). A bracket with no valid point fails the point with its reason, never returning an end. The point then runs every bench again at the five corners and is kept only where it meets every condition at every corner:
 
 | condition | limit |
 |---|---|
@@ -145,7 +148,7 @@ Phase 2 takes the quietest points of phase 1 by worst-corner noise at 10 kHz, in
 | phase margin, the least over every crossing | at least 60° |
 | 1/(2π·R1·CI) over the first crossing, CI being C1 and the gates of M9 | at least 2 |
 | supply current | at most 1.9 µA |
-| least VDS − VDSAT over an input common mode of 1.15 to 2.15 V | at least 50 mV |
+| least VDS − VDSAT over an input common mode of 1.15 to 2.15 V, at the corners and the crossing corners | at least 50 mV |
 | hand offset sigma of the pair and load, at tt | at most 1.4 mV |
 
 The kept points are ranked by their worst-corner noise at 10 kHz, and equal noise goes to the smaller total capacitance. A run that fails or prints an unreadable line fails its point with the corner and the bench named, and a failed point is never kept or ranked. With no kept point the command fails and prints the nearest points with what each misses.
