@@ -3,6 +3,15 @@
 
 package require tcltest 2
 
+# -file PATTERN runs only the test files whose names match it
+set pattern *.test
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-file"} {
+    set pattern [lindex $argv 1]
+} elseif {[llength $argv]} {
+    puts stderr "usage: tclsh tests/all.tcl \[-file PATTERN\]"
+    exit 2
+}
+
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
@@ -40,7 +49,12 @@ proc tcltest::test {name args} {
 }
 namespace import tcltest::*
 
-foreach file [lsort [glob -directory $here *.test]] {
+set files [lsort [glob -nocomplain -directory $here $pattern]]
+if {![llength $files]} {
+    puts "no test file matches $pattern"
+    exit 1
+}
+foreach file $files {
     if {[catch {source $file} message]} {
         lappend outcomes [list "[file tail $file] (loading)" fail]
         puts "ERROR in [file tail $file]: $message"
@@ -71,7 +85,7 @@ foreach outcome $outcomes {
     }
 }
 foreach name $misses {
-    if {[lsearch -index 0 $outcomes $name] < 0} {
+    if {$pattern eq "*.test" && [lsearch -index 0 $outcomes $name] < 0} {
         puts "known_misses names $name, which no test file holds"
         incr failed
     }
