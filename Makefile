@@ -14,7 +14,7 @@ VOUCH := $(wildcard bin/vouch vouch/*.tcl vouch/templates/*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematics i0 i0-table sweep sweep-full sweep-speed size size-full size-design psrr-study unit-tests tie-lvs rules signoff guard test clean
+.PHONY: all layout schematics i0 i0-table sweep sweep-full sweep-speed size size-full size-design psrr-study crossings unit-tests tie-lvs rules signoff guard test clean
 
 all: layout i0 sweep size signoff
 
@@ -121,6 +121,12 @@ size-design: size
 psrr-study:
 	@mkdir -p build/psrr
 	tclsh studies/psrr/run.tcl | tee build/psrr/supply_gain.txt
+
+# The committed schematic at the corners beyond the locked set, outside CI; rewrites doc/crossings.md
+# with the committed table of the design before the mend
+crossings:
+	@mkdir -p build/crossings
+	tclsh studies/crossings/run.tcl --table build/crossings/table.md --doc doc/crossings.md --before studies/crossings/before_mend.md
 
 # Vouch's bias search against the reference thesis's method on 20 points, outside CI
 sweep-speed:
