@@ -35,10 +35,11 @@ foreach name $amp_c3
 end
 * R1, the capacitance at the first-stage output (C1 and the gates of M9) and at the
 * mirror's gate node (C2 and the gates of the load), and gm of one load device, for the
-* compensation figures of the sizing report
+* compensation figures of the sizing report. R1 carries no DC current, so r_dc is its
+* small-signal value with the two ends; r_ac leaves the ends out.
 let r1 = 0
 foreach name $amp_r1
-  let r1 = r1 + @{$name}[r_ac]
+  let r1 = r1 + @{$name}[r_dc]
 end
 let ci = 0
 foreach name $amp_c1

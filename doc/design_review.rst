@@ -122,3 +122,13 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - high
      - Solve both AC runs together for Ad and Acm from v(out) = Ad·vd + Acm·vcm with each run's pin voltages, and test on a common-mode gain of 1e-3 against 130 dB.
      - ``benches/cmrr.sp`` solves the two runs at every frequency and puts the common-mode source under the loop's capacitor, so the same DC point serves both runs. ``tests/rejection.test`` cmrr-small reads 150.0 dB at 100 Hz for 130 dB with a pole at 1 Hz against a flat 1e-3, and cmrr-40db reads 40.0 dB, each within 0.2 dB of the hand value; cmrr-no-point fails a grid with no point at 100 Hz. With the common-mode source under the loop's capacitor the residue is about 2.5e-15 of the output at 100 Hz, so a copy that takes the plain ratio of the two outputs (``tests/faults/cmrr_output_ratio.patch``) still reads within 0.2 dB; that case, cmrr-planted-output-ratio, is a listed miss in ``tests/known_misses``. The amplifier reads 130.0 to 134.5 dB at 100 Hz over the five corners in the sign-off run at commit d2c885d.
+   * - V1
+     - The locked corners never put a fast device at 125 °C. At the crossings the design of the first search put the load cascode M7 into triode (−44.5 mV of VDS − VDSAT at ff, 125 °C and 3.0 V, −18.3 mV at sf and 125 °C), and the reference cascode M14 (33.5 mV at fs and 125 °C) and the input pair (48.3 mV at ss, 125 °C and 3.0 V) under 50 mV, while every specification row still held.
+     - high
+     - Hold the search's headroom condition at the crossings too, move M9 toward moderate inversion so that VSG9 rises hot, and keep the cases as rows of their own at 125 °C and −40 °C with VDD at 3.0 and 3.6 V.
+     - The search runs the headroom bench at 20 crossing corners (every process at −40 and 125 °C, 3.0 and 3.6 V). ``tests/sizing.test`` sizing-crossing-margin (49.9 against 50.1 mV), sizing-crossing-limiting in both orders, sizing-crossing-names and the refusals, and sizing-search-crossing-miss, which drops a point for one crossing corner on the stand-in. The full search at commit 2106ae9 (``doc/sizing.md``) kept point 9, whose least crossing margin is 55 mV (sf, 125 °C, 3.0 V), with M9 at IC 0.64, the load cascodes at IC 0.11, the NMOS mirror unit at 0.5/10 and the NMOS cascodes near IC 0.12. ``doc/crossings.md`` holds the 18 crossings before and after the mend, and after it every crossing meets every row it is judged on. ``tests/crossings.test`` tests the report's reader at 49.9 and 50.1 mV, the gain and phase margin just past their limits, the least device in both orders and failed, missing and garbled runs, and checks M7's VDS against VSG9 + VSG7 − VSG17 at ff and 125 °C. The rows headroom_hot and headroom_cold of ``signoff/baseband_amp.toml`` hold the schematic. The mend cost noise: 98.4 nV/√Hz worst and 73.6 at tt at 10 kHz, against 88.2 and 66.2 before, because the pair now runs at 250 nA a side to give M9 the current that its phase margin needs.
+   * - W2
+     - The first search's point held its 60° keep limit by 0.47°, and 15 fF on each of ``o1`` and ``x`` already took it under, while one R1 segment of 2.5 µm was 5.6 % of R1, coarser than the phase-margin window.
+     - high
+     - Carry a wiring allowance in the design source and in Vouch's decks only (50 fF on ``o1`` and ``x``, 100 fF on ``nz`` and OUT), and make R1's step 3 % or finer.
+     - ``tests/sizing.test`` sizing-wiring-decks finds the four capacitors with the design source's values in every deck of a point and none in the schematic, sizing-wiring-ci finds those on ``o1`` and ``x`` in CI and CX, sizing-wiring-missing and sizing-wiring-negative refuse a sweep without one or with a negative one, and ``tests/amp.test`` amp-generator-refuses-wiring-* refuse a design source whose allowance names VSS, an unknown net, a negative value or is garbled. sizing-second-simulation requires the search's phase margin with the allowance to lie under the same deck's figure without it. The rhigh segment is now 1 µm long, 1638 Ω at tt, so R1's 54 segments step by 1.9 %. With the allowance no point kept 60° at a 400 kHz crossing at ss_hot_rcmax (best 59.6°, in a full search at commit 9b30335), so the crossing target is 390 kHz. The check of the extracted wiring against the allowance waits for the amplifier's layout.

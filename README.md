@@ -136,9 +136,9 @@ The wiring allowance (`wiring` in the sweep file, 50 fF on `o1` and `x` and 100 
 
 A point whose tail or M9 current is no whole number of units fails as `off the mirror grid`, and one whose pair falls under one pattern as `out of pattern`, both without a run. The template writes the design source of a point in the form of `design/baseband_amp.tcl` and hands it to the same procedures of `design/amp.tcl` that `cells/gen_baseband_amp.tcl` calls, so a point and the committed schematic are one generator's output. Each run is a deck of `benches/` built as signoff builds it: the corner's MOS, rhigh and cmim libraries, its temperature, `vdd` and `cload` = 1 pF, the point's schematic, then the bench with the point's device list read in (`vouch/bench.tcl`, which the tests' bench runner uses too).
 
-Phase 1 runs openloop, noise, supply and headroom at the five locked corners for every point, with C3 and R1 from hand rules: C3 such that gm1/(2π·C3) is 400 kHz at ss_hot_rcmax, and R1 = 1/gm9 + 1/(4·gm1) at tt, which puts the lead zero at four times gm1/(2π·C3). gm1 and gm9 come from the EKV interpolation with the I0 table, a cmim unit from the kit's area and edge capacitance, and an rhigh segment from its sheet resistance. The headroom bench also runs at every crossing corner that the sweep file lists (`crossings {process {ss tt ff sf fs} temp {-40 125} vdd {3.0 3.6}}` gives twenty, named such as `ff_125c_3v0`), because the locked corners never put a fast device at 125 °C. A point that misses the gain, supply, headroom or offset condition is dropped there. The offset condition is the hand sigma of `benches/hand.tcl` from the noise bench's op values at tt.
+Phase 1 runs openloop, noise, supply and headroom at the five locked corners for every point, with C3 and R1 from hand rules: C3 such that gm1/(2π·C3) is the crossing target (390 kHz in both sweep files) at ss_hot_rcmax, and R1 = 1/gm9 + 1/(4·gm1) at tt, which puts the lead zero at four times gm1/(2π·C3). gm1 and gm9 come from the EKV interpolation with the I0 table, a cmim unit from the kit's area and edge capacitance, and an rhigh segment from its sheet resistance. The headroom bench also runs at every crossing corner that the sweep file lists (`crossings {process {ss tt ff sf fs} temp {-40 125} vdd {3.0 3.6}}` gives twenty, named such as `ff_125c_3v0`), because the locked corners never put a fast device at 125 °C. A point that misses the gain, supply, headroom or offset condition is dropped there. The offset condition is the hand sigma of `benches/hand.tcl` from the noise bench's op values at tt.
 
-Phase 2 takes the quietest points of phase 1 by worst-corner noise at 10 kHz, in rounds of ten by default, and starts another round down the ranking only when a round keeps no point, up to three rounds. C3 is bisected in whole units for the largest C3 whose first crossing at ss_hot_rcmax stays at 400 kHz or above. R1 is then found in whole segments by a golden-section search for the greatest least phase margin over the five corners. An R1 that puts the crossing beyond 1.5 times gm1/(2π·C3), or the first-stage-output pole under twice the crossing, at any corner ranks below every other; where both inner points rank so, the search keeps the lower part of its bracket, because that end of R1 is the lead-zero plateau. Each search runs between 0.5 and 2 times its hand value and is limited by a count of runs (8 each by default, 11 for R1 in both sweep files, because a segment is now under 3 % of R1). A bracket with no valid point fails the point with its reason, never returning an end. The point then runs every bench again at the five corners and is kept only where it meets every condition at every corner:
+Phase 2 takes the quietest points of phase 1 by worst-corner noise at 10 kHz, in rounds of ten by default, and starts another round down the ranking only when a round keeps no point, up to three rounds. C3 is bisected in whole units for the largest C3 whose first crossing at ss_hot_rcmax stays at the target or above. R1 is then found in whole segments by a golden-section search for the greatest least phase margin over the five corners. An R1 that puts the crossing beyond 1.5 times gm1/(2π·C3), or the first-stage-output pole under twice the crossing, at any corner ranks below every other; where both inner points rank so, the search keeps the lower part of its bracket, because that end of R1 is the lead-zero plateau. Each search runs between 0.5 and 2 times its hand value and is limited by a count of runs (8 each by default, 11 for R1 in both sweep files, because a segment is now under 3 % of R1). A bracket with no valid point fails the point with its reason, never returning an end. The point then runs every bench again at the five corners and is kept only where it meets every condition at every corner:
 
 | condition | limit |
 |---|---|
@@ -163,7 +163,11 @@ The kept points are ranked by their worst-corner noise at 10 kHz, and equal nois
 | `sizing.md` | the sizing report: the chosen point at the five corners, the next five, the noise split, the compensation figures and the comparison with the first cut |
 | `run.txt` | the run record: command, counts by phase and outcome, time and workers |
 
-The full search's run, whose report is `doc/sizing.md`, took 1,676 s on 5 workers here, with a CI run beside it for its first minutes. Of its 60 points, 20 were dropped in phase 1, every one of them with the load at IC 6.3, whose least headroom fell to between 33 and 48 mV. Phase 2 ran two rounds on 20 points and kept two. The other 18 missed 60° of phase margin at ss_hot_rcmin, because the R1 that would lift it there puts the crossing at ff_cold_rcmax beyond 1.5 times gm1/(2π·C3). The chosen point gives 88.2 nV/√Hz at ss_hot_rcmax and 66.2 at tt, against 90.9 and 68.1 for the first cut and 91 and 68 for the plan's probe. Its phase margin at ss_hot_rcmin, 60.5°, is the figure that limits it. The short search keeps the four points of the full grid at the chosen split with the pair at either IC and M9 at either IC, and on this machine it took 137 s on 8 workers alone and 231 s in the CI run beside the full search.
+The full search's run, whose report is `doc/sizing.md`, began at commit 2106ae9 and took 1,161 s on 8 workers here, with helpers' runs beside it (the report's revision is marked dirty because the short sweep file was edited during the run). Of its 48 points, 40 were dropped in phase 1, every one for headroom (the results give the least margin, not its device): with M9 at IC 0.19 the margin fell to between −3 and 48 mV at 125 °C, with the pair at IC 0.02 and M9 at IC 0.56 to 42 to 45 mV at sf, 125 °C and 3.0 V, and with the load at IC 6.3 to between 9 and 38 mV at the locked corners. Phase 2 ran one round on the other 8 and kept one. The other 7 missed 60° of phase margin at ss_hot_rcmin (51.6° to 58.1°), because M9 in moderate inversion gives less gm9 for its current, so the points with more current in the pair lost the most. The chosen point gives 98.4 nV/√Hz at ss_hot_rcmax and 73.6 at tt, against 88.2 and 66.2 for the design before the mend, 90.9 and 68.1 for the first cut and 91 and 68 for the plan's probe. So the mend cost about 12 % of noise. Its least phase margin in the search, with the wiring allowance, is 60.5° at ss_hot_rcmin (60.5° before the mend too, without an allowance), and the supply current of 1.894 µA at ff_cold_rcmax is the figure that limits it.
+
+An earlier full run of the same grid at commit 9b30335, with the crossing at ss_hot_rcmax aimed at 400 kHz, kept no point in 1,026 s: the best reached 59.6° at ss_hot_rcmin before the crossing at ff_cold_rcmax passed 1.5 times gm1/(2π·C3). Hence the target of 390 kHz, which still leaves the crossing 8 % over the 360 kHz condition. A single point with M9 at L = 0.5 µm, tried by hand in the same session, fell to 14 mV of headroom at ff and 125 °C, because the short M9 has a lower VSG.
+
+The short search keeps the four points of the full grid at the chosen split and load, with the pair at either IC and M9 at either IC, and `make size-design` took 155 s on 8 workers here.
 
 `make size` runs the short search, which `make test` runs before the sign-off, and signoff compares its `baseband_amp.tcl` with the committed `design/baseband_amp.tcl`. `make size-design` copies it there and regenerates the schematics. `make size-full` runs the full search outside CI and copies its report to `doc/sizing.md`.
 
@@ -188,20 +192,20 @@ In the run of `doc/cascode_study.md` (its Runs table), the hv NMOS grid took 50.
 
 | role | devices | size (W × fingers / L, µm) | current at tt |
 |---|---|---|---|
-| pair | M1, M2 | 5 × 12 / 3, two ABBAAB over BAABBA patterns a side | 325 nA each |
-| cascode_n | M3, M4, gates at VCASC | 5 × 2 / 3 | 325 nA |
-| load | M5, M6, gates on the diode side | 2 × 4 / 5 (PMOS) | 325 nA |
-| cascode_p | M7, M8, gates at VBPC | 5 × 4 / 0.5 (PMOS) | 325 nA |
-| m9, m10 | second stage | 5 × 13 / 1 (PMOS), 1 × 40 / 10 | 1 µA |
-| tail, tail_cascode | M11, M12 | 1 × 27 / 10, 5 × 7 / 3 | 675 nA |
-| reference, reference_cascode | M13, M14, the IBIAS branch | 1 × 4 / 10, 5 × 1 / 3 | 100 nA |
-| bias_p, bias_p_sink | M17 makes VBPC, M18 sinks it from IBIAS | 0.3 × 1 / 10 (PMOS), 1 × 1 / 10 | 25 nA |
+| pair | M1, M2 | 5 × 12 / 3, two ABBAAB over BAABBA patterns a side | 250 nA each |
+| cascode_n | M3, M4, gates at VCASC | 5 × 5 / 3 | 250 nA |
+| load | M5, M6, gates on the diode side | 2 × 3 / 5 (PMOS) | 250 nA |
+| cascode_p | M7, M8, gates at VBPC | 5 × 2 / 0.5 (PMOS) | 250 nA |
+| m9, m10 | second stage | 5 × 3 / 1 (PMOS), 0.5 × 46 / 10 | 1.15 µA |
+| tail, tail_cascode | M11, M12 | 0.5 × 21 / 10, 5 × 11 / 3 | 525 nA |
+| reference, reference_cascode | M13, M14, the IBIAS branch | 0.5 × 4 / 10, 5 × 2 / 3 | 100 nA |
+| bias_p, bias_p_sink | M17 makes VBPC, M18 sinks it from IBIAS | 0.3 × 1 / 10 (PMOS), 0.5 × 1 / 10 | 25 nA |
 | vbdiff, vbdiff_source | M15 from VCASC to the tail, fed by M16 | 0.3 × 1 / 10 (PMOS) | 25 nA |
 | cascode_bias, cascode_bias_source | M19 from VCN to VSS, fed by M20 | 0.3 × 1 / 10 (PMOS) | 25 nA |
-| C3, C1, C2 | 64 units, and one unit from each first-stage output to VDD | cap_cmim 5 × 5 | |
-| R1 | 18 segments in series from `o1` to C3 | rhigh 1 × 2.5 | |
+| C3, C1, C2 | 51 units, and one unit from each first-stage output to VDD | cap_cmim 5 × 5 | |
+| R1 | 54 segments in series from `o1` to C3 | rhigh 1 × 1 | |
 
-The NMOS mirrors share one 1/10 µm unit of 25 nA on the IBIAS gate, and the PMOS bias mirrors share one 0.3/10 µm unit of 25 nA on VBPC, so every ratio is a finger count. In weak inversion the VGS of a diode moves only logarithmically with its current density, so an NMOS diode of 25 nA, even of the narrowest and longest finger, sits too little above the devices it biases to hold their drains out of triode. Two PMOS diodes therefore make the cascode gates. M15 sits in the VDD well with its source at VCASC and its gate and drain on the tail node, so its body effect adds to its VSG and lifts VCASC over the input, following the common mode as the plan's M15 and M16 do. M19 sits in a well of its own tied to its source, so VCN is one VSG above VSS. Neither is a chain of gate-tied fingers, so no device runs in triode by design.
+The NMOS mirrors share one 0.5/10 µm unit of 25 nA on the IBIAS gate, and the PMOS bias mirrors share one 0.3/10 µm unit of 25 nA on VBPC, so every ratio is a finger count. The NMOS unit sits at IC 2.3, because its VGS must hold both M13 and M14 out of triode at sf and fs at 125 °C, where the PMOS diode M19 that sets VCN moves against the NMOS devices. In weak inversion the VGS of a diode moves only logarithmically with its current density, so an NMOS diode of 25 nA, even of the narrowest and longest finger, sits too little above the devices it biases to hold their drains out of triode. Two PMOS diodes therefore make the cascode gates. M15 sits in the VDD well with its source at VCASC and its gate and drain on the tail node, so its body effect adds to its VSG and lifts VCASC over the input, following the common mode as the plan's M15 and M16 do. M19 sits in a well of its own tied to its source, so VCN is one VSG above VSS. Neither is a chain of gate-tied fingers, so no device runs in triode by design.
 
 The design source `design/baseband_amp.tcl` holds each role's type, W per finger, L, finger count and current, and the passives as counts of one cmim unit and one rhigh segment. Vouch's amplifier search wrote it (see Sizing the amplifier), with each role's asked and built IC beside it. The first cut that came before, sized one role at a time with `bin/vouch size`, stays in `design/baseband_amp_first_cut.tcl` for the sizing report's comparison. `design/amp.tcl` reads it and refuses a missing or unknown role, a garbled number, a pair whose fingers do not fill whole patterns, currents that do not add up branch by branch, and mirror roles whose W, L or current a finger differ. `cells/gen_baseband_amp.tcl` writes the schematic `cells/baseband_amp.spice`, one instance a finger and no `m=`, and the benches' device list `benches/baseband_amp_devices.inc`. Run `make schematics` after changing the design source, because signoff compares both committed files with the ones rebuilt in `build/cells/`.
 
@@ -320,6 +324,12 @@ The PSRR, CMRR, slew and THD figures come from the sign-off run of `.ci/run` on 
 | THD at 0.5 V peak and 4 kHz (%) | 0.0058 | 0.0101 | 0.0083 | 0.0041 | 0.0034 | ≤ 0.1 (own stretch) | 0.111 |
 
 Every one of these meets its row at every corner. The PSRR at 100 Hz is the open-loop gain there and nothing more. `make psrr-study` runs `studies/psrr/supply_gain.sp`, the openloop bench's loop with AC on INP in one run and on VDD in a second, and in its `build/psrr/supply_gain.txt` at commit d2c885d the open amplifier's supply-to-output gain at 100 Hz is 0.02 to 0.03 dB at all five corners. The output rides VDD one to one above the dominant pole, so the follower's error is the supply ripple over the loop gain, and the PSRR falls at 20 dB a decade with the open-loop gain. The open-loop gain at 100 Hz less that supply gain equals psrr_100_db to 0.01 dB at every corner. The thesis quotes its PSRR "at low frequencies", below its dominant pole. The same study at 1 mHz gives 137 to 155 dB. The slews follow the pair's 649 nA into C3. The rising slew lies within 3 % of the hand figure and the falling one 7 to 11 % under it, the least at ss_hot_rcmax with 0.222 V/µs, 11 % over its row. THD stays under 0.011 % because the follower's loop gain at 4 kHz is about 150 at tt, and `fourier` and the FFT agree to five digits.
+
+### Crossings
+
+The locked corners pair ss with 125 °C and ff with −40 °C, so they never show a fast device hot. `make crossings` (outside CI) runs the openloop, noise, supply and headroom benches on the committed schematic at 18 corners beyond that set, beside a probe deck of `studies/crossings/` that finds the device with the least VDS − VDSAT, and writes `doc/crossings.md`. Each crossing is judged on the specification's binding rows and on our headroom rows, and a failed or unreadable run counts as failed. The offset row is not run there, because it takes 40 mismatch samples.
+
+The design before the mend missed the headroom row at five crossings: M7 at −44.5 mV at ff, 125 °C and 3.0 V and at −18.3 mV at sf and 125 °C, M14 at 33.5 mV at fs and 125 °C, and the pair at 48.3 mV at ss, 125 °C and 3.0 V. The mended design meets every row at all 18, with 65.5 mV at least (M5 at ss and −40 °C), while M7 at ff, 125 °C and 3.0 V gives 69.1 mV and M14 at fs and 125 °C 69.7 mV, in the run that `doc/crossings.md` names. The search's own crossing corners include sf at 125 °C and 3.0 V, which the study does not, and there the least margin is 55 mV. The rows headroom_hot and headroom_cold of `signoff/baseband_amp.toml` keep the hot and cold cases in every sign-off run: the headroom bench at 125 °C and at −40 °C, with VDD at 3.0 and 3.6 V, at every locked corner. The crossings have not been run on an extracted netlist, which waits for the amplifier's layout.
 
 ## Layout
 
