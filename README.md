@@ -376,24 +376,24 @@ The current pattern is ABBAAB over BAABBA with six fingers a side (W·L = 90 µm
 
 `layout/tile_cap_array.tcl` and `layout/tile_r1.tcl` tile the compensation network from the amplifier's design source, and `cells/gen_passives.tcl` writes their schematics from the same source. `design/passives.tcl` holds the array's grid, which both read. signoff compares the committed schematics with those rebuilt in `build/cells/`.
 
-The array holds C3's 64 units in a square core of 8 by 8, split in two halves about a middle row. The middle row holds C1 and C2 side by side at the array's centre, so they are mirror images about its axis. A ring of dummy units closes the whole, 11 rows by 10 columns at a pitch of 7.0 µm by 10.0 µm. Each C3 row has a TopMetal1 bus for its top plates in the channel above it, and these buses join on one TopMetal2 strap down the axis to NZ. The bottom plates reach Metal4 buses in the channel below each row through Via4, and these join on Metal4 straps at both sides to OUT. C3's top plate is therefore on NZ and its bottom plate, with the larger parasitic, on OUT, as the schematic has it. The dummies tie both plates to VDD, the bottom plate of C1 and C2. R1's 18 segments stand in two rows of nine at a 2.8 µm pitch, joined end to end by Metal2 straps in a serpentine, with every body terminal on one Metal1 rail (SUB).
+The array holds C3's 51 units in a core 8 units wide, six full rows and a last row of three at its centre, split in two halves about a middle row. The middle row holds C1 and C2 side by side at the array's centre, so they are mirror images about its axis. A ring of dummy units closes the whole, 10 rows by 10 columns at a pitch of 7.0 µm by 10.0 µm. Each C3 row has a TopMetal1 bus for its top plates in the channel above it, and these buses join on one TopMetal2 strap down the axis to NZ. The bottom plates reach Metal4 buses in the channel below each row through Via4, and these join on Metal4 straps at both sides to OUT. C3's top plate is therefore on NZ and its bottom plate, with the larger parasitic, on OUT, as the schematic has it. The dummies tie both plates to VDD, the bottom plate of C1 and C2. R1's 54 segments of 1 µm stand in six rows of nine at a 2.8 µm pitch, joined end to end by Metal2 straps in a serpentine, with every body terminal on one Metal1 rail (SUB).
 
 | cell | ports | size (µm) | area (µm²) |
 |---|---|---|---|
-| `cap_array` | NZ (TopMetal2), OUT (Metal4), O1, X (TopMetal2), VDD (Metal5) | 77.0 × 110.2 | 8485 |
-| `r1_string` | A, B (Metal2), SUB (Metal1) | 24.6 × 10.5 | 261 |
+| `cap_array` | NZ (TopMetal2), OUT (Metal4), O1, X (TopMetal2), VDD (Metal5) | 77.0 × 100.2 | 7715 |
+| `r1_string` | A, B (Metal2), SUB (Metal1) | 24.8 × 21.4 | 530 |
 
-The areas are signoff's, in `signoff run signoff/baseband_amp.toml --only drc,lvs,pex,rebuilt` at commit b050dc4, where both cells passed drc, lvs (110 and 18 devices), pex and the rebuilt check. `tests/compensation.test` reads both cells from Magic's flat extraction of the built GDS, with every wiring capacitance kept, and runs them in ngspice at tt. The figures below were printed from its decks at that commit.
+The areas are signoff's, from `make test` at commit 0d44081, where both cells passed drc, lvs, pex and the rebuilt check. `tests/compensation.test` reads both cells from Magic's flat extraction of the built GDS, with every wiring capacitance kept, and runs them in ngspice at tt. The figures below were printed from its decks at that commit.
 
 | figure | extracted | by hand |
 |---|---|---|
-| C3, NZ to OUT at 1 MHz | 2523.2 fF | 2451.2 fF, 64 units of 38.30 fF |
-| R1, A to B | 69 401.7 Ω | 69 401.7 Ω, 18 segments of 3855.65 Ω |
-| NZ (C3's top plate) to the substrate | 21.1 fF | |
-| OUT (C3's bottom plate) to the substrate | 78.6 fF | |
+| C3, NZ to OUT at 1 MHz | 2008.7 fF | 1953.3 fF, 51 units of 38.30 fF |
+| R1, A to B | 88 466.1 Ω | 88 466.1 Ω, 54 segments of 1638.26 Ω |
+| NZ (C3's top plate) to the substrate | 17.3 fF | |
+| OUT (C3's bottom plate) to the substrate | 67.0 fF | |
 | O1 and X, all wiring | 7.26 fF each (1.94 fF to the substrate) | |
 
-C3 reads 2.9 % above its units by hand, which is 72.0 fF of wiring between NZ and OUT in the extraction. About 32 fF of that is the 0.50 fF that each unit's TopMetal1 tab adds over its own Metal5 plate. The rest is the buses. The test holds C3 within 3 % of the hand value, so a missing row of units (12.5 %) fails. A single unit on the wrong net (1.6 %) does not fail that window. It is caught by the unit count, which requires 64 units on NZ and OUT, one on O1 and VDD, one on X and VDD, and 44 dummies on VDD. A copy of the tiler that swaps C3's plates (`tests/faults/cap_plates_swapped.patch`) makes NZ the heavier plate and fails the plate test (compensation-planted-plates).
+C3 reads 2.8 % above its units by hand, which is 55.4 fF of wiring between NZ and OUT in the extraction. About 26 fF of that is the 0.50 fF that each unit's TopMetal1 tab adds over its own Metal5 plate. The rest is the buses. The test holds C3 within 3 % of the hand value, so a missing row of units (16 %) fails. A single unit on the wrong net (2.0 %) does not fail that window. It is caught by the unit count, which requires 51 units on NZ and OUT, one on O1 and VDD, one on X and VDD, and 47 dummies on VDD. A copy of the tiler that swaps C3's plates (`tests/faults/cap_plates_swapped.patch`) makes NZ the heavier plate and fails the plate test (compensation-planted-plates).
 
 ## Layout rules of our own
 
