@@ -14,51 +14,26 @@ proc vouch::corners::read {{path {}}} {
     if {$path eq {}} {
         set path [default_file]
     }
-    if {![file readable $path]} {
-        error "limits file $path not found"
-    }
     set corners {}
-    set current {}
-    set inside 0
-    set number 0
-    foreach line [split [vouch::spice::read_text $path] \n] {
-        incr number
-        set line [string trim [regsub {\s+#.*$|^#.*$} $line {}]]
-        if {$line eq {}} {
-            continue
-        }
-        if {[string match {\[*} $line]} {
-            if {$inside} {
-                lappend corners [finish $path $current]
+    foreach table [lindex [tables $path corner] 1] {
+        lassign $table - fields lines
+        set corner {}
+        dict for {key value} $fields {
+            set where $path:[dict get $lines $key]
+            if {$key ni $keys} {
+                error "$where: unknown corner key '$key'"
             }
-            set inside [expr {[string map {" " "" \t ""} $line] eq {[[corner]]}}]
-            set current {}
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-            error "$path:$number: cannot read '$line'"
-        }
-        if {$key ni $keys} {
-            error "$path:$number: unknown corner key '$key'"
-        }
-        if {[dict exists $current $key]} {
-            error "$path:$number: $key is given twice"
-        }
-        if {[regexp {^"([^"]*)"$} $value -> text]} {
-            set value $text
-        } else {
-            set value [vouch::units::value $value]
-            if {$value eq {}} {
-                error "$path:$number: cannot read the value of $key"
+            if {[regexp {^"([^"]*)"$} $value -> text]} {
+                set value $text
+            } else {
+                set value [vouch::units::value $value]
+                if {$value eq {}} {
+                    error "$where: cannot read the value of $key"
+                }
             }
+            dict set corner $key $value
         }
-        dict set current $key $value
-    }
-    if {$inside} {
-        lappend corners [finish $path $current]
+        lappend corners [finish $path $corner]
     }
     if {![llength $corners]} {
         error "$path holds no \[\[corner\]\] table"
@@ -68,6 +43,57 @@ proc vouch::corners::read {{path {}}} {
         error "$path: corner names repeat ([join $names {, }])"
     }
     return $corners
+}
+
+# The top-level keys of a TOML file of flat tables, and each [[NAME]] table as the place
+# of its last line, its keys and each key's line number; values stay as written
+proc vouch::corners::tables {path name} {
+    if {![file readable $path]} {
+        error "limits file $path not found"
+    }
+    set top {}
+    set found {}
+    set current {}
+    set lines {}
+    set inside 0
+    set outside_top 0
+    set number 0
+    foreach line [split [vouch::spice::read_text $path] \n] {
+        incr number
+        set line [string trim [regsub {\s+#.*$|^#.*$} $line {}]]
+        if {$line eq {}} {
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            if {$inside} {
+                lappend found [list "$path:$number" $current $lines]
+            }
+            set inside [expr {[string map {" " "" \t ""} $line] eq "\[\[$name\]\]"}]
+            set outside_top 1
+            set current {}
+            set lines {}
+            continue
+        }
+        if {$outside_top && !$inside} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path:$number: cannot read '$line'"
+        }
+        if {$inside} {
+            if {[dict exists $current $key]} {
+                error "$path:$number: $key is given twice"
+            }
+            dict set current $key $value
+            dict set lines $key $number
+        } else {
+            dict set top $key $value
+        }
+    }
+    if {$inside} {
+        lappend found [list "$path:$number" $current $lines]
+    }
+    list $top $found
 }
 
 proc vouch::corners::finish {path corner} {

@@ -74,52 +74,23 @@ proc crossings::read_rows {path {root {}}} {
     if {![file readable $path]} {
         error "configuration $path not found"
     }
+    lassign [vouch::corners::tables $path spec] top tables
     set rows {}
-    set includes {}
-    set row {}
-    set inside 0
-    set top 1
-    set number 0
-    foreach line [split [vouch::spice::read_text $path] \n] {
-        incr number
-        set line [string trim [regsub {\s+#.*$|^#.*$} $line {}]]
-        if {$line eq {}} {
-            continue
+    foreach table $tables {
+        lassign $table where fields lines
+        set row {}
+        dict for {key value} $fields {
+            dict set row $key [toml_value $path:[dict get $lines $key] $key $value]
         }
-        if {[string match {\[*} $line]} {
-            if {$inside} {
-                lappend rows [spec_row "$path:$number" $row]
-            }
-            set inside [expr {[string map {" " "" \t ""} $line] eq {[[spec]]}}]
-            set top 0
-            set row {}
-            continue
-        }
-        if {$top && [regexp {^include\s*=\s*(.+)$} $line -> value]} {
-            foreach {- name} [regexp -all -inline {"([^"]*)"} $value] {
-                lappend includes $name
-            }
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-            error "$path:$number: cannot read '$line'"
-        }
-        if {[dict exists $row $key]} {
-            error "$path:$number: $key is given twice"
-        }
-        dict set row $key [toml_value "$path:$number" $key $value]
-    }
-    if {$inside} {
-        lappend rows [spec_row "$path:$number" $row]
+        lappend rows [spec_row $where $row]
     }
     set result {}
-    foreach name $includes {
-        set included [expr {[file pathtype $name] eq "relative" ? [file join $root $name] : $name}]
-        foreach row [read_rows $included $root] {
-            lappend result [dict replace $row included 1]
+    if {[dict exists $top include]} {
+        foreach {- name} [regexp -all -inline {"([^"]*)"} [dict get $top include]] {
+            set included [expr {[file pathtype $name] eq "relative" ? [file join $root $name] : $name}]
+            foreach row [read_rows $included $root] {
+                lappend result [dict replace $row included 1]
+            }
         }
     }
     lappend result {*}$rows
