@@ -167,7 +167,7 @@ The full search's run, whose report is `doc/sizing.md`, began at commit 2106ae9 
 
 The R1 column of `doc/sizing.md`, and the R1·CI poles from it, read each segment's body alone (ngspice's r_ac of the kit's r3_cmc device), 9.8 % under the true R1 of 54 segments of 1 µm, whose two ends add 160 Ω to each 1478 Ω body. The hand check sizing-hand-rhigh found it once the template's hand rule counted the ends, and the openloop bench has read r_dc, which holds the ends and equals the small-signal value because R1 carries no DC current, since the commit after the full run. The choice does not depend on it, because the pole ratio stayed above 9 at every corner against the condition's 2, and the short search chooses the same design with the corrected bench.
 
-An earlier full run of the same grid at commit 9b30335, with the crossing at ss_hot_rcmax aimed at 400 kHz, kept no point in 1,026 s: the best reached 59.6° at ss_hot_rcmin before the crossing at ff_cold_rcmax passed 1.5 times gm1/(2π·C3). Hence the target of 390 kHz, which still leaves the crossing 8 % over the 360 kHz condition. A single point with M9 at L = 0.5 µm, tried by hand in the same session, fell to 14 mV of headroom at ff and 125 °C, because the short M9 has a lower VSG. The grid holds bias_p and diode_p at one finger of 0.3/10 µm (IC 7.8). In op runs by hand on the design before the mend with M9 at three fingers, two fingers of bias_p lowered VBPC's VSG by about 50 mV at every temperature and took the load M5 from 75 to 28 mV at ss, −40 °C and 3.0 V, so a lower IC of M17 moves margin from the load to its cascode instead of tracking temperature. The load cascodes at IC 0.11 (two fingers instead of four) do track it, because their VSG rises with n·UT·ln of the IC ratio, about 35 mV hot and 21 mV cold.
+An earlier full run of the same grid at commit 9b30335, with the crossing at ss_hot_rcmax aimed at 400 kHz, kept no point in 1,026 s: the best reached 59.6° at ss_hot_rcmin before the crossing at ff_cold_rcmax passed 1.5 times gm1/(2π·C3). Hence the target of 390 kHz, which still leaves the crossing 8 % over the 360 kHz condition. A single point with M9 at L = 0.5 µm, tried by hand in the same session, fell to 14 mV of headroom at ff and 125 °C, because the short M9 has a lower VSG. The grid holds bias_p and diode_p at one finger of 0.3/10 µm (IC 7.8). In op runs by hand on the design before the mend with M9 at three fingers, two fingers of bias_p took 47 to 63 mV of margin from the load at every temperature, M5 falling from 75 to 28 mV at ss, −40 °C and 3.0 V, so a lower IC of M17 moves margin from the load to its cascode instead of tracking temperature. The load cascodes at IC 0.11 (two fingers instead of four) do track it, because their VSG rises with n·UT·ln of the IC ratio, about 35 mV hot and 21 mV cold.
 
 The short search keeps the four points of the full grid at the chosen split and load, with the pair at either IC and M9 at either IC, and `make size-design` took 155 s on 8 workers here.
 
