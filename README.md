@@ -272,60 +272,60 @@ A hand slew with half of C3 reads 0.505 times the rising slew and stays inside t
 
 ### Figures
 
-From the sign-off run of `.ci/run` on a clean clone at commit a57c537, on the schematic (`build/signoff/baseband_amp/spec/`), and the same in the sizing report's run. The rcmax and rcmin corners share their MOS figures, because the passives do not enter the DC benches.
+From the sign-off run of `make signoff` at commit 0d44081, on the schematic (`build/signoff/baseband_amp/spec/`). The rcmax and rcmin corners share their MOS figures, because the passives do not enter the DC benches.
 
 | figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row |
 |---|---|---|---|---|---|---|
-| DC gain (dB) | 147.5 | 135.5 | 135.5 | 149.5 | 149.5 | ≥ 90 |
-| first 0 dB crossing (kHz) | 601 | 404 | 486 | 1008 | 857 | ≥ 300 |
-| gm1/(2π·C3) from the op (kHz) | 610 | 419 | 510 | 704 | 857 | |
-| phase margin (°) | 81.6 | 74.3 | 60.5 | 108.0 | 82.8 | ≥ 55 |
+| DC gain (dB) | 147.5 | 138.7 | 138.6 | 149.5 | 149.5 | ≥ 90 |
+| first 0 dB crossing (kHz) | 594 | 397 | 473 | 993 | 851 | ≥ 300 |
+| gm1/(2π·C3) from the op (kHz) | 598 | 410 | 499 | 694 | 845 | |
+| phase margin (°) | 83.1 | 77.1 | 64.1 | 106.8 | 83.3 | ≥ 55 |
 | crossings | 1 | 1 | 1 | 1 | 1 | |
-| stage-1 gain (dB) | 104.3 | 95.0 | 94.9 | 104.2 | 104.1 | |
-| gain × −3 dB bandwidth (kHz) | 863 | 589 | 715 | 992 | 1202 | |
-| supply current (µA) | 1.860 | 1.849 | 1.849 | 1.873 | 1.873 | ≤ 2 |
-| least headroom (mV) | 92 (load) | 64 (cascode_p) | 64 (cascode_p) | 89 (load) | 89 (load) | ≥ 50 |
+| stage-1 gain (dB) | 105.4 | 98.9 | 98.8 | 105.7 | 105.6 | |
+| gain × −3 dB bandwidth (kHz) | 846 | 577 | 701 | 978 | 1186 | |
+| supply current (µA) | 1.878 | 1.862 | 1.862 | 1.894 | 1.894 | ≤ 2 |
+| least headroom (mV) | 80 (load) | 87 (load) | 87 (load) | 80 (load) | 80 (load) | ≥ 50 |
 
-The design's branch currents add up to 1.825 µA, and the supply current lies up to 2.6 % above that, because M10 and M18 sit at a larger VDS than the reference. The crossing at ff_cold_rcmax is 1.43 times gm1/(2π·C3), where the lead zero lifts the magnitude, and the least phase margin is at ss_hot_rcmin, where R1 is lowest and 1/gm9 highest. These two bound R1 from both sides (see the sizing report). The layout-level items of every row stay open until the amplifier is tiled.
+The design's branch currents add up to 1.825 µA, and the supply current lies up to 3.8 % above that, because M10 and M18 sit at a larger VDS than the reference. The crossing at ff_cold_rcmax is 1.43 times gm1/(2π·C3), where the lead zero lifts the magnitude, and the least phase margin is at ss_hot_rcmin, where R1 is lowest and 1/gm9 highest. These two bound R1 from both sides (see the sizing report). The layout-level items of every row stay open until the amplifier is tiled.
 
-The noise and offset figures come from the same run. The hand densities are `tclsh benches/hand.tcl noise` on that run's logs, and the 40-sample sigma is the row's, which `tests/noise.test` reproduced in the same run.
+The noise and offset figures come from the same run. The hand densities are `tclsh benches/hand.tcl noise` on that run's noise logs, and the 40-sample sigma is the row's. The run has no offset log without mismatch, so the hand sigma is the mean of `tclsh benches/hand.tcl offset` on the 40 samples' logs. Each sample's op gives its own gm_load/gm1, and the hand sigma ranges from 0.890 to 0.899 mV over them.
 
 | figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row |
 |---|---|---|---|---|---|---|
-| input-referred noise at 1 kHz (nV/√Hz) | 103.3 | 131.4 | 131.4 | 83.4 | 83.4 | |
-| input-referred noise at 10 kHz (nV/√Hz) | 66.2 | 88.2 | 88.1 | 51.7 | 51.7 | ≤ 200 |
-| the same by hand (nV/√Hz) | 69.4 | 92.1 | 92.1 | 54.3 | 54.3 | |
-| input-referred noise at 100 kHz (nV/√Hz) | 62.7 | 85.8 | 84.8 | 48.4 | 48.1 | |
-| offset sigma over 40 samples (mV) | 0.876 | | | | | ≤ 2 |
-| the same by hand (mV) | 0.863 | | | | | |
+| input-referred noise at 1 kHz (nV/√Hz) | 110.7 | 141.7 | 141.7 | 88.8 | 88.8 | |
+| input-referred noise at 10 kHz (nV/√Hz) | 73.6 | 98.4 | 98.4 | 57.1 | 57.1 | ≤ 200 |
+| the same by hand (nV/√Hz) | 77.3 | 103.0 | 102.9 | 60.2 | 60.2 | |
+| input-referred noise at 100 kHz (nV/√Hz) | 70.7 | 97.2 | 95.8 | 54.3 | 53.9 | |
+| offset sigma over 40 samples (mV) | 0.799 | | | | | ≤ 2 |
+| the same by hand (mV) | 0.894 | | | | | |
 
 | group | share at tt (%) | by hand | share at ss_hot_rcmax (%) | by hand |
 |---|---|---|---|---|
-| pair | 63.9 | 58.1 | 62.3 | 57.1 |
-| load | 36.0 | 41.9 | 37.6 | 42.9 |
-| tail | 0.022 | 0 | 0.055 | 0 |
-| second_stage | 0.009 | 0.010 | 0.019 | 0.021 |
-| compensation | 0.007 | 0 | 0.011 | 0 |
-| cascode_n, cascode_p, bias | under 0.01 each | under 0.001 each | under 0.01 each | under 0.001 each |
+| pair | 63.5 | 57.5 | 61.9 | 56.5 |
+| load | 36.5 | 42.5 | 38.0 | 43.4 |
+| tail | 0.030 | 0 | 0.067 | 0 |
+| second_stage | 0.013 | 0.024 | 0.026 | 0.044 |
+| compensation | 0.008 | 0 | 0.012 | 0 |
+| cascode_n, cascode_p, bias | under 0.001 each | under 0.001 each | under 0.01 each | under 0.001 each |
 
-The pair and its PMOS load still make all but 0.1 % of the noise at 10 kHz. Against the first cut (68.1 nV/√Hz at tt and 90.9 at ss_hot_rcmax) the search spent the supply margin on 25 nA more a side in the pair and 25 nA more in M9, and widened M9 from 4 to 13 fingers (IC 0.13), whose larger gm9 keeps the phase margin at ss_hot_rcmin with the pair's larger gm1. The load stays near IC 2. A load of higher IC would lower its share further, but at IC 6.3 it missed the 50 mV headroom in every point of the full search. The hand density runs 4 to 5 % above the bench at every corner. The hand sigma is 0.738 mV from the pair and 0.447 mV from the load, and the cascodes add under 4 µV.
+The pair and its PMOS load make all but 0.11 % of the noise at 10 kHz at every corner. Against the design before the mend, the pair runs at 250 nA a side instead of 325 nA, and M9 at 1.15 µA on 3 fingers (IC 0.64) instead of 1 µA on 13 fingers (IC 0.13). M9 is placed in moderate inversion because its larger VSG keeps the load cascode M7 out of triode at 125 °C on fast devices. It then gives less gm9 for its current and needs the 150 nA that the pair gave up to hold the phase margin. This costs about 12 % of noise, with 98.4 nV/√Hz at ss_hot_rcmax and 73.6 at tt against 88.2 and 66.2 before the mend (see Sizing the amplifier). The load stays near IC 2. A load of higher IC would lower its share further, but at IC 6.3 it missed the 50 mV headroom in every point of the full search. The hand density runs 4.6 to 5.3 % above the bench at every corner. The hand sigma is 0.738 mV from the pair and 0.504 mV from the load, and each cascode adds under 3 µV.
 
-The PSRR, CMRR, slew and THD figures come from the sign-off run of `.ci/run` on a clean clone at commit d2c885d, on the schematic (`build/signoff/baseband_amp/spec/`), with the settling times and the hand slews from that run's logs. The hand slew is the pair's current over C3 rising, and the lesser of that and M10's current over the load plus C3 falling, with the currents and C3 from each run's own op. The reference thesis's Table 5.1 gives one figure for its design at ±1.5 V. Its slew is the greatest slope in the first microsecond of the step (its Equation 5.10), which on our amplifier would read the edge's feedthrough instead (design review U1).
+The PSRR, CMRR, slew and THD figures come from the same run, with the settling times and the hand slews from its slew logs. The hand slew is the pair's current over C3 rising, and the lesser of that and M10's current over the load plus C3 falling, with the currents and C3 from each run's own op. Falling, M10's current over the load plus C3 is the greater at every corner, so both hand slews are the pair's current over C3. The reference thesis's Table 5.1 gives one figure for its design at ±1.5 V. Its slew is the greatest slope in the first microsecond of the step (its Equation 5.10), which on our amplifier would read the edge's feedthrough instead (design review U1).
 
 | figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row | thesis |
 |---|---|---|---|---|---|---|---|
-| PSRR at 100 Hz (dB) | 75.6 | 72.4 | 74.1 | 76.9 | 78.6 | ≥ 70 (stretch) | 132.1 |
-| PSRR at 1 kHz (dB) | 55.6 | 52.4 | 54.1 | 56.9 | 58.6 | | |
-| CMRR at 100 Hz (dB) | 131.5 | 134.5 | 134.5 | 130.0 | 130.0 | ≥ 90 (own stretch) | 134.3 |
-| CMRR at 1 kHz (dB) | 131.8 | 135.2 | 135.2 | 130.2 | 130.1 | | |
-| rising slew (V/µs) | 0.267 | 0.242 | 0.296 | 0.242 | 0.302 | ≥ 0.2 (own stretch) | 0.279 |
-| falling slew (V/µs) | 0.243 | 0.222 | 0.261 | 0.224 | 0.268 | ≥ 0.2 (own stretch) | |
-| the pair's current over C3 (V/µs) | 0.265 | 0.241 | 0.294 | 0.241 | 0.293 | | |
-| settling to 1 mV, rising (µs) | 4.28 | 4.67 | 4.27 | 5.05 | 3.67 | | |
-| settling to 1 mV, falling (µs) | 5.22 | 6.03 | 5.69 | 5.20 | 4.56 | | |
-| THD at 0.5 V peak and 4 kHz (%) | 0.0058 | 0.0101 | 0.0083 | 0.0041 | 0.0034 | ≤ 0.1 (own stretch) | 0.111 |
+| PSRR at 100 Hz (dB) | 75.4 | 72.1 | 73.8 | 76.7 | 78.4 | ≥ 70 (stretch) | 132.1 |
+| PSRR at 1 kHz (dB) | 55.4 | 52.1 | 53.8 | 56.7 | 58.4 | | |
+| CMRR at 100 Hz (dB) | 140.0 | 142.2 | 142.2 | 138.5 | 138.5 | ≥ 90 (own stretch) | 134.3 |
+| CMRR at 1 kHz (dB) | 141.7 | 144.8 | 144.6 | 139.6 | 139.5 | | |
+| rising slew (V/µs) | 0.277 | 0.243 | 0.300 | 0.257 | 0.324 | ≥ 0.2 (own stretch) | 0.279 |
+| falling slew (V/µs) | 0.231 | 0.213 | 0.255 | 0.212 | 0.253 | ≥ 0.2 (own stretch) | |
+| the pair's current over C3 (V/µs) | 0.255 | 0.233 | 0.283 | 0.232 | 0.283 | | |
+| settling to 1 mV, rising (µs) | 4.25 | 4.65 | 4.33 | 5.08 | 3.45 | | |
+| settling to 1 mV, falling (µs) | 4.80 | 5.24 | 4.96 | 5.71 | 4.10 | | |
+| THD at 0.5 V peak and 4 kHz (%) | 0.0063 | 0.0109 | 0.0090 | 0.0046 | 0.0037 | ≤ 0.1 (own stretch) | 0.111 |
 
-Every one of these meets its row at every corner. The PSRR at 100 Hz is the open-loop gain there and nothing more. `make psrr-study` runs `studies/psrr/supply_gain.sp`, the openloop bench's loop with AC on INP in one run and on VDD in a second, and in its `build/psrr/supply_gain.txt` at commit d2c885d the open amplifier's supply-to-output gain at 100 Hz is 0.02 to 0.03 dB at all five corners. The output rides VDD one to one above the dominant pole, so the follower's error is the supply ripple over the loop gain, and the PSRR falls at 20 dB a decade with the open-loop gain. The open-loop gain at 100 Hz less that supply gain equals psrr_100_db to 0.01 dB at every corner. The thesis quotes its PSRR "at low frequencies", below its dominant pole. The same study at 1 mHz gives 137 to 155 dB. The slews follow the pair's 649 nA into C3. The rising slew lies within 3 % of the hand figure and the falling one 7 to 11 % under it, the least at ss_hot_rcmax with 0.222 V/µs, 11 % over its row. THD stays under 0.011 % because the follower's loop gain at 4 kHz is about 150 at tt, and `fourier` and the FFT agree to five digits.
+Every one of these meets its row at every corner. The PSRR at 100 Hz is the open-loop gain there and nothing more. `make psrr-study` runs `studies/psrr/supply_gain.sp`, the openloop bench's loop with AC on INP in one run and on VDD in a second. In its `build/psrr/supply_gain.txt` at commit 5b3e888, whose schematic and benches are those of 0d44081, the open amplifier's supply-to-output gain at 100 Hz is 0.06 to 0.07 dB at all five corners. The output rides VDD one to one above the dominant pole, so the follower's error is the supply ripple over the loop gain, and the PSRR falls at 20 dB a decade with the open-loop gain. The open-loop gain at 100 Hz less that supply gain equals psrr_100_db to 0.01 dB at every corner. The thesis quotes its PSRR "at low frequencies", below its dominant pole. The same study at 1 mHz gives 147 to 157 dB. The slews follow the pair's 499 nA (250 nA a side) into C3. The rising slew lies 4 to 14 % above the hand figure and the falling one 9 to 10 % under it. The least is the falling slew at ff_cold_rcmax with 0.212 V/µs, 6 % over its row. THD stays under 0.011 % because the follower's loop gain at 4 kHz is about 150 at tt, and `fourier` and the FFT agree to five digits.
 
 ### Crossings
 
