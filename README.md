@@ -288,6 +288,16 @@ From the sign-off run of `make signoff` at commit 0d44081, on the schematic (`bu
 
 The design's branch currents add up to 1.825 µA, and the supply current lies up to 3.8 % above that, because M10 and M18 sit at a larger VDS than the reference. The crossing at ff_cold_rcmax is 1.43 times gm1/(2π·C3), where the lead zero lifts the magnitude, and the least phase margin is at ss_hot_rcmin, where R1 is lowest and 1/gm9 highest. These two bound R1 from both sides (see the sizing report). The layout-level items of every row stay open until the amplifier is tiled.
 
+The hot-corner mend cost noise and left the phase margin where it was. The design before it is the first search's choice, in the sign-off run at commit a57c537 and the full search's report of that time.
+
+| figure | before the mend | mended, this run | mended, Vouch's search with the wiring allowance |
+|---|---|---|---|
+| noise at 10 kHz, worst corner (nV/√Hz) | 88.2 | 98.4 | 98.4 |
+| noise at 10 kHz, tt (nV/√Hz) | 66.2 | 73.6 | 73.6 |
+| least phase margin (°), at ss_hot_rcmin | 60.5 | 64.1 | 60.5 |
+| least headroom at the crossings of `doc/crossings.md` (mV) | −44.5 | 65.5 | |
+| supply current, greatest (µA) | 1.873 | 1.894 | 1.894 |
+
 The noise and offset figures come from the same run. The hand densities are `tclsh benches/hand.tcl noise` on that run's noise logs, and the 40-sample sigma is the row's. The run has no offset log without mismatch, so the hand sigma is the mean of `tclsh benches/hand.tcl offset` on the 40 samples' logs. Each sample's op gives its own gm_load/gm1, and the hand sigma ranges from 0.890 to 0.899 mV over them.
 
 | figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row |
