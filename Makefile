@@ -3,6 +3,12 @@ SHELL := bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+# Magic crashes (exit 139, no message) when HOME is unset or empty, so it then gets an empty
+# home of its own under build/
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p $(HOME))
+endif
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Magic writes rhigh without EXTBlock and nSD; every GDS is finished after Magic writes it
 FINISH_GDS := $${PYTHON_EXE:?must name a Python with the klayout module} layout/finish_gds.py

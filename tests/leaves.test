@@ -1,6 +1,7 @@
 # Leaf fingers against the design source, read from Magic's extraction of the GDS that make layout built
 
 source tests/magic.tcl
+source tests/bench.tcl
 source rules/files.tcl
 source design/amp.tcl
 
@@ -127,3 +128,11 @@ test leaves-ntap-ring {a ring of ntap pieces and corners closes around a PMOS fi
 test leaves-ntap-ring-gap {the same ring with one left-side piece out is open} -body {
     ring_rule [ntap_ring ntap_ring_gap 2] ntap_ring_gap
 } -match glob -result {1 {guard_ring finger: 1 violation;*}}
+
+# Magic crashes with HOME unset, so the Makefile gives it a home of its own under build/
+test leaves-home-unset {make builds a leaf's GDS with HOME unset, in a copy of the Makefile and layout/} -body {
+    set folder [fresh_folder leaves home_unset]
+    file copy Makefile layout $folder
+    set code [catch {exec env -u HOME make -C $folder build/gds/hvn_unit_3u.gds 2>@1} output]
+    list $code [file size [file join $folder build gds hvn_unit_3u.gds]] [file isdirectory [file join $folder build home]]
+} -match glob -result {0 [1-9]* 1}

@@ -369,7 +369,9 @@ Each NMOS finger carries its own tie because the kit's LU.b rule wants every N+ 
 
 The PMOS fingers abut at a pitch of L + 0.9 µm, set by 0.34 µm source and drain diffusions and 0.22 µm spaces. Their NWell runs 0.62 µm past both side edges and above the tie strip, which is the kit's NW.e1 for an N+ tie under ThickGateOx, so the wells of neighbours overlap into one. Two fingers merged by KLayout alone show 0.10 µm pSD notches at the channel ends (pSD.b of the maximal deck), which Magic fills when it writes the parent, so PMOS rows are tiled in Magic as the input pair is. The ntap pieces carry the same 0.62 µm of NWell on every side. Placed as the ptap pieces are, on a 2.4 µm pitch with a corner at each ring corner, their wells overlap into one ring of NWell around one ring of tie diffusion (`tests/leaves.test`, leaves-ntap-ring).
 
-Magic writes an rhigh body without EXTBlock and nSD, so neither the kit's decks nor Magic reading the GDS back see a resistor there. `make layout` therefore runs `layout/finish_gds.py` on every GDS that Magic writes. It adds both layers over each rhigh body, as the resistor's whole poly grown by 0.18 µm (Rhi.b, Rhi.c and Rhi.e), and leaves a GDS with no unfinished body byte for byte. The passive units are read twice in `tests/leaf_passives.test`. The extracted cmim unit gave 38.30 fF in an ngspice AC run at tt, against 38.30 fF from 1.5 fF/µm² over 25 µm² plus 40 aF/µm over 20 µm of edge. The extracted rhigh segment gave 1638.28 Ω in an op run, against 1638.26 Ω from 1360 Ω/sq over 1/0.92 squares plus two 80 Ω ends. The test holds each within 5 %. The cmim figures were printed from its decks at commit d5bcc9e and the rhigh figures after the segment was shortened to 1 µm.
+Magic writes an rhigh body without EXTBlock and nSD, so neither the kit's decks nor Magic reading the GDS back see a resistor there. `make layout` therefore runs `layout/finish_gds.py` on every GDS that Magic writes. It adds both layers over each rhigh body, as the resistor's whole poly grown by 0.18 µm (Rhi.b, Rhi.c and Rhi.e), and leaves a GDS with no unfinished body byte for byte. The passive units are read twice in `tests/leaf_passives.test`. The extracted cmim unit gave 38.30 fF in an ngspice AC run at tt, against 38.30 fF from 1.5 fF/µm² over 25 µm² plus 40 aF/µm over 20 µm of edge. The extracted rhigh segment gave 1638.28 Ω in an op run, against 1638.26 Ω from 1360 Ω/sq over 1/0.92 squares plus two 80 Ω ends. The test holds each within 5 %. The cmim figures were printed from its decks at commit d5bcc9e and the rhigh figures at commit 8e34ae3, where the segment was shortened to 1 µm.
+
+Magic crashes with exit 139 and no message when HOME is unset, so the Makefile then gives it an empty home in `build/home`. `tests/leaves.test` (leaves-home-unset) builds a leaf's GDS with HOME unset in a copy of the Makefile and `layout/`, and without that line the build fails.
 
 The input pair (`input_pair`) is tiled by `layout/tile.tcl` from the design source `design/input_pair.tcl`, which holds the finger count and the pattern. The same source gives the schematic `cells/input_pair.spice` through `cells/gen_input_pair.tcl`. Run `make schematics` after changing the design source, because signoff compares the committed schematic with the one rebuilt in `build/cells/`.
 
