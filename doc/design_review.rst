@@ -126,7 +126,7 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - The locked corners never put a fast device at 125 °C. At the crossings the design of the first search put the load cascode M7 into triode (−44.5 mV of VDS − VDSAT at ff, 125 °C and 3.0 V, −18.3 mV at sf and 125 °C), and the reference cascode M14 (33.5 mV at fs and 125 °C) and the input pair (48.3 mV at ss, 125 °C and 3.0 V) under 50 mV, while every specification row still held.
      - high
      - Hold the search's headroom condition at the crossings too, move M9 toward moderate inversion so that VSG9 rises hot, and keep the cases as rows of their own at 125 °C and −40 °C with VDD at 3.0 and 3.6 V.
-     - The search runs the headroom bench at 20 crossing corners (every process at −40 and 125 °C, 3.0 and 3.6 V). ``tests/sizing.test`` sizing-crossing-margin (49.9 against 50.1 mV), sizing-crossing-limiting in both orders, sizing-crossing-names and the refusals, and sizing-search-crossing-miss, which drops a point for one crossing corner on the stand-in. The full search at commit 2106ae9 (``doc/sizing.md``) kept point 9, whose least crossing margin is 55 mV (sf, 125 °C, 3.0 V), with M9 at IC 0.64, the load cascodes at IC 0.11, the NMOS mirror unit at 0.5/10 and the NMOS cascodes near IC 0.12. ``doc/crossings.md`` holds the 18 crossings before and after the mend, and after it every crossing meets every row it is judged on. ``tests/crossings.test`` tests the report's reader at 49.9 and 50.1 mV, the gain and phase margin just past their limits, the least device in both orders and failed, missing and garbled runs, and checks M7's VDS against VSG9 + VSG7 − VSG17 at ff and 125 °C. The rows headroom_hot and headroom_cold of ``signoff/baseband_amp.toml`` hold the schematic. The mend cost noise: 98.4 nV/√Hz worst and 73.6 at tt at 10 kHz, against 88.2 and 66.2 before, because the pair now runs at 250 nA a side to give M9 the current that its phase margin needs.
+     - The search runs the headroom bench at 20 crossing corners (every process at −40 and 125 °C, 3.0 and 3.6 V). ``tests/sizing.test`` sizing-crossing-margin (49.9 against 50.1 mV), sizing-crossing-limiting in both orders, sizing-crossing-names and the refusals, and sizing-search-crossing-miss, which drops a point for one crossing corner on the stand-in. The full search at commit d6ff9f6 (``doc/sizing.md``) kept point 9, whose least crossing margin is 55 mV (sf, 125 °C, 3.0 V), with M9 at IC 0.64, the load cascodes at IC 0.11, the NMOS mirror unit at 0.5/10 and the NMOS cascodes near IC 0.12. ``doc/crossings.md`` holds the 18 crossings before and after the mend, and after it every crossing meets every row it is judged on. ``tests/crossings.test`` tests the report's reader at 49.9 and 50.1 mV, the gain and phase margin just past their limits, the least device in both orders and failed, missing and garbled runs, and checks M7's VDS against VSG9 + VSG7 − VSG17 at ff and 125 °C. The rows headroom_hot and headroom_cold of ``signoff/baseband_amp.toml`` hold the schematic. The mend cost noise: 98.4 nV/√Hz worst and 73.6 at tt at 10 kHz, against 88.2 and 66.2 before, because the pair now runs at 250 nA a side to give M9 the current that its phase margin needs.
    * - W2
      - The first search's point held its 60° keep limit by 0.47°, and 15 fF on each of ``o1`` and ``x`` already took it under, while one R1 segment of 2.5 µm was 5.6 % of R1, coarser than the phase-margin window.
      - high

@@ -163,9 +163,9 @@ The kept points are ranked by their worst-corner noise at 10 kHz, and equal nois
 | `sizing.md` | the sizing report: the chosen point at the five corners, the next five, the noise split, the compensation figures and the comparison with the first cut |
 | `run.txt` | the run record: command, counts by phase and outcome, time and workers |
 
-The full search's run, whose report is `doc/sizing.md`, began at commit 2106ae9 and took 1,161 s on 8 workers here, with helpers' runs beside it (the report's revision is marked dirty because the short sweep file was edited during the run). Of its 48 points, 40 were dropped in phase 1, every one for headroom (the results give the least margin, not its device): with M9 at IC 0.19 the margin fell to between −3 and 48 mV at 125 °C, with the pair at IC 0.02 and M9 at IC 0.56 to 42 to 45 mV at sf, 125 °C and 3.0 V, and with the load at IC 6.3 to between 9 and 38 mV at the locked corners. Phase 2 ran one round on the other 8 and kept one. The other 7 missed 60° of phase margin at ss_hot_rcmin (51.6° to 58.1°), because M9 in moderate inversion gives less gm9 for its current, so the points with more current in the pair lost the most. The chosen point gives 98.4 nV/√Hz at ss_hot_rcmax and 73.6 at tt, against 88.2 and 66.2 for the design before the mend, 90.9 and 68.1 for the first cut and 91 and 68 for the plan's probe. So the mend cost about 12 % of noise. Its least phase margin in the search, with the wiring allowance, is 60.5° at ss_hot_rcmin (60.5° before the mend too, without an allowance), and the supply current of 1.894 µA at ff_cold_rcmax is the figure that limits it.
+The full search's run, whose report is `doc/sizing.md`, was made at commit d6ff9f6 and took 917 s on 8 workers here. Of its 48 points, 40 were dropped in phase 1, every one for headroom (the results give the least margin, not its device): with M9 at IC 0.19 the margin fell to between −3 and 48 mV at 125 °C, with the pair at IC 0.02 and M9 at IC 0.56 to 42 to 45 mV at sf, 125 °C and 3.0 V, and with the load at IC 6.3 to between 9 and 38 mV at the locked corners. Phase 2 ran one round on the other 8 and kept one. The other 7 missed 60° of phase margin at ss_hot_rcmin (51.6° to 58.1°), because M9 in moderate inversion gives less gm9 for its current, so the points with more current in the pair lost the most. The chosen point gives 98.4 nV/√Hz at ss_hot_rcmax and 73.6 at tt, against 88.2 and 66.2 for the design before the mend, 90.9 and 68.1 for the first cut and 91 and 68 for the plan's probe. So the mend cost about 12 % of noise. Its least phase margin in the search, with the wiring allowance, is 60.5° at ss_hot_rcmin (60.5° before the mend too, without an allowance), and the supply current of 1.894 µA at ff_cold_rcmax is the figure that limits it.
 
-The R1 column of `doc/sizing.md`, and the R1·CI poles from it, read each segment's body alone (ngspice's r_ac of the kit's r3_cmc device), 9.8 % under the true R1 of 54 segments of 1 µm, whose two ends add 160 Ω to each 1478 Ω body. The hand check sizing-hand-rhigh found it once the template's hand rule counted the ends, and the openloop bench has read r_dc, which holds the ends and equals the small-signal value because R1 carries no DC current, since the commit after the full run. The choice does not depend on it, because the pole ratio stayed above 9 at every corner against the condition's 2, and the short search chooses the same design with the corrected bench.
+Until commit 7c68ab9 the openloop bench read R1 as each segment's body alone (ngspice's r_ac of the kit's r3_cmc device), 9.8 % under the true R1 of 54 segments of 1 µm, whose two ends add 160 Ω to each 1478 Ω body. The hand check sizing-hand-rhigh found it once the template's hand rule counted the ends. The bench now reads r_dc, which holds the ends and equals the small-signal value because R1 carries no DC current. An earlier full run at commit 2106ae9, with the old readout, took 1,161 s and chose the same point, because the pole ratio stayed above 9 at every corner against the condition's 2.
 
 An earlier full run of the same grid at commit 9b30335, with the crossing at ss_hot_rcmax aimed at 400 kHz, kept no point in 1,026 s: the best reached 59.6° at ss_hot_rcmin before the crossing at ff_cold_rcmax passed 1.5 times gm1/(2π·C3). Hence the target of 390 kHz, which still leaves the crossing 8 % over the 360 kHz condition. A single point with M9 at L = 0.5 µm, tried by hand in the same session, fell to 14 mV of headroom at ff and 125 °C, because the short M9 has a lower VSG. The grid holds bias_p and diode_p at one finger of 0.3/10 µm (IC 7.8). In op runs by hand on the design before the mend with M9 at three fingers, two fingers of bias_p took 47 to 63 mV of margin from the load at every temperature, M5 falling from 75 to 28 mV at ss, −40 °C and 3.0 V, so a lower IC of M17 moves margin from the load to its cascode instead of tracking temperature. The load cascodes at IC 0.11 (two fingers instead of four) do track it, because their VSG rises with n·UT·ln of the IC ratio, about 35 mV hot and 21 mV cold.
 
