@@ -410,21 +410,26 @@ proc amp::osdi_path {name type} {
     return "n.xdut.[string tolower $name].n$type"
 }
 
-# Device list: ngspice variables that name the benches' devices. Noise sources are named
+# Device list: ngspice variables that name the probe decks' devices. Noise sources are named
 # as ngspice names each one's output noise: every transistor, the dummies with the pair,
-# and the kit's inner resistors of every cap_cmim unit and rhigh segment.
+# and the kit's inner resistors of every cap_cmim unit and rhigh segment. amp_roles pairs
+# each role with its first finger, for the role table.
 proc amp::device_list {design stamp} {
     variable groups
     set devices [amp::devices $design]
     set pairs {}
     set noise {}
     set lists [dict create amp_m1 {} amp_m2 {} amp_m9 {} amp_m10 {} amp_load {}]
+    set fingers {}
     foreach device $devices {
         lassign $device name role type
         set path [amp::osdi_path $name $type]
         if {$role eq "dummy"} {
             lappend noise pair onoise_$path
             continue
+        }
+        if {![dict exists $fingers $role]} {
+            dict set fingers $role $path
         }
         set group [amp::group_of $role]
         lappend pairs $group $path
@@ -465,6 +470,7 @@ proc amp::device_list {design stamp} {
     foreach variable {amp_load amp_c1 amp_c2 amp_r1} {
         lappend lines {*}[amp::variable_lines $variable [dict get $lists $variable]]
     }
+    lappend lines {*}[amp::variable_lines amp_roles $fingers]
     lappend lines ".endc"
     return [join $lines \n]\n
 }
