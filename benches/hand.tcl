@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Hand figures beside the noise and offset benches of baseband_amp, from the op values they print.
-# usage: tclsh benches/hand.tcl noise LOG | offset LOG [DESIGN] | shares LOG
+# Hand figures beside baseband_amp's noise and offset benches, from the noise probe's op values
+# usage: tclsh benches/hand.tcl noise BENCH_LOG PROBE_LOG | offset PROBE_LOG [DESIGN] | shares PROBE_LOG
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] design amp.tcl]
 
@@ -8,9 +8,13 @@ namespace eval hand {
     # The kit's threshold mismatch, sg13g2_hv_nmos_delvto_mm and sg13g2_hv_pmos_delvto_mm, in mV·µm
     variable avt {sg13_hv_nmos 7.0 sg13_hv_pmos 4.5}
 
-    # Groups of the noise bench's split: the design's device groups and the passives
+    # Groups of the noise probe's split: the design's device groups and the passives
     variable noise_groups [list {*}[dict keys $amp::groups] compensation]
     variable share_tolerance 1.0
+
+    # The noise bench's points, as a figure's label and its frequency
+    variable points {1k 1e3 10k 1e4 100k 1e5}
+    variable usage "usage: tclsh benches/hand.tcl noise BENCH_LOG PROBE_LOG | offset PROBE_LOG \[DESIGN\] | shares PROBE_LOG"
 }
 
 proc hand::need {figures name} {
@@ -106,7 +110,7 @@ proc hand::offset {design figures} {
     dict create sigma_mv [expr {sqrt($total)}] terms $terms gains $gain
 }
 
-# The noise bench's shares by group from its log: every group once, as a number, summing to 100 %
+# The noise probe's shares by group from its log: every group once, as a number, summing to 100 %
 proc hand::shares {text} {
     variable noise_groups
     variable share_tolerance
@@ -150,27 +154,43 @@ proc hand::largest {shares} {
     return $best
 }
 
+proc hand::log_figures {log {expect {}}} {
+    vouch::spice::figures $log [vouch::spice::read_text $log] $expect
+}
+
 proc hand::main {arguments} {
-    lassign $arguments command log design
-    if {$command ni {noise offset shares} || $log eq {}} {
-        error "usage: tclsh benches/hand.tcl noise LOG | offset LOG \[DESIGN\] | shares LOG"
-    }
-    set text [vouch::spice::read_text $log]
-    switch $command {
+    variable usage
+    variable points
+    set arguments [lassign $arguments command]
+    switch -- $command {
         noise {
-            set hand [noise [vouch::spice::figures $log $text {}]]
-            puts [format "hand_vn_10k_nv = %.4g" [dict get $hand vn_nv]]
+            if {[llength $arguments] != 2} {
+                error $usage
+            }
+            lassign $arguments bench_log probe_log
+            set bench [log_figures $bench_log [lmap {label frequency} $points {string cat vn_ $label _nv}]]
+            set probe [log_figures $probe_log]
+            foreach {label frequency} $points {
+                set hand_nv [dict get [noise $probe $frequency] vn_nv]
+                puts [format "hand_vn_%s_nv = %.4g" $label $hand_nv]
+                puts [format "hand_over_bench_%s = %.4g" $label [expr {$hand_nv / [dict get $bench vn_${label}_nv]}]]
+            }
+            set hand [noise $probe 1e4]
             dict for {group share} [dict get $hand shares] {
                 puts [format "hand_share_%s_pct = %.4g" $group $share]
             }
             puts "largest: [largest [dict get $hand shares]]"
         }
         offset {
+            if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+                error $usage
+            }
+            lassign $arguments probe_log design
             if {$design eq {}} {
                 set design [file join [file dirname [file dirname [file normalize [info script]]]] \
                     design baseband_amp.tcl]
             }
-            set hand [offset [amp::load $design] [vouch::spice::figures $log $text {}]]
+            set hand [offset [amp::load $design] [log_figures $probe_log]]
             puts [format "hand_offset_sigma_mv = %.4g" [dict get $hand sigma_mv]]
             dict for {role sigma} [dict get $hand terms] {
                 puts [format "hand_offset_%s_mv = %.4g" $role $sigma]
@@ -181,8 +201,14 @@ proc hand::main {arguments} {
             }
         }
         shares {
-            set shares [shares $text]
+            if {[llength $arguments] != 1} {
+                error $usage
+            }
+            set shares [shares [vouch::spice::read_text [lindex $arguments 0]]]
             puts "largest: [largest $shares]"
+        }
+        default {
+            error $usage
         }
     }
 }

@@ -1,5 +1,4 @@
 * slew: large-signal step response of baseband_amp as a unity-gain follower
-.include baseband_amp_devices.inc
 Xdut vdd vss inp out out ibias baseband_amp
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -13,30 +12,6 @@ VIN inp 0 pulse(1.15 2.15 5u 10n 10n 30u 100u)
 
 .control
 set num_threads=1
-op
-
-* The pair's current, M10's current and C3, for the hand slew
-let tail = 0
-foreach name $amp_m1 $amp_m2
-  let tail = tail + @{$name}[ids]
-end
-let m10 = 0
-foreach name $amp_m10
-  let m10 = m10 + @{$name}[ids]
-end
-let c3 = 0
-foreach name $amp_c3
-  let c3 = c3 + @{$name}[capacitance]
-end
-let tail_ua = tail * 1e6
-let m10_ua = m10 * 1e6
-let c3_pf = c3 * 1e12
-let cload_pf = @cload[capacitance] * 1e12
-echo "tail_ua = $&tail_ua"
-echo "m10_ua = $&m10_ua"
-echo "c3_pf = $&c3_pf"
-echo "cload_pf = $&cload_pf"
-
 tran 20n 65u
 
 * The mean slope between the 20 % and 80 % points; the edge's feedthrough and the

@@ -1,4 +1,4 @@
-# The amplifier's design source, its generator, and the supply and headroom benches
+# The amplifier's design source, its generator and device list, and the supply and headroom benches
 
 source tests/bench.tcl
 source design/amp.tcl
@@ -110,6 +110,81 @@ foreach {name pattern replacement message} {
 test amp-generator-missing-source {a design source that is not there fails} -body {
     generate [file join [tcltest::temporaryDirectory] nothing.tcl]
 } -match glob -result {1 *design source not found*}
+
+# The device list's role table
+
+# amp_roles of a device list as role and OSDI path, alternating
+proc device_list_roles {text} {
+    set items {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*set\s+amp_roles\s*=\s*\((.*)\)\s*$} $line -> body]} {
+            incr found
+            lappend items {*}[lsearch -all -inline -not -exact $body {$amp_roles}]
+        }
+    }
+    if {!$found} {
+        error "the device list sets no amp_roles"
+    }
+    if {[llength $items] % 2} {
+        error "amp_roles holds [llength $items] items, not role and path pairs"
+    }
+    return $items
+}
+
+# What is wrong with a role table: a role that is unknown, named twice or missing, or
+# paired with a path that is no finger of that role
+proc role_problems {items design} {
+    set fingers {}
+    foreach device [amp::devices $design] {
+        lassign $device name role type
+        dict lappend fingers $role [amp::osdi_path $name $type]
+    }
+    set problems {}
+    set seen {}
+    foreach {role path} $items {
+        if {$role ni [amp::roles]} {
+            lappend problems "unknown role $role"
+            continue
+        }
+        if {[dict exists $seen $role]} {
+            lappend problems "$role named twice"
+        }
+        dict set seen $role 1
+        if {$path ni [dict get $fingers $role]} {
+            lappend problems "$role paired with $path"
+        }
+    }
+    foreach role [amp::roles] {
+        if {![dict exists $seen $role]} {
+            lappend problems "$role missing"
+        }
+    }
+    return $problems
+}
+
+set committed_roles [device_list_roles [read_file benches/baseband_amp_devices.inc "device list"]]
+
+test amp-device-list-roles {amp_roles names every role of the design exactly once, each with a finger of that role} -body {
+    list [expr {[llength $committed_roles] / 2}] [role_problems $committed_roles $design]
+} -result [list [llength [amp::roles]] {}]
+
+test amp-device-list-roles-planted {a role paired with another role's finger, named twice, left out or unknown fails} -body {
+    set m9 [lsearch -exact $committed_roles m9]
+    set m10_path [lindex $committed_roles [lsearch -exact $committed_roles m10]+1]
+    set cases [list [lreplace $committed_roles $m9+1 $m9+1 $m10_path] \
+        [list {*}$committed_roles m9 [lindex $committed_roles $m9+1]] \
+        [lreplace $committed_roles $m9 $m9+1] \
+        [lreplace $committed_roles $m9 $m9 m99]]
+    lmap items $cases {
+        string map [list $m10_path M10_FINGER] [join [role_problems $items $design] {; }]
+    }
+} -result {{m9 paired with M10_FINGER} {m9 named twice} {m9 missing} {unknown role m99; m9 missing}}
+
+test amp-device-list-roles-garbled {a device list with no amp_roles, or an odd one, fails} -body {
+    list [catch {device_list_roles ".control\nset amp_groups = ( pair )\n.endc\n"} message] $message \
+        [catch {device_list_roles "set amp_roles = ( pair n.xdut.xm1_r1c1.nsg13_hv_nmos load )"} message] $message
+} -result {1 {the device list sets no amp_roles} 1 {amp_roles holds 3 items, not role and path pairs}}
 
 # Leaves
 

@@ -1,4 +1,5 @@
-# The noise and offset benches of baseband_amp against the hand figures of benches/hand.tcl
+# The noise and offset benches of baseband_amp against the hand figures of benches/hand.tcl,
+# which take their op values from the noise probe
 
 source tests/bench.tcl
 source benches/hand.tcl
@@ -9,8 +10,8 @@ proc amp_bench_log {bench} {
     bench_log $bench cells/baseband_amp.spice benches/baseband_amp_devices.inc
 }
 
-# Runs a copy of benches/hand.tcl, with PATCH applied when given, on a saved log
-proc hand_copy {folder patch command log} {
+# Runs a copy of benches/hand.tcl, with PATCH applied when given, on saved logs
+proc hand_copy {folder patch command logs} {
     file delete -force $folder
     file mkdir [file join $folder benches]
     file copy benches/hand.tcl [file join $folder benches]
@@ -18,7 +19,7 @@ proc hand_copy {folder patch command log} {
     if {$patch ne {}} {
         exec patch -s -p1 -d $folder < $patch
     }
-    set code [catch {exec tclsh [file join $folder benches hand.tcl] $command $log 2>@1} text]
+    set code [catch {exec tclsh [file join $folder benches hand.tcl] $command {*}$logs 2>@1} text]
     if {$code} {
         error "hand copy: $text"
     }
@@ -29,44 +30,66 @@ proc hand_copy {folder patch command log} {
 
 lassign [amp_bench_log noise] noise_log noise_text
 set noise_figures [vouch::spice::figures $noise_log $noise_text {vn_1k_nv vn_10k_nv vn_100k_nv}]
+lassign [amp_bench_log probe/noise] probe_log probe_text
+set probe_figures [vouch::spice::figures $probe_log $probe_text {gm1_us gm9_us c3_pf gm_pair_us gm_load_us}]
 
 test noise-hand-10k {at tt the hand density at 10 kHz lies within 25 % of vn_10k_nv} -body {
-    set hand [hand::noise $noise_figures 1e4]
+    set hand [hand::noise $probe_figures 1e4]
     near [dict get $hand vn_nv] [dict get $noise_figures vn_10k_nv] 0.25
 } -result 1
 
 test noise-hand-points {the hand density at 1 kHz and 100 kHz lies within 25 % of the bench's figure at each} -body {
-    list [near [dict get [hand::noise $noise_figures 1e3] vn_nv] [dict get $noise_figures vn_1k_nv] 0.25] \
-        [near [dict get [hand::noise $noise_figures 1e5] vn_nv] [dict get $noise_figures vn_100k_nv] 0.25]
+    list [near [dict get [hand::noise $probe_figures 1e3] vn_nv] [dict get $noise_figures vn_1k_nv] 0.25] \
+        [near [dict get [hand::noise $probe_figures 1e5] vn_nv] [dict get $noise_figures vn_100k_nv] 0.25]
 } -result {1 1}
 
-test noise-hand-largest {the hand shares and the bench's shares put the same group first} -body {
-    set hand [hand::largest [dict get [hand::noise $noise_figures 1e4] shares]]
-    set simulated [hand::largest [hand::shares $noise_text]]
+test noise-hand-largest {the hand shares and the probe's simulated shares put the same group first} -body {
+    set hand [hand::largest [dict get [hand::noise $probe_figures 1e4] shares]]
+    set simulated [hand::largest [hand::shares $probe_text]]
     list [expr {$hand eq $simulated}] $simulated
 } -result {1 pair}
 
 test noise-hand-clean-copy {an unpatched copy of the hand script gives the same density} -body {
-    set copy [hand_copy [file join [tcltest::temporaryDirectory] hand_clean] {} noise $noise_log]
-    near [dict get $copy hand_vn_10k_nv] [dict get [hand::noise $noise_figures 1e4] vn_nv] 1e-3
+    set copy [hand_copy [file join [tcltest::temporaryDirectory] hand_clean] {} noise [list $noise_log $probe_log]]
+    near [dict get $copy hand_vn_10k_nv] [dict get [hand::noise $probe_figures 1e4] vn_nv] 1e-3
 } -result 1
 
 test noise-hand-planted-pair-current {a copy that doubles the pair's current in the hand script falls outside 25 %} -body {
     set copy [hand_copy [file join [tcltest::temporaryDirectory] hand_pair_current] \
-        tests/faults/hand_pair_current.patch noise $noise_log]
+        tests/faults/hand_pair_current.patch noise [list $noise_log $probe_log]]
     near [dict get $copy hand_vn_10k_nv] [dict get $noise_figures vn_10k_nv] 0.25
 } -result 0
 
+test noise-hand-command {the noise command prints the hand density over the bench's at each of the three points} -body {
+    set copy [hand_copy [file join [tcltest::temporaryDirectory] hand_command] {} noise [list $noise_log $probe_log]]
+    lmap {label frequency} {1k 1e3 10k 1e4 100k 1e5} {
+        set hand [dict get [hand::noise $probe_figures $frequency] vn_nv]
+        near [dict get $copy hand_over_bench_$label] [expr {$hand / [dict get $noise_figures vn_${label}_nv]}] 1e-3
+    }
+} -result {1 1 1}
+
+test noise-hand-command-swapped {the noise command with its two logs swapped fails} -body {
+    hand_copy [file join [tcltest::temporaryDirectory] hand_swapped] {} noise [list $probe_log $noise_log]
+} -returnCodes error -match glob -result {*no value printed for vn_1k_nv*}
+
+test noise-hand-command-one-log {the noise command with the bench's log alone fails with its usage} -body {
+    hand_copy [file join [tcltest::temporaryDirectory] hand_one_log] {} noise [list $noise_log]
+} -returnCodes error -match glob -result {*usage: tclsh benches/hand.tcl noise BENCH_LOG PROBE_LOG*}
+
+test noise-hand-command-bench-offset {the offset command on the noise bench's log, which names no device, fails} -body {
+    hand_copy [file join [tcltest::temporaryDirectory] hand_bench_offset] {} offset [list $noise_log]
+} -returnCodes error -match glob -result {*no value printed for gm_pair_us*}
+
 foreach name {sid_load_fa2 sfl_pair_fa2 gm1_us gds_pair_ns c3_pf} {
     test noise-hand-missing-$name "a missing $name fails the hand density" -body {
-        hand::noise [dict remove $noise_figures $name] 1e4
+        hand::noise [dict remove $probe_figures $name] 1e4
     } -returnCodes error -result "no value printed for $name"
 }
 
 test noise-hand-garbled {a negative or unreadable op value fails the hand density} -body {
-    list [catch {hand::noise [dict replace $noise_figures sid_pair_fa2 -1] 1e4}] \
-        [catch {hand::noise [dict replace $noise_figures gm9_us 2.x] 1e4}] \
-        [catch {hand::noise [dict replace $noise_figures gm1_us 0] 1e4}]
+    list [catch {hand::noise [dict replace $probe_figures sid_pair_fa2 -1] 1e4}] \
+        [catch {hand::noise [dict replace $probe_figures gm9_us 2.x] 1e4}] \
+        [catch {hand::noise [dict replace $probe_figures gm1_us 0] 1e4}]
 } -result {1 1 1}
 
 # The group-share reader
@@ -81,8 +104,8 @@ proc share_text {values} {
 
 set share_rest {cascode_n 0.5 cascode_p 0.5 tail 1 second_stage 1 bias 0.5 compensation 0.5}
 
-test noise-shares-read {the bench's own log gives every group once, summing to 100 %} -body {
-    set shares [hand::shares $noise_text]
+test noise-shares-read {the probe's own log gives every group once, summing to 100 %} -body {
+    set shares [hand::shares $probe_text]
     set sum 0.0
     dict for {group share} $shares {
         set sum [expr {$sum + $share}]
@@ -116,10 +139,11 @@ test noise-shares-twice {a group printed twice fails} -body {
     hand::shares [share_text [list pair 30 pair 30 load 36 {*}$share_rest]]
 } -returnCodes error -result {the share of pair is printed twice}
 
-# Offset: 40 mismatch samples at tt, with the seeds and libraries that signoff uses
+# Offset: 40 mismatch samples at tt, with the seeds and libraries that signoff uses. The hand
+# sigma takes the noise probe's op values, because the probe and the offset bench hold the
+# follower at the same DC point.
 
-lassign [amp_bench_log offset] offset_log offset_text
-set offset_figures [vouch::spice::figures $offset_log $offset_text {vos_mv gm_pair_us gm_load_us}]
+set offset_figures [vouch::spice::figures $probe_log $probe_text {gm_pair_us gm_load_us gds_pair_ns gds_load_ns}]
 
 proc offset_sample_deck {seed} {
     set deck [bench_deck offset cells/baseband_amp.spice benches/baseband_amp_devices.inc tt]
@@ -197,7 +221,7 @@ test offset-hand-terms {the pair gives the largest term, and the load's is its A
 } -result {pair 1}
 
 proc offset_copy_ratio {name patch} {
-    set copy [hand_copy [file join [tcltest::temporaryDirectory] $name] $patch offset $::offset_log]
+    set copy [hand_copy [file join [tcltest::temporaryDirectory] $name] $patch offset [list $::probe_log]]
     expr {$::offset_sigma_mv / [dict get $copy hand_offset_sigma_mv]}
 }
 
@@ -279,7 +303,7 @@ proc same_avt {avt} {
 }
 
 proc copy_avt {name patch} {
-    set copy [hand_copy [file join [tcltest::temporaryDirectory] $name] $patch offset $::offset_log]
+    set copy [hand_copy [file join [tcltest::temporaryDirectory] $name] $patch offset [list $::probe_log]]
     dict create sg13_hv_nmos [dict get $copy hand_avt_sg13_hv_nmos_mv_um] \
         sg13_hv_pmos [dict get $copy hand_avt_sg13_hv_pmos_mv_um]
 }
@@ -303,5 +327,5 @@ test offset-hand-garbled {an unreadable op value fails the hand sigma} -body {
 } -returnCodes error -result {gm_load_us: 'n/a' is not a number of zero or more}
 
 puts [format "noise.test at tt: vn_10k_nv %.4g against %.4g by hand; offset sigma of 40 samples %.4g mV against %.4g mV by hand" \
-    [dict get $noise_figures vn_10k_nv] [dict get [hand::noise $noise_figures 1e4] vn_nv] \
+    [dict get $noise_figures vn_10k_nv] [dict get [hand::noise $probe_figures 1e4] vn_nv] \
     $offset_sigma_mv [dict get [hand::offset $amp_design $offset_figures] sigma_mv]]

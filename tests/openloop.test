@@ -155,8 +155,9 @@ test openloop-hand-gbw-bounds {the ratio passes just inside 0.5 and 1.5 and fail
 } -result {0 1 1 0}
 
 test openloop-hand-gbw {on baseband_amp at tt the unity-gain frequency lies within 0.5 to 1.5 times gm1/(2 pi C3)} -body {
-    set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {gm1_us c3_pf gbw_khz}]
-    dict with figures {
+    set gbw_khz [dict get [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {gbw_khz}] gbw_khz]
+    set probe [bench_run probe/openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {gm1_us c3_pf}]
+    dict with probe {
         list [hand_gbw_fits $gbw_khz $gm1_us $c3_pf] \
             [hand_gbw_fits $gbw_khz $gm1_us [expr {2 * $c3_pf}]] \
             [hand_gbw_fits $gbw_khz $gm1_us [expr {$c3_pf / 2}]] \

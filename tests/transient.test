@@ -78,12 +78,14 @@ test slew-hand-fall-lesser {the falling hand slew takes the lesser current in ei
     list [format %.6g [hand_slew_fall 0.6 1.0 2.0 1.0]] [format %.6g [hand_slew_fall 0.6 0.6 2.0 1.0]]
 } -result {0.3 0.2}
 
-# One run of the amplifier serves the three tests below
+# One run of the slew bench and one of its probe serve the three tests below; the probe gives
+# the currents and C3 at the bench's 1.15 V starting point
 proc amplifier_slew {} {
     variable amplifier_slew
     if {![info exists amplifier_slew]} {
-        set amplifier_slew [bench_run slew cells/baseband_amp.spice benches/baseband_amp_devices.inc tt \
-            {slew_rise_vus slew_fall_vus tail_ua m10_ua c3_pf cload_pf}]
+        set amplifier_slew [dict merge \
+            [bench_run slew cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {slew_rise_vus slew_fall_vus}] \
+            [bench_run probe/slew cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {tail_ua m10_ua c3_pf cload_pf}]]
     }
     return $amplifier_slew
 }
