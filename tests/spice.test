@@ -81,7 +81,7 @@ test spice-no-kit {a PDK_ROOT without the kit fails} -body {
 test spice-no-ngspice {a PATH without ngspice fails} -body {
     set bare [file join $run_root bare_path]
     file mkdir $bare
-    foreach tool {env sh} {
+    foreach tool {env sh stdbuf} {
         if {![file exists [file join $bare $tool]]} {
             file link -symbolic [file join $bare $tool] [auto_execok $tool]
         }
@@ -91,7 +91,7 @@ test spice-no-ngspice {a PATH without ngspice fails} -body {
     set code [catch {run_deck nongspice $divider} message]
     set ::env(PATH) $saved
     list $code $message
-} -match glob -result {1 {*nongspice.sp: ngspice failed: *ngspice*not found}}
+} -match regexp -result {^1 \{.*nongspice\.sp: ngspice failed: .*ngspice.*(not found|No such file or directory)\}$}
 
 # Reading a log
 

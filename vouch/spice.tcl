@@ -82,10 +82,12 @@ proc vouch::spice::prepare {folder name deck} {
 
 # The shell stays until ngspice exits and holds the pipe that launch reads, so the pipe
 # closes when the run ends; with exec, ngspice's redirection closed it at the start and
-# the close in landed waited for the run with the event loop stopped.
+# the close in landed waited for the run with the event loop stopped. ngspice's stdout
+# is line-buffered as under signoff, because its notes go to stderr at once and would
+# otherwise land inside a line that was still in the buffer.
 proc vouch::spice::command {folder name} {
     list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
-        sh -c {cd "$1" || exit 1; ngspice -b "$2" > "$3" 2>&1; exit $?} sh $folder $name.sp $name.log
+        sh -c {cd "$1" || exit 1; stdbuf -oL ngspice -b "$2" > "$3" 2>&1; exit $?} sh $folder $name.sp $name.log
 }
 
 # The log's text once ngspice has exited with CODE; a missing log or a failed run is an error
