@@ -1,5 +1,4 @@
-* headroom: least VDS - VDSAT of every device group of baseband_amp over the input common mode
-.include baseband_amp_devices.inc
+* headroom: VDS, VDSAT and drain current of every MOS device of baseband_amp over the input common mode
 Xdut vdd vss inp out out ibias baseband_amp
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -14,38 +13,15 @@ CLOAD out 0 {cload}
 .control
 set num_threads=1
 
-* amp_devices alternates a group's name and one of its devices
-let is_group = 1
-foreach item $amp_devices
-  if is_group eq 1
-    let is_group = 0
-  else
-    save @{$item}[vds] @{$item}[vdss]
-    let is_group = 1
-  end
+* The device lines are read by benches/headroom_margin.tcl against the simulated netlist.
+* The step lines hold no "=", because signoff would read each of them as a figure.
+foreach vin 1.15 1.25 1.35 1.45 1.55 1.65 1.75 1.85 1.95 2.05 2.15
+  alter VIN dc = $vin
+  op
+  let step_vin = v(inp)
+  echo "headroom step at vin $&step_vin V"
+  show n : vds vdss ids
 end
-dc VIN 1.15 2.15 0.1
-
-foreach group $amp_groups
-  let least_{$group} = 1e9
-end
-let is_group = 1
-foreach item $amp_devices
-  if is_group eq 1
-    set group = $item
-    let is_group = 0
-  else
-    let least_{$group} = min(least_{$group}, vecmin(@{$item}[vds] - @{$item}[vdss]))
-    let is_group = 1
-  end
-end
-
-let margin_mv = 1e9
-foreach group $amp_groups
-  let value = least_{$group} * 1e3
-  let margin_mv = min(margin_mv, value)
-  echo "margin_{$group}_mv = $&value"
-end
-echo "margin_mv = $&margin_mv"
+echo "headroom steps done"
 .endc
 .end

@@ -171,8 +171,8 @@ test amp-supply-hand {the design's branch currents add up to 1.825 uA: IBIAS, tw
     format %.3f [expr {[amp::supply $design] * 1e6}]
 } -result 1.825
 
-# Headroom on three devices at known bias: XSAT far out of triode, XLOW whose drain follows
-# the input from 1.15 V, XTRIODE at 20 mV across a gate 1.5 V high
+# The headroom probe on three devices at known bias: XSAT far out of triode, XLOW whose
+# drain follows the input from 1.15 V, XTRIODE at 20 mV across a gate 1.5 V high
 
 proc headroom_list {name groups} {
     set lines [list ".control" "set amp_groups = ( [dict keys $groups] )"]
@@ -187,7 +187,7 @@ proc headroom_list {name groups} {
 }
 
 proc headroom {name groups} {
-    bench_run headroom tests/cases/headroom_cell.spice [headroom_list $name $groups] tt \
+    bench_run probe/headroom tests/cases/headroom_cell.spice [headroom_list $name $groups] tt \
         [list margin_mv {*}[lmap group [dict keys $groups] {string cat margin_ ${group}_mv}]] _$name
 }
 
@@ -213,6 +213,6 @@ test amp-headroom-unknown-device {a device list naming a device that the cell la
 } -returnCodes error -match glob -result *
 
 test amp-headroom-amplifier {the amplifier at tt keeps every group 50 mV out of triode} -body {
-    set figures [bench_run headroom cells/baseband_amp.spice benches/baseband_amp_devices.inc tt margin_mv]
+    set figures [bench_run probe/headroom cells/baseband_amp.spice benches/baseband_amp_devices.inc tt margin_mv]
     expr {[dict get $figures margin_mv] >= 50}
 } -result 1

@@ -11,17 +11,19 @@ proc bench_deck {bench cell devices corner} {
     return "* $bench on [file tail $cell] at $corner\n[join [lrange [split $deck \n] 1 end] \n]"
 }
 
-# The figures that the bench prints, as a dict; every name in EXPECT must be among them
+# The figures that the bench prints, as a dict; every name in EXPECT must be among them.
+# A probe deck is named by its path under benches/ (probe/headroom).
 proc bench_run {bench cell devices {corner tt} {expect {}} {tag {}}} {
     set folder [file join [tcltest::temporaryDirectory] bench $bench$tag]
-    vouch::spice::run $folder $bench [bench_deck $bench $cell $devices $corner] $expect
+    vouch::spice::run $folder [file tail $bench] [bench_deck $bench $cell $devices $corner] $expect
 }
 
 # The bench's log, as its path and its text
 proc bench_log {bench cell devices {corner tt} {tag {}}} {
     set folder [file join [tcltest::temporaryDirectory] bench $bench$tag]
-    set text [vouch::spice::run_log $folder $bench [bench_deck $bench $cell $devices $corner]]
-    list [file join $folder $bench.log] $text
+    set name [file tail $bench]
+    set text [vouch::spice::run_log $folder $name [bench_deck $bench $cell $devices $corner]]
+    list [file join $folder $name.log] $text
 }
 
 proc near {value expected tolerance} {
