@@ -38,9 +38,10 @@ proc crossing_case {name {changes {}} {failures {}} {corner {}} {context {}}} {
     crossings::crossing $corner $folder $context $failures
 }
 
-# The headroom bench and the probe agree on the least margin, so both change together
+# The headroom bench and the probe agree on the least margin, so both change together. In
+# the bench's log the least is M7_1's at 2.15 V, a vds of 0.2642 V over a vdss of 0.2 V.
 proc margin_change {value} {
-    dict create headroom [list "margin_mv = 64.2" "margin_mv = $value"] \
+    dict create headroom [list 0.2642 [format %.4f [expr {0.2 + $value / 1e3}]]] \
         devices [list "margin_mv = 64.2" "margin_mv = $value"]
 }
 
@@ -154,6 +155,9 @@ Note: Simulation executed}}} {} {FAILED: openloop: doAnalyses: TRAN:  Timestep t
     missing {supply missing} {} {FAILED: supply: no log}
     garbled-value {openloop {{pm_deg = 64.0} {pm_deg = 64.0.1}}} {} {FAILED: openloop: unreadable value in line 'pm_deg = 64.0.1'}
     garbled-name {supply {{idd_ua = 1.849} {idd_ua 1.849}}} {} {FAILED: supply: no value printed for idd_ua}
+    headroom-garbled {headroom {0.2642 0.26?2}} {} {FAILED: headroom: log: unreadable vds '0.26?2' of n.xdut.xm7_1.nsg13_h}
+    headroom-short {headroom {{headroom steps done} {}}} {} {FAILED: headroom: log: no final line*}
+    headroom-device-count {headroom {{n.xdut.xm9_1.nsg13_h  n.xdut.xm7_1.nsg13_h} {n.xdut.xm9_1.nsg13_h}}} {} {FAILED: headroom: log: the model row *}
     probe-garbled {devices {{vds = 0.2107 vgs = 0.4871} {vds = 0.2107 vgs}}} {} {FAILED: devices: unreadable line *xm7_1*}
     probe-missing {devices missing} {} {FAILED: devices: no log}
     probe-short {devices {{device n.xdut.xm9_1.nsg13_hv_pmos margin_mv = 700.1 vds = 1.65 vgs = 0.4602} {}}} {} {FAILED: devices: no line for n.xdut.xm9_1.nsg13_hv_pmos}
@@ -166,6 +170,12 @@ Note: Simulation executed}}} {} {FAILED: openloop: doAnalyses: TRAN:  Timestep t
             [string match {*FAILED*} $row]
     } -result {1 0 1}
 }
+
+test crossings-agreement {a probe within 1 mV of the bench's least margin either side agrees, and one just outside fails} -body {
+    lmap value {63.3 63.1 65.1 65.3} {
+        crossings::verdict [crossing_case agreement-$value [dict create devices [list "margin_mv = 64.2" "margin_mv = $value"]]]
+    }
+} -result {met {FAILED: devices: least margin 63.1 mV where the headroom bench gives 64.2 mV} met {FAILED: devices: least margin 65.3 mV where the headroom bench gives 64.2 mV}}
 
 test crossings-failed-and-missed {a failed run is reported ahead of a row that another bench misses} -body {
     set changes [margin_change 12.0]

@@ -1,12 +1,13 @@
 # Reading and judging the crossing study's run folders
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches headroom_margin.tcl]
+
 namespace eval crossings {
     variable benches {openloop noise supply headroom}
     variable expect {
         openloop {gain_db gbw_khz pm_deg crossings}
         noise    {vn_1k_nv vn_10k_nv vn_100k_nv}
         supply   {idd_ua}
-        headroom {margin_mv}
     }
     variable probe devices
     variable cell baseband_amp
@@ -33,9 +34,10 @@ namespace eval crossings {
         fs_hot            fs 125 3.3 typ typ
     }
 
-    # The probe deck and the headroom bench sweep the same devices over the same range, so
-    # their least margins agree to the printed digits; a wider gap means one of them is wrong.
-    variable agreement 0.01
+    # The probe deck sweeps the input with dc, and the headroom bench solves an op at each
+    # step, so their least margins differ by the solver's tolerance, 0.14 mV at tt, 125 C
+    # and 3.0 V. A gap over 1 mV means one of them is wrong.
+    variable agreement 1.0
 }
 
 # The crossings as corner dicts, in the order above
@@ -284,21 +286,29 @@ proc crossings::context {config cell_text devices_text} {
     foreach {group path} [device_paths $devices_text] {
         lappend paths $path
     }
-    dict create rows $rows left $left paths $paths names [schematic_names $cell_text]
+    dict create rows $rows left $left paths $paths names [schematic_names $cell_text] netlist $cell_text
 }
 
 # Logs
 
-# A bench's figures, or why it has none; FAILURE is the runner's reason where the run failed
-proc crossings::read_bench {bench path {failure {}}} {
+# A bench's figures, or why it has none; FAILURE is the runner's reason where the run failed.
+# The headroom bench prints no figure of its own, so its margin is read from its log and
+# NETLIST, the schematic it ran, as signoff's post step reads them.
+proc crossings::read_bench {bench path {failure {}} {netlist {}}} {
     variable expect
+    variable cell
     if {$failure ne {}} {
         return [dict create status failed reason "$bench: $failure"]
     }
     if {![file readable $path]} {
         return [dict create status failed reason "$bench: no log"]
     }
-    if {[catch {vouch::spice::figures $bench [vouch::spice::read_text $path] [dict get $expect $bench]} figures]} {
+    set text [vouch::spice::read_text $path]
+    if {$bench eq "headroom"} {
+        if {[catch {headroom::margin $text $netlist $cell} figures]} {
+            return [dict create status failed reason "$bench: $figures"]
+        }
+    } elseif {[catch {vouch::spice::figures $bench $text [dict get $expect $bench]} figures]} {
         return [dict create status failed reason $figures]
     }
     dict create status ok figures $figures
@@ -369,7 +379,8 @@ proc crossings::crossing {corner folder context {failures {}}} {
     variable agreement
     set record [dict create corner $corner benches {} misses {} failed {}]
     foreach bench $benches {
-        set result [read_bench $bench [file join $folder $bench $bench.log] [failure $failures $bench]]
+        set result [read_bench $bench [file join $folder $bench $bench.log] [failure $failures $bench] \
+            [dict get $context netlist]]
         dict set record benches $bench $result
         if {[dict get $result status] ne "ok"} {
             dict lappend record failed [dict get $result reason]
@@ -387,7 +398,7 @@ proc crossings::crossing {corner folder context {failures {}}} {
         if {[dict get $headroom status] eq "ok"} {
             set bench_margin [dict get $headroom figures margin_mv]
             if {abs($margin - $bench_margin) > $agreement} {
-                error "$probe: least margin $margin mV where the headroom bench gives $bench_margin mV"
+                error "$probe: least margin [format %.6g $margin] mV where the headroom bench gives [format %.6g $bench_margin] mV"
             }
         }
     } message]} {
