@@ -11,7 +11,8 @@ proc bench_deck {bench cell devices corner} {
     return "* $bench on [file tail $cell] at $corner\n[join [lrange [split $deck \n] 1 end] \n]"
 }
 
-# The figures that the bench prints, as a dict; every name in EXPECT must be among them
+# The figures that the bench prints, as a dict; every name in EXPECT must be among them.
+# A probe deck is named by its path under benches/ (probe/headroom).
 proc bench_run {bench cell devices {corner tt} {expect {}} {tag {}}} {
     set folder [file join [tcltest::temporaryDirectory] bench $bench$tag]
     vouch::spice::run $folder [file tail $bench] [bench_deck $bench $cell $devices $corner] $expect

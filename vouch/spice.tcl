@@ -82,9 +82,9 @@ proc vouch::spice::prepare {folder name deck} {
 
 # The shell stays until ngspice exits and holds the pipe that launch reads, so the pipe
 # closes when the run ends; with exec, ngspice's redirection closed it at the start and
-# the close in landed waited for the run with the event loop stopped. Standard output is
-# line-buffered because ngspice's notes on standard error otherwise land inside a printed
-# line of the log.
+# the close in landed waited for the run with the event loop stopped. ngspice's stdout
+# is line-buffered as under signoff, because its notes go to stderr at once and would
+# otherwise land inside a line that was still in the buffer.
 proc vouch::spice::command {folder name} {
     list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
         sh -c {cd "$1" || exit 1; stdbuf -oL ngspice -b "$2" > "$3" 2>&1; exit $?} sh $folder $name.sp $name.log
