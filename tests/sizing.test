@@ -40,6 +40,28 @@ proc fake_count {deck pattern} {
     llength [regexp -all -inline -line $pattern $deck]
 }
 
+# The role table of the stand-in's probe/noise: each role's quantities are 100 times its
+# place in the design's roles plus the quantity's place, so a column shows which role it read
+proc fake_op_value {role quantity} {
+    expr {100 * ([lsearch -exact [amp::roles] $role] + 1) + [lsearch -exact [dict keys $vouch::search::op_quantities] $quantity]}
+}
+
+proc fake_probe_noise {} {
+    set figures [dict create gm_pair_us 17 gds_pair_ns 35 gm_load_us 7.5 gds_load_ns 10 \
+        noise_share_pair_pct 64 noise_share_load_pct 36]
+    foreach name [vouch::search::expected probe/noise] {
+        if {[regexp {^op_(.+)_([a-z]+_[a-z]+)$} $name -> role quantity]} {
+            dict set figures $name [fake_op_value $role $quantity]
+        } elseif {![dict exists $figures $name]} {
+            dict set figures $name 1
+        }
+    }
+    return $figures
+}
+
+# The stand-in's decks print what the final decks print: the signed-off ones only figures
+# of the pins, the probe decks the figures of named devices. A rule's figure of fail makes
+# the log VALUE, and a VALUE of {} leaves the figure out.
 proc fake_log {bench corner deck} {
     set fingers [fake_count $deck {^XM1_\S+ }]
     set c3 [fake_count $deck {^XC3_\S+ }]
@@ -49,22 +71,25 @@ proc fake_log {bench corner deck} {
     # Crossing at 0.97 of gm1/(2 pi C3); past 30 segments of R1 it runs onto the plateau
     set ratio [expr {$r1 > 30 ? 2.0 : 0.97}]
     set figures [dict create \
-        openloop [dict create gain_db 140 stage1_gain_db 100 crossings 1 gm1_us 8 gm9_us 20 \
-            c3_pf [expr {$c3 * 0.04}] hand_gbw_khz $hand gbw_khz [expr {$hand * $ratio}] \
-            pm_deg [expr {80.0 - ($r1 - 20) ** 2 / 4.0}] r1_kohm [expr {$r1 * 3.7}] ci_ff 80 cx_ff 230 \
-            gm_load_us 3.7] \
-        noise [dict create vn_1k_nv 150 vn_10k_nv [expr {600.0 / sqrt($fingers)}] vn_100k_nv 60 \
-            gm_pair_us 17 gds_pair_ns 35 gm_load_us 7.5 gds_load_ns 10 \
-            noise_share_pair_pct 64 noise_share_load_pct 36] \
+        openloop [dict create gain_db 140 stage1_gain_db 100 crossings 1 gbw_khz [expr {$hand * $ratio}] \
+            pm_deg [expr {80.0 - ($r1 - 20) ** 2 / 4.0}] gain_bw_khz 500] \
+        noise [dict create vn_1k_nv 150 vn_10k_nv [expr {600.0 / sqrt($fingers)}] vn_100k_nv 60] \
         supply [dict create idd_ua 1.8] \
-        headroom [dict create margin_mv 90]]
+        probe/openloop [dict create r1_kohm [expr {$r1 * 3.7}] ci_ff 80 cx_ff 230 gm_load_us 3.7 \
+            gm1_us 8 gm9_us 20 c3_pf [expr {$c3 * 0.04}] hand_gbw_khz $hand] \
+        probe/noise [fake_probe_noise] \
+        probe/headroom [dict create margin_mv 90 {*}[join [lmap group [dict keys $amp::groups] {list margin_${group}_mv 90}]]]]
     foreach rule $::fake_rules {
         lassign $rule when_fingers when_corner when_bench figure value
         if {$when_fingers == $fingers && $when_corner eq $corner && $when_bench eq $bench} {
             if {$figure eq "fail"} {
                 return [list 0 "$value\n"]
             }
-            dict set figures $bench $figure $value
+            if {$value eq {}} {
+                dict unset figures $bench $figure
+            } else {
+                dict set figures $bench $figure $value
+            }
         }
     }
     set lines {}
@@ -276,14 +301,17 @@ test sizing-wiring-decks {each deck of a point holds the four capacitors of the 
     set design [amp::load design/baseband_amp.tcl]
     set corners [vouch::corners::pick [vouch::corners::read {}] tt]
     set found {}
-    dict for {key job} [vouch::search::jobs $design {openloop noise supply headroom} $corners test] {
-        set deck [lindex $job 1]
-        set capacitors [regexp -all -inline -line {^CW_\S+ \S+ VSS \S+$} $deck]
-        lappend found [lindex $key 0] [lsort $capacitors]
+    set wiring {{CW_OUT OUT VSS 100f} {CW_nz nz VSS 100f} {CW_o1 o1 VSS 50f} {CW_x x VSS 50f}}
+    set wrong {}
+    dict for {key job} [vouch::search::jobs $design $vouch::search::benches $corners test] {
+        set capacitors [lsort [regexp -all -inline -line {^CW_\S+ \S+ VSS \S+$} [lindex $job 1]]]
+        if {$capacitors ne $wiring} {
+            lappend wrong "[lindex $key 0]: $capacitors"
+        }
     }
     set schematic [vouch::spice::read_text cells/baseband_amp.spice]
-    list [dict get $design wiring] $found [regexp -all -line {^[Cc]} $schematic]
-} -result {{o1 50f x 50f nz 100f OUT 100f} {openloop {{CW_OUT OUT VSS 100f} {CW_nz nz VSS 100f} {CW_o1 o1 VSS 50f} {CW_x x VSS 50f}} noise {{CW_OUT OUT VSS 100f} {CW_nz nz VSS 100f} {CW_o1 o1 VSS 50f} {CW_x x VSS 50f}} supply {{CW_OUT OUT VSS 100f} {CW_nz nz VSS 100f} {CW_o1 o1 VSS 50f} {CW_x x VSS 50f}} headroom {{CW_OUT OUT VSS 100f} {CW_nz nz VSS 100f} {CW_o1 o1 VSS 50f} {CW_x x VSS 50f}}} 0}
+    list [dict get $design wiring] $wrong [regexp -all -line {^[Cc]} $schematic]
+} -result {{o1 50f x 50f nz 100f OUT 100f} {} 0}
 
 test sizing-wiring-ci {the allowance on o1 and x counts in the openloop bench's CI and CX} -body {
     set design [amp::load design/baseband_amp.tcl]
@@ -402,14 +430,14 @@ test sizing-search-corner-fails {a point whose run at one corner does not conver
 } -result {0 failed {no convergence} 1 1 1}
 
 test sizing-search-one-miss {a point that misses one condition at one corner is dropped with it named} -body {
-    lassign [fake_search miss {{36 ff_cold_rcmin headroom margin_mv 49}}] code text state
+    lassign [fake_search miss {{36 ff_cold_rcmin probe/headroom margin_mv 49}}] code text state
     lassign [outcome $state 1 0] status record missed
     list $code $status [lmap miss $missed {vouch::search::format_miss $miss}] \
         [lmap record [dict get $state ranked] {dict get $record index}]
 } -result {0 dropped {{margin_mv at ff_cold_rcmin: 49 (at least 50)}} 1}
 
 test sizing-search-crossing-miss {a point whose headroom misses at a crossing corner is dropped with the crossing named, and the other is kept} -body {
-    lassign [fake_search crossing {{36 sf_125c_3v0 headroom margin_mv 49}} "crossings {process {ff sf} temp 125 vdd 3.0}"] code text state
+    lassign [fake_search crossing {{36 sf_125c_3v0 probe/headroom margin_mv 49}} "crossings {process {ff sf} temp 125 vdd 3.0}"] code text state
     lassign [outcome $state 1 0] status record missed
     list $code $status [lmap miss $missed {vouch::search::format_miss $miss}] [dict keys [dict get $record crossings]] \
         [lmap record [dict get $state ranked] {dict get $record index}]
@@ -441,13 +469,233 @@ test sizing-search-phase2 {phase 2 finds the stand-in's R1 of 20 segments and th
     list [dict get $design r1] [expr {$crossing >= 400e3 && $above < 400e3}]
 } -result {20 1}
 
-# Hand rules against the simulated figures (from the committed schematic's sign-off benches)
+# The benches and the probe decks
+
+test sizing-run-names {every run of a point has a plain file name, the probe decks' folder folded into it} -body {
+    set design [amp::load design/baseband_amp.tcl]
+    set corners [vouch::corners::pick [vouch::corners::read {}] tt]
+    lmap {key job} [vouch::search::jobs $design $vouch::search::benches $corners test] {
+        list [lindex $key 0] [lindex $job 0]
+    }
+} -result {{openloop openloop} {noise noise} {supply supply} {probe/openloop probe_openloop} {probe/noise probe_noise} {probe/headroom probe_headroom}}
+
+test sizing-pool-slash {the pool refuses a run name with a slash before it runs anything} -body {
+    list [catch {vouch::pool::run [dict create {probe/noise tt} {probe/noise {* deck}}]} message] $message
+} -result {1 {run name 'probe/noise' is no plain file name}}
+
+test sizing-expect-probe-noise {probe/noise must print the whole role table, every group's sums and every share} -body {
+    set names [vouch::search::expected probe/noise]
+    list [llength [lsearch -all -glob $names op_*]] [expr {"op_cascode_bias_source_margin_mv" in $names}] \
+        [llength [lsearch -all -glob $names noise_share_*]] [expr {"gds_load_ns" in $names}]
+} -result {160 1 8 1}
+
+test sizing-expect-signed-off {the signed-off decks are expected to print only figures of the pins} -body {
+    lmap bench {openloop noise supply} {vouch::search::expected $bench}
+} -result {{gain_db stage1_gain_db crossings} {vn_1k_nv vn_10k_nv vn_100k_nv} idd_ua}
+
+test sizing-probe-missing-role {a probe/noise log without one role's value fails the run, the role and corner named} -body {
+    lassign [fake_search missing_role {{36 tt probe/noise op_tail_vth_v {}}}] code text state
+    lassign [outcome $state 1 0] status reason detail
+    list $status $reason [string match "*at tt (probe/noise)*no value printed for op_tail_vth_v*" $detail] \
+        [lmap record [dict get $state ranked] {dict get $record index}]
+} -result {failed {unreadable output} 1 1}
+
+test sizing-probe-garbled-role {a garbled value in the role table fails the run} -body {
+    lassign [fake_search garbled_role {{36 ff_cold_rcmin probe/noise op_pair_gm_us 0.61x}}] code text state
+    lassign [outcome $state 1 0] status reason detail
+    list $status $reason [string match "*unreadable value in line 'op_pair_gm_us = 0.61x'*" $detail]
+} -result {failed {unreadable output} 1}
+
+test sizing-probe-missing-compensation {a probe/openloop log without CI fails the run} -body {
+    lassign [fake_search missing_ci {{12 ss_hot_rcmax probe/openloop ci_ff {}}}] code text state
+    lassign [outcome $state 1 1] status reason detail
+    list $status [string match "*at ss_hot_rcmax (probe/openloop)*no value printed for ci_ff*" $detail]
+} -result {failed 1}
+
+# The results table's rows of point INDEX in PHASE, by corner
+proc result_rows {folder phase index} {
+    set lines [split [string trim [vouch::spice::read_text [file join $folder results.tsv]]] \n]
+    set header [split [lindex $lines 0] \t]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set row {}
+        foreach name $header value [split $line \t] {
+            dict set row $name $value
+        }
+        if {[dict get $row point] == $index && [dict get $row phase] == $phase} {
+            dict set rows [dict get $row corner] $row
+        }
+    }
+    return $rows
+}
+
+test sizing-results-bandwidth {bandwidth_hz and gbw_per_id_khz_ua of a row follow from its gain, gain-bandwidth, crossing and supply current} -body {
+    lassign [fake_search bandwidth {}] code text state
+    set row [dict get [result_rows [file join $sizing_root bandwidth] 1 0] tt]
+    set gain [dict get $row gain_db]
+    set crossing [dict get $row gbw_khz]
+    set f3 [expr {500e3 / 10 ** ($gain / 20.0)}]
+    set per_id [expr {$crossing / [dict get $row idd_ua]}]
+    list $gain [dict get $row idd_ua] [near [dict get $row bandwidth_hz] $f3 2e-3] [near [dict get $row bandwidth_hz] 0.05 2e-3] \
+        [near [dict get $row gbw_per_id_khz_ua] $per_id 2e-3] [near [dict get $row gbw_per_id_khz_ua] [expr {$crossing / 1.8}] 2e-3]
+} -result {140 1.8 1 1 1 1}
+
+test sizing-results-no-bandwidth {a corner whose openloop prints no gain_bw_khz gets - for its bandwidth, not a zero, and a corner without a crossing - for gbw_per_id} -body {
+    lassign [fake_search no_bandwidth {{36 tt openloop gain_bw_khz {}} {36 ss_hot_rcmin openloop crossings 0}
+        {36 ss_hot_rcmin openloop gbw_khz {}} {36 ss_hot_rcmin openloop pm_deg {}}}] code text state
+    set rows [result_rows [file join $sizing_root no_bandwidth] 1 0]
+    list [dict get $rows tt bandwidth_hz] [expr {[dict get $rows tt gbw_per_id_khz_ua] > 0}] \
+        [dict get $rows ss_hot_rcmin gbw_per_id_khz_ua] [expr {[dict get $rows ss_hot_rcmin bandwidth_hz] > 0}]
+} -result {- 1 - 1}
+
+test sizing-results-roles {each sized role's operating-point columns read the design role built from it} -body {
+    lassign [fake_search role_columns {}] code text state
+    set row [dict get [result_rows [file join $sizing_root role_columns] 1 0] tt]
+    set wrong {}
+    dict for {sized read} $vouch::templates::baseband_amp::read_roles {
+        foreach quantity [dict keys $vouch::search::op_quantities] {
+            set want [fake_op_value $read $quantity]
+            if {[dict get $row ${quantity}_$sized] != $want} {
+                lappend wrong "${quantity}_$sized [dict get $row ${quantity}_$sized], not $want"
+            }
+        }
+    }
+    list [dict get $row id_na_mirror_n] [dict get $row gm_us_diode_p] [dict get $row margin_mv_pair] $wrong
+} -result {700 1106 109 {}}
+
+test sizing-results-crossing-roles {a crossing corner's row, which runs only probe/headroom, has - in the role columns} -body {
+    lassign [fake_search crossing_roles {} "crossings {process ff temp 125 vdd 3.0}"] code text state
+    set row [dict get [result_rows [file join $sizing_root crossing_roles] 1 0] ff_125c_3v0]
+    list [dict get $row margin_mv] [dict get $row id_na_pair] [dict get $row bandwidth_hz]
+} -result {90 - -}
+
+test sizing-report-roles {the report names its decks first and holds the role table of every design role at each corner} -body {
+    lassign [fake_search report_roles {}] code text state
+    set report [vouch::spice::read_text [file join $sizing_root report_roles sizing.md]]
+    set first [lindex [split $report \n] 2]
+    set named [lmap deck {openloop noise supply probe/openloop probe/noise probe/headroom} {
+        expr {[string first "`$deck`" $first] >= 0}
+    }]
+    set section [string range $report [string first "## Operating point by role" $report] end]
+    set section [string range $section 0 [string first "## Against" $section]]
+    set missing {}
+    foreach corner {tt ss_hot_rcmax ss_hot_rcmin ff_cold_rcmax ff_cold_rcmin} {
+        set start [string first "### $corner\n" $section]
+        if {$start < 0} {
+            lappend missing $corner
+            continue
+        }
+        foreach role [amp::roles] {
+            set line [regexp -inline -line "^\\| $role \\|.*\$" [string range $section $start end]]
+            if {![llength $line]} {
+                lappend missing "$corner $role"
+            }
+        }
+    }
+    list $named $missing [regexp -line {^\| vbdiff \| 1100 \| 1101\.000 \| 1102\.000 \|} $section]
+} -result {{1 1 1 1 1 1} {} 1}
+
+test sizing-sized-netlist {the output folder holds the chosen point's schematic from the design source's generator, without the wiring allowance} -body {
+    lassign [fake_search netlist {}] code text state
+    set folder [file join $sizing_root netlist]
+    set chosen [lindex [dict get $state ranked] 0]
+    set netlist [vouch::spice::read_text [file join $folder baseband_amp.spice]]
+    set design [amp::load [file join $folder baseband_amp.tcl]]
+    set lines [split $netlist \n]
+    list [string match "* baseband_amp: generated by bin/vouch sweep *, point [dict get $chosen index], do not edit" [lindex $lines 0]] \
+        [expr {[join [lrange $lines 1 end] \n] eq [join [lrange [split [amp::schematic $design x] \n] 1 end] \n]}] \
+        [regexp -line {^CW_} $netlist]
+} -result {1 1 0}
+
+test sizing-sized-netlist-none {with no point kept no sized netlist is left behind} -body {
+    set folder [file join $sizing_root none_netlist]
+    file mkdir $folder
+    write_text [file join $folder baseband_amp.spice] "* stale\n"
+    lassign [fake_search none_netlist {{36 tt supply idd_ua 1.95} {12 tt supply idd_ua 1.97}}] code text state
+    list $code [file exists [file join $folder baseband_amp.spice]]
+} -result {1 0}
+
+# Hand rules against the simulated figures (from the committed schematic's probe decks)
+
+# The role table of probe/noise on the committed schematic at tt, run once
+set role_figures {}
+proc role_table {} {
+    if {$::role_figures eq {}} {
+        set ::role_figures [bench_run probe/noise cells/baseband_amp.spice benches/baseband_amp_devices.inc tt \
+            [vouch::search::expected probe/noise] _roles]
+    }
+    return $::role_figures
+}
+
+proc pair_ratio {figures} {
+    set tt [lindex [vouch::corners::pick [vouch::corners::read {}] tt] 0]
+    vouch::templates::baseband_amp::gm_ratio [amp::load design/baseband_amp.tcl] pair $figures $tt [vouch::size::table {}]
+}
+
+# The check: the pair's gm/ID within 10 % of the EKV figure at its IC
+proc pair_gm_holds {figures} {
+    near [pair_ratio $figures] 1.0 0.1
+}
+
+test sizing-role-inputs {the EKV figure takes the pair's IC as built and n at tt from the committed I0 table} -body {
+    set pair [dict get [amp::load design/baseband_amp.tcl] roles pair]
+    set row [vouch::i0::at [vouch::size::table {}] sg13_hv_nmos tt [dict get $pair l]]
+    set ic [expr {[vouch::units::number [dict get $pair id] id] * [dict get $pair l] / ([dict get $row i0] * [dict get $pair w] * [dict get $pair fingers])}]
+    list [format %.4f $ic] [format %.4f [dict get $row n]]
+} -result {0.0521 1.3656}
+
+test sizing-role-pair {at tt the pair's printed gm/ID lies within 10 % of the EKV figure at its IC, and its ID is its current a finger within 2 %} -body {
+    set figures [role_table]
+    set pair [dict get [amp::load design/baseband_amp.tcl] roles pair]
+    set finger [expr {[vouch::units::number [dict get $pair id] id] / [dict get $pair fingers]}]
+    list [pair_gm_holds $figures] [format %.2f [pair_ratio $figures]] [near [expr {[dict get $figures op_pair_id_na] * 1e-9}] $finger 0.02]
+} -result {1 1.09 1}
+
+test sizing-role-other-gm {the check fails the gm of every other role in the pair's place} -body {
+    set figures [role_table]
+    set holding {}
+    foreach role [amp::roles] {
+        if {$role eq "pair"} {
+            continue
+        }
+        if {[pair_gm_holds [dict replace $figures op_pair_gm_us [dict get $figures op_${role}_gm_us]]]} {
+            lappend holding $role
+        }
+    }
+    set holding
+} -result {}
+
+test sizing-role-doubled {the check fails the pair's gm doubled or halved} -body {
+    set figures [role_table]
+    set gm [dict get $figures op_pair_gm_us]
+    lmap factor {2.0 0.5} {pair_gm_holds [dict replace $figures op_pair_gm_us [expr {$gm * $factor}]]}
+} -result {0 0}
+
+test sizing-role-window {a ratio just past 10 % either side fails and one just inside holds} -body {
+    set figures [role_table]
+    set ratio [pair_ratio $figures]
+    set gm [dict get $figures op_pair_gm_us]
+    lmap target {0.899 0.901 1.099 1.101} {
+        pair_gm_holds [dict replace $figures op_pair_gm_us [expr {$gm * $target / $ratio}]]
+    }
+} -result {0 1 1 0}
+
+test sizing-role-unreadable {a role table without the pair's gm, with a garbled ID or with a zero ID fails the check} -body {
+    set figures [role_table]
+    set messages {}
+    foreach altered [list [dict remove $figures op_pair_gm_us] [dict replace $figures op_pair_id_na 20.7x] \
+            [dict replace $figures op_pair_id_na 0]] {
+        catch {pair_gm_holds $altered} message
+        lappend messages $message
+    }
+    set messages
+} -result {{the role table holds no op_pair_gm_us} {the role table's op_pair_id_na is '20.7x', not a number above 0} {the role table's op_pair_id_na is '0', not a number above 0}}
 
 test sizing-hand-cmim {one cmim unit by the kit's area and edge capacitance matches C3 over its units at tt and ss_hot_rcmax within 1 %} -body {
     set design [amp::load design/baseband_amp.tcl]
     set wrong {}
     foreach corner {tt ss_hot_rcmax} {
-        set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc $corner {c3_pf r1_kohm} _$corner]
+        set figures [bench_run probe/openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc $corner {c3_pf r1_kohm} _$corner]
         set settings [lindex [vouch::corners::pick [vouch::corners::read {}] [list $corner]] 0]
         set hand [expr {[vouch::templates::baseband_amp::cmim_unit [dict get $design cmim] $settings] * [dict get $design c3]}]
         if {![near [expr {[dict get $figures c3_pf] * 1e-12}] $hand 0.01]} {
@@ -459,7 +707,7 @@ test sizing-hand-cmim {one cmim unit by the kit's area and edge capacitance matc
 
 test sizing-hand-rhigh {one rhigh segment by sheet resistance times squares and its two ends matches R1 over its segments at tt within 2 %} -body {
     set design [amp::load design/baseband_amp.tcl]
-    set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {r1_kohm} _rhigh]
+    set figures [bench_run probe/openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {r1_kohm} _rhigh]
     set settings [lindex [vouch::corners::pick [vouch::corners::read {}] tt] 0]
     set hand [expr {[vouch::templates::baseband_amp::rhigh_segment [dict get $design rhigh] $settings] * [dict get $design r1]}]
     near [expr {[dict get $figures r1_kohm] * 1e3}] $hand 0.02
@@ -478,7 +726,7 @@ test sizing-hand-ci {CI, C1 and the gates of M9, lies within 15 % of the cmim un
     set overlap [expr {2 * 0.01 * [dict get $m9 w] * [dict get $m9 fingers] * $cox}]
     set hand [expr {[vouch::templates::baseband_amp::cmim_unit [dict get $design cmim] $settings] * [dict get $design c1] \
         + $cox * $area * ($n - 1) / $n + $overlap}]
-    set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {ci_ff gm_load_us} _ci]
+    set figures [bench_run probe/openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {ci_ff gm_load_us} _ci]
     near [expr {[dict get $figures ci_ff] * 1e-15}] $hand 0.15
 } -result 1
 
@@ -489,7 +737,7 @@ test sizing-hand-gm-load {gm of one load device lies within 20 % of the EKV figu
     set sized [dict create type sg13_hv_pmos l [dict get $load l] w [expr {[dict get $load w] * [dict get $load fingers]}]]
     set settings [lindex [vouch::corners::pick [vouch::corners::read {}] tt] 0]
     set hand [vouch::templates::baseband_amp::hand_gm $sized $current $settings [vouch::size::table {}]]
-    set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {gm_load_us} _gm_load]
+    set figures [bench_run probe/openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc tt {gm_load_us} _gm_load]
     near [expr {[dict get $figures gm_load_us] * 1e-6}] $hand 0.2
 } -result 1
 
@@ -509,7 +757,7 @@ test sizing-hand-gm1 {the hand gm1 of the C3 rule lies within 20 % of the bench'
     lassign $chosen point sizing
     set settings [lindex [vouch::corners::pick [vouch::corners::read {}] ss_hot_rcmax] 0]
     set hand [vouch::templates::baseband_amp::hand_gm [dict get $sizing pair] [dict get $point split] $settings [vouch::size::table {}]]
-    set figures [bench_run openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc ss_hot_rcmax {gm1_us} _gm1]
+    set figures [bench_run probe/openloop cells/baseband_amp.spice benches/baseband_amp_devices.inc ss_hot_rcmax {gm1_us} _gm1]
     near $hand [expr {[dict get $figures gm1_us] * 1e-6}] 0.2
 } -result 1
 
@@ -517,17 +765,23 @@ test sizing-hand-gm1 {the hand gm1 of the C3 rule lies within 20 % of the bench'
 
 set short_folder build/sweep/baseband_amp_short
 
-test sizing-chosen-committed {the short search's chosen design is the committed design source, and it regenerates the committed schematic} -body {
+test sizing-chosen-committed {the short search's chosen design is the committed design source, and it and the search's sized netlist regenerate the committed schematic} -body {
     set built [file join $short_folder baseband_amp.tcl]
-    if {![file exists $built]} {
-        error "$built is missing: run make size first"
+    set netlist [file join $short_folder baseband_amp.spice]
+    foreach path [list $built $netlist] {
+        if {![file exists $path]} {
+            error "$path is missing: run make size first"
+        }
     }
     set folder [file join $sizing_root regenerated]
     file mkdir $folder
     exec tclsh cells/gen_baseband_amp.tcl $built [file join $folder baseband_amp.spice] [file join $folder devices.inc]
+    set committed [vouch::spice::read_text cells/baseband_amp.spice]
+    set below [lrange [split [vouch::spice::read_text $netlist] \n] 1 end]
     list [expr {[vouch::spice::read_text $built] eq [vouch::spice::read_text design/baseband_amp.tcl]}] \
-        [expr {[vouch::spice::read_text [file join $folder baseband_amp.spice]] eq [vouch::spice::read_text cells/baseband_amp.spice]}]
-} -result {1 1}
+        [expr {[vouch::spice::read_text [file join $folder baseband_amp.spice]] eq $committed}] \
+        [expr {$below eq [lrange [split $committed \n] 1 end]}]
+} -result {1 1 1}
 
 # The rows of the short search's results for its chosen point in phase 2, by corner
 proc chosen_rows {folder} {

@@ -14,6 +14,12 @@ proc vouch::bench::path {bench} {
     return $path
 }
 
+# The name of a bench's files in its run folder: a probe deck's folder becomes part of the
+# name, because a run folder holds no subfolders (probe/noise runs as probe_noise)
+proc vouch::bench::run_name {bench} {
+    string map {/ _} $bench
+}
+
 # The corner's library lines: MOS, rhigh and cmim at the corner's settings, and its temperature
 proc vouch::bench::corner_lines {corner} {
     set res [expr {[dict exists $corner res] ? "res_[dict get $corner res]" : "res_typ"}]

@@ -19,9 +19,16 @@ proc vouch::pool::setup {folder workers} {
 }
 
 # Runs JOBS, a dict of key and {name deck}, and returns a dict of key and {code text}:
-# 0 and the log's text, or 1 and the reason. Only a coroutine can wait here.
+# 0 and the log's text, or 1 and the reason. Only a coroutine can wait here. Each name
+# becomes a file of a worker's run folder, so a name with a slash is refused.
 proc vouch::pool::run {jobs} {
     variable queue
+    dict for {key job} $jobs {
+        set name [lindex $job 0]
+        if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {
+            error "run name '$name' is no plain file name"
+        }
+    }
     set caller [info coroutine]
     if {$caller eq {}} {
         error "vouch::pool::run waits for its runs, so it must be called from a coroutine"

@@ -13,33 +13,81 @@ namespace eval vouch::search {
             r1_bracket {0.5 2} r1_steps 8}
     }
 
-    variable benches {openloop noise supply headroom}
+    # The signed-off decks and the probe decks of named devices that every point runs at
+    # every corner. The headroom condition is read from probe/headroom, which agrees with
+    # the signed-off headroom deck within 1 mV at a quarter of its cost.
+    variable benches {openloop noise supply probe/openloop probe/noise probe/headroom}
+    variable headroom_benches {probe/headroom}
+    variable loop_benches {openloop probe/openloop}
 
     # The keep conditions: figure, bench, least or most, limit. offset_mv is the hand sigma
     # of the pair and load at tt, pole_ratio the first-stage-output pole 1/(2 pi R1 CI) over
     # the first crossing, and crossing_ratio the first crossing over gm1/(2 pi C3).
     variable conditions {
-        gain_db        openloop least 100
-        gbw_khz        openloop least 360
-        crossing_ratio openloop most  1.5
-        pm_deg         openloop least 60
-        pole_ratio     openloop least 2
-        idd_ua         supply   most  1.9
-        margin_mv      headroom least 50
-        offset_mv      noise    most  1.4
+        gain_db        openloop                   least 100
+        gbw_khz        openloop                   least 360
+        crossing_ratio {openloop, probe/openloop} most  1.5
+        pm_deg         openloop                   least 60
+        pole_ratio     {openloop, probe/openloop} least 2
+        idd_ua         supply                     most  1.9
+        margin_mv      probe/headroom             least 50
+        offset_mv      probe/noise                most  1.4
     }
     # The conditions that phase 1 judges, with C3 and R1 from the hand rules
     variable phase1_conditions {gain_db idd_ua margin_mv offset_mv}
 
-    # Figures that each bench must print
+    # Figures that each deck always prints. openloop adds gbw_khz and pm_deg where it
+    # finds a crossing and gain_bw_khz where it finds the -3 dB point. expected adds the
+    # probe decks' figures by group and by role.
     variable expect {
-        openloop {gain_db stage1_gain_db crossings gm1_us gm9_us c3_pf hand_gbw_khz r1_kohm ci_ff cx_ff gm_load_us}
-        noise {vn_1k_nv vn_10k_nv vn_100k_nv gm_pair_us gds_pair_ns gm_load_us gds_load_ns}
+        openloop {gain_db stage1_gain_db crossings}
+        noise {vn_1k_nv vn_10k_nv vn_100k_nv}
         supply {idd_ua}
-        headroom {margin_mv}
+        probe/openloop {r1_kohm ci_ff cx_ff gm_load_us gm1_us gm9_us c3_pf hand_gbw_khz}
+        probe/noise {gm1_us gm9_us c3_pf}
+        probe/headroom {margin_mv}
     }
     variable share_groups {pair cascode_n load cascode_p tail second_stage bias compensation}
+
+    # The role table of probe/noise, one finger a role: each quantity as the deck names it,
+    # and its heading in the report
+    variable op_quantities {
+        id_na {ID (nA)} vgs_v {VGS (V)} vds_v {VDS (V)} vsb_v {VSB (V)} vth_v {VTH (V)}
+        vdsat_v {VDSAT (V)} gm_us {gm (µS)} gds_ns {gds (nS)} gmb_us {gmb (µS)}
+        margin_mv {VDS − VDSAT (mV)}
+    }
     variable golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+}
+
+# Every figure that BENCH must print; a figure missing from a log fails the run
+proc vouch::search::expected {bench} {
+    variable expect
+    variable share_groups
+    variable op_quantities
+    if {![dict exists $expect $bench]} {
+        error "the search runs no bench $bench"
+    }
+    set names [dict get $expect $bench]
+    if {$bench ni {probe/noise probe/headroom}} {
+        return $names
+    }
+    vouch::templates::baseband_amp::generator
+    set groups [dict keys $amp::groups]
+    if {$bench eq "probe/headroom"} {
+        return [list {*}$names {*}[lmap group $groups {set group margin_${group}_mv}]]
+    }
+    foreach group $groups {
+        lappend names sid_${group}_fa2 sfl_${group}_fa2 gm_${group}_us gds_${group}_ns
+    }
+    foreach role [amp::roles] {
+        foreach quantity [dict keys $op_quantities] {
+            lappend names op_${role}_$quantity
+        }
+    }
+    foreach group $share_groups {
+        lappend names noise_share_${group}_pct
+    }
+    return $names
 }
 
 proc vouch::search::load {path {limits {}}} {
@@ -264,16 +312,16 @@ proc vouch::search::jobs {design benches corners stamp} {
     foreach corner $corners {
         foreach bench $benches {
             dict set jobs [list $bench [dict get $corner name]] \
-                [list $bench [vouch::bench::deck $bench $corner $cell $devices]]
+                [list [vouch::bench::run_name $bench] [vouch::bench::deck $bench $corner $cell $devices]]
         }
     }
     return $jobs
 }
 
 # Reads the outcomes of the runs into figures by corner and bench. The first run that
-# failed or printed an unreadable line fails the whole point, with its corner named.
+# failed, printed an unreadable line or left out a figure fails the whole point, with its
+# corner named.
 proc vouch::search::collect {outcomes} {
-    variable expect
     set figures {}
     foreach key [lsort [dict keys $outcomes]] {
         lassign $key bench corner
@@ -281,7 +329,7 @@ proc vouch::search::collect {outcomes} {
         if {$code} {
             error "[vouch::sweep::classify $text] at $corner ($bench): $text"
         }
-        if {[catch {vouch::spice::figures $bench $text [dict get $expect $bench]} found]} {
+        if {[catch {vouch::spice::figures $bench $text [expected $bench]} found]} {
             error "[vouch::sweep::classify $found] at $corner ($bench): $found"
         }
         dict set figures $corner $bench $found
@@ -289,13 +337,15 @@ proc vouch::search::collect {outcomes} {
     return $figures
 }
 
-# The keep figures of one corner from its benches' figures; the design gives the hand offset
+# The keep figures of one corner from its benches' figures: the gain, crossing and phase
+# margin from openloop, the compensation figures from probe/openloop, the hand offset, the
+# noise split and the role table from probe/noise, and the headroom from probe/headroom
 proc vouch::search::corner_figures {benches design} {
     set template [vouch::sweep::template baseband_amp]
     set result {}
     if {[dict exists $benches openloop]} {
         set open [dict get $benches openloop]
-        foreach key {gain_db stage1_gain_db crossings gm1_us gm9_us c3_pf hand_gbw_khz r1_kohm ci_ff cx_ff gm_load_us} {
+        foreach key {gain_db stage1_gain_db crossings} {
             dict set result $key [dict get $open $key]
         }
         if {[dict get $open crossings] >= 1} {
@@ -305,29 +355,47 @@ proc vouch::search::corner_figures {benches design} {
                 }
                 dict set result $key [dict get $open $key]
             }
-            set gbw [expr {[dict get $open gbw_khz] * 1e3}]
-            dict set result crossing_ratio [expr {[dict get $open gbw_khz] / [dict get $open hand_gbw_khz]}]
-            set pole [expr {1.0 / (2 * acos(-1) * [dict get $open r1_kohm] * 1e3 * [dict get $open ci_ff] * 1e-15)}]
+        }
+        # openloop prints gain_bw_khz as 10^(gain_db/20) f3 / 1e3, so f3 follows exactly
+        if {[dict exists $open gain_bw_khz]} {
+            dict set result gain_bw_khz [dict get $open gain_bw_khz]
+            dict set result bandwidth_hz [expr {[dict get $open gain_bw_khz] * 1e3 / 10 ** ([dict get $open gain_db] / 20.0)}]
+        }
+    }
+    if {[dict exists $benches probe/openloop]} {
+        set probe [dict get $benches probe/openloop]
+        foreach key {gm1_us gm9_us c3_pf hand_gbw_khz r1_kohm ci_ff cx_ff gm_load_us} {
+            dict set result $key [dict get $probe $key]
+        }
+        if {[dict exists $result gbw_khz]} {
+            set gbw [expr {[dict get $result gbw_khz] * 1e3}]
+            dict set result crossing_ratio [expr {[dict get $result gbw_khz] / [dict get $probe hand_gbw_khz]}]
+            set pole [expr {1.0 / (2 * acos(-1) * [dict get $probe r1_kohm] * 1e3 * [dict get $probe ci_ff] * 1e-15)}]
             dict set result pole_ratio [expr {$pole / $gbw}]
         }
     }
     if {[dict exists $benches noise]} {
-        set noise [dict get $benches noise]
         foreach key {vn_1k_nv vn_10k_nv vn_100k_nv} {
-            dict set result $key [dict get $noise $key]
+            dict set result $key [dict get $benches noise $key]
         }
-        dict for {key value} $noise {
-            if {[string match noise_share_*_pct $key]} {
+    }
+    if {[dict exists $benches probe/noise]} {
+        set probe [dict get $benches probe/noise]
+        dict for {key value} $probe {
+            if {[string match noise_share_*_pct $key] || [string match op_* $key]} {
                 dict set result $key $value
             }
         }
-        dict set result offset_mv [${template}::hand_offset $design $noise]
+        dict set result offset_mv [${template}::hand_offset $design $probe]
     }
     if {[dict exists $benches supply]} {
         dict set result idd_ua [dict get $benches supply idd_ua]
+        if {[dict exists $result gbw_khz]} {
+            dict set result gbw_per_id_khz_ua [expr {[dict get $result gbw_khz] / [dict get $result idd_ua]}]
+        }
     }
-    if {[dict exists $benches headroom]} {
-        dict set result margin_mv [dict get $benches headroom margin_mv]
+    if {[dict exists $benches probe/headroom]} {
+        dict set result margin_mv [dict get $benches probe/headroom margin_mv]
     }
     return $result
 }
@@ -610,12 +678,13 @@ proc vouch::search::record {point design sizing corners phase {crossings {}}} {
         phase $phase corners $corners crossings $crossings
 }
 
-# The headroom bench at the sweep's crossings
+# The headroom probe at the sweep's crossings
 proc vouch::search::crossings {sweep design stamp} {
+    variable headroom_benches
     if {![llength [dict get $sweep crossings]]} {
         return {}
     }
-    measure $sweep $design $stamp headroom [dict get $sweep crossings]
+    measure $sweep $design $stamp $headroom_benches [dict get $sweep crossings]
 }
 
 proc vouch::search::phase1 {sweep point table} {
@@ -637,10 +706,11 @@ proc vouch::search::step {index search x figures} {
 }
 
 proc vouch::search::c3_value {sweep point table r1 index units} {
+    variable loop_benches
     set search [dict get $sweep search]
     set corner [dict get $search c3_corner]
     lassign [design $sweep $point $table $units $r1] design
-    set figures [dict get [measure $sweep $design [stamp $sweep $point] openloop [list $corner]] \
+    set figures [dict get [measure $sweep $design [stamp $sweep $point] $loop_benches [list $corner]] \
         [dict get $corner name]]
     step $index c3 $units $figures
     if {![dict exists $figures gbw_khz]} {
@@ -650,8 +720,9 @@ proc vouch::search::c3_value {sweep point table r1 index units} {
 }
 
 proc vouch::search::r1_value {sweep point table c3 index segments} {
+    variable loop_benches
     lassign [design $sweep $point $table $c3 $segments] design
-    set corners [measure $sweep $design [stamp $sweep $point] openloop [dict get $sweep corners]]
+    set corners [measure $sweep $design [stamp $sweep $point] $loop_benches [dict get $sweep corners]]
     set record [dict create corners $corners]
     set missed [misses $record {crossing_ratio pole_ratio}]
     set least {}
@@ -727,7 +798,7 @@ proc vouch::search::compared {sweep path} {
 proc vouch::search::run {sweep folder workers {table {}}} {
     variable state
     variable tally
-    set state [dict create outcomes {1 {} 2 {}} steps {} compare {} name [dict get $sweep name]]
+    set state [dict create outcomes {1 {} 2 {}} steps {} compare {} name [dict get $sweep name] table $table]
     set tally {}
     vouch::pool::setup $folder $workers
     set points [points $sweep]
@@ -814,20 +885,28 @@ proc vouch::search::point_columns {sweep} {
 
 namespace eval vouch::search {
     variable result_figures {
-        gain_db stage1_gain_db gbw_khz pm_deg crossings crossing_ratio pole_ratio hand_gbw_khz
-        c3_pf r1_kohm gm1_us gm9_us ci_ff cx_ff gm_load_us vn_1k_nv vn_10k_nv vn_100k_nv
-        idd_ua margin_mv offset_mv
+        gain_db stage1_gain_db bandwidth_hz gbw_khz gbw_per_id_khz_ua pm_deg crossings crossing_ratio
+        pole_ratio hand_gbw_khz c3_pf r1_kohm gm1_us gm9_us ci_ff cx_ff gm_load_us vn_1k_nv vn_10k_nv
+        vn_100k_nv idd_ua margin_mv offset_mv
     }
 }
 
 proc vouch::search::result_lines {sweep state} {
     variable result_figures
     variable share_groups
+    variable op_quantities
+    set read_roles $vouch::templates::baseband_amp::read_roles
+    set roles [dict keys [dict get $sweep roles]]
     set columns [list {*}[point_columns $sweep] phase corner m9 c3 r1]
-    foreach role [dict keys [dict get $sweep roles]] {
+    foreach role $roles {
         lappend columns w_$role l_$role fingers_$role ic_rounded_$role
     }
     lappend columns {*}$result_figures {*}[lmap group $share_groups {set group share_$group}]
+    foreach role $roles {
+        foreach quantity [dict keys $op_quantities] {
+            lappend columns ${quantity}_$role
+        }
+    }
     set lines [list [join $columns \t]]
     foreach phase {1 2} {
         foreach point [dict get $state points] {
@@ -856,6 +935,12 @@ proc vouch::search::result_lines {sweep state} {
                 }
                 foreach group $share_groups {
                     lappend fields [value $values noise_share_${group}_pct]
+                }
+                foreach role $roles {
+                    set read [dict get $read_roles $role]
+                    foreach quantity [dict keys $op_quantities] {
+                        lappend fields [value $values op_${read}_$quantity]
+                    }
                 }
                 lappend lines [join $fields \t]
             }
@@ -1031,6 +1116,15 @@ proc vouch::search::design_text {sweep state record command} {
     join $lines \n
 }
 
+# The chosen point's schematic from the generator of cells/baseband_amp.spice. The wiring
+# allowance is left out, as in the committed schematic.
+proc vouch::search::netlist_text {record command} {
+    set template [vouch::sweep::template baseband_amp]
+    set design [dict remove [dict get $record design] wiring]
+    set stamp "generated by $command, point [dict get $record index], do not edit"
+    lindex [${template}::views $design $stamp] 0
+}
+
 proc vouch::search::write_file {path text} {
     set channel [open $path w]
     puts $channel $text
@@ -1050,8 +1144,8 @@ proc vouch::search::counts {state} {
     return $counts
 }
 
-# Writes results.tsv, failed.log, searches.log, ranked.txt, run.txt and, with a kept
-# point, baseband_amp.tcl; returns the lines to print
+# Writes results.tsv, failed.log, searches.log, ranked.txt, run.txt, sizing.md and, with
+# a kept point, baseband_amp.tcl and baseband_amp.spice; returns the counts
 proc vouch::search::write_all {sweep folder state command seconds workers} {
     file mkdir $folder
     foreach {name lines} [list results.tsv [result_lines $sweep $state] failed.log [failed_lines $sweep $state] \
@@ -1059,10 +1153,12 @@ proc vouch::search::write_all {sweep folder state command seconds workers} {
         write_file [file join $folder $name] [join $lines \n]
     }
     set design_path [file join $folder baseband_amp.tcl]
-    file delete $design_path
+    set netlist_path [file join $folder baseband_amp.spice]
+    file delete $design_path $netlist_path
     set ranked [dict get $state ranked]
     if {[llength $ranked]} {
         write_file $design_path [design_text $sweep $state [lindex $ranked 0] $command]
+        write_file $netlist_path [string trimright [netlist_text [lindex $ranked 0] $command] \n]
     }
     set counts [counts $state]
     set lines [list "# Written by bin/vouch sweep: the run that made the files beside it" \
@@ -1113,12 +1209,44 @@ proc vouch::search::compensation {values} {
 proc vouch::search::corner_rows {record} {
     set rows {}
     dict for {corner values} [dict get $record corners] {
-        lappend rows [list $corner [cell $values gain_db %.1f] [cell $values gbw_khz %.0f] \
+        lappend rows [list $corner [cell $values gain_db %.1f] [cell $values bandwidth_hz %.3g] [cell $values gbw_khz %.0f] \
             [cell $values crossing_ratio %.2f] [cell $values pm_deg %.1f] [cell $values crossings %.0f] \
-            [cell $values idd_ua %.3f] [cell $values margin_mv %.0f] [cell $values vn_1k_nv %.1f] \
-            [cell $values vn_10k_nv %.1f] [cell $values vn_100k_nv %.1f]]
+            [cell $values idd_ua %.3f] [cell $values gbw_per_id_khz_ua %.0f] [cell $values margin_mv %.0f] \
+            [cell $values vn_1k_nv %.1f] [cell $values vn_10k_nv %.1f] [cell $values vn_100k_nv %.1f]]
     }
     return $rows
+}
+
+# A voltage to the millivolt, without the sign of a value that rounds to zero
+proc vouch::search::volts {values key} {
+    regsub {^-(0\.0+)$} [cell $values $key %.3f] {\1}
+}
+
+# The report's role table: one finger of every design role at each corner, and the pair's
+# gm/ID against the EKV figure at tt
+proc vouch::search::role_lines {record tt table} {
+    variable op_quantities
+    set template [vouch::sweep::template baseband_amp]
+    set design [dict get $record design]
+    set lines [list "## Operating point by role" ""]
+    set ratio [${template}::gm_ratio $design pair [dict get $record corners tt] $tt [vouch::size::table $table]]
+    lappend lines [format "One finger of each role, from the op run of probe/noise, the amplifier as a unity-gain follower at VDD/2. The model gives a PMOS device's voltages with the type's sign, so both types read positive. At tt the pair's gm/ID is %.3f times the EKV figure 2/(n·UT·(1 + √(1 + 4·IC))) at its IC as built." $ratio] ""
+    dict for {corner values} [dict get $record corners] {
+        set rows {}
+        foreach role [amp::roles] {
+            set row [list $role]
+            foreach quantity [dict keys $op_quantities] {
+                switch -glob $quantity {
+                    *_v {lappend row [volts $values op_${role}_$quantity]}
+                    margin_mv {lappend row [cell $values op_${role}_$quantity %.0f]}
+                    default {lappend row [cell $values op_${role}_$quantity %.4g]}
+                }
+            }
+            lappend rows $row
+        }
+        lappend lines "### $corner" "" {*}[table_lines [list role {*}[dict values $op_quantities]] $rows] ""
+    }
+    return $lines
 }
 
 proc vouch::search::report_text {sweep state command seconds workers revision} {
@@ -1129,12 +1257,12 @@ proc vouch::search::report_text {sweep state command seconds workers revision} {
     set counts [counts $state]
     set finished [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -timezone :UTC]
     set lines [list "# Sizing of baseband_amp" "" \
-        "Generated by Vouch from the run \`$command\` ($finished, $revision, [format %.0f $seconds] s on $workers workers); do not edit. Every figure is from that run: the openloop, noise, supply and headroom benches of \`benches/\` on the schematic of each point, at the five locked corners, except the offset sigma, which is the hand figure of \`benches/hand.tcl\` from the noise bench's op values at tt." ""]
+        "Generated by Vouch from the run \`$command\` ($finished, $revision, [format %.0f $seconds] s on $workers workers); do not edit. Every figure is from that run, on the schematic of each point at the five locked corners. The gain, bandwidth, crossing, phase margin, noise density and supply current come from the signed-off decks \`openloop\`, \`noise\` and \`supply\` of \`benches/\`. The compensation figures come from the probe deck \`probe/openloop\`, the role table and the noise split from \`probe/noise\`, and the headroom from \`probe/headroom\`, all in \`benches/probe/\`. The offset sigma is the hand figure of \`benches/hand.tcl\` from the op values of \`probe/noise\` at tt." ""]
 
     lappend lines "## The search" ""
     lappend lines "Phase 1 ran [llength $points] points with C3 and R1 from the hand rules (C3 from gm1/(2π·C3) = [format %g [expr {[dict get $sweep search c3_target] / 1e3}]] kHz at [dict get $sweep search c3_corner name], R1 = 1/gm9 + 1/(4·gm1) at tt, both by the EKV interpolation with the I0 table) and judged the gain, supply, headroom and offset conditions."
     if {[llength [dict get $sweep crossings]]} {
-        lappend lines "The headroom bench also ran at [llength [dict get $sweep crossings]] crossing corners beyond the locked ones, every combination of process, temperature and VDD that the sweep lists, with typical passives ([join [lmap corner [dict get $sweep crossings] {dict get $corner name}] {, }], where m40c is −40 °C and 3v0 is 3.0 V). The headroom condition held there too."
+        lappend lines "probe/headroom also ran at [llength [dict get $sweep crossings]] crossing corners beyond the locked ones, every combination of process, temperature and VDD that the sweep lists, with typical passives ([join [lmap corner [dict get $sweep crossings] {dict get $corner name}] {, }], where m40c is −40 °C and 3v0 is 3.0 V). The headroom condition held there too."
     }
     lappend lines "Every deck of the search carries the wiring allowance of the design source, capacitors to VSS of [join [lmap {net value} [dict get $sweep wiring] {format {%s on %s} $value $net}] {, }], which the schematic leaves out."
     set parts {}
@@ -1179,7 +1307,7 @@ proc vouch::search::report_text {sweep state command seconds workers revision} {
         [dict get $design rhigh w] [dict get $design rhigh l] [dict get $hand r1] [join [dict get $hand r1_bracket] { to }]] ""
 
     lappend lines "## Figures at the five corners" ""
-    lappend lines {*}[table_lines {corner {gain (dB)} {crossing (kHz)} {ratio to gm1/(2π·C3)} {PM (°)} crossings {IDD (µA)} {margin (mV)} {vn 1 kHz} {vn 10 kHz} {vn 100 kHz}} \
+    lappend lines {*}[table_lines {corner {gain (dB)} {f3 (Hz)} {crossing (kHz)} {ratio to gm1/(2π·C3)} {PM (°)} crossings {IDD (µA)} {GBW/ID (kHz/µA)} {margin (mV)} {vn 1 kHz} {vn 10 kHz} {vn 100 kHz}} \
         [corner_rows $chosen]] ""
     lappend lines [format "Noise in nV/√Hz. The hand offset sigma of the pair and load at tt is %.3f mV; the limiting figure is %s." \
         [dict get $chosen corners tt offset_mv] [format_limit [limiting $chosen [dict keys $conditions]]]] ""
@@ -1200,7 +1328,7 @@ proc vouch::search::report_text {sweep state command seconds workers revision} {
             lappend header {first cut (mV)}
         }
         lappend lines {*}[table_lines $header $rows] ""
-        lappend lines "The least VDS − VDSAT of every device for an input common mode from 1.15 V to 2.15 V, from the headroom bench at each crossing corner." ""
+        lappend lines "The least VDS − VDSAT of every device for an input common mode from 1.15 V to 2.15 V, from probe/headroom at each crossing corner." ""
     }
 
     lappend lines "## The next five points" ""
@@ -1221,7 +1349,7 @@ proc vouch::search::report_text {sweep state command seconds workers revision} {
         lappend lines "No other point was kept." ""
     }
 
-    lappend lines "## Noise split at 10 kHz" "" "Each group's share of the output noise power at 10 kHz, in %, from the noise bench's second run." ""
+    lappend lines "## Noise split at 10 kHz" "" "Each group's share of the output noise power at 10 kHz, in %, from the noise run of probe/noise." ""
     set rows {}
     dict for {corner values} [dict get $chosen corners] {
         set row [list $corner]
@@ -1232,12 +1360,14 @@ proc vouch::search::report_text {sweep state command seconds workers revision} {
     }
     lappend lines {*}[table_lines [list corner {*}$share_groups] $rows] ""
 
-    lappend lines "## Compensation" "" "R1 is the sum of the segments' small-signal resistance, CI is C1 plus the gate capacitance of M9, the mirror pole is gm of one load device over C2 and the load's gates, and the zero is 1/(2π·C3·(R1 − 1/gm9)), in the left half plane where R1 exceeds 1/gm9. All from the openloop bench's op values." ""
+    lappend lines "## Compensation" "" "R1 is the sum of the segments' small-signal resistance, CI is C1 plus the gate capacitance of M9, the mirror pole is gm of one load device over C2 and the load's gates, and the zero is 1/(2π·C3·(R1 − 1/gm9)), in the left half plane where R1 exceeds 1/gm9. The crossing is from openloop and the rest from the op values of probe/openloop." ""
     set rows {}
     dict for {corner values} [dict get $chosen corners] {
         lappend rows [list $corner {*}[compensation $values]]
     }
     lappend lines {*}[table_lines {corner {R1 (kΩ)} {gm9 (µS)} R1·gm9 {zero (MHz, half plane)} {CI (fF)} {R1·CI pole (MHz)} {mirror pole (MHz)} {crossing (kHz)} {gm1/(2π·C3) (kHz)} ratio} $rows] ""
+
+    lappend lines {*}[role_lines $chosen [corner $sweep tt] [dict get $state table]]
 
     lappend lines "## Against the first cut and the plan's probe" ""
     set rows {}
@@ -1261,7 +1391,7 @@ proc vouch::search::report_text {sweep state command seconds workers revision} {
         set first [dict get $state compare]
         set missed [misses [dict create corners [dict get $first corners] crossings [dict get $first crossings]] [dict keys $conditions]]
         lappend lines "The first cut, with its own C3 of [dict get $first design c3] units and R1 of [dict get $first design r1] segments:" ""
-        lappend lines {*}[table_lines {corner {gain (dB)} {crossing (kHz)} {ratio to gm1/(2π·C3)} {PM (°)} crossings {IDD (µA)} {margin (mV)} {vn 1 kHz} {vn 10 kHz} {vn 100 kHz}} \
+        lappend lines {*}[table_lines {corner {gain (dB)} {f3 (Hz)} {crossing (kHz)} {ratio to gm1/(2π·C3)} {PM (°)} crossings {IDD (µA)} {GBW/ID (kHz/µA)} {margin (mV)} {vn 1 kHz} {vn 10 kHz} {vn 100 kHz}} \
             [corner_rows $first]] ""
         if {[llength $missed]} {
             lappend lines "Against the keep conditions it misses [join [lmap miss $missed {format_miss $miss}] {; }]." ""

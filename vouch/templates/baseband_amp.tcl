@@ -20,6 +20,14 @@ namespace eval vouch::templates::baseband_amp {
         bias_p bias_p vbdiff_source bias_p cascode_bias_source bias_p vbdiff diode_p cascode_bias diode_p
     }
 
+    # For each sized role, the design role whose first finger stands for it in the results
+    # table: mirror_n is read at the tail and diode_p at the diode M15
+    variable read_roles {
+        pair pair cascode_n cascode_n load load cascode_p cascode_p m9 m9
+        tail_cascode tail_cascode reference_cascode reference_cascode
+        mirror_n tail bias_p bias_p diode_p vbdiff
+    }
+
     # cap_cmim: the kit's area capacitance in F/um^2 at each cap corner (typ, and 0.9 and
     # 1.1 times it at bcs and wcs) and its edge capacitance in F/um
     variable cmim_area {typ 1.5e-15 bcs 1.35e-15 wcs 1.65e-15}
@@ -218,3 +226,28 @@ proc vouch::templates::baseband_amp::hand_offset {design figures} {
     }
     dict get [hand::offset $design $figures] sigma_mv
 }
+
+# The printed gm/ID of one finger of ROLE over the EKV figure 2/(n UT (1 + sqrt(1 + 4 IC)))
+# at the role's IC as built, with n and I0 at the corner from the I0 table; FIGURES hold
+# the probe noise deck's role table
+proc vouch::templates::baseband_amp::gm_ratio {design role figures corner table} {
+    set values {}
+    foreach key {gm_us id_na} {
+        set name op_${role}_$key
+        if {![dict exists $figures $name]} {
+            error "the role table holds no $name"
+        }
+        set value [dict get $figures $name]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "the role table's $name is '$value', not a number above 0"
+        }
+        dict set values $key $value
+    }
+    set sizes [dict get $design roles $role]
+    set current [vouch::units::number [dict get $sizes id] "current of $role"]
+    set sized [dict create type [dict get $sizes type] l [dict get $sizes l] \
+        w [expr {[dict get $sizes w] * [dict get $sizes fingers]}]]
+    set hand [expr {[hand_gm $sized $current $corner $table] / $current}]
+    expr {[dict get $values gm_us] * 1e-6 / ([dict get $values id_na] * 1e-9) / $hand}
+}
+
