@@ -451,3 +451,21 @@ foreach bench [signed_benches $renamed_config baseband_amp] {
 test renamed-bench-planted "a pair finger's gate moved to INN moves some figure of $planted_bench" -body {
     expr {[llength [bench_disagreements $planted_bench planted]] > 0}
 } -result 1
+
+# The nominal offset is the residue of the op solve, about 0.4 uV against ngspice's default
+# vntol of 1 uV, so a new device order moves it by a few percent. renamed-bench-offset keeps
+# the 1e-5 window and is a listed miss; here it is held to the solver's own resolution.
+set renamed_vntol_mv 1e-3
+
+test renamed-offset-vntol {the nominal offset agrees on both netlists within ngspice's vntol} -body {
+    set values {}
+    foreach view {schematic renamed} {
+        lassign [dict get [renamed_runs] offset $view] code figures
+        if {$code} {
+            error "offset on the $view netlist: $figures"
+        }
+        lappend values [dict get $figures vos_mv]
+    }
+    lassign $values schematic renamed
+    list [expr {abs($schematic - $renamed) <= $renamed_vntol_mv}] [expr {abs($schematic) < $renamed_vntol_mv}]
+} -result {1 1}
