@@ -2,6 +2,9 @@
 # Least VDS - VDSAT of every MOS device from the headroom bench's log and the netlist it simulated.
 # usage: SIGNOFF_DIR=FOLDER tclsh benches/headroom_margin.tcl CELL
 
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require vouch
+
 namespace eval headroom {
     variable mos_types {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
     variable mos_model PSP103VA
@@ -11,31 +14,13 @@ namespace eval headroom {
     variable done_line {^headroom steps done$}
     variable block_line {^\s*(\S+): A simulator independent device loaded with OSDI\s*$}
 
-    # Lines that mean the run went wrong
-    variable faults {
-        {^\s*error\M}
-        {^\s*warning from checkvalid}
-        {simulation\(s\) aborted}
-        {timestep too small}
-        {iteration limit reached}
-        {too many iterations without convergence}
-        {singular matrix}
-        {fatal error}
-    }
-}
-
-proc headroom::is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
 proc headroom::read_text {path what} {
     if {![file readable $path]} {
         error "no $what at $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    vouch::spice::read_text $path
 }
 
 # Netlist
@@ -210,7 +195,6 @@ proc headroom::netlist_counts {text cell} {
 # line that cannot be read inside a block of the MOS model fails, and so does a log
 # without its final line.
 proc headroom::read_steps {text} {
-    variable faults
     variable step_line
     variable done_line
     variable block_line
@@ -223,17 +207,16 @@ proc headroom::read_steps {text} {
     set done 0
     for {set index 0} {$index < [llength $lines]} {incr index} {
         set line [lindex $lines $index]
-        foreach pattern $faults {
-            if {[regexp -nocase $pattern $line]} {
-                error "log: the run failed: [string trim $line]"
-            }
+        set fault [vouch::spice::first_fault $line]
+        if {$fault ne {}} {
+            error "log: the run failed: $fault"
         }
 
         if {[regexp $step_line $line -> vin]} {
             if {$done} {
                 error "log: step line '$line' after the final line"
             }
-            if {![is_number $vin]} {
+            if {![vouch::units::is_number $vin]} {
                 error "log: unreadable step line '$line'"
             }
             lappend steps [list $vin {}]
@@ -311,7 +294,7 @@ proc headroom::read_block {lines index} {
     set devices {}
     foreach name $names vds [dict get $rows vds] vdss [dict get $rows vdss] ids [dict get $rows ids] {
         foreach label {vds vdss ids} {
-            if {![is_number [set $label]]} {
+            if {![vouch::units::is_number [set $label]]} {
                 error "log: unreadable $label '[set $label]' of $name"
             }
         }

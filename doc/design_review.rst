@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (R1 to R9), the cases of the second review of the plan (S1 to S3), the review of the noise-first budget (T1 to T5) and the rows of the review of the remaining benches, the own rules and the leaves (U1 to U5). Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
+This table follows the findings of the plan's design review (R1 to R9), the cases of the second review of the plan (S1 to S3), the review of the noise-first budget (T1 to T5), the rows of the review of the remaining benches, the own rules and the leaves (U1 to U5), and rows of the review of the layout step and the crossings (V1, W1 to W4). Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
 
 .. list-table::
    :header-rows: 1
@@ -127,8 +127,23 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - high
      - Hold the search's headroom condition at the crossings too, move M9 toward moderate inversion so that VSG9 rises hot, and keep the cases as rows of their own at 125 °C and −40 °C with VDD at 3.0 and 3.6 V.
      - The search runs the headroom bench at 20 crossing corners (every process at −40 and 125 °C, 3.0 and 3.6 V). ``tests/sizing.test`` sizing-crossing-margin (49.9 against 50.1 mV), sizing-crossing-limiting in both orders, sizing-crossing-names and the refusals, and sizing-search-crossing-miss, which drops a point for one crossing corner on the stand-in. The full search at commit d6ff9f6 (``doc/sizing.md``) kept point 9, whose least crossing margin is 55 mV (sf, 125 °C, 3.0 V), with M9 at IC 0.64, the load cascodes at IC 0.11, the NMOS mirror unit at 0.5/10 and the NMOS cascodes near IC 0.12. ``doc/crossings.md`` holds the 18 crossings before and after the mend, and after it every crossing meets every row it is judged on. ``tests/crossings.test`` tests the report's reader at 49.9 and 50.1 mV, the gain and phase margin just past their limits, the least device in both orders and failed, missing and garbled runs, and checks M7's VDS against VSG9 + VSG7 − VSG17 at ff and 125 °C. The rows headroom_hot and headroom_cold of ``signoff/baseband_amp.toml`` hold the schematic. The mend cost noise: 98.4 nV/√Hz worst and 73.6 at tt at 10 kHz, against 88.2 and 66.2 before, because the pair now runs at 250 nA a side to give M9 the current that its phase margin needs.
+   * - W1
+     - The kit's rhigh is an OSDI device (r3_cmc), so ``show n`` lists R1's segments beside the MOS devices with ``?????????`` for their VDS, VDSAT and current. Read literally, a healthy design has unreadable values or an off count far above its dummies at every corner.
+     - high
+     - The headroom post script judges only the blocks of the MOS model PSP103VA, fails on any other unreadable value and checks that judged plus off equals the MOS devices of the simulated netlist.
+     - ``benches/headroom_margin.tcl``. ``tests/headroom.test`` headroom-rhigh-skipped passes over a block of rhigh segments and gives the same figure without it, headroom-unreadable-in-mos-block fails ``?????????`` in a PSP103VA block, and headroom-mos-count fails a netlist with one MOS device more or less than the log. On the schematic ``signoff sim ... headroom --corner tt --schematic`` judged 137 devices and passed over the 8 dummies at every condition, with margin_mv 80.441 at tt (README, Benches on the extracted netlist).
    * - W2
      - The first search's point held its 60° keep limit by 0.47°, and 15 fF on each of ``o1`` and ``x`` already took it under, while one R1 segment of 2.5 µm was 5.6 % of R1, coarser than the phase-margin window.
      - high
      - Carry a wiring allowance in the design source and in Vouch's decks only (50 fF on ``o1`` and ``x``, 100 fF on ``nz`` and OUT), and make R1's step 3 % or finer.
      - ``tests/sizing.test`` sizing-wiring-decks finds the four capacitors with the design source's values in every deck of a point and none in the schematic, sizing-wiring-ci finds those on ``o1`` and ``x`` in CI and CX, sizing-wiring-missing and sizing-wiring-negative refuse a sweep without one or with a negative one, and ``tests/amp.test`` amp-generator-refuses-wiring-* refuse a design source whose allowance names VSS, an unknown net, a negative value or is garbled. sizing-second-simulation requires the search's phase margin with the allowance to lie under the same deck's figure without it. The rhigh segment is now 1 µm long, 1638 Ω at tt, so R1's 54 segments step by 1.9 %. With the allowance no point kept 60° at a 400 kHz crossing at ss_hot_rcmax (best 59.6°, in a full search at commit 9b30335), so the crossing target is 390 kHz. The check of the extracted wiring against the allowance waits for the amplifier's layout.
+   * - W3
+     - The schematic holds 8 dummies, all from the pair, and the layout adds end dummies to other rows, so an off count taken from the design fails one of the two netlists.
+     - medium
+     - The expected off count is the simulated netlist's dummies, its MOS devices whose four terminals lie on one net once the RC-piece suffix ``__…`` is stripped.
+     - ``tests/headroom.test`` headroom-dummy-count fails an off count other than the netlist's dummies, headroom-dummy-pieces counts a dummy on ``VSS__a``, ``VSS__b`` and ``VSS__c``, headroom-off-current-counted fails a dummy that carries 1.1 nA, and headroom-netlist-hierarchy counts devices inside subcircuits with their ports mapped. ``tests/renamed.test`` runs the headroom deck and its post script on a renamed netlist whose dummy sits on ``VSS__1`` to ``VSS__4``, with the same 137 judged and 8 off. The extracted netlist itself waits for the amplifier's layout (``layout:baseband_amp``).
+   * - W4
+     - Renaming every instance to X0, X1 and so on in a shuffled order moved stage1_gain_db from 104.283 to 104.282 at tt, so the same figures to the printed digit fail a correct netlist.
+     - low
+     - Compare the renamed netlist's figures within 1e-5 relative, and rename the unlabelled nets too.
+     - ``tests/renamed.test`` runs every signed-off deck of the amplifier at tt on the schematic and on ``tests/rename_netlist.tcl``'s copy (instances shuffled with seed 24, nets other than the pins, ``o1`` and ``x`` renamed, one dummy on RC pieces) and wants every figure within 1e-5. All agree except the nominal offset, 0.000419 against 0.000405 mV, the op solve's residue under ngspice's vntol of 1 µV, so renamed-bench-offset is a listed miss and renamed-offset-vntol holds it to 1 µV. renamed-bench-planted moves one pair finger's gate to INN and finds psrr_100_db 8.5e-3 relative off. ``tests/decks.test`` fails a signed-off deck that names a device or an inner net other than ``o1`` and ``x``.

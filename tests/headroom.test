@@ -124,10 +124,10 @@ test headroom-least-both-orders {of two unequal margins the lesser is taken, in 
 test headroom-least-step {of two unequal margins at two steps the lesser is taken in either order, from a block of its own too} -body {
     set rest [show_block PSP103VA [list $nmos $dummy]]
     foreach margin {40 60} {
-        set low($margin) [show_block PSP103VA [list [list n.xdut.xm2.nsg13_hv_pmos [expr {0.2 + $margin / 1e3}] 0.2 2.5e-07]]]
+        set step_low($margin) [show_block PSP103VA [list [list n.xdut.xm2.nsg13_hv_pmos [expr {0.2 + $margin / 1e3}] 0.2 2.5e-07]]]
     }
-    list [margin_of [amp_log [list $nmos $pmos $dummy] [dict create 1.15 [list $low(40) $rest] 2.15 [list $rest $resistors $low(60)]]]] \
-        [margin_of [amp_log [list $nmos $pmos $dummy] [dict create 1.15 [list $low(60) $rest] 2.15 [list $rest $resistors $low(40)]]]]
+    list [margin_of [amp_log [list $nmos $pmos $dummy] [dict create 1.15 [list $step_low(40) $rest] 2.15 [list $rest $resistors $step_low(60)]]]] \
+        [margin_of [amp_log [list $nmos $pmos $dummy] [dict create 1.15 [list $step_low(60) $rest] 2.15 [list $rest $resistors $step_low(40)]]]]
 } -result {{40.000 2 1} {40.000 2 1}}
 
 test headroom-pmos-magnitude {a PMOS printed with negative vds and vdss is judged by their magnitudes} -body {
@@ -311,6 +311,7 @@ test headroom-planted-no-magnitude {a copy that takes vds - vdss with their sign
     set folder [fresh_folder headroom planted]
     file mkdir [file join $folder benches]
     file copy benches/headroom_margin.tcl [file join $folder benches]
+    file copy vouch [file join $folder vouch]
     exec patch -s -p1 -d $folder < tests/faults/headroom_no_magnitude.patch
     set log [amp_log [list {n.xdut.xm2.nsg13_hv_pmos -0.35 -0.2 -2.5e-07} $nmos $dummy]]
     list [lindex [post_case planted-real $log] 1] \

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # A copy of a schematic subcircuit with its instances and nets named as an extraction names them
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] rules files.tcl]
+
 namespace eval rename_netlist {
     variable default_seed 24
     variable labelled {o1 x}
@@ -8,15 +10,6 @@ namespace eval rename_netlist {
     variable piece_ohms 1m
 }
 
-proc rename_netlist::read_text {path} {
-    if {![file readable $path]} {
-        error "netlist $path not found"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # The subcircuit of TEXT as a dict: name, pins (as written) and instances, each a dict of
 # name, nodes, model and params; SOURCE names the file in every error
@@ -219,7 +212,7 @@ proc rename_netlist::main {arguments} {
     }
     lassign $arguments input output seed
     if {[catch {
-        set renamed [rename [read_text $input] $input $seed]
+        set renamed [rename [read_file $input "netlist"] $input $seed]
         set channel [open $output w]
         puts -nonewline $channel [dict get $renamed text]
         close $channel

@@ -8,6 +8,7 @@ namespace eval vouch::spice {
         {simulation\(s\) aborted}
         {timestep too small}
         {iteration limit reached}
+        {too many iterations without convergence}
         {singular matrix}
         {fatal error}
     }

@@ -122,7 +122,7 @@ Every ranked point is checked against the reference thesis's equation 2.11 with 
 
 ### Sizing the amplifier
 
-The template `baseband_amp` (`vouch/templates/baseband_amp.tcl`) builds the whole amplifier from roles. A sweep file gives each sized role's IC (one value or a range at two points per decade), its listed length and its finger width; the pair's current a side (`split`); the design's current from VDD (`budget`, IBIAS included), of which M9 takes what IBIAS, the pair and the three 25 nA bias branches leave; the passives' units; the wiring allowance; and the crossing corners at which the headroom bench also runs. `sweeps/baseband_amp_full.tcl` is the full search and `sweeps/baseband_amp_short.tcl` a cut of it around its choice.
+The template `baseband_amp` (`vouch/templates/baseband_amp.tcl`) builds the whole amplifier from roles. A sweep file gives each sized role's IC (one value or a range at two points per decade), its listed length and its finger width; the pair's current a side (`split`); the design's current from VDD (`budget`, IBIAS included), of which M9 takes what IBIAS, the pair and the three 25 nA bias branches leave; the passives' units; the wiring allowance; and the crossing corners at which the headroom probe also runs. `sweeps/baseband_amp_full.tcl` is the full search and `sweeps/baseband_amp_short.tcl` a cut of it around its choice.
 
 | sized role | design roles built from it |
 |---|---|
@@ -134,9 +134,11 @@ The template `baseband_amp` (`vouch/templates/baseband_amp.tcl`) builds the whol
 
 The wiring allowance (`wiring` in the sweep file, 50 fF on `o1` and `x` and 100 fF on `nz` and OUT) goes into the design source and into every deck of the search as capacitors to VSS, and those on `o1` and `x` count in the openloop bench's CI and CX. The schematic that the generator writes holds none of them, so signoff's figures of the schematic are a little better than the search's. The layout's wiring must stay inside the allowance.
 
-A point whose tail or M9 current is no whole number of units fails as `off the mirror grid`, and one whose pair falls under one pattern as `out of pattern`, both without a run. The template writes the design source of a point in the form of `design/baseband_amp.tcl` and hands it to the same procedures of `design/amp.tcl` that `cells/gen_baseband_amp.tcl` calls, so a point and the committed schematic are one generator's output. Each run is a deck of `benches/` built as signoff builds it: the corner's MOS, rhigh and cmim libraries, its temperature, `vdd` and `cload` = 1 pF, the point's schematic, then the bench with the point's device list read in (`vouch/bench.tcl`, which the tests' bench runner uses too).
+A point whose tail or M9 current is no whole number of units fails as `off the mirror grid`, and one whose pair falls under one pattern as `out of pattern`, both without a run. The template writes the design source of a point in the form of `design/baseband_amp.tcl` and hands it to the same procedures of `design/amp.tcl` that `cells/gen_baseband_amp.tcl` calls, so a point and the committed schematic are one generator's output. Each run is a deck of `benches/` built as signoff builds it: the corner's MOS, rhigh and cmim libraries, its temperature, `vdd` and `cload` = 1 pF, the point's schematic, then the bench with the point's device list read in where it reads one (`vouch/bench.tcl`, which the tests' bench runner uses too).
 
-Phase 1 runs openloop, noise, supply and headroom at the five locked corners for every point, with C3 and R1 from hand rules: C3 such that gm1/(2π·C3) is the crossing target (390 kHz in both sweep files) at ss_hot_rcmax, and R1 = 1/gm9 + 1/(4·gm1) at tt, which puts the lead zero at four times gm1/(2π·C3). gm1 and gm9 come from the EKV interpolation with the I0 table, a cmim unit from the kit's area and edge capacitance, and an rhigh segment from its sheet resistance. The headroom bench also runs at every crossing corner that the sweep file lists (`crossings {process {ss tt ff sf fs} temp {-40 125} vdd {3.0 3.6}}` gives twenty, named such as `ff_125c_3v0`), because the locked corners never put a fast device at 125 °C. A point that misses the gain, supply, headroom or offset condition is dropped there. The offset condition is the hand sigma of `benches/hand.tcl` from the noise bench's op values at tt.
+At every corner a point runs the signed-off openloop, noise and supply decks and the probe decks `probe/openloop`, `probe/noise` and `probe/headroom`. The compensation figures come from `probe/openloop`, the hand offset, the noise split and the role table from `probe/noise`. Headroom is judged on `probe/headroom`, a `.dc` sweep of named devices that costs about 3 s a run, where the signed-off deck's op at each of 11 steps costs about 12 s. `tests/headroom.test` holds the two equal within 1 mV (second reading, below). A probe log that lacks one value of the role table fails its point as an unreadable run, naming the value.
+
+Phase 1 runs these decks at the five locked corners for every point, with C3 and R1 from hand rules: C3 such that gm1/(2π·C3) is the crossing target (390 kHz in both sweep files) at ss_hot_rcmax, and R1 = 1/gm9 + 1/(4·gm1) at tt, which puts the lead zero at four times gm1/(2π·C3). gm1 and gm9 come from the EKV interpolation with the I0 table, a cmim unit from the kit's area and edge capacitance, and an rhigh segment from its sheet resistance. The headroom probe also runs at every crossing corner that the sweep file lists (`crossings {process {ss tt ff sf fs} temp {-40 125} vdd {3.0 3.6}}` gives twenty, named such as `ff_125c_3v0`), because the locked corners never put a fast device at 125 °C. A point that misses the gain, supply, headroom or offset condition is dropped there. The offset condition is the hand sigma of `benches/hand.tcl` from the noise probe's op values at tt.
 
 Phase 2 takes the quietest points of phase 1 by worst-corner noise at 10 kHz, in rounds of ten by default, and starts another round down the ranking only when a round keeps no point, up to three rounds. C3 is bisected in whole units for the largest C3 whose first crossing at ss_hot_rcmax stays at the target or above. R1 is then found in whole segments by a golden-section search for the greatest least phase margin over the five corners. An R1 that puts the crossing beyond 1.5 times gm1/(2π·C3), or the first-stage-output pole under twice the crossing, at any corner ranks below every other; where both inner points rank so, the search keeps the lower part of its bracket, because that end of R1 is the lead-zero plateau. Each search runs between 0.5 and 2 times its hand value and is limited by a count of runs (8 each by default, 11 for R1 in both sweep files, because a segment is now under 3 % of R1). A bracket with no valid point fails the point with its reason, never returning an end. The point then runs every bench again at the five corners and is kept only where it meets every condition at every corner:
 
@@ -155,12 +157,13 @@ The kept points are ranked by their worst-corner noise at 10 kHz, and equal nois
 
 | file in `build/sweep/NAME/` | content |
 |---|---|
-| `results.tsv` | one row per point, phase and corner: inputs, each sized role's finger, L, count and rounded IC, C3 and R1, the openloop figures with the crossing ratio and the pole ratio, the noise at 1, 10 and 100 kHz and its shares by group, the supply current, the headroom and the hand offset |
+| `results.tsv` | one row per point, phase and corner: inputs, each sized role's finger, L, count and rounded IC, C3 and R1, the openloop figures with the crossing ratio and the pole ratio, bandwidth_hz (the open-loop −3 dB frequency, gain_bw_khz·1000 over the DC gain), gbw_per_id_khz_ua (the first crossing over the supply current), the noise at 1, 10 and 100 kHz and its shares by group, the supply current, the headroom, the hand offset, and ID, VGS, VDS, VSB, VTH, VDSAT, gm, gds, gmb and VDS − VDSAT of one finger of each sized role (mirror_n read at the tail, diode_p at M15) |
 | `failed.log` | each failed point with its phase and reason, and each dropped point with the conditions it misses and where |
 | `searches.log` | every C3 and R1 step of phase 2 with the figures it gave |
 | `ranked.txt` | the kept points, quietest first, with the figure whose margin is least |
 | `baseband_amp.tcl` | the chosen point as a design source, headed by the command that chose it |
-| `sizing.md` | the sizing report: the chosen point at the five corners, the next five, the noise split, the compensation figures and the comparison with the first cut |
+| `baseband_amp.spice` | the chosen point's schematic from the same generator, without the wiring allowance |
+| `sizing.md` | the sizing report: the chosen point at the five corners, the next five, the noise split, the compensation figures, the role table of every design role at each corner and the comparison with the first cut |
 | `run.txt` | the run record: command, counts by phase and outcome, time and workers |
 
 The full search's run, whose report is `doc/sizing.md`, was made at commit d6ff9f6 and took 917 s on 8 workers here. Of its 48 points, 40 were dropped in phase 1, every one for headroom (the results give the least margin, not its device): with M9 at IC 0.19 the margin fell to between −3 and 48 mV at 125 °C, with the pair at IC 0.02 and M9 at IC 0.56 to 42 to 45 mV at sf, 125 °C and 3.0 V, and with the load at IC 6.3 to between 9 and 38 mV at the locked corners. Phase 2 ran one round on the other 8 and kept one. The other 7 missed 60° of phase margin at ss_hot_rcmin (51.6° to 58.1°), because M9 in moderate inversion gives less gm9 for its current, so the points with more current in the pair lost the most. The chosen point gives 98.4 nV/√Hz at ss_hot_rcmax and 73.6 at tt, against 88.2 and 66.2 for the design before the mend, 90.9 and 68.1 for the first cut and 91 and 68 for the plan's probe. So the mend cost about 12 % of noise. Its least phase margin in the search, with the wiring allowance, is 60.5° at ss_hot_rcmin (60.5° before the mend too, without an allowance), and the supply current of 1.894 µA at ff_cold_rcmax is the figure that limits it.
@@ -169,7 +172,7 @@ Until commit 7c68ab9 the openloop bench read R1 as each segment's body alone (ng
 
 An earlier full run of the same grid at commit 9b30335, with the crossing at ss_hot_rcmax aimed at 400 kHz, kept no point in 1,026 s: the best reached 59.6° at ss_hot_rcmin before the crossing at ff_cold_rcmax passed 1.5 times gm1/(2π·C3). Hence the target of 390 kHz, which still leaves the crossing 8 % over the 360 kHz condition. A single point with M9 at L = 0.5 µm, tried by hand in the same session, fell to 14 mV of headroom at ff and 125 °C, because the short M9 has a lower VSG. The grid holds bias_p and diode_p at one finger of 0.3/10 µm (IC 7.8). In op runs by hand on the design before the mend with M9 at three fingers, two fingers of bias_p took 47 to 63 mV of margin from the load at every temperature, M5 falling from 75 to 28 mV at ss, −40 °C and 3.0 V, so a lower IC of M17 moves margin from the load to its cascode instead of tracking temperature. The load cascodes at IC 0.11 (two fingers instead of four) do track it, because their VSG rises with n·UT·ln of the IC ratio, about 35 mV hot and 21 mV cold.
 
-The short search keeps the four points of the full grid at the chosen split and load, with the pair at either IC and M9 at either IC, and `make size-design` took 155 s on 8 workers here.
+The short search keeps the four points of the full grid at the chosen split and load, with the pair at either IC and M9 at either IC, and `make size-design` took 155 s on 8 workers here. With the probe decks (commit 08d4cf3) `make size` took 134.8 s on 8 workers and 6 % more processor time than before, and chose the same point with the same C3 and R1. There, at tt, the chosen point's bandwidth_hz is 0.0356 and gbw_per_id_khz_ua 312.8 (587.3 kHz over 1.878 µA), with the −3 dB frequency from 0.0327 Hz at ff_cold_rcmax to 0.082 Hz at ss_hot_rcmin. `doc/sizing.md` comes from the full run at commit d6ff9f6, before the role table and the new columns, and has not been rerun since.
 
 `make size` runs the short search, which `make test` runs before the sign-off, and signoff compares its `baseband_amp.tcl` with the committed `design/baseband_amp.tcl`. `make size-design` copies it there and regenerates the schematics. `make size-full` runs the full search outside CI and copies its report to `doc/sizing.md`.
 
@@ -213,19 +216,28 @@ The design source `design/baseband_amp.tcl` holds each role's type, W per finger
 
 ### Benches
 
-Each bench is a plain ngspice deck in `benches/` that takes VDD from `{vdd}` and the load from `{cload}`, with an ideal 100 nA source from VDD into IBIAS. The device list gives the openloop, headroom, noise, offset and slew decks the instance paths and noise sources they read.
+Each bench is a plain ngspice deck in `benches/` that takes VDD from `{vdd}` and the load from `{cload}`, with an ideal 100 nA source from VDD into IBIAS. Once the amplifier has a layout, signoff simulates only its extracted netlist, where Magic names the devices X0, X1 and so on in the order it finds them and splits nets into RC pieces (`VSS__1`). So the signed-off decks read only the pins, the first-stage nets `o1` and `x` (labelled in the top cell) and the currents of their own sources. Figures that need a named device come from the probe decks in `benches/probe/`, which run on the schematic with the device list `benches/baseband_amp_devices.inc`. signoff does not list them.
 
-| bench | set-up | figures |
+| signed-off deck | set-up | figures |
 |---|---|---|
-| `openloop.sp` | DC loop through 1 GH from OUT to INN and 1 F to ground, AC on INP, `.ac` from 1 mHz to 100 MHz at 50 points a decade | gain_db at 1 mHz as v(out)/(v(inp) − v(inn)), stage1_gain_db from `o1`, crossings (every 0 dB crossing), gbw_khz (the first), pm_deg (the least 180° + phase over every crossing), gain_bw_khz (gain times the −3 dB frequency), and from the op gm1_us, gm9_us, c3_pf and hand_gbw_khz = gm1/(2π·C3) |
+| `openloop.sp` | DC loop through 1 GH from OUT to INN and 1 F to ground, AC on INP, `.ac` from 1 mHz to 100 MHz at 50 points a decade | gain_db at 1 mHz as v(out)/(v(inp) − v(inn)), stage1_gain_db from `o1`, crossings (every 0 dB crossing), gbw_khz (the first), pm_deg (the least 180° + phase over every crossing), gain_bw_khz (gain times the −3 dB frequency) |
 | `supply.sp` | unity-gain follower at 1.65 V, op | idd_ua, IBIAS included |
-| `headroom.sp` | follower, `.dc` of the input from 1.15 V to 2.15 V in 0.1 V steps | the least VDS − VDSAT of each device group in mV (margin_pair_mv, margin_load_mv and so on) and of all (margin_mv) |
-| `noise.sp` | follower, `.noise` from OUT to the input source, 1 Hz to 1 MHz at 20 points a decade, then once more at 10 kHz alone with every source's contribution | vn_1k_nv, vn_10k_nv and vn_100k_nv (input-referred, nV/√Hz), each group's share of the output noise power at 10 kHz (noise_share_pair_pct and so on), and from the op each group's sums of sid, sfl, gm and gds with gm1_us, gm9_us and c3_pf |
-| `offset.sp` | follower, op | vos_mv = v(out) − v(inp), and from the op gm1_us and each group's sums of gm and gds |
+| `headroom.sp` | follower, an op at each input common mode from 1.15 V to 2.15 V in 0.1 V steps, `show n : vds vdss ids` at each | from the post script `benches/headroom_margin.tcl`, which signoff runs after the deck: margin_mv (the least \|VDS\| − \|VDSAT\| in mV over every MOS device above 1 nA), judged_devices and off_devices |
+| `noise.sp` | follower, `.noise` from OUT to the input source, 1 Hz to 1 MHz at 20 points a decade | vn_1k_nv, vn_10k_nv and vn_100k_nv (input-referred, nV/√Hz) |
+| `offset.sp` | follower, op | vos_mv = v(out) − v(inp) |
 | `psrr.sp` | follower at 1.65 V, AC on VDD alone, 1 Hz to 1 MHz at 20 points a decade | psrr_100_db, psrr_1k_db and psrr_10k_db as −20·log10\|v(out)/v(vdd)\| |
 | `cmrr.sp` | the openloop bench's DC loop with a common-mode source under its capacitor, two AC runs (INP alone, then INP and that source) on one op | cmrr_100_db and cmrr_1k_db from Ad and Acm solved out of both runs |
-| `slew.sp` | follower, input steps from 1.15 V to 2.15 V at 5 µs and back at 35 µs with 10 ns edges, `.tran` to 65 µs at 20 ns | slew_rise_vus and slew_fall_vus (0.6 V over the time from the 20 % to the 80 % point), settle_rise_us and settle_fall_us (from the input edge until v(out) stays within 1 mV of its value at the end of the flat part), and from the op tail_ua (the pair's current), m10_ua, c3_pf and cload_pf |
+| `slew.sp` | follower, input steps from 1.15 V to 2.15 V at 5 µs and back at 35 µs with 10 ns edges, `.tran` to 65 µs at 20 ns | slew_rise_vus and slew_fall_vus (0.6 V over the time from the 20 % to the 80 % point), settle_rise_us and settle_fall_us (from the input edge until v(out) stays within 1 mV of its value at the end of the flat part) |
 | `thd.sp` | follower, 0.5 V peak sine at 4 kHz around 1.65 V, one period to settle and two analysed on a grid of 4,096 points | thd_pct from `fourier` (harmonics 2 to 9) and thd_fft_pct from an FFT of the same waveform over the same harmonics |
+
+| probe deck | operating point | figures | run by |
+|---|---|---|---|
+| `probe/openloop.sp` | the openloop bench's, op only | r1_kohm, ci_ff, cx_ff, gm_load_us, gm1_us, gm9_us, c3_pf and hand_gbw_khz = gm1/(2π·C3) | Vouch's search (compensation rule and report), `tests/openloop.test` |
+| `probe/noise.sp` | follower at 1.65 V, op and one noise point at 10 kHz | each group's sums of sid, sfl, gm and gds, gm1_us, gm9_us, c3_pf, the role table (ID, VGS, VDS, VSB, VTH, VDSAT, gm, gds, gmb and VDS − VDSAT of one finger of each role, as op_pair_id_na and so on) and each group's share of the output noise at 10 kHz (noise_share_pair_pct and so on) | Vouch's search (hand offset, noise split, role table), `benches/hand.tcl`, `tests/noise.test` |
+| `probe/slew.sp` | the slew bench's start at 1.15 V, op only | tail_ua (the pair's current), m10_ua, c3_pf and cload_pf | `tests/transient.test` |
+| `probe/headroom.sp` | follower, `.dc` of the input over the headroom bench's range, devices by name | the least VDS − VDSAT of each device group (margin_pair_mv, margin_load_mv and so on) and of all (margin_mv) | Vouch's search at every corner and crossing corner, `tests/headroom.test` |
+
+`tests/decks.test` fails a signed-off deck that holds an `@` reference, includes a file, uses a `$amp_` variable of the device list or names a net of the amplifier other than `o1` and `x`. A planted copy of the offset deck that reads one finger's gm (`tests/faults/deck_reads_device.patch`) fails it.
 
 The crossings are interpolated in log frequency between points, and the phase is the continuous phase from 1 mHz. Each deck starts from a node set of `o1` and OUT near the operating point, because from zero volts ngspice met a singular matrix in R1's segments and needed gmin stepping.
 
@@ -233,11 +245,19 @@ Beside the specification's rows, the project's row headroom_margin wants every d
 
 The slew is the mean slope between the 20 % and 80 % points of each step, not the greatest slope. The input edge feeds through to the output, and on a rising step the tail node charges through the input device just past the 10 % point, so a greatest slope reads several times the slew (design review U1). In the CMRR bench the DC loop leaves a small differential voltage across the pins in the common-mode run, and the differential gain times that residue can swamp a common-mode gain near 1e-3. The bench therefore solves v(out) = Ad·vd + Acm·vcm for both gains from the pin voltages of both runs, which is exact for any L and C (design review U5). The THD bench's grid ends one step short of its second period, so `fft` needs no zero padding and each harmonic falls on a bin of a rectangular window. The AC benches read their figures at points of the grid, and a grid with no point at 100 Hz fails the run instead of printing a figure.
 
-The noise split has one group more than the device groups: `compensation` holds R1's segments and the series resistor inside each cmim unit, the only other noise sources of the cell. The device list names every source's output-noise vector, the pair's dummies included, so a source left out of it shows as shares that no longer sum to 100 %. signoff runs the offset bench over 40 fixed-seed mismatch samples at tt for the offset_sigma row.
+The noise probe's split has one group more than the device groups: `compensation` holds R1's segments and the series resistor inside each cmim unit, the only other noise sources of the cell. The device list names every source's output-noise vector, the pair's dummies included, so a source left out of it shows as shares that no longer sum to 100 %. signoff runs the offset bench over 40 fixed-seed mismatch samples at tt for the offset_sigma row.
+
+### Benches on the extracted netlist
+
+Headroom is the one row that needs every device. The headroom deck prints `show n : vds vdss ids` at each of its 11 steps, between step lines that hold no `=` so that signoff reads none of them as a figure, and a closing line after the last. `benches/headroom_margin.tcl` reads that log (`run.log`) and the netlist that was simulated (`cells.spice`) from the run folder that signoff names in SIGNOFF_DIR. It judges only the blocks of the MOS model PSP103VA, because R1's segments are OSDI devices too (r3_cmc) and `show` prints `?????????` for their VDS and VDSAT (design review W1). A device above 1 nA is judged by \|VDS\| − \|VDSAT\|, one at or under it is passed over as off, and any unreadable value in a PSP103VA block, a missing or repeated step, a missing closing line or an ngspice fault line fails the run. At every step the judged and off devices must add up to the MOS devices of the simulated netlist, and the off ones must number its dummies, the devices whose four terminals lie on one net once an RC-piece suffix (`__1`) is stripped (W3). Both counts come from the simulated netlist, because the layout adds end dummies that the schematic does not hold, and a device that a fault turns off then fails the run. ngspice writes its notes to standard error at once, so signoff and Vouch's runner both line-buffer its standard output, or a note would land inside a line of the table.
+
+`signoff sim signoff/baseband_amp.toml headroom --corner tt --schematic` gave 80.441 mV at tt, 85.427 and 93.238 mV at 125 °C (3.0 and 3.6 V) and 71.567 and 72.475 mV at −40 °C, with 137 devices judged and the 8 dummies off, in 12.5 s where the `.dc` deck before it took 3.3 s. The old deck gave the same to the printed digit except 85.568 mV at 125 °C and 3.0 V, which is its sweep's solver tolerance: with reltol = 1e-6 it gives 85.4275.
+
+`tests/rename_netlist.tcl` writes the schematic as an extraction would name it: every instance renamed to X0, X1 and so on in an order shuffled with a fixed seed (24), every net other than the pins, `o1` and `x` renamed (`a1` to `a64`), and one dummy put on `VSS__1` to `VSS__4`, each joined to VSS by 1 mΩ. `tests/renamed.test` runs every signed-off deck of the amplifier at tt on both netlists, the headroom deck with its post script as signoff runs it, and wants every figure within 1e-5 relative, because a new device order alone moved stage1_gain_db in its sixth digit (W4). Every figure agrees to the printed digit except the nominal offset, which is the op solve's residue: 0.000419 mV on the schematic and 0.000405 mV renamed, under ngspice's default vntol of 1 µV. That case is a listed miss, and renamed-offset-vntol holds the offset to 1 µV instead. A copy with one pair finger's gate moved to INN moves psrr_100_db from 75.429 to 74.790 dB, so the comparison can fail. The kit draws mismatch per device in netlist order, so the sampled rows are compared by their statistic, never sample by sample, and only nominal runs are compared here.
 
 ### Hand noise and offset
 
-`benches/hand.tcl` works both figures out again from the op values that the benches print (`tclsh benches/hand.tcl noise LOG`, `offset LOG` or `shares LOG`). It fails on a missing, negative or unreadable value instead of taking it as zero.
+`benches/hand.tcl` works both figures out again from the op values that the noise probe prints. The noise command takes the noise bench's log and then the probe's (`tclsh benches/hand.tcl noise BENCH_LOG PROBE_LOG`) and prints the hand density at 1, 10 and 100 kHz with its ratio to the bench's figure at each (hand_over_bench_10k and so on), then the hand shares at 10 kHz. The offset and shares commands read the probe's log alone (`offset PROBE_LOG [DESIGN]`, `shares PROBE_LOG`). Logs given the wrong way round fail, because the bench's log holds no op value and the probe's no noise density, and so does a missing, negative or unreadable value, which is never taken as zero. On the logs that `tests/noise.test` leaves at tt, the noise command printed hand_vn_10k_nv = 77.31 (1.05 times the bench) and the offset command hand_offset_sigma_mv = 0.8933.
 
 The noise figure adds each group's drain-noise density, sid plus sfl/f with the kit's flicker exponent of 1, and refers it to the input through gm1. The pair and the load count in full. A cascode's noise is scaled by the output conductance of the device below it over its own gm, and the second stage's by 2πf·C3/gm9, the first stage's gain above the dominant pole. The tail and the bias branches reach both sides alike, so they count as zero, and so do the passives.
 
@@ -268,7 +288,7 @@ Each of these benches runs first on behavioural amplifiers in `tests/cases/` who
 | slew-hand, slew-hand-doubled | the amplifier at tt | both slews within 0.5 to 1.5 times the hand slew from the same run's op, and outside it with twice C3 or twice both currents |
 | thd-amplifier | the amplifier at tt | thd_pct and thd_fft_pct within 10 % of each other |
 
-A hand slew with half of C3 reads 0.505 times the rising slew and stays inside the window, so that case (slew-hand-halved) is a listed miss in `tests/known_misses`.
+A hand slew with half of C3 puts the rising slew at 0.543 times it at tt, inside the window, so that case (slew-hand-halved) is a listed miss in `tests/known_misses`.
 
 ### Figures
 
@@ -298,7 +318,7 @@ The hot-corner mend cost noise and left the phase margin where it was. The desig
 | least headroom at the crossings of `doc/crossings.md` (mV) | −44.5 | 65.5 | |
 | supply current, greatest (µA) | 1.873 | 1.894 | 1.894 |
 
-The noise and offset figures come from the same run. The hand densities are `tclsh benches/hand.tcl noise` on that run's noise logs, and the 40-sample sigma is the row's. The run has no offset log without mismatch, so the hand sigma is the mean of `tclsh benches/hand.tcl offset` on the 40 samples' logs. Each sample's op gives its own gm_load/gm1, and the hand sigma ranges from 0.890 to 0.899 mV over them.
+The noise and offset figures come from the same run. The hand densities are `tclsh benches/hand.tcl noise` on that run's noise logs, and the 40-sample sigma is the row's. The run has no offset log without mismatch, so the hand sigma is the mean of `tclsh benches/hand.tcl offset` on the 40 samples' logs, which at that commit still printed the op values. Each sample's op gives its own gm_load/gm1, and the hand sigma ranges from 0.890 to 0.899 mV over them. The offset bench now prints vos_mv alone, and the same command on the noise probe's nominal log at tt gives 0.8933 mV.
 
 | figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row |
 |---|---|---|---|---|---|---|
@@ -339,7 +359,7 @@ Every one of these meets its row at every corner. The PSRR at 100 Hz is the open
 
 ### Crossings
 
-The locked corners pair ss with 125 °C and ff with −40 °C, so they never show a fast device hot. `make crossings` (outside CI) runs the openloop, noise, supply and headroom benches on the committed schematic at 18 corners beyond that set, beside a probe deck of `studies/crossings/` that finds the device with the least VDS − VDSAT, and writes `doc/crossings.md`. Each crossing is judged on the specification's binding rows and on our headroom rows, and a failed or unreadable run counts as failed. The offset row is not run there, because it takes 40 mismatch samples.
+The locked corners pair ss with 125 °C and ff with −40 °C, so they never show a fast device hot. `make crossings` (outside CI) runs the openloop, noise, supply and headroom benches on the committed schematic at 18 corners beyond that set, the headroom bench judged by its post script's procedures on the netlist it ran, beside a probe deck of `studies/crossings/` that finds the device with the least VDS − VDSAT and must agree with it within 1 mV, and writes `doc/crossings.md`. `doc/crossings.md` comes from a run before the headroom bench read `show`, and has not been rerun. Each crossing is judged on the specification's binding rows and on our headroom rows, and a failed or unreadable run counts as failed. The offset row is not run there, because it takes 40 mismatch samples.
 
 The design before the mend missed the headroom row at five crossings: M7 at −44.5 mV at ff, 125 °C and 3.0 V and at −18.3 mV at sf and 125 °C, M14 at 33.5 mV at fs and 125 °C, and the pair at 48.3 mV at ss, 125 °C and 3.0 V. The mended design meets every row at all 18, with 65.5 mV at least (M5 at ss and −40 °C), while M7 at ff, 125 °C and 3.0 V gives 69.1 mV and M14 at fs and 125 °C 69.7 mV, in the run that `doc/crossings.md` names. The search's own crossing corners include sf at 125 °C and 3.0 V, which the study does not, and there the least margin is 55 mV. The rows headroom_hot and headroom_cold of `signoff/baseband_amp.toml` keep the hot and cold cases in every sign-off run: the headroom bench at 125 °C and at −40 °C, with VDD at 3.0 and 3.6 V, at every locked corner. The crossings have not been run on an extracted netlist, which waits for the amplifier's layout.
 
@@ -456,6 +476,8 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | latchup_square_grow | the latch-up rule grows each tie as a square | the diagonal case at 14.2 µm in x and y (test rules-planted-square-grow) |
 | latchup_touching | the latch-up rule passes every N+ area that touches a tie's reach | the strip from 5 to 45 µm off the tie (test rules-planted-touching) |
 | guard_ring_one_hole | the guard-ring rule asks one hole of the ring to hold every gate | the correct ring split by a tie row (test rules-planted-one-hole) |
+| headroom_no_magnitude | the headroom post script takes VDS − VDSAT with their printed signs instead of their magnitudes | a PMOS printed with negative values (test headroom-planted-no-magnitude) |
+| deck_reads_device | the offset bench reads gm of an input finger by its schematic name | the test that no signed-off deck names a device (`tests/decks.test`) |
 | cmrr_output_ratio | the CMRR bench takes the ratio of its two runs' outputs instead of solving them for Ad and Acm | not the 0.2 dB window, which it passes (a listed miss, cmrr-planted-output-ratio), because the common-mode source under the loop's capacitor leaves a residue of about 2.5e-15 of the output across the pins at 100 Hz |
 
 ## Checks of our own
@@ -466,7 +488,9 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | tie-piece LVS | `make tie-lvs` | extracts each tie piece with Magic and requires no device, the schematic's ports and the substrate or the piece's NWell on one of them, because signoff's lvs refuses a schematic without a device |
 | I0 extraction | `make i0` | n and I0 per type, corner and length, with the IC = 1 check of a 24 µm wide device at each length and at 0.6 µm between two rows, against EKV curves of known n and I0 in `tests/i0.test` |
 | hand gain | `make sweep` | every ranked point's gain from equation 2.11 with its op values lies within 10 % of the `.ac` gain |
-| hand noise and offset | `tclsh benches/hand.tcl noise LOG`, `offset LOG` | the white input-referred density and its group shares, and the offset sigma, from the op values that the noise and offset benches print; compared with the benches in `tests/noise.test` |
+| hand noise and offset | `tclsh benches/hand.tcl noise BENCH_LOG PROBE_LOG`, `offset PROBE_LOG` | the white input-referred density and its group shares, and the offset sigma, from the op values that the noise probe prints; compared with the benches in `tests/noise.test` |
+| headroom post script | signoff's headroom bench (`post`) | the least \|VDS\| − \|VDSAT\| over the judged MOS devices at 11 steps, with the judged and off counts against the simulated netlist's MOS devices and dummies; cases just past 1 nA, unequal margins in both orders, rhigh blocks, RC-piece dummies, hierarchy and broken logs in `tests/headroom.test`, and the second reading against `probe/headroom` within 1 mV at tt and ss_hot_rcmax |
+| role table | `vouch::templates::baseband_amp::gm_ratio`, in `tests/sizing.test` | the pair's gm/ID from the noise probe's role table within 10 % of 2/(n·UT·(1 + √(1 + 4·IC))) at its built IC and the I0 table's n at tt (1.092 at commit 08d4cf3), and its ID within 2 % of its current a finger (sizing-role-*), where every other role's gm and the pair's gm doubled or halved fail |
 | cascode study | `make sweep-full` | each point of the four runs stands once in the results or the failed log, the counts agree with the run record, and each compared table gets its verdict; the readers and ranking are tested in `tests/study.test` |
 | PSRR against the open loop | `make psrr-study` | the open-loop gain and the open-loop supply-to-output gain at 1 mHz and 100 Hz beside psrr_100_db at the five corners; psrr-open-loop in `tests/rejection.test` compares them at tt |
 | pending guard | `make guard` | fails when a row of `signoff/pending` covers a passing item of the last report, as a whole-check row (NAME:CHECK) does wherever its check has one |
@@ -479,10 +503,10 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | `sweeps/` | sweep files |
 | `design/` | the design sources of the input pair and the amplifier, and their readers |
 | `cells/` | schematics, the generated ones beside their generators |
-| `benches/` | ngspice testbenches that signoff runs, the amplifier's generated device list, and the hand noise and offset script |
+| `benches/` | ngspice testbenches that signoff runs with the headroom bench's post script, the probe decks of named devices in `benches/probe/`, the amplifier's generated device list, and the hand noise and offset script |
 | `layout/` | leaf cells, the tilers of the input pair, the capacitor array and R1, the leaf GDS writer and the GDS finisher for rhigh |
 | `rules/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
 | `studies/` | short single-device runs and their reports (`studies/review`), the cascode study's generator and the thesis's rows (`studies/cascode`), the speed benchmark of the bias search (`studies/speed`) and the open-loop supply gain beside the PSRR (`studies/psrr`) |
-| `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/`, the planted patches in `tests/faults/` and the failing cases that stay in, `tests/known_misses` |
+| `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/`, the planted patches in `tests/faults/`, the failing cases that stay in, `tests/known_misses`, and the script that renames the schematic as an extraction would (`tests/rename_netlist.tcl`) |
 | `doc/` | the project's table of the design review, and the cascode study (generated) |
