@@ -166,13 +166,13 @@ The kept points are ranked by their worst-corner noise at 10 kHz, and equal nois
 | `sizing.md` | the sizing report: the chosen point at the five corners, the next five, the noise split, the compensation figures, the role table of every design role at each corner and the comparison with the first cut |
 | `run.txt` | the run record: command, counts by phase and outcome, time and workers |
 
-The full search's run, whose report is `doc/sizing.md`, was made at commit d6ff9f6 and took 917 s on 8 workers here. Of its 48 points, 40 were dropped in phase 1, every one for headroom (the results give the least margin, not its device): with M9 at IC 0.19 the margin fell to between −3 and 48 mV at 125 °C, with the pair at IC 0.02 and M9 at IC 0.56 to 42 to 45 mV at sf, 125 °C and 3.0 V, and with the load at IC 6.3 to between 9 and 38 mV at the locked corners. Phase 2 ran one round on the other 8 and kept one. The other 7 missed 60° of phase margin at ss_hot_rcmin (51.6° to 58.1°), because M9 in moderate inversion gives less gm9 for its current, so the points with more current in the pair lost the most. The chosen point gives 98.4 nV/√Hz at ss_hot_rcmax and 73.6 at tt, against 88.2 and 66.2 for the design before the mend, 90.9 and 68.1 for the first cut and 91 and 68 for the plan's probe. So the mend cost about 12 % of noise. Its least phase margin in the search, with the wiring allowance, is 60.5° at ss_hot_rcmin (60.5° before the mend too, without an allowance), and the supply current of 1.894 µA at ff_cold_rcmax is the figure that limits it.
+The full search's run described here was made at commit d6ff9f6 and took 917 s on 8 workers; its rerun on the probe decks wrote today's `doc/sizing.md` (below). Of its 48 points, 40 were dropped in phase 1, every one for headroom (the results give the least margin, not its device): with M9 at IC 0.19 the margin fell to between −3 and 48 mV at 125 °C, with the pair at IC 0.02 and M9 at IC 0.56 to 42 to 45 mV at sf, 125 °C and 3.0 V, and with the load at IC 6.3 to between 9 and 38 mV at the locked corners. Phase 2 ran one round on the other 8 and kept one. The other 7 missed 60° of phase margin at ss_hot_rcmin (51.6° to 58.1°), because M9 in moderate inversion gives less gm9 for its current, so the points with more current in the pair lost the most. The chosen point gives 98.4 nV/√Hz at ss_hot_rcmax and 73.6 at tt, against 88.2 and 66.2 for the design before the mend, 90.9 and 68.1 for the first cut and 91 and 68 for the plan's probe. So the mend cost about 12 % of noise. Its least phase margin in the search, with the wiring allowance, is 60.5° at ss_hot_rcmin (60.5° before the mend too, without an allowance), and the supply current of 1.894 µA at ff_cold_rcmax is the figure that limits it.
 
 Until commit 7c68ab9 the openloop bench read R1 as each segment's body alone (ngspice's r_ac of the kit's r3_cmc device), 9.8 % under the true R1 of 54 segments of 1 µm, whose two ends add 160 Ω to each 1478 Ω body. The hand check sizing-hand-rhigh found it once the template's hand rule counted the ends. The bench now reads r_dc, which holds the ends and equals the small-signal value because R1 carries no DC current. An earlier full run at commit 2106ae9, with the old readout, took 1,161 s and chose the same point, because the pole ratio stayed above 9 at every corner against the condition's 2.
 
 An earlier full run of the same grid at commit 9b30335, with the crossing at ss_hot_rcmax aimed at 400 kHz, kept no point in 1,026 s: the best reached 59.6° at ss_hot_rcmin before the crossing at ff_cold_rcmax passed 1.5 times gm1/(2π·C3). Hence the target of 390 kHz, which still leaves the crossing 8 % over the 360 kHz condition. A single point with M9 at L = 0.5 µm, tried by hand in the same session, fell to 14 mV of headroom at ff and 125 °C, because the short M9 has a lower VSG. The grid holds bias_p and diode_p at one finger of 0.3/10 µm (IC 7.8). In op runs by hand on the design before the mend with M9 at three fingers, two fingers of bias_p took 47 to 63 mV of margin from the load at every temperature, M5 falling from 75 to 28 mV at ss, −40 °C and 3.0 V, so a lower IC of M17 moves margin from the load to its cascode instead of tracking temperature. The load cascodes at IC 0.11 (two fingers instead of four) do track it, because their VSG rises with n·UT·ln of the IC ratio, about 35 mV hot and 21 mV cold.
 
-The short search keeps the four points of the full grid at the chosen split and load, with the pair at either IC and M9 at either IC, and `make size-design` took 155 s on 8 workers here. With the probe decks (commit 08d4cf3) `make size` took 134.8 s on 8 workers and 6 % more processor time than before, and chose the same point with the same C3 and R1. There, at tt, the chosen point's bandwidth_hz is 0.0356 and gbw_per_id_khz_ua 312.8 (587.3 kHz over 1.878 µA), with the −3 dB frequency from 0.0327 Hz at ff_cold_rcmax to 0.082 Hz at ss_hot_rcmin. `doc/sizing.md` comes from the full run at commit d6ff9f6, before the role table and the new columns, and has not been rerun since.
+The short search keeps the four points of the full grid at the chosen split and load, with the pair at either IC and M9 at either IC, and `make size-design` took 155 s on 8 workers here. With the probe decks (commit 08d4cf3) `make size` took 134.8 s on 8 workers and 6 % more processor time than before, and chose the same point with the same C3 and R1. There, at tt, the chosen point's bandwidth_hz is 0.0356 and gbw_per_id_khz_ua 312.8 (587.3 kHz over 1.878 µA), with the −3 dB frequency from 0.0327 Hz at ff_cold_rcmax to 0.082 Hz at ss_hot_rcmin. `doc/sizing.md` comes from a full run on the probe decks at commit 81ba3ec, whose working tree differed from that commit in README.md alone (the report says 81ba3ec-dirty). It took 1,019 s on 8 workers, against 917 s at d6ff9f6, and gave the same counts, the same chosen point 9 with C3 of 51 units and R1 of 54 segments, and the same figures at every corner, now with the −3 dB frequency, GBW/ID and the operating point of every role at each corner.
 
 `make size` runs the short search, which `make test` runs before the sign-off, and signoff compares its `baseband_amp.tcl` with the committed `design/baseband_amp.tcl`. `make size-design` copies it there and regenerates the schematics. `make size-full` runs the full search outside CI and copies its report to `doc/sizing.md`.
 
@@ -212,7 +212,7 @@ In the run of `doc/cascode_study.md` (its Runs table), the hv NMOS grid took 50.
 
 The NMOS mirrors share one 0.5/10 µm unit of 25 nA on the IBIAS gate, and the PMOS bias mirrors share one 0.3/10 µm unit of 25 nA on VBPC, so every ratio is a finger count. The NMOS unit sits at IC 2.3, because its VGS must hold both M13 and M14 out of triode at sf and fs at 125 °C, where the PMOS diode M19 that sets VCN moves against the NMOS devices. In weak inversion the VGS of a diode moves only logarithmically with its current density, so an NMOS diode of 25 nA, even of the narrowest and longest finger, sits too little above the devices it biases to hold their drains out of triode. Two PMOS diodes therefore make the cascode gates. M15 sits in the VDD well with its source at VCASC and its gate and drain on the tail node, so its body effect adds to its VSG and lifts VCASC over the input, following the common mode as the plan's M15 and M16 do. M19 sits in a well of its own tied to its source, so VCN is one VSG above VSS. Neither is a chain of gate-tied fingers, so no device runs in triode by design.
 
-The design source `design/baseband_amp.tcl` holds each role's type, W per finger, L, finger count and current, and the passives as counts of one cmim unit and one rhigh segment. Vouch's amplifier search wrote it (see Sizing the amplifier), with each role's asked and built IC beside it. The first cut that came before, sized one role at a time with `bin/vouch size`, stays in `design/baseband_amp_first_cut.tcl` for the sizing report's comparison. `design/amp.tcl` reads it and refuses a missing or unknown role, a garbled number, a pair whose fingers do not fill whole patterns, currents that do not add up branch by branch, and mirror roles whose W, L or current a finger differ. `cells/gen_baseband_amp.tcl` writes the schematic `cells/baseband_amp.spice`, one instance a finger and no `m=`, and the benches' device list `benches/baseband_amp_devices.inc`. Run `make schematics` after changing the design source, because signoff compares both committed files with the ones rebuilt in `build/cells/`.
+The design source `design/baseband_amp.tcl` holds each role's type, W per finger, L, finger count and current, and the passives as counts of one cmim unit and one rhigh segment. Vouch's amplifier search wrote it (see Sizing the amplifier), with each role's asked and built IC beside it. The first cut that came before, sized one role at a time with `bin/vouch size`, stays in `design/baseband_amp_first_cut.tcl` for the sizing report's comparison. `design/amp.tcl` reads it and refuses a missing or unknown role, a garbled number, a pair whose fingers do not fill whole patterns, currents that do not add up branch by branch, and mirror roles whose W, L or current a finger differ. `cells/gen_baseband_amp.tcl` writes the schematic `cells/baseband_amp.spice`, one instance a finger and no `m=`, and the probe decks' device list `benches/baseband_amp_devices.inc`, which also pairs each role with its first finger for the role table. Run `make schematics` after changing the design source, because signoff compares both committed files with the ones rebuilt in `build/cells/`.
 
 ### Benches
 
