@@ -359,7 +359,7 @@ Every one of these meets its row at every corner. The PSRR at 100 Hz is the open
 
 ### Crossings
 
-The locked corners pair ss with 125 °C and ff with −40 °C, so they never show a fast device hot. `make crossings` (outside CI) runs the openloop, noise, supply and headroom benches on the committed schematic at 18 corners beyond that set, the headroom bench judged by its post script's procedures on the netlist it ran, beside a probe deck of `studies/crossings/` that finds the device with the least VDS − VDSAT and must agree with it within 1 mV, and writes `doc/crossings.md`. `doc/crossings.md` comes from a run before the headroom bench read `show`, and has not been rerun. Each crossing is judged on the specification's binding rows and on our headroom rows, and a failed or unreadable run counts as failed. The offset row is not run there, because it takes 40 mismatch samples.
+The locked corners pair ss with 125 °C and ff with −40 °C, so they never show a fast device hot. `make crossings` (outside CI) runs the openloop, noise, supply and headroom benches on the committed schematic at 18 corners beyond that set, the headroom bench judged by its post script's procedures on the netlist it ran, beside a probe deck of `studies/crossings/` that finds the device with the least VDS − VDSAT and must agree with it within 1 mV, and writes `doc/crossings.md`. Its rerun at commit 95d6eba, with the headroom bench reading `show`, gave the same table to the printed digit in 80 s of wall time on 4 workers, against 59 s before. Each crossing is judged on the specification's binding rows and on our headroom rows, and a failed or unreadable run counts as failed. The offset row is not run there, because it takes 40 mismatch samples.
 
 The design before the mend missed the headroom row at five crossings: M7 at −44.5 mV at ff, 125 °C and 3.0 V and at −18.3 mV at sf and 125 °C, M14 at 33.5 mV at fs and 125 °C, and the pair at 48.3 mV at ss, 125 °C and 3.0 V. The mended design meets every row at all 18, with 65.5 mV at least (M5 at ss and −40 °C), while M7 at ff, 125 °C and 3.0 V gives 69.1 mV and M14 at fs and 125 °C 69.7 mV, in the run that `doc/crossings.md` names. The search's own crossing corners include sf at 125 °C and 3.0 V, which the study does not, and there the least margin is 55 mV. The rows headroom_hot and headroom_cold of `signoff/baseband_amp.toml` keep the hot and cold cases in every sign-off run: the headroom bench at 125 °C and at −40 °C, with VDD at 3.0 and 3.6 V, at every locked corner. The crossings have not been run on an extracted netlist, which waits for the amplifier's layout.
 
