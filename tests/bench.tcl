@@ -15,13 +15,13 @@ proc bench_deck {bench cell devices corner} {
 # A probe deck is named by its path under benches/ (probe/headroom).
 proc bench_run {bench cell devices {corner tt} {expect {}} {tag {}}} {
     set folder [file join [tcltest::temporaryDirectory] bench $bench$tag]
-    vouch::spice::run $folder [file tail $bench] [bench_deck $bench $cell $devices $corner] $expect
+    vouch::spice::run $folder [vouch::bench::run_name $bench] [bench_deck $bench $cell $devices $corner] $expect
 }
 
 # The bench's log, as its path and its text
 proc bench_log {bench cell devices {corner tt} {tag {}}} {
     set folder [file join [tcltest::temporaryDirectory] bench $bench$tag]
-    set name [file tail $bench]
+    set name [vouch::bench::run_name $bench]
     set text [vouch::spice::run_log $folder $name [bench_deck $bench $cell $devices $corner]]
     list [file join $folder $name.log] $text
 }
