@@ -28,7 +28,9 @@ AMP_VIEWS := build/cells/baseband_amp.spice build/cells/baseband_amp_devices.inc
 
 PASSIVE_VIEWS := build/cells/cap_array.spice build/cells/r1_string.spice
 
-layout: $(LEAF_GDS) build/gds/input_pair.gds build/gds/cap_array.gds build/gds/r1_string.gds build/cells/input_pair.spice $(AMP_VIEWS) $(PASSIVE_VIEWS)
+GROUP_VIEWS := build/cells/pair_cascode.spice build/cells/nmos_bank.spice
+
+layout: $(LEAF_GDS) build/gds/input_pair.gds build/gds/cap_array.gds build/gds/r1_string.gds build/cells/input_pair.spice $(AMP_VIEWS) $(PASSIVE_VIEWS) $(GROUP_VIEWS)
 
 # Magic reports a script error and still exits 0, so each GDS is checked for afterwards.
 $(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl layout/finish_gds.py
@@ -71,12 +73,17 @@ $(PASSIVE_VIEWS) &: cells/gen_passives.tcl design/baseband_amp.tcl design/passiv
 	@mkdir -p build/cells
 	tclsh cells/gen_passives.tcl design/baseband_amp.tcl $(PASSIVE_VIEWS)
 
+$(GROUP_VIEWS) &: cells/gen_groups.tcl design/groups.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl vouch/units.tcl
+	@mkdir -p build/cells
+	tclsh cells/gen_groups.tcl design/baseband_amp.tcl pair_cascode build/cells/pair_cascode.spice nmos_bank build/cells/nmos_bank.spice
+
 # Rewrites the committed schematics and the benches' device list; signoff's rebuilt
 # check compares them with build/cells
 schematics:
 	tclsh cells/gen_input_pair.tcl design/input_pair.tcl cells/input_pair.spice
 	tclsh cells/gen_baseband_amp.tcl design/baseband_amp.tcl cells/baseband_amp.spice benches/baseband_amp_devices.inc
 	tclsh cells/gen_passives.tcl design/baseband_amp.tcl cells/cap_array.spice cells/r1_string.spice
+	tclsh cells/gen_groups.tcl design/baseband_amp.tcl pair_cascode cells/pair_cascode.spice nmos_bank cells/nmos_bank.spice
 
 # I0 and n of both device types at the locked corners, with the IC = 1 check
 i0: build/vouch/i0.tsv
