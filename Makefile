@@ -30,7 +30,7 @@ PASSIVE_VIEWS := build/cells/cap_array.spice build/cells/r1_string.spice
 
 GROUP_VIEWS := build/cells/pair_cascode.spice build/cells/nmos_bank.spice
 
-layout: $(LEAF_GDS) build/gds/input_pair.gds build/gds/cap_array.gds build/gds/r1_string.gds build/cells/input_pair.spice $(AMP_VIEWS) $(PASSIVE_VIEWS) $(GROUP_VIEWS)
+layout: $(LEAF_GDS) build/gds/input_pair.gds build/gds/pair_cascode.gds build/gds/cap_array.gds build/gds/r1_string.gds build/cells/input_pair.spice $(AMP_VIEWS) $(PASSIVE_VIEWS) $(GROUP_VIEWS)
 
 # Magic reports a script error and still exits 0, so each GDS is checked for afterwards.
 $(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl layout/finish_gds.py
@@ -46,6 +46,13 @@ build/gds/input_pair.gds: layout/tile.tcl layout/draw.tcl design/input_pair.tcl 
 	$(MAGIC) layout/tile.tcl < /dev/null > build/tile.log 2>&1
 	@test -s $@ || { echo "missing $@, see build/tile.log"; exit 1; }
 	@$(FINISH_GDS) $@ input_pair
+
+build/gds/pair_cascode.gds: layout/tile_pair_cascode.tcl layout/draw.tcl design/groups.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl vouch/units.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) layout/tile_pair_cascode.tcl < /dev/null > build/tile_pair_cascode.log 2>&1
+	@test -s $@ || { echo "missing $@, see build/tile_pair_cascode.log"; exit 1; }
+	@$(FINISH_GDS) $@ pair_cascode
 
 build/gds/cap_array.gds: layout/tile_cap_array.tcl layout/draw.tcl design/baseband_amp.tcl design/passives.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
 	@mkdir -p build/gds
