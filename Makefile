@@ -30,7 +30,7 @@ PASSIVE_VIEWS := build/cells/cap_array.spice build/cells/r1_string.spice
 
 GROUP_VIEWS := build/cells/pair_cascode.spice build/cells/nmos_bank.spice
 
-layout: $(LEAF_GDS) build/gds/input_pair.gds build/gds/cap_array.gds build/gds/r1_string.gds build/cells/input_pair.spice $(AMP_VIEWS) $(PASSIVE_VIEWS) $(GROUP_VIEWS)
+layout: $(LEAF_GDS) build/gds/input_pair.gds build/gds/cap_array.gds build/gds/r1_string.gds build/gds/nmos_bank.gds build/cells/input_pair.spice $(AMP_VIEWS) $(PASSIVE_VIEWS) $(GROUP_VIEWS)
 
 # Magic reports a script error and still exits 0, so each GDS is checked for afterwards.
 $(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl layout/finish_gds.py
@@ -60,6 +60,13 @@ build/gds/r1_string.gds: layout/tile_r1.tcl layout/draw.tcl design/baseband_amp.
 	$(MAGIC) layout/tile_r1.tcl < /dev/null > build/tile_r1.log 2>&1
 	@test -s $@ || { echo "missing $@, see build/tile_r1.log"; exit 1; }
 	@$(FINISH_GDS) $@ r1_string
+
+build/gds/nmos_bank.gds: layout/tile_nmos_bank.tcl layout/draw.tcl design/groups.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl vouch/units.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) layout/tile_nmos_bank.tcl < /dev/null > build/tile_nmos_bank.log 2>&1
+	@test -s $@ || { echo "missing $@, see build/tile_nmos_bank.log"; exit 1; }
+	@$(FINISH_GDS) $@ nmos_bank
 
 build/cells/input_pair.spice: cells/gen_input_pair.tcl design/input_pair.tcl design/pair.tcl
 	@mkdir -p build/cells

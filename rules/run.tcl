@@ -6,6 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source design/pair.tcl
+source design/groups.tcl
 
 set rules {}
 set layouts {}
@@ -22,7 +23,7 @@ if {![llength $layouts]} {
     foreach mag [lsort [glob -nocomplain layout/leaf/*.mag]] {
         lappend layouts [file rootname [file tail $mag]]
     }
-    lappend layouts input_pair cap_array r1_string
+    lappend layouts input_pair cap_array r1_string nmos_bank
 }
 
 if {![info exists env(PYTHON_EXE)]} {
@@ -36,6 +37,14 @@ proc groups {layout} {
         input_pair {
             set design [pair::load design/input_pair.tcl]
             return [list --group "input_pair=[dict get $design unit],[dict get $design dummy]"]
+        }
+        nmos_bank {
+            set path design/baseband_amp.tcl
+            set arguments {}
+            dict for {group spec} [groups::cell $path [amp::load $path] nmos_bank] {
+                lappend arguments --group "$group=[dict get $spec unit],[dict get $spec dummy]"
+            }
+            return $arguments
         }
         default {
             return {}
