@@ -23,7 +23,7 @@ if {![llength $layouts]} {
     foreach mag [lsort [glob -nocomplain layout/leaf/*.mag]] {
         lappend layouts [file rootname [file tail $mag]]
     }
-    lappend layouts input_pair pair_cascode cap_array r1_string
+    lappend layouts input_pair pair_cascode cap_array r1_string nmos_bank
 }
 
 if {![info exists env(PYTHON_EXE)]} {
@@ -38,17 +38,18 @@ proc groups {layout} {
             set design [pair::load design/input_pair.tcl]
             return [list --group "input_pair=[dict get $design unit],[dict get $design dummy]"]
         }
-        pair_cascode {
-            set design [amp::load design/baseband_amp.tcl]
-            set leaves {}
-            dict for {group spec} [groups::cell design/baseband_amp.tcl $design pair_cascode] {
-                foreach leaf [list [dict get $spec unit] [dict get $spec dummy]] {
-                    if {$leaf ni $leaves} {
-                        lappend leaves $leaf
-                    }
+        pair_cascode - nmos_bank {
+            set path design/baseband_amp.tcl
+            set seen {}
+            set arguments {}
+            dict for {group spec} [groups::cell $path [amp::load $path] $layout] {
+                set leaves "[dict get $spec unit],[dict get $spec dummy]"
+                if {$leaves ni $seen} {
+                    lappend seen $leaves
+                    lappend arguments --group "$group=$leaves"
                 }
             }
-            return [list --group "pair_cascode=[join $leaves ,]"]
+            return $arguments
         }
         default {
             return {}
