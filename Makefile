@@ -30,7 +30,7 @@ PASSIVE_VIEWS := build/cells/cap_array.spice build/cells/r1_string.spice
 
 GROUP_VIEWS := build/cells/pair_cascode.spice build/cells/nmos_bank.spice
 
-layout: $(LEAF_GDS) build/gds/input_pair.gds build/gds/pair_cascode.gds build/gds/cap_array.gds build/gds/r1_string.gds build/gds/nmos_bank.gds build/cells/input_pair.spice $(AMP_VIEWS) $(PASSIVE_VIEWS) $(GROUP_VIEWS)
+layout: $(LEAF_GDS) build/gds/pair_cascode.gds build/gds/cap_array.gds build/gds/r1_string.gds build/gds/nmos_bank.gds $(AMP_VIEWS) $(PASSIVE_VIEWS) $(GROUP_VIEWS)
 
 # Magic reports a script error and still exits 0, so each GDS is checked for afterwards.
 $(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl layout/finish_gds.py
@@ -39,13 +39,6 @@ $(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl layout/finish_g
 	$(MAGIC) layout/leaf_gds.tcl < /dev/null > build/leaf_gds.log 2>&1
 	@for gds in $(LEAF_GDS); do test -s $$gds || { echo "missing $$gds, see build/leaf_gds.log"; exit 1; }; done
 	@for cell in $(LEAVES); do $(FINISH_GDS) build/gds/$$cell.gds $$cell || { rm -f $(LEAF_GDS); exit 1; }; done
-
-build/gds/input_pair.gds: layout/tile.tcl layout/draw.tcl design/input_pair.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
-	@mkdir -p build/gds
-	rm -f $@
-	$(MAGIC) layout/tile.tcl < /dev/null > build/tile.log 2>&1
-	@test -s $@ || { echo "missing $@, see build/tile.log"; exit 1; }
-	@$(FINISH_GDS) $@ input_pair
 
 build/gds/pair_cascode.gds: layout/tile_pair_cascode.tcl layout/draw.tcl design/groups.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl vouch/units.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
 	@mkdir -p build/gds
@@ -75,10 +68,6 @@ build/gds/nmos_bank.gds: layout/tile_nmos_bank.tcl layout/draw.tcl design/groups
 	@test -s $@ || { echo "missing $@, see build/tile_nmos_bank.log"; exit 1; }
 	@$(FINISH_GDS) $@ nmos_bank
 
-build/cells/input_pair.spice: cells/gen_input_pair.tcl design/input_pair.tcl design/pair.tcl
-	@mkdir -p build/cells
-	tclsh cells/gen_input_pair.tcl design/input_pair.tcl $@
-
 $(AMP_VIEWS) &: cells/gen_baseband_amp.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl vouch/units.tcl
 	@mkdir -p build/cells
 	tclsh cells/gen_baseband_amp.tcl design/baseband_amp.tcl $(AMP_VIEWS)
@@ -94,7 +83,6 @@ $(GROUP_VIEWS) &: cells/gen_groups.tcl design/groups.tcl design/baseband_amp.tcl
 # Rewrites the committed schematics and the benches' device list; signoff's rebuilt
 # check compares them with build/cells
 schematics:
-	tclsh cells/gen_input_pair.tcl design/input_pair.tcl cells/input_pair.spice
 	tclsh cells/gen_baseband_amp.tcl design/baseband_amp.tcl cells/baseband_amp.spice benches/baseband_amp_devices.inc
 	tclsh cells/gen_passives.tcl design/baseband_amp.tcl cells/cap_array.spice cells/r1_string.spice
 	tclsh cells/gen_groups.tcl design/baseband_amp.tcl pair_cascode cells/pair_cascode.spice nmos_bank cells/nmos_bank.spice

@@ -1,27 +1,31 @@
-* pair_dc: input pair at its planned first-stage operating point
-Xdut d1 d2 inp inn tail VSS input_pair
+* pair_dc: input pair and NMOS cascodes at the amplifier's first-stage operating point
+Xdut inp inn o1 x vcasc tail VSS pair_cascode
 VSS VSS 0 0
 VCM cm 0 {vdd/2}
 VIP inp cm 0
 VIN inn cm 0
-ITAIL tail VSS 350n
-VD1 d1 0 {vdd/2}
-VD2 d2 0 {vdd/2}
+ITAIL tail VSS 500n
+
+* Cascode gate and drains at the amplifier's op at tt as a unity-gain follower
+VCASC vcasc 0 2.224
+VO1 o1 0 2.639
+VX x 0 2.554
 
 .control
 set num_threads=1
 op
 let tail_v = v(tail)
-let id1_na = -i(vd1) * 1e9
-let id2_na = -i(vd2) * 1e9
+let id1_na = -i(vo1) * 1e9
+let id2_na = -i(vx) * 1e9
 echo "tail_v = $&tail_v"
 echo "id1_na = $&id1_na"
 echo "id2_na = $&id2_na"
 
-* gm of one side from the slope of the drain-current difference, and the input
-* that balances the drains, over a range that holds six sigma of mismatch
-dc VIP -6m 6m 0.05m
-let difference = i(vd2) - i(vd1)
+* gm of one side from the slope of the drain-current difference, and the input that
+* balances the drains. The sweep holds five sigma of a pair cut to two fingers a side,
+* because a sample whose balance falls outside it voids the whole run.
+dc VIP -10m 10m 0.05m
+let difference = i(vx) - i(vo1)
 let slope = deriv(difference)
 meas dc gm_s find slope at=0
 meas dc balance when difference=0

@@ -141,10 +141,8 @@ proc amp::check {path design} {
 
 # The pair's fingers must fill whole patterns of its rows
 proc amp::check_pattern {path design} {
-    set sizes [dict get $design roles pair]
-    set pattern [dict create unit - dummy - w [dict get $sizes w] l [dict get $sizes l] \
-        fingers [dict get $sizes fingers] rows [dict get $design pattern]]
-    if {[catch {pair::check $path $pattern} message]} {
+    set fingers [dict get $design roles pair fingers]
+    if {[catch {pair::check $path $fingers [dict get $design pattern]} message]} {
         error "$message (the pair's fingers must fill whole patterns)"
     }
 }

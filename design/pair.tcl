@@ -1,15 +1,9 @@
-# Reading and checking a common-centroid pair design (design/input_pair.tcl)
+# Reading a design source, and the input pair's common-centroid pattern
 
 namespace eval pair {}
 
 proc pair::fail {path message} {
     error "$path: $message"
-}
-
-proc pair::load {path} {
-    set design [pair::read_source $path input_pair]
-    pair::check $path $design
-    return $design
 }
 
 # The value of VARIABLE after a design source runs in a safe interpreter
@@ -34,28 +28,10 @@ proc pair::read_source {path variable} {
     return $value
 }
 
-proc pair::check {path design} {
-    if {[catch {dict size $design}]} {
-        pair::fail $path "input_pair is not a dict"
-    }
-    foreach key {unit dummy w l fingers rows} {
-        if {![dict exists $design $key]} {
-            pair::fail $path "key '$key' is missing"
-        }
-    }
-    foreach key {w l} {
-        set value [dict get $design $key]
-        if {![string is double -strict $value] || $value <= 0} {
-            pair::fail $path "$key must be a positive number of microns, not '$value'"
-        }
-    }
-    set fingers [dict get $design fingers]
-    if {![string is integer -strict $fingers] || $fingers < 1} {
-        pair::fail $path "fingers must be a positive whole number, not '$fingers'"
-    }
-    set rows [dict get $design rows]
+# ROWS must hold FINGERS of each side A and B, in rows of one length, about one centroid
+proc pair::check {path fingers rows} {
     if {[llength $rows] < 1} {
-        pair::fail $path "rows is empty"
+        pair::fail $path "the pattern holds no rows"
     }
     set length [string length [lindex $rows 0]]
     set count(A) 0

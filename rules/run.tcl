@@ -5,7 +5,6 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-source design/pair.tcl
 source design/groups.tcl
 
 set rules {}
@@ -23,7 +22,7 @@ if {![llength $layouts]} {
     foreach mag [lsort [glob -nocomplain layout/leaf/*.mag]] {
         lappend layouts [file rootname [file tail $mag]]
     }
-    lappend layouts input_pair pair_cascode cap_array r1_string nmos_bank
+    lappend layouts pair_cascode cap_array r1_string nmos_bank
 }
 
 if {![info exists env(PYTHON_EXE)]} {
@@ -34,10 +33,6 @@ if {![info exists env(PYTHON_EXE)]} {
 # Device groups of each tiled layout, from its design source
 proc groups {layout} {
     switch $layout {
-        input_pair {
-            set design [pair::load design/input_pair.tcl]
-            return [list --group "input_pair=[dict get $design unit],[dict get $design dummy]"]
-        }
         pair_cascode - nmos_bank {
             set path design/baseband_amp.tcl
             set seen {}

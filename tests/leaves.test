@@ -73,7 +73,7 @@ test leaves-mos-missing {a leaf with no GDS fails} -body {
     list [catch {leaf_mismatch hvn_unit_7u sg13_hv_nmos 5 7} message] $message
 } -result {1 {layout build/gds/hvn_unit_7u.gds not found}}
 
-# A ring of ntap pieces around one hv PMOS finger in a common NWell, tiled as tile.tcl tiles
+# A ring of ntap pieces around one hv PMOS finger in a common NWell, tiled as the group tilers tile
 # the ptap ring; SKIP names a left-side piece to leave out, or is empty
 proc ntap_ring {name skip} {
     set folder [file normalize [file join [tcltest::temporaryDirectory] leaves $name]]

@@ -1,93 +1,75 @@
-# Input-pair design source and its generated schematic
+# The input pair's pattern in the amplifier's design source, and its rows in pair_cascode
 
-source design/pair.tcl
+source tests/bench.tcl
+source design/groups.tcl
 
-proc generate {design output} {
-    set code [catch {exec tclsh cells/gen_input_pair.tcl $design $output 2>@1} message]
-    return [list $code $message]
+set pair_design [amp::load design/baseband_amp.tcl]
+
+# The pattern check on the committed design with ROWS as its pattern and, if given, FINGERS a side
+proc pattern_check {rows {fingers {}}} {
+    set design $::pair_design
+    dict set design pattern $rows
+    if {$fingers ne {}} {
+        dict set design roles pair fingers $fingers
+    }
+    list [catch {amp::check_pattern design $design} message] $message
 }
 
-# Rows of A, B and D read back from the instance names XA_r1c0 ...
+# Rows of letters of a schematic's instances XM1_r1c0 ..., as A for M1, B for M2, C for M3,
+# E for M4 and D for a dummy
 proc schematic_rows {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set cells {}
-    foreach {- side row column} [regexp -all -inline -line {^X([ABD])_r(\d+)c(\d+) } $text] {
-        dict set cells $row $column $side
+    set places {}
+    foreach {- device row column} [regexp -all -inline -line {^XM(\d|D)_r(\d+)c(\d+) } [read_file $path schematic]] {
+        dict set places $row $column [string map {1 A 2 B 3 C 4 E} $device]
     }
-    set rows {}
-    foreach row [lsort -integer [dict keys $cells]] {
-        set line ""
-        foreach column [lsort -integer [dict keys [dict get $cells $row]]] {
-            append line [dict get $cells $row $column]
-        }
-        lappend rows $line
+    lmap row [lsort -integer [dict keys $places]] {
+        join [lmap column [lsort -integer [dict keys [dict get $places $row]]] {dict get $places $row $column}] ""
     }
-    return $rows
 }
 
-proc count_lines {path pattern} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return [llength [regexp -all -inline -line $pattern $text]]
+# Pattern check
+
+test pair-pattern-committed {the committed pattern passes} -body {
+    pattern_check [dict get $pair_design pattern]
+} -result {0 {}}
+
+foreach {name rows fingers message} {
+    letter {ABBAAB BACBBA ABBAAB BAABBA} {} {*row 'BACBBA' holds a letter other than A and B*}
+    lengths {ABBAAB BAABBA ABBAABAB BAAB} {} {*rows differ in length*}
+    count {ABBAAB BAABBA ABBAAB BAABBA} 10 {*the rows hold 12 fingers of A, not 10 (the pair's fingers must fill whole patterns)}
+    empty {} {} {*the pattern holds no rows*}
+    a-left {ABBAAB BAABBA ABBAAB BAABAB} {} {*ABBAAB/BAABBA/ABBAAB/BAABAB is not common-centroid*}
+    a-right {BABAAB BAABBA ABBAAB BAABBA} {} {*BABAAB/BAABBA/ABBAAB/BAABBA is not common-centroid*}
+    a-above {AAAAAA BBBBBB AAAAAA BBBBBB} {} {*is not common-centroid*}
+    a-below {BBBBBB AAAAAA BBBBBB AAAAAA} {} {*is not common-centroid*}
+} {
+    test pair-pattern-$name "a pattern with $name fails" -body {
+        pattern_check $rows $fingers
+    } -match glob -result [list 1 $message]
 }
 
-test pair-schematic-pattern {the committed schematic has the design's pattern with a dummy at each row end} -body {
-    set design [pair::load design/input_pair.tcl]
-    set expected {}
-    foreach row [dict get $design rows] {
-        lappend expected D${row}D
-    }
-    expr {[schematic_rows cells/input_pair.spice] eq $expected}
-} -result 1
+# Reading a design source
 
-test pair-schematic-fingers {the committed schematic has the design's finger count a side} -body {
-    set design [pair::load design/input_pair.tcl]
-    set fingers [dict get $design fingers]
-    list [expr {[count_lines cells/input_pair.spice {^XA_\S+ D1 INP TAIL VSS }] == $fingers}] \
-        [expr {[count_lines cells/input_pair.spice {^XB_\S+ D2 INN TAIL VSS }] == $fingers}]
+test pair-source-missing {a design source that is not there fails} -body {
+    list [catch {pair::read_source [file join [tcltest::temporaryDirectory] nowhere.tcl] amp} message] \
+        [string match "*design source not found" $message]
 } -result {1 1}
 
-test pair-schematic-size {every finger has the design's W and L} -body {
-    set design [pair::load design/input_pair.tcl]
-    set size "w=[dict get $design w]u l=[dict get $design l]u ng=1"
-    expr {[count_lines cells/input_pair.spice "^X\\S+ .* sg13_hv_nmos $size\$"] == [count_lines cells/input_pair.spice {^X}]}
-} -result 1
+test pair-source-garbled {a design source that is no Tcl fails} -body {
+    set path [write_text [file join [tcltest::temporaryDirectory] garbled.tcl] "dict set amp pattern \"ABBA BAAB\n"]
+    list [catch {pair::read_source $path amp} message] [string match "*does not read as Tcl*" $message]
+} -result {1 1}
 
-test pair-other-design {a two-finger design gives its own pattern} -body {
-    set output [makeFile {} fine.spice]
-    lassign [generate tests/cases/pair_fine.tcl $output] code
-    list $code [schematic_rows $output] [count_lines $output {^XA_}]
-} -result {0 {DABBAD DBAABD} 4}
+test pair-source-no-variable {a design source that sets no amp dict fails} -body {
+    set path [write_text [file join [tcltest::temporaryDirectory] other.tcl] "dict set input_pair fingers 6\n"]
+    list [catch {pair::read_source $path amp} message] [string match "*sets no amp dict" $message]
+} -result {1 1}
 
-test pair-committed-fresh {the committed schematic equals a fresh generation} -body {
-    set output [makeFile {} fresh.spice]
-    generate design/input_pair.tcl $output
-    set channel [open $output]
-    set fresh [read $channel]
-    close $channel
-    set channel [open cells/input_pair.spice]
-    set committed [read $channel]
-    close $channel
-    expr {$fresh eq $committed}
-} -result 1
+# The pair in pair_cascode
 
-foreach {case message} {
-    missing       {design source not found}
-    pair_garbled  {does not read as Tcl}
-    pair_no_rows  {key 'rows' is missing}
-    pair_letter   {holds a letter other than A and B}
-    pair_count    {the rows hold 6 fingers of A, not 5}
-    pair_off_centre {is not common-centroid}
-    pair_lengths  {rows differ in length}
-    pair_width    {w must be a positive number}
-} {
-    test pair-bad-$case "a bad design source ($case) fails the generator" -body {
-        set output [file join [tcltest::temporaryDirectory] bad.spice]
-        file delete $output
-        lassign [generate tests/cases/$case.tcl $output] code text
-        list $code [string match *$message* $text] [file exists $output]
-    } -result {1 1 0}
-}
+test pair-schematic-pattern {cells/pair_cascode.spice holds the design's pattern with a dummy at each row end} -body {
+    set rows [schematic_rows cells/pair_cascode.spice]
+    set pattern [dict get $pair_design pattern]
+    list [expr {[lrange $rows 0 end-1] eq [lmap row $pattern {string cat D $row D}]}] \
+        [regexp {^D[CE]+D$} [lindex $rows end]]
+} -result {1 1}

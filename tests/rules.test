@@ -1,6 +1,7 @@
 # Own layout rules on cases drawn by tests/rule_cases.py and on the layouts that make layout built
 
 source rules/files.tcl
+source design/groups.tcl
 
 proc draw {name} {
     set gds [file join [tcltest::temporaryDirectory] rules $name.gds]
@@ -80,7 +81,20 @@ proc moved_table {layer} {
     return $copy
 }
 
-set pair_group [list --group input_pair=hvn_unit_3u,hvn_dummy_3u]
+# The pair cell's gates: every place of its rows and a dummy at each row end
+set pair_groups [groups::cell design/baseband_amp.tcl [amp::load design/baseband_amp.tcl] pair_cascode]
+set pair_leaves {}
+dict for {group spec} $pair_groups {
+    foreach leaf [list [dict get $spec unit] [dict get $spec dummy]] {
+        if {$leaf ni $pair_leaves} {
+            lappend pair_leaves $leaf
+        }
+    }
+}
+set pair_group [list --group pair_cascode=[join $pair_leaves ,]]
+set pair_gates [tcl::mathop::+ {*}[lmap {group spec} $pair_groups {
+    tcl::mathop::+ {*}[lmap row [dict get $spec rows] {expr {[string length $row] + 2}}]
+}]]
 
 # LU.b, each distance to the farthest point of the N+ area
 test rules-latchup-axis-inside {N+ whose far edge is 19.9 um from the tie passes} -body {
@@ -247,15 +261,15 @@ test rules-missing-gds {a missing file fails} -body {
 } -match glob -result {2 {*GDS build/tests/rules/nowhere.gds not found*}}
 
 test rules-not-gds {a file that is no GDS fails} -body {
-    rules tests/cases/pair_fine.tcl case
+    rules design/baseband_amp.tcl case
 } -match glob -result {2 {*does not read as GDS*}}
 
 test rules-absent-top {a top cell that is not there fails} -body {
-    rules build/gds/input_pair.gds output_pair
-} -match glob -result {2 {*holds no cell output_pair (its top cells: input_pair)*}}
+    rules build/gds/pair_cascode.gds output_pair
+} -match glob -result {2 {*holds no cell output_pair (its top cells: pair_cascode)*}}
 
 test rules-garbled-table {a layer table that is no XML fails} -body {
-    rules build/gds/input_pair.gds input_pair --layers tests/cases/pair_fine.tcl
+    rules build/gds/pair_cascode.gds pair_cascode --layers design/baseband_amp.tcl
 } -match glob -result {2 {*does not read as XML*}}
 
 test rules-table-missing-layer {a layer table without Activ fails} -body {
@@ -266,24 +280,24 @@ test rules-table-missing-layer {a layer table without Activ fails} -body {
     set channel [open $table w]
     puts -nonewline $channel $text
     close $channel
-    rules build/gds/input_pair.gds input_pair --layers $table
+    rules build/gds/pair_cascode.gds pair_cascode --layers $table
 } -match glob -result {2 {*lacks Activ.drawing*}}
 
 # Built layouts
 test rules-built-pass {every layout that make layout built passes all three rules} -body {
     lassign [run tclsh rules/run.tcl] code text
     list $code [lindex [split $text \n] end]
-} -result [list 0 "rules: PASS on [expr {[llength [glob layout/leaf/*.mag]] + 5}] layouts"]
+} -result [list 0 "rules: PASS on [expr {[llength [glob layout/leaf/*.mag]] + 4}] layouts"]
 
 test rules-pair-counts {the built pair holds N+ outside an NWell, ties, Metal1 and Metal2, and its ring passes} -body {
-    lassign [rules build/gds/input_pair.gds input_pair {*}$pair_group] code text
+    lassign [rules build/gds/pair_cascode.gds pair_cascode {*}$pair_group] code text
     list $code [all_found [layer_counts $text]] \
-        [regexp -line {^guard_ring input_pair: 0 violations; gates in hvn_unit_3u, hvn_dummy_3u 16,} $text]
+        [regexp -line "^guard_ring pair_cascode: 0 violations; gates in [join $pair_leaves {, }] $pair_gates," $text]
 } -result {0 1 1}
 
 foreach layer {Activ.drawing pSD.drawing Cont.drawing Metal1.drawing Metal2.drawing} {
     test rules-pair-moved-[lindex [split $layer .] 0] "with $layer at a wrong number a count of the pair is zero" -body {
-        lassign [rules build/gds/input_pair.gds input_pair --layers [moved_table $layer]] code text
+        lassign [rules build/gds/pair_cascode.gds pair_cascode --layers [moved_table $layer]] code text
         all_found [layer_counts $text]
     } -result 0
 }
@@ -291,7 +305,7 @@ foreach layer {Activ.drawing pSD.drawing Cont.drawing Metal1.drawing Metal2.draw
 test rules-run-no-python {the driver fails when PYTHON_EXE is not set} -body {
     set saved $env(PYTHON_EXE)
     unset env(PYTHON_EXE)
-    lassign [run tclsh rules/run.tcl input_pair] code text
+    lassign [run tclsh rules/run.tcl pair_cascode] code text
     set env(PYTHON_EXE) $saved
     list $code [string match "*PYTHON_EXE is not set*" $text]
 } -result {1 1}
@@ -299,10 +313,10 @@ test rules-run-no-python {the driver fails when PYTHON_EXE is not set} -body {
 test rules-run-crash {a rule run that stops without a verdict fails the driver with the file named} -body {
     set saved $env(PYTHON_EXE)
     set env(PYTHON_EXE) false
-    lassign [run tclsh rules/run.tcl --rule latchup input_pair] code text
+    lassign [run tclsh rules/run.tcl --rule latchup pair_cascode] code text
     set env(PYTHON_EXE) $saved
     list $code [lindex [split $text \n] end]
-} -result {1 {rules: FAIL build/gds/input_pair.gds (latchup did not run)}}
+} -result {1 {rules: FAIL build/gds/pair_cascode.gds (latchup did not run)}}
 
 test rules-run-violation {a violation fails the driver with the file and rule named} -body {
     set gds [file join [tcltest::temporaryDirectory] rules notch.gds]

@@ -9,7 +9,7 @@ layout = ""
 name = "pair_tail_headroom"
 figure = "pair_dc.tail_low_v"
 min = 0.30
-cell = "input_pair"
+cell = "pair_cascode"
 
 [[spec]]
 name = "headroom_margin"

@@ -1,7 +1,0 @@
-# Two fingers a side, ABBA over BAAB
-dict set input_pair unit hvn_unit_3u
-dict set input_pair dummy hvn_dummy_3u
-dict set input_pair w 5
-dict set input_pair l 3
-dict set input_pair fingers 4
-dict set input_pair rows {ABBA BAAB}

@@ -1,5 +1,0 @@
-dict set input_pair unit hvn_unit_3u
-dict set input_pair dummy hvn_dummy_3u
-dict set input_pair w 5
-dict set input_pair l 3
-dict set input_pair fingers 6

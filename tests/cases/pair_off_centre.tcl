@@ -1,7 +1,0 @@
-# Both rows alike: A's centroid lies 1/3 pitch left of B's
-dict set input_pair unit hvn_unit_3u
-dict set input_pair dummy hvn_dummy_3u
-dict set input_pair w 5
-dict set input_pair l 3
-dict set input_pair fingers 6
-dict set input_pair rows {ABBAAB ABBAAB}
