@@ -73,3 +73,16 @@ test pair-schematic-pattern {cells/pair_cascode.spice holds the design's pattern
     list [expr {[lrange $rows 0 end-1] eq [lmap row $pattern {string cat D $row D}]}] \
         [regexp {^D[CE]+D$} [lindex $rows end]]
 } -result {1 1}
+
+# The planted two-finger pair must still read as a design, so that signoff can build it
+test pair-fault-two-fingers {the design source under pair_two_fingers.patch loads and deals AB over BA} -body {
+    set folder [fresh_folder pair_two_fingers]
+    file copy design [file join $folder design]
+    exec patch -s -p1 -d $folder < tests/faults/pair_two_fingers.patch
+    set path [file join $folder design baseband_amp.tcl]
+    set design [amp::load $path]
+    set pair [dict get [groups::cell $path $design pair_cascode] pair]
+    set schematic [file join $folder pair_cascode.spice]
+    exec tclsh cells/gen_groups.tcl $path pair_cascode $schematic
+    list [dict get $design roles pair fingers] [dict get $pair rows] [lrange [schematic_rows $schematic] 0 end-1]
+} -result {2 {AB BA} {DABD DBAD}}
