@@ -35,19 +35,21 @@ proc groups {layout} {
     switch $layout {
         pair_cascode - nmos_bank {
             set path design/baseband_amp.tcl
-            set seen {}
-            set arguments {}
+            set leaves {}
             dict for {group spec} [groups::cell $path [amp::load $path] $layout] {
-                set leaves "[dict get $spec unit],[dict get $spec dummy]"
-                if {$leaves ni $seen} {
-                    lappend seen $leaves
-                    lappend arguments --group "$group=$leaves"
+                foreach leaf [list [dict get $spec unit] [dict get $spec dummy]] {
+                    if {$leaf ni $leaves} {
+                        lappend leaves $leaf
+                    }
                 }
             }
-            return $arguments
+            return [list --group "$layout=[join $leaves ,]"]
         }
         default {
-            return {}
+            if {[file exists layout/leaf/$layout.mag] || $layout in {cap_array r1_string}} {
+                return {}
+            }
+            error "no device groups are known for $layout, a layout of the project"
         }
     }
 }
@@ -62,9 +64,12 @@ foreach layout $layouts {
         set gds build/gds/$layout.gds
     }
     puts "== $gds"
-    if {[catch {groups $layout} arguments]} {
+    # A GDS outside build/gds is a drawn case, with no groups of its own
+    if {[file dirname [file normalize $gds]] ne [file normalize build/gds]} {
+        set arguments {}
+    } elseif {[catch {groups $layout} arguments]} {
         puts "rules: $arguments"
-        lappend failed "$gds (design source, so [join $asked {, }] did not run)"
+        lappend failed "$gds (device groups, so [join $asked {, }] did not run)"
         continue
     }
     set command [list $env(PYTHON_EXE) rules/layout_rules.py $gds $layout {*}$rules {*}$arguments]

@@ -18,21 +18,24 @@ cd $root
 file mkdir [file join $root build tests]
 tcltest::configure -testdir $here -tmpdir [file join $root build tests] -verbose {error}
 
-# Known misses: a test name a line, then its reason
-set misses {}
+# Known misses: a test name a line, then its reason. The runner's own lists live in a
+# namespace, because test files set globals of their own.
+namespace eval all_tests {
+    variable misses {}
+    variable outcomes {}
+}
 set miss_file [file join $here known_misses]
 if {[file exists $miss_file]} {
     set channel [open $miss_file]
     foreach line [split [read $channel] \n] {
         if {[regexp {^\s*([^#\s]\S*)} $line -> name]} {
-            lappend misses $name
+            lappend all_tests::misses $name
         }
     }
     close $channel
 }
 
 # Each test is tallied by the change it makes to tcltest's counters
-set outcomes {}
 rename tcltest::test tcltest::RealTest
 proc tcltest::test {name args} {
     variable numTests
@@ -40,11 +43,11 @@ proc tcltest::test {name args} {
     set skipped_before $numTests(Skipped)
     uplevel 1 [list tcltest::RealTest $name {*}$args]
     if {$numTests(Failed) > $failed_before} {
-        lappend ::outcomes [list $name fail]
+        lappend ::all_tests::outcomes [list $name fail]
     } elseif {$numTests(Skipped) > $skipped_before} {
-        lappend ::outcomes [list $name skip]
+        lappend ::all_tests::outcomes [list $name skip]
     } else {
-        lappend ::outcomes [list $name pass]
+        lappend ::all_tests::outcomes [list $name pass]
     }
 }
 namespace import tcltest::*
@@ -56,7 +59,7 @@ if {![llength $files]} {
 }
 foreach file $files {
     if {[catch {source $file} message]} {
-        lappend outcomes [list "[file tail $file] (loading)" fail]
+        lappend all_tests::outcomes [list "[file tail $file] (loading)" fail]
         puts "ERROR in [file tail $file]: $message"
     }
 }
@@ -64,7 +67,7 @@ foreach file $files {
 set passed 0
 set failed 0
 set skipped 0
-foreach outcome $outcomes {
+foreach outcome $all_tests::outcomes {
     lassign $outcome name result
     switch $result {
         pass {incr passed}
@@ -75,7 +78,7 @@ foreach outcome $outcomes {
             puts "SKIPPED, counted as failed: $name"
         }
         fail {
-            if {$name in $misses} {
+            if {$name in $all_tests::misses} {
                 puts "known miss: $name"
             } else {
                 incr failed
@@ -84,8 +87,8 @@ foreach outcome $outcomes {
         }
     }
 }
-foreach name $misses {
-    if {$pattern eq "*.test" && [lsearch -index 0 $outcomes $name] < 0} {
+foreach name $all_tests::misses {
+    if {$pattern eq "*.test" && [lsearch -index 0 $all_tests::outcomes $name] < 0} {
         puts "known_misses names $name, which no test file holds"
         incr failed
     }

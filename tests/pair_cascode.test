@@ -130,15 +130,15 @@ test pair-cascode-built {the built cell holds the design source's fingers of eac
 
 test pair-cascode-alike {the pair's drains and the cascodes' drains see wiring within 5 % of each other} -body {
     set totals [wiring build/gds/pair_cascode.gds {d1 d2 O1 X}]
-    set misses {}
+    set unlike {}
     foreach {first second} {d1 d2 O1 X} {
         set a [dict get $totals $first]
         set b [dict get $totals $second]
         if {$a <= 0 || $b <= 0 || abs($a - $b) > 0.05 * max($a, $b)} {
-            lappend misses "$first [format %.2f $a] fF, $second [format %.2f $b] fF"
+            lappend unlike "$first [format %.2f $a] fF, $second [format %.2f $b] fF"
         }
     }
-    join $misses {; }
+    join $unlike {; }
 } -result {}
 
 test pair-cascode-ring {rules/run.tcl reads the cell's leaves from the design source and finds every gate inside the ring} -body {

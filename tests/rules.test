@@ -324,3 +324,8 @@ test rules-run-violation {a violation fails the driver with the file and rule na
     lassign [run tclsh rules/run.tcl $gds] code text
     list $code [lindex [split $text \n] end]
 } -result [list 1 "rules: FAIL [file join [tcltest::temporaryDirectory] rules notch.gds] (wide_metal)"]
+
+test rules-run-unknown-layout {a layout of the project with no known device groups fails before any rule runs} -body {
+    lassign [run tclsh rules/run.tcl tiled_elsewhere] code text
+    list $code [string match "*no device groups are known for tiled_elsewhere*" $text] [lindex [split $text \n] end]
+} -result {1 1 {rules: FAIL build/gds/tiled_elsewhere.gds (device groups, so latchup, wide_metal, guard_ring did not run)}}
