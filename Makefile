@@ -30,7 +30,10 @@ PASSIVE_VIEWS := build/cells/cap_array.spice build/cells/r1_string.spice
 
 GROUP_VIEWS := build/cells/pair_cascode.spice build/cells/nmos_bank.spice
 
-layout: $(LEAF_GDS) build/gds/pair_cascode.gds build/gds/cap_array.gds build/gds/r1_string.gds build/gds/nmos_bank.gds $(AMP_VIEWS) $(PASSIVE_VIEWS) $(GROUP_VIEWS)
+# Cells tiled from the design source, each by layout/tile_CELL.tcl
+TILED := pair_cascode nmos_bank cap_array r1_string
+
+layout: $(LEAF_GDS) $(TILED:%=build/gds/%.gds) $(AMP_VIEWS) $(PASSIVE_VIEWS) $(GROUP_VIEWS)
 
 # Magic reports a script error and still exits 0, so each GDS is checked for afterwards.
 $(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl layout/finish_gds.py
@@ -40,33 +43,14 @@ $(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl layout/finish_g
 	@for gds in $(LEAF_GDS); do test -s $$gds || { echo "missing $$gds, see build/leaf_gds.log"; exit 1; }; done
 	@for cell in $(LEAVES); do $(FINISH_GDS) build/gds/$$cell.gds $$cell || { rm -f $(LEAF_GDS); exit 1; }; done
 
-build/gds/pair_cascode.gds: layout/tile_pair_cascode.tcl layout/draw.tcl design/groups.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl vouch/units.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
-	@mkdir -p build/gds
-	rm -f $@
-	$(MAGIC) layout/tile_pair_cascode.tcl < /dev/null > build/tile_pair_cascode.log 2>&1
-	@test -s $@ || { echo "missing $@, see build/tile_pair_cascode.log"; exit 1; }
-	@$(FINISH_GDS) $@ pair_cascode
+TILE_SOURCES := layout/draw.tcl design/groups.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl design/passives.tcl vouch/units.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
 
-build/gds/cap_array.gds: layout/tile_cap_array.tcl layout/draw.tcl design/baseband_amp.tcl design/passives.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
+$(TILED:%=build/gds/%.gds): build/gds/%.gds: layout/tile_%.tcl $(TILE_SOURCES)
 	@mkdir -p build/gds
 	rm -f $@
-	$(MAGIC) layout/tile_cap_array.tcl < /dev/null > build/tile_cap_array.log 2>&1
-	@test -s $@ || { echo "missing $@, see build/tile_cap_array.log"; exit 1; }
-	@$(FINISH_GDS) $@ cap_array
-
-build/gds/r1_string.gds: layout/tile_r1.tcl layout/draw.tcl design/baseband_amp.tcl design/passives.tcl design/pair.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
-	@mkdir -p build/gds
-	rm -f $@
-	$(MAGIC) layout/tile_r1.tcl < /dev/null > build/tile_r1.log 2>&1
-	@test -s $@ || { echo "missing $@, see build/tile_r1.log"; exit 1; }
-	@$(FINISH_GDS) $@ r1_string
-
-build/gds/nmos_bank.gds: layout/tile_nmos_bank.tcl layout/draw.tcl design/groups.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl vouch/units.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
-	@mkdir -p build/gds
-	rm -f $@
-	$(MAGIC) layout/tile_nmos_bank.tcl < /dev/null > build/tile_nmos_bank.log 2>&1
-	@test -s $@ || { echo "missing $@, see build/tile_nmos_bank.log"; exit 1; }
-	@$(FINISH_GDS) $@ nmos_bank
+	$(MAGIC) layout/tile_$*.tcl < /dev/null > build/tile_$*.log 2>&1
+	@test -s $@ || { echo "missing $@, see build/tile_$*.log"; exit 1; }
+	@$(FINISH_GDS) $@ $*
 
 $(AMP_VIEWS) &: cells/gen_baseband_amp.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl vouch/units.tcl
 	@mkdir -p build/cells

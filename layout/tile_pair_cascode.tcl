@@ -61,7 +61,6 @@ set drain_strip {4.10 4.40}
 set strip_end 4.85
 set gate_strip {-0.69 -0.39}
 set gate_metal {0.92 3.88}
-set piece_length 2.40
 set ring_width 0.60
 
 proc via {type x y} {
@@ -244,23 +243,9 @@ foreach kind {d S G} {
     }
 }
 
-# Substrate-tie ring of straight pieces and corners
-set along [expr {round($width / $piece_length)}]
-set up [expr {round($height / $piece_length)}]
-if {abs($along * $piece_length - $width) > 1e-6 || abs($up * $piece_length - $height) > 1e-6} {
-    refuse "the ring does not close, $width by $height um is no multiple of $piece_length um"
-}
-for {set i 0} {$i < $along} {incr i} {
-    place ptap_piece 0 [expr {$i * $piece_length}] [expr {-$ring_width}]
-    place ptap_piece 0 [expr {$i * $piece_length}] $height
-}
-for {set j 0} {$j < $up} {incr j} {
-    place ptap_piece 90 [expr {-$ring_width}] [expr {($j + 1) * $piece_length}]
-    place ptap_piece 90 $width [expr {($j + 1) * $piece_length}]
-}
-foreach {x y} [list [expr {-$ring_width}] [expr {-$ring_width}] $width [expr {-$ring_width}] \
-                   [expr {-$ring_width}] $height $width $height] {
-    place ptap_corner 0 $x $y
+# Substrate-tie ring
+if {[catch {tie_ring ptap_piece ptap_corner $width $height} message]} {
+    refuse $message
 }
 
 # Ports on metal of this cell, and the pair's drains named for the extraction

@@ -1,5 +1,5 @@
 # Tiles R1's string of rhigh segments into build/gds/r1_string.gds.
-# Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/tile_r1.tcl
+# Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/tile_r1_string.tcl
 # R1_DESIGN and R1_GDS name another design source and output, for the tests.
 
 set design_path [expr {[info exists env(R1_DESIGN)] ? $env(R1_DESIGN) : "design/baseband_amp.tcl"}]

@@ -406,7 +406,7 @@ The current pattern is ABBAAB over BAABBA with six fingers a side (W·L = 90 µm
 
 ## Capacitor array and R1
 
-`layout/tile_cap_array.tcl` and `layout/tile_r1.tcl` tile the compensation network from the amplifier's design source, and `cells/gen_passives.tcl` writes their schematics from the same source. `design/passives.tcl` holds the array's grid, which both read. signoff compares the committed schematics with those rebuilt in `build/cells/`.
+`layout/tile_cap_array.tcl` and `layout/tile_r1_string.tcl` tile the compensation network from the amplifier's design source, and `cells/gen_passives.tcl` writes their schematics from the same source. `design/passives.tcl` holds the array's grid, which both read. signoff compares the committed schematics with those rebuilt in `build/cells/`.
 
 The array holds C3's 51 units in a core 8 units wide, six full rows and a last row of three at its centre, split in two halves about a middle row. The middle row holds C1 and C2 side by side at the array's centre, so they are mirror images about its axis. A ring of dummy units closes the whole, 10 rows by 10 columns at a pitch of 7.0 µm by 10.0 µm. Each C3 row has a TopMetal1 bus for its top plates in the channel above it, and these buses join on one TopMetal2 strap down the axis to NZ. The bottom plates reach Metal4 buses in the channel below each row through Via4, and these join on Metal4 straps at both sides to OUT. C3's top plate is therefore on NZ and its bottom plate, with the larger parasitic, on OUT, as the schematic has it. The dummies tie both plates to VDD, the bottom plate of C1 and C2. R1's 54 segments of 1 µm stand in six rows of nine at a 2.8 µm pitch, joined end to end by Metal2 straps in a serpentine, with every body terminal on one Metal1 rail (SUB).
 
