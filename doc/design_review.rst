@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (R1 to R9), the cases of the second review of the plan (S1 to S3), the review of the noise-first budget (T1 to T5), the rows of the review of the remaining benches, the own rules and the leaves (U1 to U5), and rows of the review of the layout step and the crossings (V1, W1 to W4). Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
+This table follows the findings of the plan's design review (R1 to R9), the cases of the second review of the plan (S1 to S3), the review of the noise-first budget (T1 to T5), the rows of the review of the remaining benches, the own rules and the leaves (U1 to U5), and rows of the review of the layout step and the crossings (V1, W1 to W5). Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - Vouch could size any length, while the leaves and the I0 table hold a few, and LVS compares sizes within 1 %.
      - high
      - One list of lengths serves the I0 table and the leaves, and W is rounded to whole fingers before a point is simulated. The first leaf, ``hvn_unit_3u``, is drawn at L = 3 µm, a length of that list.
-     - The LVS of ``input_pair`` in ``make signoff``, which matches 16 fingers of w = 5 µm and l = 3 µm. ``vouch size`` refuses a length off the list and rounds W to whole fingers of a given width, choosing the count whose IC lies nearer the target (``tests/size.test``). In the sweep engine, ``tests/sweep.test`` checks that the sized netlist of the first ranked point holds whole fingers of one width and one length that add up to the ranked W and L (sweep-short-netlist), and that a role simulated as the kit device's own m gives the same bias, op and gain as the same count of finger instances (sweep-device-form). The cascode sweeps use the thesis's length rule, whose L is off the leaf list on purpose; the amplifier's template keeps to listed lengths, which its sweep file checks.
+     - The LVS of ``pair_cascode`` and ``nmos_bank`` in ``make test`` at commit 0cf429d, which matches 44 fingers of w = 5 µm and l = 3 µm and 99 fingers of 0.5/10 and 5/3, and ``tests/groups_extracted.test``, which reads each role's finger count, W and L back from Magic's extraction of both cells. The LVS of the retired ``input_pair`` matched 16 fingers of 5/3 before. ``vouch size`` refuses a length off the list and rounds W to whole fingers of a given width, choosing the count whose IC lies nearer the target (``tests/size.test``). In the sweep engine, ``tests/sweep.test`` checks that the sized netlist of the first ranked point holds whole fingers of one width and one length that add up to the ranked W and L (sweep-short-netlist), and that a role simulated as the kit device's own m gives the same bias, op and gain as the same count of finger instances (sweep-device-form). The cascode sweeps use the thesis's length rule, whose L is off the leaf list on purpose; the amplifier's template keeps to listed lengths, which its sweep file checks.
    * - R6
      - With the bulk at VSS the input device's source sits at 0.91 V (tt) and falls to 0.50 V at the trough of the THD sine, below what a plain cascode sink needs.
      - medium
@@ -147,3 +147,8 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - low
      - Compare the renamed netlist's figures within 1e-5 relative, and rename the unlabelled nets too.
      - ``tests/renamed.test`` runs every signed-off deck of the amplifier at tt on the schematic and on ``tests/rename_netlist.tcl``'s copy (instances shuffled with seed 24, nets other than the pins, ``o1`` and ``x`` renamed, one dummy on RC pieces) and wants every figure within 1e-5. All agree except the nominal offset, 0.000419 against 0.000405 mV, the op solve's residue under ngspice's vntol of 1 µV, so renamed-bench-offset is a listed miss and renamed-offset-vntol holds it to 1 µV. renamed-bench-planted moves one pair finger's gate to INN and finds psrr_100_db 8.5e-3 relative off. ``tests/decks.test`` fails a signed-off deck that names a device or an inner net other than ``o1`` and ``x``.
+   * - W5
+     - One row of the mirror bank's fingers of 1/10 (74 in the design that the review read, 72 today) would be about 870 µm long, leave 46 µm of height inside the 0.04 mm² stretch row, and spread M10's drains over about 80 fF on OUT, which cost 0.75° at ss_hot_rcmin.
+     - medium
+     - The bank is folded into six interdigitated rows in facing pairs (``nmos_bank``), with OUT's bus in each channel 1.2 µm from its neighbours, and OUT is a net of the wiring allowance.
+     - ``nmos_bank`` is 170.1 × 37.7 µm (6,420 µm²) and passes drc, lvs and pex in ``make test`` at commit 0cf429d. ``tests/nmos_bank.test`` (nmos_bank-out-wiring) reads 62.02 fF of wiring on OUT inside the bank from Magic's extraction, 27.63 fF of it to the substrate and 19.66 fF to t1, and holds it under the design source's 100 fF allowance. At tt the extracted bank's ratios read 1.0431 on OUT, 1.0001 on TAIL and 1.0555 on VBPC, the same as the schematic's. M10 and M18 have no cascode, so the OUT and VBPC ratios miss 2 % and stay as listed misses. The wiring check of the whole top cell waits for that cell (``layout:baseband_amp``).

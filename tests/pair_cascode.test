@@ -130,6 +130,7 @@ test pair-cascode-built {the built cell holds the design source's fingers of eac
 
 test pair-cascode-alike {the pair's drains and the cascodes' drains see wiring within 5 % of each other} -body {
     set totals [wiring build/gds/pair_cascode.gds {d1 d2 O1 X}]
+    puts "pair_cascode: wiring [join [lmap {net value} $totals {format "%s %.2f fF" $net $value}] {, }]"
     set unlike {}
     foreach {first second} {d1 d2 O1 X} {
         set a [dict get $totals $first]

@@ -2,7 +2,7 @@
 
 Vouch sizes weak- and moderate-inversion amplifiers on IHP SG13G2 from the inversion coefficient, IC = ID·L/(I0·W). We prove it on one real block, the baseband gain amplifier of a wake-up receiver (`baseband_amp`), which runs from 3.3 V on the kit's thick-oxide devices sg13_hv_nmos and sg13_hv_pmos and must add as little noise as we can reach.
 
-So far the repository holds the sizing tool (I0 and n extracted from the kit from each type's minimum length, W and L from IC, the grid, the sweep engine with the reference thesis's cascode experiment and its study against the thesis's tables, and the amplifier's two-phase search for the quietest sizing), the amplifier as a kit-device schematic chosen by that search, with nine benches from open-loop gain to THD, held by signoff to the specification's rows at the five locked corners, and the physical path that the amplifier will land on: the whole set of leaf cells that its design source names, drawn directly in Magic, the common-centroid input pair tiled from them, our own layout rules, and a sign-off run of all of them in CI. The amplifier is not laid out yet, so signoff judges it on its schematic.
+So far the repository holds the sizing tool (I0 and n extracted from the kit from each type's minimum length, W and L from IC, the grid, the sweep engine with the reference thesis's cascode experiment and its study against the thesis's tables, and the amplifier's two-phase search for the quietest sizing), the amplifier as a kit-device schematic chosen by that search, with nine benches from open-loop gain to THD, held by signoff to the specification's rows at the five locked corners, and the physical path that the amplifier will land on: the whole set of leaf cells that its design source names, drawn directly in Magic, the NMOS device groups (the input pair with its cascodes and the mirror bank), the capacitor array and R1 tiled from them, our own layout rules, and a sign-off run of all of them in CI. The amplifier is not laid out yet, so signoff judges it on its schematic.
 
 ## Two commands on a fresh machine
 
@@ -18,7 +18,7 @@ So far the repository holds the sizing tool (I0 and n extracted from the kit fro
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off (`signoff run signoff/baseband_amp.toml`): DRC with the kit's KLayout deck, LVS and extraction with Magic and netgen, the specification's rows over the locked corners |
-| Magic | leaf cells (`layout/leaf/*.mag`), the tiler (`layout/tile.tcl`) and GDS output |
+| Magic | leaf cells (`layout/leaf/*.mag`), the tilers (`layout/tile_*.tcl`) and GDS output |
 | ngspice, netgen, KLayout | called by signoff |
 | `$PYTHON_EXE` with the klayout module | the own layout rules (`rules/layout_rules.py`) and their drawn test cases |
 | tclsh 8.6 with tcltest and tcllib | Vouch, the tests, the generators and the project's own checks |
@@ -393,16 +393,76 @@ Magic writes an rhigh body without EXTBlock and nSD, so neither the kit's decks 
 
 Magic crashes with exit 139 and no message when HOME is unset, so the Makefile then gives it an empty home in `build/home`. `tests/leaves.test` (leaves-home-unset) builds a leaf's GDS with HOME unset in a copy of the Makefile and `layout/`, and without that line the build fails.
 
-The input pair (`input_pair`) is tiled by `layout/tile.tcl` from the design source `design/input_pair.tcl`, which holds the finger count and the pattern. The same source gives the schematic `cells/input_pair.spice` through `cells/gen_input_pair.tcl`. Run `make schematics` after changing the design source, because signoff compares the committed schematic with the one rebuilt in `build/cells/`.
+## NMOS device groups
+
+The amplifier's NMOS devices are laid out as two cells, each tiled from the amplifier's design source `design/baseband_amp.tcl`, so a change of sizes by Vouch changes the layout too. `design/groups.tcl` reads the design source and deals each group's fingers into rows of role letters, and the tilers (`layout/tile_pair_cascode.tcl`, `layout/tile_nmos_bank.tcl`) and the schematic generator (`cells/gen_groups.tcl`, which writes `cells/pair_cascode.spice` and `cells/nmos_bank.spice`) read the same rows. Run `make schematics` after changing the design source, because signoff compares the committed schematics with those rebuilt in `build/cells/`. The old six-finger `input_pair` cell has become `pair_cascode`, and its two rows and the pair bench moved to it.
+
+The input pair keeps the pattern that Vouch writes into the design source. Every other group is dealt point-symmetric about its centre. A role with an odd count leaves one finger over, and these fingers take the places nearest the centre. The remaining pairs of mirrored places are dealt along the rows in proportion to each role's count, so the roles interleave and no role sits in a block. Places that no finger fills become dummies. Every row also ends in a dummy at both sides.
+
+Each group then passes a centroid check. The centroid of each role's fingers must lie within half a finger pitch of the group's centre, in x and in y. The check names the role that lies farthest off, and the tiler writes no GDS then. Four single-finger roles in a bank of six rows, for example, put bias_p_sink 1.5 row pitches off the centre (`tests/groups.test`, groups-cell-single-fingers).
+
+| cell | group | rows (top first, without the end dummies) | roles |
+|---|---|---|---|
+| `pair_cascode` | pair | ABBAAB / BAABBA / ABBAAB / BAABBA | A = M1 (12), B = M2 (12), 5/3 |
+| | cascode_n | ABABABBABA | A = M3 (5), B = M4 (5), 5/3 |
+| `nmos_bank` | bank | MTMMTMMRMTMM / TMMTMMMTMMTM / MRMTMSMTMMTM / MTMMTMTMTMRM / MTMMTMMMTMMT / MMTMRMMTMMTM | M = M10 (46), T = M11 (21), R = M13 (4), S = M18 (1), 0.5/10 |
+| | bank_cascode | TTRTTTTTTTRTT | T = M12 (11), R = M14 (2), 5/3 |
+
+Every role of the bank lies exactly at its centre except the two odd fingers. M18's single finger sits half a pitch off in x and in y, and M11's odd finger moves its centroid by 0.024 pitch. In the cascode row of M3 and M4, each side sits 0.1 pitch off the centre.
+
+### pair_cascode
+
+The pair's rows go in flipped pairs, so both gate strips of a pair of rows face the channel between them, where the INP and INN buses run. The drain buses swap places between the two rows of a pair, so d1 and d2 each run once beside the gate strips and once beside the tie rail. The cascode row runs along the bottom of the cell, its gate strips facing the ring and joined into one VCASC line. The pair's drains d1 and d2 join the cascodes' sources on Metal3 outside the ring, d1 on the left and d2 on the right, with TAIL on both sides and the gate columns outermost. Everything sits in one closed ptap ring. The tiler refuses an odd number of pair rows and any pattern that the design source's check refuses.
 
 | port | net |
 |---|---|
-| INP, INN | gates of side A and side B (Metal2 buses between the rows) |
-| D1, D2 | drains of side A and side B (Metal3, D1 left of the ring and D2 right of it) |
-| TAIL | the common source (Metal3, on both sides of the ring, labelled on the right) |
-| VSS | guard ring, dummies and substrate (Metal1) |
+| INP, INN | gates of M1 and M2 (Metal3, left and right of the ring) |
+| O1, X | drains of M3 and M4 (Metal2 buses over the cascode row) |
+| VCASC | gates of M3 and M4 (Metal1 line along the cascode row) |
+| TAIL | the pair's common source (Metal3, both sides, labelled on the right) |
+| VSS | guard ring, tie rails, dummies and substrate (Metal1) |
 
-The current pattern is ABBAAB over BAABBA with six fingers a side (W·L = 90 µm² a device) and a dummy at each row end. The bottom row is flipped about the horizontal axis, so both gate strips face the channel between the rows, and every finger keeps its source on the left. Each row carries three Metal2 buses over its fingers with the source bus in the middle. The two drain buses swap places between the rows, so each drain runs once beside the gate strips and once beside the tie rail, and D1 and D2 see the same wiring load. The whole pair sits in a closed ring of ptap pieces.
+### nmos_bank
+
+The bank's six rows of 0.5/10 fingers stand in facing pairs, so each pair's gate lines border one routing channel. The gate line of every row is a Metal2 bus on IBIAS over the gate strips. Each drain reaches its net's bus in the channel on a Metal1 stub, and each source and dummy is strapped to its own tie strip. OUT's bus in each channel serves both rows and keeps 1.2 µm from its neighbours, which halved OUT's wiring against the minimum spacing (130.6 fF with 75.7 fF of it to t1 at 0.3 µm, 62.0 fF at 1.2 µm, 58.9 fF at 2.0 µm). The cascode row of M12 and M14 lies below the bank, with its buses over its fingers. IBIAS, t1, r1 and OUT are joined on Metal3 columns outside the ring. The width is set by 14 fingers of 11.8 µm.
+
+| port | net |
+|---|---|
+| IBIAS | gate lines and M14's drains (Metal3, left of the ring) |
+| VCN | gates of M12 and M14 (Metal2, out on the left) |
+| OUT | M10's drains, three channel buses joined on Metal3 right of the ring |
+| TAIL | M12's drains (Metal2, out on the left) |
+| VBPC | M18's drain (Metal2, out on the right) |
+| VSS | ring, tie strips, sources and dummies (Metal1) |
+
+### Figures
+
+| cell | size with the Metal3 joins (µm) | area (µm²) | wiring (fF) | devices matched by lvs |
+|---|---|---|---|---|
+| `pair_cascode` | 65.8 × 42.5 | 2799 | 221.2 | 44, with 7 ports |
+| `nmos_bank` | 170.1 × 37.7 | 6420 | 577.1 | 99, with 6 ports |
+
+The area and wiring are signoff's figures (area_um2 and wiring_fF, every net of the cell) in the `make test` run of `.ci/run` on a fresh clone at commit 0cf429d, where both cells passed drc, lvs and pex. Together they take 0.0092 mm², under a quarter of the 0.04 mm² stretch row, but the bank is 4.5 times as wide as it is tall, because six rows of 11.8 µm fingers set its width. The top cell must place it along one side.
+
+The wiring of the sensitive nets was read from Magic's extraction of each built cell with every capacitance kept, in `tests/pair_cascode.test` (pair-cascode-alike) and `tests/nmos_bank.test` (nmos_bank-out-wiring), run on the same commit.
+
+| net | wiring (fF) | largest parts (fF) |
+|---|---|---|
+| d1, d2 | 37.58, 36.77 | TAIL 14.8 and 15.2, the substrate 6.9 and 6.3 |
+| O1, X | 11.25, 11.31 | each other 4.35, d1 and d2 4.3 and 4.5 |
+| OUT inside the bank | 62.02 | the substrate 27.63, t1 19.66, IBIAS 7.54, r1 3.95, VBPC 3.23 |
+
+d1 and d2 differ by 2.2 % and O1 and X by 0.6 %. The rest of the d1 to d2 difference comes from the single cascode row, where d1's bus runs on the gate side and d2's on the tie side. OUT's 62 fF lies below the 80 fF that one long row would have put there, and the extraction holds every finger where the design source puts it (`tests/groups_extracted.test`).
+
+The mirror ratios of the extracted bank at tt were measured with 100 nA into IBIAS and VCN, OUT, TAIL and VBPC held at 0.857, 1.650, 0.914 and 2.444 V, the amplifier's operating voltages as a follower (`tests/nmos_bank.test`, same run).
+
+| output | current (nA) | finger ratio × 100 nA | ratio |
+|---|---|---|---|
+| OUT (M10, 46/4) | 1199.61 | 1150.00 | 1.0431 |
+| TAIL (M11 through M12, 21/4) | 525.08 | 525.00 | 1.0001 |
+| VBPC (M18, 1/4) | 26.39 | 25.00 | 1.0555 |
+
+The schematic gives the same currents to 0.01 nA, so the layout adds nothing. The tail is within 2 %, but M10 and M18 miss it (listed misses nmos_bank-ratio-out and nmos_bank-ratio-vbpc). They have no cascode, so their drains sit at 1.65 V and 2.44 V while the reference's drain sits at 0.26 V under M14, and the current rises about 3 % per volt of drain. Held at 0.26 V, both read 1.0000. The second stage therefore carries 1.20 µA where the design source says 1.15 µA, and the schematic draws 1.878 µA from VDD against the design's 1.825 µA. Vouch's search simulates the real mirror, so its figures already hold this current.
 
 ## Capacitor array and R1
 
@@ -437,32 +497,32 @@ C3 reads 2.8 % above its units by hand, which is 55.4 fF of wiring between NZ an
 | wide_metal | The space beside the wide part of each metal (the shape opened by half the width), over a parallel run: 0.22 µm on Metal1 beside a line wider than 0.3 µm and 0.24 µm on Metal2 to Metal5 beside a line wider than 0.39 µm, over a run above 1 µm; 0.6 µm where width and run pass 10 µm; 5 µm on TopMetal2 beside a line wider than 5 µm over a run above 50 µm. The check is not shielded, so a notch between two wide arms of one shape counts too. |
 | guard_ring | Each device group of a tiled layout, named in its design source, must lie inside one closed ring of ties (ptap for a group outside an NWell, ntap inside one). The merged tie diffusion has its holes filled, and one filled shape must cover every gate of the group. A tie row across the ring splits its hole but leaves the filled shape whole, and a ring with a piece missing has no hole, so its gates stay uncovered. |
 
-In the `make rules` run at commit e300763 (`build/rules.log`) all three rules ran on the five built layouts: `hvn_dummy_3u`, `hvn_unit_3u`, `input_pair`, `ptap_corner` and `ptap_piece`. Every rule that applied found no violation. The input pair measured 16 N+ areas outside an NWell against one merged substrate tie, 37 Metal1, 8 Metal2 and 4 Metal3 shapes, and its 16 gates (`input_pair` = `hvn_unit_3u` and `hvn_dummy_3u`) inside the ring. Metal4, Metal5 and TopMetal2 were not applicable there. The tie pieces hold no N+, and no leaf has a device group, so on those the latch-up and guard-ring rules were not applicable. With the whole leaf set at commit d5bcc9e, `tclsh rules/run.tcl` passed on all 19 built layouts, and at commit b050dc4 on 21 with the capacitor array and R1. The cases of `tests/rules.test` are drawn by `tests/rule_cases.py` into the test's temporary folder.
+In the `make rules` run at commit e300763 (`build/rules.log`) all three rules ran on the five built layouts: `hvn_dummy_3u`, `hvn_unit_3u`, `input_pair`, `ptap_corner` and `ptap_piece`. Every rule that applied found no violation. The input pair measured 16 N+ areas outside an NWell against one merged substrate tie, 37 Metal1, 8 Metal2 and 4 Metal3 shapes, and its 16 gates (`input_pair` = `hvn_unit_3u` and `hvn_dummy_3u`) inside the ring. Metal4, Metal5 and TopMetal2 were not applicable there. The tie pieces hold no N+, and no leaf has a device group, so on those the latch-up and guard-ring rules were not applicable. With the whole leaf set at commit d5bcc9e, `tclsh rules/run.tcl` passed on all 19 built layouts, and at commit b050dc4 on 21 with the capacitor array and R1. The input pair of those runs was the old six-finger `input_pair` cell, which `pair_cascode` has replaced. In the `make test` run of `.ci/run` on a fresh clone at commit 0cf429d, all three rules passed on the 22 built layouts. `pair_cascode` measured 44 N+ areas against 2 merged substrate ties, 94 Metal1, 20 Metal2 and 6 Metal3 shapes, and its 44 gates inside one ring. `nmos_bank` measured 99 N+ areas against one merged tie, 170 Metal1, 25 Metal2 and 4 Metal3 shapes, and its 99 gates of both leaf lengths inside one ring. `rules/run.tcl` reads each cell's leaves from the design source as one group, because each cell must sit in one ring, and it fails a layout in `build/gds/` whose device groups it does not know. The cases of `tests/rules.test` are drawn by `tests/rule_cases.py` into the test's temporary folder.
 
 The kit's DRC deck does not catch a missing ring piece, because every finger has its own tie and so the N+ stays within 20 µm of one. We ran the deck by hand, outside CI, on the pair with and without the guard_ring_gap patch, as tiled at commit e300763, with the three sets of options that signoff uses (front end, back end and the maximal deck). No run reported a violation on either pair, and LU.b ran in the front-end runs.
 
 ## Input pair figures
 
-The testbench `benches/pair_dc.sp` holds the pair at its planned operating point: 175 nA a side from a 350 nA tail, both drains at 1.65 V and both gates at a 1.65 V common mode. It runs on the extracted netlist. signoff judges two rows of the pair's own beside the specification's. The tail node at a 1.15 V common mode must stay at 0.30 V or above, which is the 0.25 V of the wide-swing tail plus 50 mV of margin. The offset sigma over 40 mismatch samples must stay at or below 1.4 mV, the pair's share of the offset budget.
+The testbench `benches/pair_dc.sp` holds the input pair and its cascodes (`pair_cascode`) at the amplifier's first-stage operating point at tt: 500 nA into TAIL, both gates at a 1.65 V common mode, and VCASC, O1 and X at 2.224, 2.639 and 2.554 V, the amplifier's own op as a follower. It runs on the extracted netlist. The offset is the input that balances the currents into O1 and X, found over a ±10 mV sweep. signoff judges two rows of the pair's own beside the specification's. The tail node at a 1.15 V common mode must stay at 0.30 V or above, which is the 0.25 V of the wide-swing tail plus 50 mV of margin. The offset sigma over 40 mismatch samples must stay at or below 1.4 mV, the pair's share of the offset budget.
 
-| figure | tt | ss_hot | ff_cold |
+| figure | tt | ss_hot_rcmax | ff_cold_rcmin |
 |---|---|---|---|
-| tail node at 1.65 V common mode (V) | 0.905 | 0.951 | 0.897 |
-| tail node at 1.15 V common mode (V) | 0.505 | 0.559 | 0.492 |
-| gm of one side (µS) | 5.06 | 3.81 | 6.42 |
+| tail node at 1.65 V common mode (V) | 0.914 | 0.963 | 0.904 |
+| tail node at 1.15 V common mode (V) | 0.514 | 0.571 | 0.499 |
+| gm of one side (µS) | 7.35 | 5.52 | 9.37 |
 
-These come from `signoff sim signoff/baseband_amp.toml pair_dc --corner NAME`, and the rcmax and rcmin corners gave the same values. The offset sigma of 40 samples at tt is 1.03 mV in `make signoff` (row pair_offset_sigma). The hand figure is √2·7 mV/√(W·L) = 1.04 mV for W·L = 90 µm². Each finger gets its own mismatch draw, and the six draws of a side average to the sigma of one device of the whole area.
+These come from `signoff sim signoff/baseband_amp.toml pair_dc --corner NAME --samples 0` on the extracted cell at commit 0cf429d. The offset sigma of 40 samples at tt is 0.666 mV in the `make test` run of `.ci/run` at the same commit (row pair_offset_sigma), and 0.680 mV on the schematic in `signoff sim signoff/baseband_amp.toml pair_dc --corner tt --schematic --samples 40`. The hand figure is √2·7 mV/√(W·L) = 0.74 mV for W·L = 180 µm², twelve fingers of 5/3 a side. Each finger gets its own mismatch draw, and the twelve draws of a side average to the sigma of one device of the whole area. The kit draws them in netlist order, so the extracted cell and the schematic get different deals of the same seeds.
 
-The hand gm at tt is 4.64 µS, from IC = 0.073 with the I0 of 240 nA and n of 1.37 at L = 3 µm that `studies/review` found at VSB = 0. The simulated pair has its sources at 0.9 V, where the body effect lowers n, so its gm/ID is about 9 % higher.
+The hand gm at tt is 6.74 µS, from the pair's IC of 0.052 and n of 1.366 in the I0 table at L = 3 µm. The simulated pair has its sources at 0.91 V, where the body effect lowers n, so its gm is 1.09 times the hand figure.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies the first three and redoes the build before the named check or command must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`, of `benches/hand.tcl` with `design/` and `vouch/`, of `benches/`, or of `rules/`.
+Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies pair_two_fingers, guard_ring_gap and comp_cap_quarter and redoes the build before the named check or command must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`, of `benches/hand.tcl` with `design/` and `vouch/`, of `benches/`, or of `rules/`.
 
 | fault | patch | must fail |
 |---|---|---|
-| pair_third_area | the input pair shrinks to two fingers a side (W·L = 30 µm²) | spec:pair_offset_sigma, which read 2.13 mV under the fault in `make signoff` |
-| guard_ring_gap | the tiler leaves the fourth ptap_piece of the left side out of the input pair's ring, beside the channel between the rows | the guard-ring rule (`tclsh rules/run.tcl --rule guard_ring input_pair`), which in `make signoff` at commit e300763 printed a gate outside every closed ptap ring for all 16 gates; the kit's DRC deck passes the faulted pair |
+| pair_two_fingers | the design source cuts the pair to two fingers a side (AB over BA, W·L = 30 µm²), and the build regenerates the schematics and the layout | spec:pair_offset_sigma, which read 1.439 in the `make test` run of `.ci/run` at commit 0cf429d mV under the fault (1.81 mV by hand); a third of today's pair, four fingers a side, would read about 1.28 mV by hand and pass the row, so the fault cuts the pair to the old fault's 30 µm² |
+| guard_ring_gap | the ring drawer of `layout/draw.tcl` leaves the middle piece of the left side out of every tie ring, which opens pair_cascode's ring beside the pair rows | the guard-ring rule (`tclsh rules/run.tcl --rule guard_ring pair_cascode`), which printed a gate outside every closed ptap ring for the 32 gates of the pair rows in a copy built at commit 0cf429d; the cascode row's tie rail spans the ring, so its 12 gates stay in a closed part. The kit's DRC deck passed the faulted input pair of the old cell |
 | comp_cap_quarter | C3 falls from 65 cmim units to 16 in the amplifier's design source, and the build regenerates the schematic | spec:phase_margin, judged on the schematic item while the amplifier has no layout; in `make test` at commit b98fbdf it read 22.1° at ss_hot_rcmin |
 | i0_double | the I0 extraction returns twice the current at IC = 1 | the IC = 1 check of `bin/vouch i0`, which read 0.499 to 0.502 for hv NMOS at tt under the fault (test i0-planted-double) |
 | hand_gain_swap | equation 2.11 takes gds where gm belongs and gm where gds belongs | the hand-gain check of `bin/vouch sweep` on the short sweep (test sweep-planted-swap) |
@@ -493,6 +553,9 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | role table | `vouch::templates::baseband_amp::gm_ratio`, in `tests/sizing.test` | the pair's gm/ID from the noise probe's role table within 10 % of 2/(n·UT·(1 + √(1 + 4·IC))) at its built IC and the I0 table's n at tt (1.092 at commit 08d4cf3), and its ID within 2 % of its current a finger (sizing-role-*), where every other role's gm and the pair's gm doubled or halved fail |
 | cascode study | `make sweep-full` | each point of the four runs stands once in the results or the failed log, the counts agree with the run record, and each compared table gets its verdict; the readers and ranking are tested in `tests/study.test` |
 | PSRR against the open loop | `make psrr-study` | the open-loop gain and the open-loop supply-to-output gain at 1 mHz and 100 Hz beside psrr_100_db at the five corners; psrr-open-loop in `tests/rejection.test` compares them at tt |
+| centroid check | `groups::check_centroid`, run by the tilers and by `cells/gen_groups.tcl` | each role's centroid within half a finger pitch of its group's centre in x and in y, naming the role farthest off; cases at 0.5 and 0.6 pitch in both axes and both senses, two roles off by unequal amounts in both orders, and garbled rows in `tests/groups.test` |
+| finger read-back | `tests/groups_extracted.test` with `tests/extracted.tcl` | every MOS finger of Magic's extraction of `pair_cascode` and `nmos_bank`, dummies dropped, mapped to its role by its nets, with each role's count, W and L against the design source; a finger on no role, a count one off either way, a W 0.2 % off, a garbled L, a resistor and a missing netlist fail |
+| mirror ratios | `tests/nmos_bank.test` | the extracted bank's currents into OUT, TAIL and VBPC at the amplifier's tt operating point against 100 nA into IBIAS times the finger ratios within 2 %, and against the schematic within 0.1 % |
 | pending guard | `make guard` | fails when a row of `signoff/pending` covers a passing item of the last report, as a whole-check row (NAME:CHECK) does wherever its check has one |
 
 ## Repository
@@ -501,12 +564,12 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 |---|---|
 | `bin/vouch`, `vouch/` | the sizing tool, its stage templates in `vouch/templates/` and its committed I0 table in `vouch/data/` |
 | `sweeps/` | sweep files |
-| `design/` | the design sources of the input pair and the amplifier, and their readers |
+| `design/` | the amplifier's design source, written by Vouch, its reader and the device groups of its layout cells (`design/groups.tcl`) |
 | `cells/` | schematics, the generated ones beside their generators |
 | `benches/` | ngspice testbenches that signoff runs with the headroom bench's post script, the probe decks of named devices in `benches/probe/`, the amplifier's generated device list, and the hand noise and offset script |
-| `layout/` | leaf cells, the tilers of the input pair, the capacitor array and R1, the leaf GDS writer and the GDS finisher for rhigh |
+| `layout/` | leaf cells, the tilers of `pair_cascode`, `nmos_bank`, the capacitor array and R1 with their drawing helpers, the leaf GDS writer and the GDS finisher for rhigh |
 | `rules/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
 | `studies/` | short single-device runs and their reports (`studies/review`), the cascode study's generator and the thesis's rows (`studies/cascode`), the speed benchmark of the bias search (`studies/speed`) and the open-loop supply gain beside the PSRR (`studies/psrr`) |
-| `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/`, the planted patches in `tests/faults/`, the failing cases that stay in, `tests/known_misses`, and the script that renames the schematic as an extraction would (`tests/rename_netlist.tcl`) |
+| `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/`, the planted patches in `tests/faults/`, the failing cases that stay in, `tests/known_misses`, the script that renames the schematic as an extraction would (`tests/rename_netlist.tcl`), and the reader of extracted fingers (`tests/extracted.tcl`) |
 | `doc/` | the project's table of the design review, and the cascode study (generated) |
