@@ -1,24 +1,8 @@
 # Tiles the NMOS mirror bank and its cascode row into build/gds/nmos_bank.gds.
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/tile_nmos_bank.tcl
-# GROUPS_DESIGN and GROUPS_GDS name another design source and output, for the tests.
 
-set design_path [expr {[info exists env(GROUPS_DESIGN)] ? $env(GROUPS_DESIGN) : "design/baseband_amp.tcl"}]
-set gds_path [expr {[info exists env(GROUPS_GDS)] ? $env(GROUPS_GDS) : "build/gds/nmos_bank.gds"}]
-
-source design/groups.tcl
-
-proc refuse {message} {
-    puts stderr "tile_nmos_bank: $message"
-    exit 1
-}
-
-if {[catch {groups::cell $design_path [amp::load $design_path] nmos_bank} cell_groups]} {
-    refuse $cell_groups
-}
-
-drc off
-addpath layout/leaf
-source layout/draw.tcl
+set cell nmos_bank
+source layout/group_tiler.tcl
 
 # Leaf geometry in um, read off the unit's .mag file (its dummy has the same outline). The
 # origin is the channel's lower left corner, with the gate strip below it and the tie strip

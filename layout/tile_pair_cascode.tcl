@@ -1,23 +1,8 @@
 # Tiles the input pair and the NMOS cascodes from the leaf cells into build/gds/pair_cascode.gds.
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/tile_pair_cascode.tcl
-# GROUPS_DESIGN and GROUPS_GDS name another design source and output, for the tests.
 
-set design_path [expr {[info exists env(GROUPS_DESIGN)] ? $env(GROUPS_DESIGN) : "design/baseband_amp.tcl"}]
-set gds_path [expr {[info exists env(GROUPS_GDS)] ? $env(GROUPS_GDS) : "build/gds/pair_cascode.gds"}]
-
-source design/groups.tcl
-
-proc refuse {message} {
-    puts stderr "tile_pair_cascode: $message"
-    exit 1
-}
-
-if {[catch {
-    set design [amp::load $design_path]
-    groups::cell $design_path $design pair_cascode
-} cell_groups]} {
-    refuse $cell_groups
-}
+set cell pair_cascode
+source layout/group_tiler.tcl
 set pair [dict get $cell_groups pair]
 set cascode [dict get $cell_groups cascode_n]
 
@@ -47,10 +32,6 @@ if {$source(pair,A) ne $source(pair,B) || $gate(cascode,A) ne $gate(cascode,B)
     || $source(cascode,A) ne $drain(pair,A) || $source(cascode,B) ne $drain(pair,B)} {
     refuse "the pair and the cascodes are not wired as the tiler draws them"
 }
-
-drc off
-addpath layout/leaf
-source layout/draw.tcl
 
 # Leaf geometry in um, read off hvn_unit_3u.mag
 set pitch 4.80
