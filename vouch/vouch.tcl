@@ -25,6 +25,6 @@ proc vouch::check_dict {value keys required what} {
     }
 }
 
-foreach part {units kit spice corners grid i0 size bench pool sweep search study} {
+foreach part {units kit spice netlist corners grid i0 size bench pool sweep search study} {
     source [file join $vouch::home $part.tcl]
 }
