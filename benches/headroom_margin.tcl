@@ -6,7 +6,6 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require vouch
 
 namespace eval headroom {
-    variable mos_types {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
     variable mos_model PSP103VA
     variable off_current 1e-9
     variable step_values {1.15 1.25 1.35 1.45 1.55 1.65 1.75 1.85 1.95 2.05 2.15}
@@ -25,164 +24,33 @@ proc headroom::read_text {path what} {
 
 # Netlist
 
-# The netlist's lines in lower case, with continuations joined and comments dropped
-proc headroom::netlist_lines {text} {
-    set lines {}
-    foreach line [split [string tolower $text] \n] {
-        regsub {\s+(;|\$\s).*$} $line {} line
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "netlist: continuation line '$line' follows no line"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
-# The subcircuits as dicts of ports and instances (each its name, nets and type), and the
-# global nets
-proc headroom::read_netlist {text} {
-    set circuits {}
-    set globals {0}
-    set current {}
-    foreach line [netlist_lines $text] {
-        regsub -all {\s*=\s*} $line = line
-        set words [regexp -all -inline {\S+} $line]
-        set first [lindex $words 0]
-        if {$first eq ".subckt"} {
-            set name [lindex $words 1]
-            if {$current ne {}} {
-                error "netlist: .subckt $name inside subcircuit $current"
-            }
-            if {$name eq {}} {
-                error "netlist: .subckt without a name"
-            }
-            if {[dict exists $circuits $name]} {
-                error "netlist: subcircuit $name is defined twice"
-            }
-            set ports {}
-            foreach word [lrange $words 2 end] {
-                if {[string match *=* $word] || $word eq "params:"} {
-                    break
-                }
-                lappend ports $word
-            }
-            dict set circuits $name [dict create ports $ports instances {}]
-            set current $name
-        } elseif {$first eq ".ends"} {
-            if {$current eq {}} {
-                error "netlist: .ends outside a subcircuit"
-            }
-            set current {}
-        } elseif {$first eq ".global"} {
-            lappend globals {*}[lrange $words 1 end]
-        } elseif {$current ne {} && [string index $first 0] in {x m}} {
-            set instances [dict get $circuits $current instances]
-            lappend instances [instance $words]
-            dict set circuits $current instances $instances
-        }
-    }
-    if {$current ne {}} {
-        error "netlist: subcircuit $current has no .ends"
-    }
-    list $circuits $globals
-}
-
-# An X line's name, nets and subcircuit, or an M line's name, four nets and model
-proc headroom::instance {words} {
-    set name [lindex $words 0]
-    if {[string index $name 0] eq "m"} {
-        if {[llength $words] < 6} {
-            error "netlist: MOS line '[join $words]' has fewer than four nets and a model"
-        }
-        return [list $name [lrange $words 1 4] [lindex $words 5]]
-    }
-    set plain [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
-    set plain [lsearch -all -inline -not -exact $plain params:]
-    if {![llength $plain]} {
-        error "netlist: instance $name names no subcircuit"
-    }
-    list $name [lrange $plain 0 end-1] [lindex $plain end]
-}
-
 # A net without its RC-piece suffix: VSS__a and VSS__b are VSS
 proc headroom::whole_net {net} {
     regsub {__.*$} $net {} net
     return $net
 }
 
-# The MOS devices under subcircuit NAME, each as its four nets. NETS are the nets that
-# its ports meet, and PATH names the instance, which keeps its own nets apart from others
-# of the same name.
-proc headroom::flat_devices {circuits globals name nets path trail} {
-    variable mos_types
-    if {$name in $trail} {
-        error "netlist: subcircuit $name contains itself"
+# NETLIST as vouch::netlist::read gives it, with every port and instance net cut to its
+# whole net
+proc headroom::whole_nets {netlist} {
+    dict for {name circuit} [dict get $netlist circuits] {
+        dict set circuit ports [lmap port [dict get $circuit ports] {whole_net $port}]
+        dict set circuit instances [lmap instance [dict get $circuit instances] {
+            dict set instance nets [lmap net [dict get $instance nets] {whole_net $net}]
+        }]
+        dict set netlist circuits $name $circuit
     }
-    lappend trail $name
-    set ports [dict get $circuits $name ports]
-    if {[llength $ports] != [llength $nets]} {
-        error "netlist: instance $path of $name has [llength $nets] nets for [llength $ports] ports"
-    }
-    set map {}
-    foreach port $ports net $nets {
-        set port [whole_net $port]
-        if {![dict exists $map $port]} {
-            dict set map $port $net
-        }
-    }
-
-    set devices {}
-    foreach instance [dict get $circuits $name instances] {
-        lassign $instance instance_name instance_nets type
-        set outer {}
-        foreach net $instance_nets {
-            set net [whole_net $net]
-            if {[dict exists $map $net]} {
-                lappend outer [dict get $map $net]
-            } elseif {$net in $globals || $path eq {}} {
-                lappend outer $net
-            } else {
-                lappend outer $path/$net
-            }
-        }
-        if {$type in $mos_types} {
-            if {[llength $outer] != 4} {
-                error "netlist: MOS instance $instance_name in $name has [llength $outer] nets, not four"
-            }
-            lappend devices $outer
-        } elseif {[dict exists $circuits $type]} {
-            set inner [expr {$path eq {} ? $instance_name : "$path/$instance_name"}]
-            lappend devices {*}[flat_devices $circuits $globals $type $outer $inner $trail]
-        } elseif {[string index $instance_name 0] eq "m"} {
-            error "netlist: MOS line $instance_name in $name has model $type, which is no MOS of the kit"
-        }
-    }
-    return $devices
+    return $netlist
 }
 
-# The MOS devices of CELL and its dummies, whose four terminals lie on one net
-proc headroom::netlist_counts {text cell} {
-    lassign [read_netlist $text] circuits globals
-    set cell [string tolower $cell]
-    if {![dict exists $circuits $cell]} {
-        error "netlist: no subcircuit $cell"
-    }
-    set ports [lmap port [dict get $circuits $cell ports] {whole_net $port}]
-    set devices [flat_devices $circuits $globals $cell $ports {} {}]
-    if {![llength $devices]} {
-        error "netlist: $cell holds no MOS device"
-    }
+# The MOS devices of CELL and its dummies, whose four terminals lie on one net. Names are
+# read in any case, and SOURCE names the netlist in the errors.
+proc headroom::netlist_counts {text cell {source netlist}} {
+    set netlist [whole_nets [vouch::netlist::read [string tolower $text] $source]]
+    set devices [dict get [vouch::netlist::flatten $netlist [string tolower $cell]] devices]
     set dummies 0
-    foreach nets $devices {
-        if {[llength [lsort -unique $nets]] == 1} {
+    foreach device $devices {
+        if {[llength [lsort -unique [dict get $device nets]]] == 1} {
             incr dummies
         }
     }
@@ -351,9 +219,9 @@ proc headroom::judge {steps counts} {
     dict create margin_mv $least judged_devices $judged off_devices $off
 }
 
-# The figures of the log text LOG on the netlist text NETLIST of cell CELL
-proc headroom::margin {log netlist cell} {
-    set counts [netlist_counts $netlist $cell]
+# The figures of the log text LOG on the netlist text NETLIST of cell CELL, which SOURCE names
+proc headroom::margin {log netlist cell {source netlist}} {
+    set counts [netlist_counts $netlist $cell $source]
     judge [read_steps $log] $counts
 }
 
@@ -366,8 +234,8 @@ proc headroom::main {argv} {
     }
     set folder $::env(SIGNOFF_DIR)
     set log [read_text [file join $folder run.log] "log"]
-    set netlist [read_text [file join $folder cells.spice] "netlist"]
-    set figures [margin $log $netlist [lindex $argv 0]]
+    set path [file join $folder cells.spice]
+    set figures [margin $log [read_text $path "netlist"] [lindex $argv 0] $path]
     puts "margin_mv = [format %.3f [dict get $figures margin_mv]]"
     puts "judged_devices = [dict get $figures judged_devices]"
     puts "off_devices = [dict get $figures off_devices]"

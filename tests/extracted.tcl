@@ -1,160 +1,54 @@
 # Finger counts of a layout cell's roles, read back from its extracted netlist
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] rules files.tcl]
-source [file join [file dirname [file dirname [file normalize [info script]]]] design groups.tcl]
-
 namespace eval extracted {
-    variable mos_types {sg13_hv_nmos sg13_hv_pmos}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable tolerance 1e-6
 }
 
-# Subcircuits of a netlist as name to a dict of ports and instances; each instance is a dict
-# of name, nets, model, params and where (file and line)
-proc extracted::read_circuits {path} {
-    set text [read_file $path netlist]
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "$path:$number: continuation line '$line' follows no line"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
+lappend auto_path $extracted::root
+package require vouch
+source [file join $extracted::root rules files.tcl]
+source [file join $extracted::root design groups.tcl]
 
-    set circuits [dict create]
-    set current {}
-    foreach entry $lines {
-        lassign $entry number line
-        set where "$path:$number"
-        regsub -all {\s*=\s*} $line = line
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        switch -glob -- $first {
-            .subckt {
-                if {$current ne {}} {
-                    error "$where: .subckt inside subcircuit $current"
-                }
-                set current [lindex $words 1]
-                if {$current eq {} || [dict exists $circuits $current]} {
-                    error "$where: .subckt with no name or a name used before"
-                }
-                dict set circuits $current [dict create ports [lrange $words 2 end] instances {}]
-            }
-            .ends {
-                if {$current eq {}} {
-                    error "$where: .ends outside a subcircuit"
-                }
-                set current {}
-            }
-            .end {
-            }
-            x* {
-                if {$current eq {}} {
-                    error "$where: instance '$line' outside a subcircuit"
-                }
-                set nets {}
-                set params [dict create]
-                foreach word [lrange $words 1 end] {
-                    if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
-                        dict set params [string tolower $key] $value
-                    } elseif {[dict size $params]} {
-                        error "$where: '$word' after the parameters of '$line'"
-                    } else {
-                        lappend nets $word
-                    }
-                }
-                if {![llength $nets]} {
-                    error "$where: instance '$line' names no subcircuit"
-                }
-                dict with circuits $current {
-                    lappend instances [dict create name [lindex $words 0] nets [lrange $nets 0 end-1] \
-                        model [lindex $nets end] params $params where $where]
-                }
-            }
-            c* {
-                # Wiring capacitance joins no nets
-                if {$current eq {} || [llength $words] < 4} {
-                    error "$where: capacitor line '$line' cannot be read"
-                }
-            }
-            default {
-                # A resistor joins pieces of one net, which this reader does not merge, so it fails too
+# Every MOS finger of subcircuit CELL in the netlist at PATH, flattened, as name, type,
+# drain, gate, source, bulk, W and L (um)
+proc extracted::devices {path cell} {
+    set netlist [vouch::netlist::read [read_file $path netlist] $path]
+    refuse_others $netlist
+    set parts [vouch::netlist::flatten $netlist $cell]
+    foreach instance [dict get $parts external] {
+        error "[dict get $instance where]: [dict get $instance name] is an instance of [dict get $instance model], which is neither a MOS of the kit nor a subcircuit here"
+    }
+    set devices {}
+    foreach device [dict get $parts devices] {
+        lappend devices {*}[mos $device]
+    }
+    return $devices
+}
+
+# Wiring capacitance joins no nets and is passed over. Every other element fails, a resistor
+# too, because it joins pieces of one net, which this read-back does not merge.
+proc extracted::refuse_others {netlist} {
+    foreach element [dict get $netlist top] {
+        error "[dict get $element where]: '[dict get $element line]' outside a subcircuit"
+    }
+    dict for {name circuit} [dict get $netlist circuits] {
+        foreach element [dict get $circuit others] {
+            set line [dict get $element line]
+            set where [dict get $element where]
+            if {![string match -nocase c* $line]} {
                 error "$where: unknown element or command '$line'"
             }
+            if {[llength [regexp -all -inline {\S+} $line]] < 4} {
+                error "$where: capacitor line '$line' cannot be read"
+            }
         }
     }
-    if {$current ne {}} {
-        error "$path: subcircuit $current has no .ends"
-    }
-    return $circuits
 }
 
-# Every MOS finger of subcircuit CELL, flattened, as name, type, drain, gate, source, bulk,
-# W and L (um). A net inside an instance of a subcircuit is named by its instance path.
-proc extracted::devices {path cell} {
-    set circuits [read_circuits $path]
-    if {![dict exists $circuits $cell]} {
-        error "$path: no subcircuit $cell"
-    }
-    set ports [dict get $circuits $cell ports]
-    set devices [flatten $circuits $cell $ports {} {}]
-    if {![llength $devices]} {
-        error "$path: $cell holds no MOS device"
-    }
-    return $devices
-}
-
-proc extracted::flatten {circuits name nets path trail} {
-    variable mos_types
-    if {$name in $trail} {
-        error "subcircuit $name contains itself"
-    }
-    lappend trail $name
-    set ports [dict get $circuits $name ports]
-    if {[llength $ports] != [llength $nets]} {
-        error "instance $path of $name has [llength $nets] nets for [llength $ports] ports"
-    }
-    set outer [dict create]
-    foreach port $ports net $nets {
-        dict set outer $port $net
-    }
-
-    set devices {}
-    foreach instance [dict get $circuits $name instances] {
-        set mapped [lmap net [dict get $instance nets] {
-            expr {[dict exists $outer $net] ? [dict get $outer $net] : ($path eq {} ? $net : "$path/$net")}
-        }]
-        set model [dict get $instance model]
-        set where [dict get $instance where]
-        set full [dict get $instance name]
-        if {$path ne {}} {
-            set full $path/$full
-        }
-        if {$model in $mos_types} {
-            lappend devices {*}[mos $full $model $mapped [dict get $instance params] $where]
-        } elseif {[dict exists $circuits $model]} {
-            lappend devices {*}[flatten $circuits $model $mapped $full $trail]
-        } else {
-            error "$where: $full is an instance of $model, which is neither a MOS of the kit nor a subcircuit here"
-        }
-    }
-    return $devices
-}
-
-# One device line's fingers: m repeats the finger, and a device of several gate fingers is refused
-proc extracted::mos {name type nets params where} {
-    if {[llength $nets] != 4} {
-        error "$where: device $name has [llength $nets] nets, not drain, gate, source and bulk"
-    }
+# One device's fingers: m repeats the finger, and a device of several gate fingers is refused
+proc extracted::mos {device} {
+    dict with device {}
     set size {}
     foreach key {w l} {
         if {![dict exists $params $key]} {
@@ -177,7 +71,7 @@ proc extracted::mos {name type nets params where} {
             error "$where: device $name has m=$copies, not a whole number of at least 1"
         }
     }
-    lrepeat $copies [list $name $type {*}$nets {*}$size]
+    lrepeat $copies [list $name $model {*}$nets {*}$size]
 }
 
 # The roles of a cell's groups as letter (group/letter) to a dict of device, role, type, nets

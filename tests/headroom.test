@@ -227,26 +227,26 @@ XM a a a a sg13_hv_nmos
 XR a b a rhigh
 .ends} {netlist: amp holds no MOS device}
     no-ends {.subckt amp a
-XM a a a a sg13_hv_nmos} {netlist: subcircuit amp has no .ends}
+XM a a a a sg13_hv_nmos} {netlist:1: subcircuit amp has no .ends}
     itself {.subckt amp a
 XM a b a a sg13_hv_nmos
 Xagain a amp
-.ends} {netlist: subcircuit amp contains itself}
+.ends} {netlist:3: subcircuit amp contains itself}
     ports {.subckt unit a b
 XM a b a a sg13_hv_nmos
 .ends
 .subckt amp a
 Xu a unit
-.ends} {netlist: instance xu of unit has 1 nets for 2 ports}
+.ends} {netlist:5: instance xu of unit has 1 nets for 2 ports}
     three-nets {.subckt amp a
 XM a b a sg13_hv_nmos
-.ends} {netlist: MOS instance xm in amp has 3 nets, not four}
+.ends} {netlist:2: MOS instance xm in amp has 3 nets, not four}
     other-model {.subckt amp a
 M1 a b a a nmos
-.ends} {netlist: MOS line m1 in amp has model nmos, which is no MOS of the kit}
+.ends} {netlist:2: MOS line m1 in amp has model nmos, which is no MOS of the kit}
     continuation {+ l=1u
 .subckt amp a
-.ends} {netlist: continuation line '+ l=1u' follows no line}
+.ends} {netlist:1: continuation line '+ l=1u' follows no line}
 } {
     test headroom-netlist-fails-$case "a netlist that cannot be counted ($case) fails" -body {
         headroom::netlist_counts $text amp

@@ -1,6 +1,7 @@
 # The shared SPICE netlist reader
 
 source tests/bench.tcl
+source tests/extracted.tcl
 
 proc flat {text cell} {
     vouch::netlist::flatten [vouch::netlist::read $text case.sp] $cell
@@ -174,3 +175,22 @@ XR x y x rhigh w=1u l=1u
         flat $text a
     } -returnCodes error -result $message
 }
+
+# The finger read-back's refusals on top of the reader
+
+# The read-back's fingers of cell c in a netlist of LINES inside it, or its error
+proc read_back {name lines {outside {}}} {
+    set text ".subckt c a b\nXM a b a b sg13_hv_nmos w=5u l=3u\n[join $lines \n]\n.ends\n$outside"
+    set path [write_text [file join [tcltest::temporaryDirectory] netlist_$name.spice] $text]
+    set code [catch {extracted::devices $path c} result]
+    list $code [string map [list $path case.spice] $result]
+}
+
+test netlist-read-back-capacitor {a capacitor of two nodes and a value is passed over, and one without its value fails} -body {
+    list [read_back capacitor {{C1 a b 1.2f}}] [read_back capacitor_short {{C1 a b}}]
+} -result {{0 {{XM sg13_hv_nmos a b a b 5.0 3.0}}} {1 {case.spice:3: capacitor line 'C1 a b' cannot be read}}}
+
+test netlist-read-back-refused {a resistor, a kit resistor's instance and a line outside the cell fail} -body {
+    list [read_back resistor {{R1 a b 12.5}}] [read_back rhigh {{XR1 a b b rhigh w=1u l=1u}}] \
+        [read_back outside {} {V1 a 0 1}]
+} -result {{1 {case.spice:3: unknown element or command 'R1 a b 12.5'}} {1 {case.spice:3: XR1 is an instance of rhigh, which is neither a MOS of the kit nor a subcircuit here}} {1 {case.spice:5: 'V1 a 0 1' outside a subcircuit}}}
