@@ -251,6 +251,8 @@ The noise probe's split has one group more than the device groups: `compensation
 
 Headroom is the one row that needs every device. The headroom deck prints `show n : vds vdss ids` at each of its 11 steps, between step lines that hold no `=` so that signoff reads none of them as a figure, and a closing line after the last. `benches/headroom_margin.tcl` reads that log (`run.log`) and the netlist that was simulated (`cells.spice`) from the run folder that signoff names in SIGNOFF_DIR. It judges only the blocks of the MOS model PSP103VA, because R1's segments are OSDI devices too (r3_cmc) and `show` prints `?????????` for their VDS and VDSAT (design review W1). A device above 1 nA is judged by \|VDS\| − \|VDSAT\|, one at or under it is passed over as off, and any unreadable value in a PSP103VA block, a missing or repeated step, a missing closing line or an ngspice fault line fails the run. At every step the judged and off devices must add up to the MOS devices of the simulated netlist, and the off ones must number its dummies, the devices whose four terminals lie on one net once an RC-piece suffix (`__1`) is stripped (W3). Both counts come from the simulated netlist, because the layout adds end dummies that the schematic does not hold, and a device that a fault turns off then fails the run. ngspice writes its notes to standard error at once, so signoff and Vouch's runner both line-buffer its standard output, or a note would land inside a line of the table.
 
+The post script reads the simulated netlist through `vouch::netlist` (`vouch/netlist.tcl`), which reads a hierarchical SPICE netlist into its subcircuits and flattens one of them into its MOS devices, each with its instance path, nets, model and parameters. The finger read-back of the layout cells (`tests/extracted.tcl`) uses the same reader. The post script strips the RC-piece suffixes itself, and the read-back refuses every element but a capacitor, because it merges no RC pieces. `tests/netlist.test` holds the reader's own cases.
+
 `signoff sim signoff/baseband_amp.toml headroom --corner tt --schematic` gave 80.441 mV at tt, 85.427 and 93.238 mV at 125 °C (3.0 and 3.6 V) and 71.567 and 72.475 mV at −40 °C, with 137 devices judged and the 8 dummies off, in 12.5 s where the `.dc` deck before it took 3.3 s. The old deck gave the same to the printed digit except 85.568 mV at 125 °C and 3.0 V, which is its sweep's solver tolerance: with reltol = 1e-6 it gives 85.4275.
 
 `tests/rename_netlist.tcl` writes the schematic as an extraction would name it: every instance renamed to X0, X1 and so on in an order shuffled with a fixed seed (24), every net other than the pins, `o1` and `x` renamed (`a1` to `a64`), and one dummy put on `VSS__1` to `VSS__4`, each joined to VSS by 1 mΩ. `tests/renamed.test` runs every signed-off deck of the amplifier at tt on both netlists, the headroom deck with its post script as signoff runs it, and wants every figure within 1e-5 relative, because a new device order alone moved stage1_gain_db in its sixth digit (W4). Every figure agrees to the printed digit except the nominal offset, which is the op solve's residue: 0.000419 mV on the schematic and 0.000405 mV renamed, under ngspice's default vntol of 1 µV. That case is a listed miss, and renamed-offset-vntol holds the offset to 1 µV instead. A copy with one pair finger's gate moved to INN moves psrr_100_db from 75.429 to 74.790 dB, so the comparison can fail. The kit draws mismatch per device in netlist order, so the sampled rows are compared by their statistic, never sample by sample, and only nominal runs are compared here.
