@@ -523,7 +523,7 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 
 | fault | patch | must fail |
 |---|---|---|
-| pair_two_fingers | the design source cuts the pair to two fingers a side (AB over BA, W·L = 30 µm²), and the build regenerates the schematics and the layout | spec:pair_offset_sigma, which read 1.439 in the `make test` run of `.ci/run` at commit 0cf429d mV under the fault (1.81 mV by hand); a third of today's pair, four fingers a side, would read about 1.28 mV by hand and pass the row, so the fault cuts the pair to the old fault's 30 µm² |
+| pair_two_fingers | the design source cuts the pair to two fingers a side (AB over BA, W·L = 30 µm²), and the build regenerates the schematics and the layout | spec:pair_offset_sigma, which read 1.439 in the `make test` run of `.ci/run` at commit 0cf429d mV under the fault (1.81 mV by hand); a third of today's pair, four fingers a side, would read about 1.28 mV by hand and pass the row, so the fault cuts the pair to the old fault's 30 µm². The extracted fault reads only 2.8 % past the row, while a 40-sample sigma has a spread of about 11 %, so a layout change that deals the seeds anew could let it pass |
 | guard_ring_gap | the ring drawer of `layout/draw.tcl` leaves the middle piece of the left side out of every tie ring, which opens pair_cascode's ring beside the pair rows | the guard-ring rule (`tclsh rules/run.tcl --rule guard_ring pair_cascode`), which printed a gate outside every closed ptap ring for the 32 gates of the pair rows in a copy built at commit 0cf429d; the cascode row's tie rail spans the ring, so its 12 gates stay in a closed part. The kit's DRC deck passed the faulted input pair of the old cell |
 | comp_cap_quarter | C3 falls from 65 cmim units to 16 in the amplifier's design source, and the build regenerates the schematic | spec:phase_margin, judged on the schematic item while the amplifier has no layout; in `make test` at commit b98fbdf it read 22.1° at ss_hot_rcmin |
 | i0_double | the I0 extraction returns twice the current at IC = 1 | the IC = 1 check of `bin/vouch i0`, which read 0.499 to 0.502 for hv NMOS at tt under the fault (test i0-planted-double) |
