@@ -67,3 +67,12 @@ proc passives::grid {design} {
     lappend grid [string repeat D $width]
     return $grid
 }
+
+# The design source for a tiler of the passive whose leaf KEY (cmim, rhigh) it names
+proc passives::load_for_leaf {path key} {
+    set design [passives::load $path]
+    if {![dict exists $design leaves $key]} {
+        error "$path: key 'leaves $key' is missing"
+    }
+    return $design
+}

@@ -2,24 +2,15 @@
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/tile_cap_array.tcl
 # CAP_DESIGN and CAP_GDS name another design source and output, for the tests.
 
-set design_path [expr {[info exists env(CAP_DESIGN)] ? $env(CAP_DESIGN) : "design/baseband_amp.tcl"}]
-set gds_path [expr {[info exists env(CAP_GDS)] ? $env(CAP_GDS) : "build/gds/cap_array.gds"}]
-
+set cell cap_array
+set prefix CAP
+source layout/tiler.tcl
 source design/passives.tcl
-if {[catch {passives::load $design_path} design]} {
-    puts stderr "tile_cap_array: $design"
-    exit 1
-}
-if {![dict exists $design leaves cmim]} {
-    puts stderr "tile_cap_array: $design_path: key 'leaves cmim' is missing"
-    exit 1
+if {[catch {passives::load_for_leaf $design_path cmim} design]} {
+    refuse $design
 }
 set unit [dict get $design leaves cmim]
 set grid [passives::grid $design]
-
-drc off
-addpath layout/leaf
-source layout/draw.tcl
 
 # Leaf geometry in um, read off cmim_unit.mag; the origin is the MIM's lower left corner
 set plate {-0.60 5.60}
@@ -55,8 +46,7 @@ set rows [llength $grid]
 set columns [string length [lindex $grid 0]]
 foreach row $grid {
     if {[string length $row] != $columns} {
-        puts stderr "tile_cap_array: the grid's rows differ in length: [join $grid /]"
-        exit 1
+        refuse "the grid's rows differ in length: [join $grid /]"
     }
 }
 set width_x [expr {($columns - 1) * $pitch_x + 5.0}]
@@ -137,14 +127,12 @@ for {set row 0} {$row < $rows} {incr row} {
     }
     set last [string last C [lindex $grid $row]]
     if {[string range [lindex $grid $row] $first $last] ne [string repeat C [expr {$last - $first + 1}]]} {
-        puts stderr "tile_cap_array: row $row splits its C3 units: [lindex $grid $row]"
-        exit 1
+        refuse "row $row splits its C3 units: [lindex $grid $row]"
     }
     set bus_left [expr {[origin_x $first] + [lindex $tab 0]}]
     set bus_right [expr {[origin_x $last] + [lindex $tab 1]}]
     if {$bus_left > $centre - 1.0 || $bus_right < $centre + 1.0} {
-        puts stderr "tile_cap_array: row $row's C3 units do not reach the array's centre: [lindex $grid $row]"
-        exit 1
+        refuse "row $row's C3 units do not reach the array's centre: [lindex $grid $row]"
     }
     lappend c3_rows $row
     set y [origin_y $row]
@@ -160,8 +148,7 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 if {![llength $c3_rows]} {
-    puts stderr "tile_cap_array: the grid holds no C3 unit"
-    exit 1
+    refuse "the grid holds no C3 unit"
 }
 
 # NZ: one TopMetal2 strap down the array's axis joins the TopMetal1 buses, clear of the
@@ -198,8 +185,7 @@ for {set row 0} {$row < $rows} {incr row} {
     foreach net [lsort [array names span]] {
         lassign $span($net) x1 x2
         if {$x1 < $centre && $x2 > $centre} {
-            puts stderr "tile_cap_array: $net's units straddle the array's axis in row $row"
-            exit 1
+            refuse "$net's units straddle the array's axis in row $row"
         }
         if {$x2 < $centre} {
             set pad_left [expr {$x1 - $landing}]
@@ -224,8 +210,7 @@ pin OUT 2 metal4 $left $out_bottom [expr {$left + $strap_width}] [expr {$out_bot
 set index 3
 foreach net {O1 X} {
     if {![dict exists $signal_pins $net]} {
-        puts stderr "tile_cap_array: the grid gives $net no unit"
-        exit 1
+        refuse "the grid gives $net no unit"
     }
     pin $net $index metal7 {*}[dict get $signal_pins $net]
     incr index

@@ -1,8 +1,14 @@
 # Tiles the input pair and the NMOS cascodes from the leaf cells into build/gds/pair_cascode.gds.
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/tile_pair_cascode.tcl
+# GROUPS_DESIGN and GROUPS_GDS name another design source and output, for the tests.
 
 set cell pair_cascode
-source layout/group_tiler.tcl
+set prefix GROUPS
+source layout/tiler.tcl
+source design/groups.tcl
+if {[catch {groups::cell $design_path [amp::load $design_path] $cell} cell_groups]} {
+    refuse $cell_groups
+}
 set pair [dict get $cell_groups pair]
 set cascode [dict get $cell_groups cascode_n]
 

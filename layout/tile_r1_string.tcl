@@ -2,17 +2,12 @@
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/tile_r1_string.tcl
 # R1_DESIGN and R1_GDS name another design source and output, for the tests.
 
-set design_path [expr {[info exists env(R1_DESIGN)] ? $env(R1_DESIGN) : "design/baseband_amp.tcl"}]
-set gds_path [expr {[info exists env(R1_GDS)] ? $env(R1_GDS) : "build/gds/r1_string.gds"}]
-
+set cell r1_string
+set prefix R1
+source layout/tiler.tcl
 source design/passives.tcl
-if {[catch {passives::load $design_path} design]} {
-    puts stderr "tile_r1: $design"
-    exit 1
-}
-if {![dict exists $design leaves rhigh]} {
-    puts stderr "tile_r1: $design_path: key 'leaves rhigh' is missing"
-    exit 1
+if {[catch {passives::load_for_leaf $design_path rhigh} design]} {
+    refuse $design
 }
 set leaf [dict get $design leaves rhigh]
 set segments [dict get $design r1]
@@ -30,8 +25,7 @@ set leaf_width 2.20
 
 foreach {size value} [list w $leaf_w l $leaf_l] {
     if {abs([dict get $design rhigh $size] - $value) > 1e-9} {
-        puts stderr "tile_r1: the design's rhigh $size is [dict get $design rhigh $size] um, $leaf draws $value um"
-        exit 1
+        refuse "the design's rhigh $size is [dict get $design rhigh $size] um, $leaf draws $value um"
     }
 }
 
@@ -44,10 +38,6 @@ set rail_gap 0.40
 set rail_width 0.60
 set rail_top [expr {[lindex $pad_bottom 0] - $rail_gap}]
 set rail_bottom [expr {$rail_top - $rail_width}]
-
-drc off
-addpath layout/leaf
-source layout/draw.tcl
 
 # Drawn size of a string in rows of COLUMNS segments
 proc extent {columns rows} {
