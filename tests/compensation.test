@@ -165,3 +165,14 @@ test compensation-planted-plates {a copy of the tiler that swaps C3's plates fai
     }
     compensation::heavier_plate [compensation::extract cap_array $gds planted_plates_extract]
 } -result NZ
+
+test compensation-no-leaf {a design source without its cmim leaf is refused and writes no GDS} -body {
+    set folder [compensation::folder no_leaf]
+    file mkdir $folder
+    set text [read_file design/baseband_amp.tcl "design source"]
+    regsub -line {^dict set amp leaves cmim .*$} $text {} text
+    write_text $folder/design.tcl $text
+    set gds $folder/cap_array.gds
+    lassign [magic_run layout/tile_cap_array.tcl [list CAP_DESIGN $folder/design.tcl CAP_GDS $gds]] code text
+    list $code [string match "*key 'leaves cmim' is missing*" $text] [file exists $gds]
+} -result {1 1 0}
