@@ -2,6 +2,7 @@
 
 source tests/bench.tcl
 source tests/magic.tcl
+source tests/extracted.tcl
 source rules/files.tcl
 source design/groups.tcl
 
@@ -285,13 +286,13 @@ proc bank::tile {design_text name} {
     list $code $text $gds
 }
 
-# Device counts of a flat extraction, keyed drain/gate/source/bulk and size
+# Device counts of an extraction through the finger read-back's reader, keyed
+# drain/gate/source/bulk and W in um
 proc bank::device_counts {netlist} {
     set counts {}
-    foreach line [regexp -all -inline -line {^X\S+ .* sg13_hv_nmos .*$} [read_file $netlist "bank netlist"]] {
-        set words [regexp -all -inline {\S+} $line]
-        regexp {\mw=(\S+)} $line -> w
-        dict incr counts "[join [lrange $words 1 4] /] $w"
+    foreach device [extracted::devices $netlist nmos_bank] {
+        lassign $device - - drain gate source bulk w
+        dict incr counts "$drain/$gate/$source/$bulk [format %g $w]"
     }
     return $counts
 }
@@ -303,8 +304,8 @@ test nmos_bank-filler {a design with two fingers fewer of m10 tiles with filler 
         error "the tiler wrote no $gds: $message"
     }
     set counts [bank::device_counts [bank::extract $gds filler_extract 0]]
-    lmap key {"OUT/IBIAS/VSS/VSS 0.5u" "t1/IBIAS/VSS/VSS 0.5u" "r1/IBIAS/VSS/VSS 0.5u" "VBPC/IBIAS/VSS/VSS 0.5u"
-              "VSS/VSS/VSS/VSS 0.5u" "TAIL/VCN/t1/VSS 5u" "IBIAS/VCN/r1/VSS 5u" "VSS/VSS/VSS/VSS 5u"} {
+    lmap key {"OUT/IBIAS/VSS/VSS 0.5" "t1/IBIAS/VSS/VSS 0.5" "r1/IBIAS/VSS/VSS 0.5" "VBPC/IBIAS/VSS/VSS 0.5"
+              "VSS/VSS/VSS/VSS 0.5" "TAIL/VCN/t1/VSS 5" "IBIAS/VCN/r1/VSS 5" "VSS/VSS/VSS/VSS 5"} {
         expr {[dict exists $counts $key] ? [dict get $counts $key] : 0}
     }
 } -result [list 44 [dict get $bank::design roles tail fingers] [dict get $bank::design roles reference fingers] \
