@@ -28,7 +28,8 @@ AMP_VIEWS := build/cells/baseband_amp.spice build/cells/baseband_amp_devices.inc
 
 PASSIVE_VIEWS := build/cells/cap_array.spice build/cells/r1_string.spice
 
-GROUP_VIEWS := build/cells/pair_cascode.spice build/cells/nmos_bank.spice
+GROUP_CELLS := pair_cascode nmos_bank pmos_load second_stage pmos_bias
+GROUP_VIEWS := $(GROUP_CELLS:%=build/cells/%.spice)
 
 # Cells tiled from the design source, each by layout/tile_CELL.tcl
 TILED := pair_cascode nmos_bank cap_array r1_string
@@ -62,14 +63,14 @@ $(PASSIVE_VIEWS) &: cells/gen_passives.tcl design/baseband_amp.tcl design/passiv
 
 $(GROUP_VIEWS) &: cells/gen_groups.tcl design/groups.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl vouch/units.tcl
 	@mkdir -p build/cells
-	tclsh cells/gen_groups.tcl design/baseband_amp.tcl pair_cascode build/cells/pair_cascode.spice nmos_bank build/cells/nmos_bank.spice
+	tclsh cells/gen_groups.tcl design/baseband_amp.tcl $(foreach cell,$(GROUP_CELLS),$(cell) build/cells/$(cell).spice)
 
 # Rewrites the committed schematics and the benches' device list; signoff's rebuilt
 # check compares them with build/cells
 schematics:
 	tclsh cells/gen_baseband_amp.tcl design/baseband_amp.tcl cells/baseband_amp.spice benches/baseband_amp_devices.inc
 	tclsh cells/gen_passives.tcl design/baseband_amp.tcl cells/cap_array.spice cells/r1_string.spice
-	tclsh cells/gen_groups.tcl design/baseband_amp.tcl pair_cascode cells/pair_cascode.spice nmos_bank cells/nmos_bank.spice
+	tclsh cells/gen_groups.tcl design/baseband_amp.tcl $(foreach cell,$(GROUP_CELLS),$(cell) cells/$(cell).spice)
 
 # I0 and n of both device types at the locked corners, with the IC = 1 check
 i0: build/vouch/i0.tsv

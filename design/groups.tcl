@@ -24,6 +24,29 @@ namespace eval groups {
             }
             nets {t1 t1 r1 r1 tail TAIL vcn VCN vbpc VBPC OUT OUT IBIAS IBIAS VSS VSS}
         }
+        pmos_load {
+            ports {O1 X VBPC VDD}
+            groups {
+                load {rows 1 letters {A {load M5} B {load M6}}}
+                cascode_p {rows 1 letters {A {cascode_p M7} B {cascode_p M8}}}
+            }
+            nets {p1 p1 p2 p2 o1 O1 x X vbpc VBPC VDD VDD}
+        }
+        second_stage {
+            ports {O1 OUT VDD}
+            groups {
+                m9 {rows 1 letters {M {m9 M9}}}
+            }
+            nets {o1 O1 OUT OUT VDD VDD}
+        }
+        pmos_bias {
+            ports {TAIL VCASC VBPC VCN VSS VDD}
+            groups {
+                bias_vdd {single 1 letters {C {vbdiff M15} F {vbdiff_source M16} P {bias_p M17} S {cascode_bias_source M20}}}
+                bias_vcn {single 1 letters {N {cascode_bias M19}}}
+            }
+            nets {tail TAIL vcasc VCASC vbpc VBPC vcn VCN VSS VSS VDD VDD}
+        }
     }
 }
 
@@ -190,7 +213,10 @@ proc groups::check_centroid {where rows names} {
 }
 
 # A cell's groups as a dict: group name to rows, names (letter to role), devices (letter to
-# instance name and drain, gate, source and bulk nets), type, w, l, unit and dummy
+# instance name and drain, gate, source and bulk nets), type, w, l, bulk (the net of every
+# device's bulk, where the dummies are tied), unit and dummy.
+# A group is dealt into rows, taken from the design source's pattern (from), or is a single
+# row of one-finger roles in the order of its letters (single), which has no centroid to hold.
 proc groups::cell {path design cell} {
     variable cells
     variable bank_rows
@@ -205,6 +231,7 @@ proc groups::cell {path design cell} {
         set counts [dict create]
         set devices [dict create]
         set sizes {}
+        set bulk {}
         dict for {letter entry} [dict get $spec letters] {
             lassign $entry role device
             set role_sizes [dict get $design roles $role]
@@ -219,11 +246,23 @@ proc groups::cell {path design cell} {
             }
             dict set names $letter $role
             dict set counts $letter [dict get $role_sizes fingers]
-            set terminals [dict get $::amp::topology $role $device]
-            dict set devices $letter [list $device {*}[lmap net $terminals {dict get $nets $net}]]
+            set terminals [lmap net [dict get $::amp::topology $role $device] {dict get $nets $net}]
+            dict set devices $letter [list $device {*}$terminals]
+            if {$bulk eq {}} {
+                set bulk [lindex $terminals 3]
+            } elseif {[lindex $terminals 3] ne $bulk} {
+                groups::fail $path "group $group holds $first with its bulk on $bulk and $role with its bulk on [lindex $terminals 3]"
+            }
         }
         if {[dict exists $spec from]} {
             set rows [dict get $design pattern]
+        } elseif {[dict exists $spec single]} {
+            dict for {letter count} $counts {
+                if {$count != 1} {
+                    groups::fail $path "group $group is a row of single devices, and [dict get $names $letter] has $count fingers"
+                }
+            }
+            set rows [list [join [dict keys $counts] ""]]
         } else {
             set row_count [dict get $spec rows]
             if {$row_count eq "bank"} {
@@ -233,7 +272,9 @@ proc groups::cell {path design cell} {
             set columns [expr {($total + $row_count - 1) / $row_count}]
             set rows [groups::deal "$path, group $group" $counts $row_count $columns]
         }
-        groups::check_centroid "$path, group $group" $rows $names
+        if {![dict exists $spec single]} {
+            groups::check_centroid "$path, group $group" $rows $names
+        }
         foreach letter [dict keys $counts] {
             set held [regexp -all $letter [join $rows ""]]
             if {$held != [dict get $counts $letter]} {
@@ -242,7 +283,8 @@ proc groups::cell {path design cell} {
         }
         lassign [dict get $leaves $first] unit dummy
         dict set result $group [dict create rows $rows names $names devices $devices \
-            type [dict get $sizes type] w [dict get $sizes w] l [dict get $sizes l] unit $unit dummy $dummy]
+            type [dict get $sizes type] w [dict get $sizes w] l [dict get $sizes l] bulk $bulk \
+            unit $unit dummy $dummy]
     }
     return $result
 }
@@ -258,7 +300,7 @@ proc groups::names {} {
 }
 
 # The cell's schematic: every place of every row with a dummy at each row end, rows numbered
-# down the cell across its groups, dummies tied to VSS
+# down the cell across its groups, dummies tied to their group's bulk
 proc groups::schematic {cell cell_groups stamp} {
     set lines [list "* $cell: $stamp"]
     dict for {group spec} $cell_groups {
@@ -277,7 +319,8 @@ proc groups::schematic {cell cell_groups stamp} {
             set column 0
             foreach letter [concat D [split $row ""] D] {
                 if {$letter eq "D"} {
-                    lappend lines "XMD_r${row_number}c$column VSS VSS VSS VSS $size"
+                    set tie [dict get $spec bulk]
+                    lappend lines "XMD_r${row_number}c$column $tie $tie $tie $tie $size"
                 } else {
                     set nets [lassign [dict get $spec devices $letter] device]
                     lappend lines "X${device}_r${row_number}c$column [join $nets { }] $size"

@@ -22,7 +22,7 @@ if {![llength $layouts]} {
     foreach mag [lsort [glob -nocomplain layout/leaf/*.mag]] {
         lappend layouts [file rootname [file tail $mag]]
     }
-    lappend layouts pair_cascode cap_array r1_string nmos_bank
+    lappend layouts {*}[groups::names] cap_array r1_string
 }
 
 if {![info exists env(PYTHON_EXE)]} {
@@ -32,26 +32,22 @@ if {![info exists env(PYTHON_EXE)]} {
 
 # Device groups of each tiled layout, from its design source
 proc groups {layout} {
-    switch $layout {
-        pair_cascode - nmos_bank {
-            set path design/baseband_amp.tcl
-            set leaves {}
-            dict for {group spec} [groups::cell $path [amp::load $path] $layout] {
-                foreach leaf [list [dict get $spec unit] [dict get $spec dummy]] {
-                    if {$leaf ni $leaves} {
-                        lappend leaves $leaf
-                    }
+    if {$layout in [groups::names]} {
+        set path design/baseband_amp.tcl
+        set leaves {}
+        dict for {group spec} [groups::cell $path [amp::load $path] $layout] {
+            foreach leaf [list [dict get $spec unit] [dict get $spec dummy]] {
+                if {$leaf ni $leaves} {
+                    lappend leaves $leaf
                 }
             }
-            return [list --group "$layout=[join $leaves ,]"]
         }
-        default {
-            if {[file exists layout/leaf/$layout.mag] || $layout in {cap_array r1_string}} {
-                return {}
-            }
-            error "no device groups are known for $layout, a layout of the project"
-        }
+        return [list --group "$layout=[join $leaves ,]"]
     }
+    if {[file exists layout/leaf/$layout.mag] || $layout in {cap_array r1_string}} {
+        return {}
+    }
+    error "no device groups are known for $layout, a layout of the project"
 }
 
 set asked [expr {[llength $rules] ? [lmap {flag rule} $rules {set rule}] : {latchup wide_metal guard_ring}}]

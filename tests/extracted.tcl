@@ -167,7 +167,7 @@ proc extracted::bind {devices roles ports} {
 }
 
 # Each role's fingers, W and L in a cell's extracted netlist against the design source, as
-# rows of device, role, fingers, W and L. Dummies (drain, gate and source on VSS) are
+# rows of device, role, fingers, W and L. Dummies (drain, gate and source on one net) are
 # dropped. Fails listing every device that maps to no role or to several, every role with
 # another finger count, and every finger of another W or L.
 proc extracted::compare {devices design cell_groups ports} {
@@ -176,7 +176,7 @@ proc extracted::compare {devices design cell_groups ports} {
     set active {}
     foreach device $devices {
         lassign $device name type drain gate source
-        if {$drain ne "VSS" || $gate ne "VSS" || $source ne "VSS"} {
+        if {$drain ne $gate || $source ne $gate} {
             lappend active $device
         }
     }

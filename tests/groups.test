@@ -142,7 +142,7 @@ test groups-deal-bad-rows {a row count of zero fails} -body {
 
 # Cells of the committed design, and a bank that no symmetric pattern can hold
 
-test groups-cell-committed {both cells of the design source deal and pass the centroid check} -body {
+test groups-cell-committed {every cell of the design source deals and passes the centroid check} -body {
     set design [amp::load design/baseband_amp.tcl]
     set result {}
     foreach cell [groups::names] {
@@ -151,7 +151,42 @@ test groups-cell-committed {both cells of the design source deal and pass the ce
         }
     }
     set result
-} -result {pair 4 hvn_unit_3u cascode_n 1 hvn_unit_3u bank 6 hvn_unit_10u bank_cascode 1 hvn_unit_3u}
+} -result {pair 4 hvn_unit_3u cascode_n 1 hvn_unit_3u bank 6 hvn_unit_10u bank_cascode 1 hvn_unit_3u load 1 hvp_unit_5u cascode_p 1 hvp_unit_0u5 m9 1 hvp_unit_1u bias_vdd 1 hvp_unit_10u bias_vcn 1 hvp_unit_10u}
+
+test groups-cell-pmos-load {the load's sides and their cascodes hold the centroid check, the load 1/6 pitch off} -body {
+    set design [amp::load design/baseband_amp.tcl]
+    set cell_groups [groups::cell design/baseband_amp.tcl $design pmos_load]
+    lmap group {load cascode_p} {
+        set rows [dict get $cell_groups $group rows]
+        list $rows [dict map {letter offset} [groups::check_centroid case $rows [dict get $cell_groups $group names]] {
+            format "%.3f %.3f" {*}$offset
+        }] [dict get $cell_groups $group bulk]
+    }
+} -result {{ABABBA {A {-0.167 0.000} B {0.167 0.000}} VDD} {ABBA {A {0.000 0.000} B {0.000 0.000}} VDD}}
+
+test groups-cell-bias-rows {the bias diodes lie in the order of their letters, M19 alone on its own bulk} -body {
+    set cell_groups [groups::cell design/baseband_amp.tcl [amp::load design/baseband_amp.tcl] pmos_bias]
+    lmap group {bias_vdd bias_vcn} {
+        list [dict get $cell_groups $group rows] [dict get $cell_groups $group bulk]
+    }
+} -result {{CFPS VDD} {N VCN}}
+
+test groups-cell-single-two-fingers {a role of two fingers in a row of single devices fails} -body {
+    set design [amp::load design/baseband_amp.tcl]
+    dict set design roles bias_p fingers 2
+    groups::cell design/baseband_amp.tcl $design pmos_bias
+} -returnCodes error -result {design/baseband_amp.tcl: group bias_vdd is a row of single devices, and bias_p has 2 fingers}
+
+test groups-cell-mixed-bulks {two bulks in one group fail, in either order} -body {
+    set saved $::groups::cells
+    set result {}
+    foreach letters {{N {cascode_bias M19} P {bias_p M17}} {P {bias_p M17} N {cascode_bias M19}}} {
+        dict set ::groups::cells pmos_bias groups bias_vcn letters $letters
+        lappend result [catch {groups::cell design/baseband_amp.tcl [amp::load design/baseband_amp.tcl] pmos_bias} message] $message
+    }
+    set ::groups::cells $saved
+    set result
+} -result {1 {design/baseband_amp.tcl: group bias_vcn holds cascode_bias with its bulk on VCN and bias_p with its bulk on VDD} 1 {design/baseband_amp.tcl: group bias_vcn holds bias_p with its bulk on VDD and cascode_bias with its bulk on VCN}}
 
 test groups-cell-single-fingers {four single-finger roles in a six-row bank fail with the role named} -body {
     set design [amp::load design/baseband_amp.tcl]
@@ -174,12 +209,20 @@ test groups-cell-unknown {a cell that is no device group fails} -body {
 test groups-schematic-committed {the committed schematics are the generator's output} -body {
     set folder [file join [tcltest::temporaryDirectory] groups_schematic]
     file mkdir $folder
-    exec tclsh cells/gen_groups.tcl design/baseband_amp.tcl pair_cascode $folder/pair_cascode.spice \
-        nmos_bank $folder/nmos_bank.spice
-    lmap cell {pair_cascode nmos_bank} {
+    exec tclsh cells/gen_groups.tcl design/baseband_amp.tcl {*}[concat {*}[lmap cell [groups::names] {
+        list $cell $folder/$cell.spice
+    }]]
+    lmap cell [groups::names] {
         expr {[read_file $folder/$cell.spice $cell] eq [read_file cells/$cell.spice $cell]}
     }
-} -result {1 1}
+} -result {1 1 1 1 1}
+
+test groups-schematic-dummy-ties {dummies are tied to their group's bulk: VDD in the load, VCN beside M19} -body {
+    set load [read_file cells/pmos_load.spice pmos_load]
+    set bias [read_file cells/pmos_bias.spice pmos_bias]
+    list [regexp -all -line {^XMD_\S+ VDD VDD VDD VDD sg13_hv_pmos } $load] \
+        [regexp -all -line {^XMD_\S+ VDD VDD VDD VDD } $bias] [regexp -all -line {^XMD_\S+ VCN VCN VCN VCN } $bias]
+} -result {4 2 2}
 
 test groups-schematic-counts {each schematic holds each role's fingers and a dummy at each row end} -body {
     set text [read_file cells/nmos_bank.spice nmos_bank]

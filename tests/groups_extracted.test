@@ -1,4 +1,4 @@
-# Finger counts, W and L of the NMOS group cells read back from their netlists and extractions
+# Finger counts, W and L of the group cells read back from their netlists and extractions
 
 source tests/bench.tcl
 source tests/magic.tcl
@@ -43,7 +43,7 @@ proc check_case {name} {
 
 # Committed schematics read as netlists
 
-foreach cell {pair_cascode nmos_bank} {
+foreach cell [groups::names] {
     test groups-extracted-schematic-$cell "cells/$cell.spice holds every role's fingers, W and L of the design source" -body {
         set rows [extracted::check cells/$cell.spice $cell $extracted_design]
         expr {$rows eq [wanted_rows $extracted_design $cell] ? "same" : $rows}
