@@ -20,7 +20,7 @@ VOUCH := $(wildcard bin/vouch vouch/*.tcl vouch/templates/*.tcl)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all layout schematics i0 i0-table sweep sweep-full sweep-speed size size-full size-design psrr-study crossings unit-tests tie-lvs rules signoff guard test clean
+.PHONY: all layout schematics i0 i0-table sweep sweep-full sweep-speed size size-full size-design psrr-study crossings unit-tests tie-lvs rules wiring signoff guard test clean
 
 all: layout i0 sweep size signoff
 
@@ -142,6 +142,13 @@ tie-lvs: $(TIES:%=build/gds/%.gds)
 # Own layout rules (latch-up distance, wide-metal spacing, guard rings) on every built layout
 rules: layout
 	tclsh rules/run.tcl | tee build/rules.log
+
+# O1's wiring in the PMOS load and at M9's gate, from signoff's extraction
+WIRING_CELLS := pmos_load second_stage
+
+wiring: $(WIRING_CELLS:%=build/gds/%.gds)
+	signoff extract $(CONFIG) $(WIRING_CELLS)
+	@for cell in $(WIRING_CELLS); do tclsh layout/wiring.tcl build/extracted/$$cell.spice $$cell O1 || exit 1; done
 
 signoff: layout i0
 	signoff run $(CONFIG) | tee build/signoff.log

@@ -5,6 +5,7 @@ source tests/magic.tcl
 source tests/extracted.tcl
 source rules/files.tcl
 source design/groups.tcl
+source layout/wiring.tcl
 
 namespace eval bank {
     variable design_path design/baseband_amp.tcl
@@ -145,50 +146,14 @@ proc bank::judge {pin currents expected window} {
     format "%s at %.4f of its ratio (%.2f nA against %.2f nA)" $pin $ratio $measured $wanted
 }
 
-# Wiring capacitance on NET in fF from the C lines of NETLIST: the sum to SUBSTRATE, and the
-# sum to each other net
+# Wiring capacitance on NET through layout/wiring.tcl's reader
 proc bank::wiring {netlist net substrate} {
-    set text [read_file $netlist "bank netlist"]
-    set to_substrate 0.0
-    set others {}
-    set found 0
-    foreach line [split $text \n] {
-        if {![regexp {^C} $line]} {
-            continue
-        }
-        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> first second value]} {
-            error "$netlist: capacitor line '$line' does not read as C NODE NODE VALUE"
-        }
-        if {$first ne $net && $second ne $net} {
-            continue
-        }
-        set farad [vouch::units::number $value "capacitance in '$line'"]
-        set femto [expr {$farad * 1e15}]
-        set other [expr {$first eq $net ? $second : $first}]
-        incr found
-        if {$other eq $substrate} {
-            set to_substrate [expr {$to_substrate + $femto}]
-        } else {
-            dict set others $other [expr {([dict exists $others $other] ? [dict get $others $other] : 0.0) + $femto}]
-        }
-    }
-    if {!$found} {
-        error "$netlist holds no capacitor on $net"
-    }
-    set sorted {}
-    foreach other [lsort [dict keys $others]] {
-        dict set sorted $other [dict get $others $other]
-    }
-    dict create substrate $to_substrate others $sorted
+    wiring::net [wiring::read $netlist nmos_bank $substrate] $net
 }
 
 proc bank::print_wiring {net wiring substrate} {
-    set others [dict get $wiring others]
-    set total [expr {[dict get $wiring substrate] + [tcl::mathop::+ 0.0 {*}[dict values $others]]}]
-    set parts [lmap {other femto} $others {format "%s %.2f" $other $femto}]
-    puts [format "nmos_bank: %s wiring %.2f fF, %.2f fF to the substrate (%s), to other nets %s" \
-        $net $total [dict get $wiring substrate] $substrate [join $parts {, }]]
-    return $total
+    puts [wiring::line nmos_bank $net $wiring $substrate]
+    dict get $wiring total
 }
 
 set bank_netlist [bank::extract build/gds/nmos_bank.gds extract]
