@@ -32,7 +32,7 @@ GROUP_CELLS := pair_cascode nmos_bank pmos_load second_stage pmos_bias
 GROUP_VIEWS := $(GROUP_CELLS:%=build/cells/%.spice)
 
 # Cells tiled from the design source, each by layout/tile_CELL.tcl
-TILED := pair_cascode nmos_bank cap_array r1_string
+TILED := pair_cascode nmos_bank pmos_load cap_array r1_string
 
 layout: $(LEAF_GDS) $(TILED:%=build/gds/%.gds) $(AMP_VIEWS) $(PASSIVE_VIEWS) $(GROUP_VIEWS)
 
