@@ -143,12 +143,14 @@ tie-lvs: $(TIES:%=build/gds/%.gds)
 rules: layout
 	tclsh rules/run.tcl | tee build/rules.log
 
-# O1's wiring in the PMOS load and at M9's gate, from signoff's extraction
-WIRING_CELLS := pmos_load second_stage
+# Wiring of the first-stage outputs inside each group cell, from signoff's extraction
+WIRING_NETS := pair_cascode:O1,X pmos_load:O1,X second_stage:O1
+WIRING_CELLS := $(foreach entry,$(WIRING_NETS),$(firstword $(subst :, ,$(entry))))
 
 wiring: $(WIRING_CELLS:%=build/gds/%.gds)
 	signoff extract $(CONFIG) $(WIRING_CELLS)
-	@for cell in $(WIRING_CELLS); do tclsh layout/wiring.tcl build/extracted/$$cell.spice $$cell O1 || exit 1; done
+	@for entry in $(WIRING_NETS); do cell=$${entry%%:*}; nets=$${entry#*:}; \
+		tclsh layout/wiring.tcl build/extracted/$$cell.spice $$cell $${nets//,/ } || exit 1; done
 
 signoff: layout i0
 	signoff run $(CONFIG) | tee build/signoff.log
@@ -162,6 +164,7 @@ test: layout i0
 	$(MAKE) unit-tests
 	$(MAKE) tie-lvs
 	$(MAKE) rules
+	$(MAKE) wiring
 	$(MAKE) signoff
 	$(MAKE) guard
 

@@ -81,6 +81,14 @@ proc wiring::read {path cell {substrate {}}} {
                 }
                 dict set nets [net_of $first] 1
             }
+            Rfloat* {
+                if {[llength $words] != 4} {
+                    error "$where: '$line' does not read as R NODE NODE VALUE"
+                }
+            }
+            default {
+                error "$where: '$line' is no capacitor, wire resistor or substrate tie"
+            }
         }
     }
 

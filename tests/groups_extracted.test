@@ -105,7 +105,7 @@ test groups-extracted-several {a finger that fits two roles on nets not yet boun
 
 # Built layouts, through Magic's extraction
 
-foreach cell {pair_cascode nmos_bank second_stage} {
+foreach cell [groups::names] {
     test groups-extracted-built-$cell "Magic's extraction of build/gds/$cell.gds holds every role's fingers, W and L" -body {
         set folder [fresh_folder groups_extracted $cell]
         set netlist [magic_extract build/gds/$cell.gds $cell $folder]

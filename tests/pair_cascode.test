@@ -3,6 +3,7 @@
 source tests/magic.tcl
 source rules/files.tcl
 source design/groups.tcl
+source layout/wiring.tcl
 
 proc tile {design gds} {
     file delete $gds
@@ -56,20 +57,10 @@ proc fingers {gds} {
 # Wiring capacitance of each named net of the cell's own level, with parasitics
 proc wiring {gds nets} {
     set netlist [magic_extract $gds pair_cascode [file join [tcltest::temporaryDirectory] pair_cascode_rc] 1]
-    set text [read_file $netlist "extracted netlist"]
-    if {![regexp {\n\.subckt pair_cascode [^\n]*\n(.*?)\n\.ends} $text -> body]} {
-        error "$netlist holds no pair_cascode subcircuit"
-    }
+    set read [wiring::read $netlist pair_cascode]
     set totals [dict create]
     foreach net $nets {
-        dict set totals $net 0.0
-    }
-    foreach {- first second value} [regexp -all -inline -line {^C\S*\s+(\S+)\s+(\S+)\s+([-0-9.eE+]+)f\s*$} $body] {
-        foreach net [list $first $second] {
-            if {[dict exists $totals $net]} {
-                dict set totals $net [expr {[dict get $totals $net] + $value}]
-            }
-        }
+        dict set totals $net [dict get [wiring::net $read $net] total]
     }
     return $totals
 }

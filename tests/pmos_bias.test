@@ -86,10 +86,6 @@ test pmos_bias-separate-wells {VCN and VDD stay two nets in the extraction} -bod
     list [expr {"VCN" in $nets}] [expr {"VDD" in $nets}]
 } -result {1 1}
 
-test pmos_bias-fingers {the extraction holds each role's finger, W and L of the design source} -body {
-    extracted::check $bias_netlist pmos_bias $bias::design_path
-} -result {{M15 vbdiff 1 0.3 10} {M16 vbdiff_source 1 0.3 10} {M17 bias_p 1 0.3 10} {M20 cascode_bias_source 1 0.3 10} {M19 cascode_bias 1 0.3 10}}
-
 test pmos_bias-size {the cell's size and area, with the outer ring's NWell as its bounding box} -body {
     lassign [bias::size build/gds/pmos_bias.gds] width height area
     puts "pmos_bias: $width by $height um, $area um2"

@@ -287,7 +287,7 @@ test rules-table-missing-layer {a layer table without Activ fails} -body {
 test rules-built-pass {every layout that make layout built passes all three rules} -body {
     lassign [run tclsh rules/run.tcl] code text
     list $code [lindex [split $text \n] end]
-} -result [list 0 "rules: PASS on [expr {[llength [glob layout/leaf/*.mag]] + 4}] layouts"]
+} -result [list 0 "rules: PASS on [expr {[llength [glob layout/leaf/*.mag]] + [llength [groups::names]] + 2}] layouts"]
 
 test rules-pair-counts {the built pair holds N+ outside an NWell, ties, Metal1 and Metal2, and its ring passes} -body {
     lassign [rules build/gds/pair_cascode.gds pair_cascode {*}$pair_group] code text

@@ -90,7 +90,7 @@ test wiring-no-capacitor {a net of the cell with no capacitor to another net fai
     list [catch {wiring::net [wiring::read $path cell] B} message] [string match "*holds no capacitor on B" $message]
 } -result {1 1}
 
-test wiring-garbled-lines {a capacitor line of three or five words, a value that does not parse, a negative value and a wire resistor across two nets all fail} -body {
+test wiring-garbled-lines {a capacitor line of three or five words, a value that does not parse, a negative value, a wire resistor across two nets, an element of another kind and a short resistor line all fail} -body {
     set results {}
     foreach {name line pattern} {
         short "C1 A VSS" "*capacitor line 'C1 A VSS' does not read as C NODE NODE VALUE"
@@ -98,6 +98,8 @@ test wiring-garbled-lines {a capacitor line of three or five words, a value that
         value "C1 A VSS 1q" "*capacitance in 'C1 A VSS 1q': '1q' is not a number"
         negative "C1 A VSS -1f" "*capacitance in 'C1 A VSS -1f' is negative"
         across "Rw0 A B__label0xt1 2.0" "*joins A and B__label0xt1, which are no pieces of one net"
+        diode "D1 A VSS dantenna" "*'D1 A VSS dantenna' is no capacitor, wire resistor or substrate tie"
+        float "Rfloat0 A 0" "*'Rfloat0 A 0' does not read as R NODE NODE VALUE"
     } {
         set path [wiring_case garbled_$name [list ".subckt pair A B VSS" "C0 A B 1f" $line ".ends"]]
         set code [catch {wiring::read $path pair} message]
@@ -105,7 +107,7 @@ test wiring-garbled-lines {a capacitor line of three or five words, a value that
     }
     lassign [wiring_run [wiring_case garbled_command [list ".subckt pair A B VSS" "C1 A VSS" ".ends"]] pair A] code output
     lappend results command $code [string match "wiring: *does not read as C NODE NODE VALUE" $output]
-} -result {short 1 1 long 1 1 value 1 1 negative 1 1 across 1 1 command 1 1}
+} -result {short 1 1 long 1 1 value 1 1 negative 1 1 across 1 1 diode 1 1 float 1 1 command 1 1}
 
 test wiring-missing-file {a missing netlist and a cell not in the netlist both fail} -body {
     set path [wiring_case cell_missing $two_nets]

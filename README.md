@@ -466,6 +466,76 @@ The mirror ratios of the extracted bank at tt were measured with 100 nA into IBI
 
 The schematic gives the same currents to 0.01 nA, so the layout adds nothing. The tail is within 2 %, but M10 and M18 miss it (listed misses nmos_bank-ratio-out and nmos_bank-ratio-vbpc). They have no cascode, so their drains sit at 1.65 V and 2.44 V while the reference's drain sits at 0.26 V under M14, and the current rises about 3 % per volt of drain. Held at 0.26 V, both read 1.0000. The second stage therefore carries 1.20 µA where the design source says 1.15 µA, and the schematic draws 1.878 µA from VDD against the design's 1.825 µA. Vouch's search simulates the real mirror, so its figures already hold this current.
 
+## PMOS device groups
+
+The PMOS devices are laid out as three more cells from the same design source and by the same route: `design/groups.tcl` deals the rows, `cells/gen_groups.tcl` writes `cells/pmos_load.spice`, `cells/second_stage.spice` and `cells/pmos_bias.spice`, and `layout/tile_pmos_load.tcl`, `layout/tile_second_stage.tcl` and `layout/tile_pmos_bias.tcl` tile them. Each group sits in one NWell inside a closed ntap ring. The dummies of a group are tied to its bulk, which is VDD everywhere except beside M19.
+
+| cell | group | rows (without the end dummies) | roles |
+|---|---|---|---|
+| `pmos_load` | load | ABABBA | A = M5 (3), B = M6 (3), 2/5 |
+| | cascode_p | ABBA | A = M7 (2), B = M8 (2), 5/0.5 |
+| `second_stage` | m9 | MMM | M = M9 (3), 5/1 |
+| `pmos_bias` | bias_vdd | CFPS | C = M15, F = M16, P = M17, S = M20, one finger each, 0.3/10 |
+| | bias_vcn | N | N = M19, 0.3/10, in a well of its own on VCN |
+
+Three fingers a side cannot share one centre in a row, so each side of the load sits 1/6 pitch off the centre, inside the half-pitch check. The cascodes of the load are exactly centred. The bias devices are single fingers of different roles, so their group is a row in a fixed order with no centroid to hold. M15 stands next to M16, whose drain is M15's source, and the diode M17 stands between the two devices that mirror it. The generator refuses a role of more than one finger in such a row, and a group whose devices have different bulks.
+
+### pmos_load
+
+The cascode row of M7 and M8 stands at the left of the cell with its tie strip against the top of the ring. The load row of M5 and M6 is flipped beside it on the right, so the load's gate line lies at the height of X's bus over the cascodes. p1, p2 and X then run as straight Metal2 buses from one row into the other, and X drops onto the load's Metal1 gate line at its first finger. O1's bus serves M7's two drains only and leaves over the ring on the left, beside X for two fingers at 1 µm. Every source of the load and every dummy is strapped to its row's tie rail, the rails meet the ring, and one NWell fills the ring's inside. The tiler refuses another leaf, a group of more than one row, filler dummies in a row, and cascodes that are not wired to the load as it draws them.
+
+| port | net |
+|---|---|
+| O1 | M7's drains (Metal2, out over the ring's left side) |
+| X | the load's gate line (Metal1 along the load row), joined to M8's drains on Metal2 |
+| VBPC | gates of M7 and M8 (Metal1 line along the cascode row) |
+| VDD | ring, tie rails, the load's sources, dummies and every bulk (Metal1) |
+
+### second_stage
+
+M9's three fingers stand in one row with a dummy at each end, in one NWell inside a ring of 12.0 by 7.2 µm. The ring is wider than the row needs because the end dummies' P+ must keep 0.21 µm (Act.b) from the ring's N+. The gate strips join on Metal1 and leave on Metal2 past the ring on the right, where the load's O1 will face them in the top cell. OUT's Metal2 bus runs over the fingers, away from the gate line, and leaves on the left towards the capacitor array.
+
+| port | net |
+|---|---|
+| O1 | M9's gates (Metal2, out on the right) |
+| OUT | M9's drains (Metal2, out on the left) |
+| VDD | ntap ring, sources, dummies and NWell (Metal1) |
+
+### pmos_bias
+
+M15, M16, M17 and M20 stand in one row under the top of the cell's ntap ring on VDD, with their NWell filled out to the ring. M19's bulk is VCN, so it sits with a dummy at each end in an NWell of its own below the VDD row, with its own closed ntap ring on VCN. The island lies inside the outer ring because our guard-ring rule names a group by its leaf cells, and all five devices use `hvp_unit_10u`. Between the island's well and the VDD well lie 2.26 µm of PWell, and 2.25 µm to the outer ring's well, against the 1.80 µm of NW.b1. The other terminals reach Metal3 buses between the rows on Metal2 stubs, and VCN's bus drops onto the island's ring at its top left corner. The tiler refuses another leaf, a group of more than one row, and groups that are not one on VDD and one in a well of its own.
+
+| port | net |
+|---|---|
+| TAIL, VCASC, VBPC, VCN, VSS | Metal3 buses across the whole cell, in this order from the top |
+| VDD | the outer ntap ring (Metal1, labelled at its lower left corner) |
+
+The planted fault bias_well_merged paints the island's NWell across the gap into the VDD well, and signoff's lvs then fails the cell with "the ports VCN and VDD are shorted".
+
+### Figures
+
+| cell | size to the ring's outer edge (µm) | area (µm²) | wiring (fF) | devices matched by lvs |
+|---|---|---|---|---|
+| `pmos_load` | 58.8 × 8.4 | 578.8 | 37.27 | 14, with 4 ports |
+| `second_stage` | 13.2 × 8.4 | 139.2 | 8.33 | 5, with 3 ports |
+| `pmos_bias` | 68.4 × 13.2 | 1005.6 | 74.16 | 9, with 6 ports |
+
+The area and wiring are signoff's figures (area_um2 over every layer, so with the NWell, and wiring_fF over every net of the cell) from `signoff run signoff/baseband_amp.toml --only drc,lvs,pex -v`, run on each helper branch at commits c4c8ce4, 74ed23f and 93b837d, where each cell passed drc, lvs and pex. The O1 and OUT stubs of `second_stage` reach 0.3 µm past its ring on either side. The three cells take 0.0017 mm².
+
+`make wiring` extracts the group cells with `signoff extract` and prints the first-stage outputs through `layout/wiring.tcl`. The script sums every capacitor between a piece of the net and another net, so a net split into pieces by the RC extraction counts as one. Capacitors between two pieces of one net load nothing and are left out.
+
+| cell | net | wiring (fF) | largest parts (fF) |
+|---|---|---|---|
+| `pair_cascode` | O1 | 13.32 | d1 4.57, X 4.35, VCASC 1.87 |
+| | X | 13.33 | d2 4.73, O1 4.35, VCASC 1.87 |
+| `pmos_load` | O1 | 3.46 | VDD 1.24, p2 0.90, p1 0.66 |
+| | X | 20.63 | VDD 14.63, p2 3.23, p1 1.88 |
+| `second_stage` | O1 (M9's gate) | 4.20 | VDD 3.39, OUT 0.61 |
+
+These were printed by `make wiring` at commit b1f0c99. Inside the cells o1 carries 21.0 fF and x 34.0 fF, which leaves 29 fF and 16 fF of the design source's 50 fF allowances for the routes of the top cell. Most of X's load in `pmos_load` is the load's own gate line, 14.63 fF of it to VDD. The 4.20 fF on M9's gate cost about 0.2° of phase margin at 4° for each 0.1 pF, and 0.61 fF of it couples to OUT, against the 10 fF that the wiring check allows from o1 to OUT. `pair_cascode`'s O1 reads 13.32 fF here and 11.25 fF in Magic's extraction with every capacitance kept (NMOS device groups), because signoff's RC extraction is a different run of Magic with its own settings.
+
+The hand sum of O1's capacitor lines in `second_stage`'s extraction agrees with the script to 1e-9 (`tests/wiring.test`). An estimate from area alone falls 13.9 times short (0.302 fF from 2.94 µm² of field poly, 0.54 µm² of Metal1 and 1.45 µm² of Metal2 at the nominal area capacitances of the kit's Magic extraction rules), so that case is a listed miss, wiring-second-stage-area. The extracted leaf `hvp_unit_1u` alone gives its gate 1.08 fF against 0.086 fF by area, so fringe and sidewall coupling of the finger itself make up the rest.
+
 ## Capacitor array and R1
 
 `layout/tile_cap_array.tcl` and `layout/tile_r1_string.tcl` tile the compensation network from the amplifier's design source, and `cells/gen_passives.tcl` writes their schematics from the same source. `design/passives.tcl` holds the array's grid, which both read. signoff compares the committed schematics with those rebuilt in `build/cells/`.
@@ -499,7 +569,7 @@ C3 reads 2.8 % above its units by hand, which is 55.4 fF of wiring between NZ an
 | wide_metal | The space beside the wide part of each metal (the shape opened by half the width), over a parallel run: 0.22 µm on Metal1 beside a line wider than 0.3 µm and 0.24 µm on Metal2 to Metal5 beside a line wider than 0.39 µm, over a run above 1 µm; 0.6 µm where width and run pass 10 µm; 5 µm on TopMetal2 beside a line wider than 5 µm over a run above 50 µm. The check is not shielded, so a notch between two wide arms of one shape counts too. |
 | guard_ring | Each device group of a tiled layout, named in its design source, must lie inside one closed ring of ties (ptap for a group outside an NWell, ntap inside one). The merged tie diffusion has its holes filled, and one filled shape must cover every gate of the group. A tie row across the ring splits its hole but leaves the filled shape whole, and a ring with a piece missing has no hole, so its gates stay uncovered. |
 
-In the `make rules` run at commit e300763 (`build/rules.log`) all three rules ran on the five built layouts: `hvn_dummy_3u`, `hvn_unit_3u`, `input_pair`, `ptap_corner` and `ptap_piece`. Every rule that applied found no violation. The input pair measured 16 N+ areas outside an NWell against one merged substrate tie, 37 Metal1, 8 Metal2 and 4 Metal3 shapes, and its 16 gates (`input_pair` = `hvn_unit_3u` and `hvn_dummy_3u`) inside the ring. Metal4, Metal5 and TopMetal2 were not applicable there. The tie pieces hold no N+, and no leaf has a device group, so on those the latch-up and guard-ring rules were not applicable. With the whole leaf set at commit d5bcc9e, `tclsh rules/run.tcl` passed on all 19 built layouts, and at commit b050dc4 on 21 with the capacitor array and R1. The input pair of those runs was the old six-finger `input_pair` cell, which `pair_cascode` has replaced. In the `make test` run of `.ci/run` on a fresh clone at commit 0cf429d, all three rules passed on the 22 built layouts. `pair_cascode` measured 44 N+ areas against 2 merged substrate ties, 94 Metal1, 20 Metal2 and 6 Metal3 shapes, and its 44 gates inside one ring. `nmos_bank` measured 99 N+ areas against one merged tie, 170 Metal1, 25 Metal2 and 4 Metal3 shapes, and its 99 gates of both leaf lengths inside one ring. `rules/run.tcl` reads each cell's leaves from the design source as one group, because each cell must sit in one ring, and it fails a layout in `build/gds/` whose device groups it does not know. The cases of `tests/rules.test` are drawn by `tests/rule_cases.py` into the test's temporary folder.
+In the `make rules` run at commit e300763 (`build/rules.log`) all three rules ran on the five built layouts: `hvn_dummy_3u`, `hvn_unit_3u`, `input_pair`, `ptap_corner` and `ptap_piece`. Every rule that applied found no violation. The input pair measured 16 N+ areas outside an NWell against one merged substrate tie, 37 Metal1, 8 Metal2 and 4 Metal3 shapes, and its 16 gates (`input_pair` = `hvn_unit_3u` and `hvn_dummy_3u`) inside the ring. Metal4, Metal5 and TopMetal2 were not applicable there. The tie pieces hold no N+, and no leaf has a device group, so on those the latch-up and guard-ring rules were not applicable. With the whole leaf set at commit d5bcc9e, `tclsh rules/run.tcl` passed on all 19 built layouts, and at commit b050dc4 on 21 with the capacitor array and R1. The input pair of those runs was the old six-finger `input_pair` cell, which `pair_cascode` has replaced. In the `make test` run of `.ci/run` on a fresh clone at commit 0cf429d, all three rules passed on the 22 built layouts. `pair_cascode` measured 44 N+ areas against 2 merged substrate ties, 94 Metal1, 20 Metal2 and 6 Metal3 shapes, and its 44 gates inside one ring. `nmos_bank` measured 99 N+ areas against one merged tie, 170 Metal1, 25 Metal2 and 4 Metal3 shapes, and its 99 gates of both leaf lengths inside one ring. With the PMOS groups at commit b1f0c99, `tclsh rules/run.tcl` passed on 25 layouts. `pmos_load` held its 14 gates in one merged ntap ring, `second_stage` its 5 and `pmos_bias` its 9, the last with two merged ties, its outer ring and M19's island ring inside it. None of the three holds N+ outside an NWell, so latch-up was not applicable there. `rules/run.tcl` reads each cell's leaves from the design source as one group, because each cell must sit in one ring, and it fails a layout in `build/gds/` whose device groups it does not know. The cases of `tests/rules.test` are drawn by `tests/rule_cases.py` into the test's temporary folder.
 
 The kit's DRC deck does not catch a missing ring piece, because every finger has its own tie and so the N+ stays within 20 µm of one. We ran the deck by hand, outside CI, on the pair with and without the guard_ring_gap patch, as tiled at commit e300763, with the three sets of options that signoff uses (front end, back end and the maximal deck). No run reported a violation on either pair, and LU.b ran in the front-end runs.
 
@@ -519,12 +589,13 @@ The hand gm at tt is 6.74 µS, from the pair's IC of 0.052 and n of 1.366 in the
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies pair_two_fingers, guard_ring_gap and comp_cap_quarter and redoes the build before the named check or command must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`, of `benches/hand.tcl` with `design/` and `vouch/`, of `benches/`, or of `rules/`.
+Each fault is a patch in `tests/faults/` applied to a copy of the project. signoff applies pair_two_fingers, guard_ring_gap, bias_well_merged and comp_cap_quarter and redoes the build before the named check or command must fail. The tcltest suite applies the others to a copy of `bin/` and `vouch/`, of `benches/hand.tcl` with `design/` and `vouch/`, of `benches/`, or of `rules/`.
 
 | fault | patch | must fail |
 |---|---|---|
 | pair_two_fingers | the design source cuts the pair to two fingers a side (AB over BA, W·L = 30 µm²), and the build regenerates the schematics and the layout | spec:pair_offset_sigma, which read 1.439 in the `make test` run of `.ci/run` at commit 0cf429d mV under the fault (1.81 mV by hand); a third of today's pair, four fingers a side, would read about 1.28 mV by hand and pass the row, so the fault cuts the pair to the old fault's 30 µm². The extracted fault reads only 2.8 % past the row, while a 40-sample sigma has a spread of about 11 %, so a layout change that deals the seeds anew could let it pass |
 | guard_ring_gap | the ring drawer of `layout/draw.tcl` leaves the middle piece of the left side out of every tie ring, which opens pair_cascode's ring beside the pair rows | the guard-ring rule (`tclsh rules/run.tcl --rule guard_ring pair_cascode`), which printed a gate outside every closed ptap ring for the 32 gates of the pair rows in a copy built at commit 0cf429d; the cascode row's tie rail spans the ring, so its 12 gates stay in a closed part. The kit's DRC deck passed the faulted input pair of the old cell |
+| bias_well_merged | the bias tiler paints M19's NWell across the PWell gap into the VDD well | lvs:pmos_bias, which printed "the ports VCN and VDD are shorted" in a copy built at commit 93b837d |
 | comp_cap_quarter | C3 falls from 65 cmim units to 16 in the amplifier's design source, and the build regenerates the schematic | spec:phase_margin, judged on the schematic item while the amplifier has no layout; in `make test` at commit b98fbdf it read 22.1° at ss_hot_rcmin |
 | i0_double | the I0 extraction returns twice the current at IC = 1 | the IC = 1 check of `bin/vouch i0`, which read 0.499 to 0.502 for hv NMOS at tt under the fault (test i0-planted-double) |
 | hand_gain_swap | equation 2.11 takes gds where gm belongs and gm where gds belongs | the hand-gain check of `bin/vouch sweep` on the short sweep (test sweep-planted-swap) |
@@ -556,7 +627,8 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | cascode study | `make sweep-full` | each point of the four runs stands once in the results or the failed log, the counts agree with the run record, and each compared table gets its verdict; the readers and ranking are tested in `tests/study.test` |
 | PSRR against the open loop | `make psrr-study` | the open-loop gain and the open-loop supply-to-output gain at 1 mHz and 100 Hz beside psrr_100_db at the five corners; psrr-open-loop in `tests/rejection.test` compares them at tt |
 | centroid check | `groups::check_centroid`, run by the tilers and by `cells/gen_groups.tcl` | each role's centroid within half a finger pitch of its group's centre in x and in y, naming the role farthest off; cases at 0.5 and 0.6 pitch in both axes and both senses, two roles off by unequal amounts in both orders, and garbled rows in `tests/groups.test` |
-| finger read-back | `tests/groups_extracted.test` with `tests/extracted.tcl` | every MOS finger of Magic's extraction of `pair_cascode` and `nmos_bank`, dummies dropped, mapped to its role by its nets, with each role's count, W and L against the design source; a finger on no role, a count one off either way, a W 0.2 % off, a garbled L, a resistor and a missing netlist fail |
+| finger read-back | `tests/groups_extracted.test` with `tests/extracted.tcl` | every MOS finger of Magic's extraction of each of the five group cells, dummies (drain, gate and source on one net) dropped, mapped to its role by its nets, with each role's count, W and L against the design source; a finger on no role, a count one off either way, a W 0.2 % off, a garbled L, a resistor and a missing netlist fail |
+| wiring capacitance | `make wiring` with `layout/wiring.tcl` | the capacitance on a net summed over its RC pieces from signoff's extracted netlist, to the substrate and to each other net, with the largest net named; cases in `tests/wiring.test` for two nets in both orders, pieces, same-net capacitors, a missing file, cell or net and a garbled line, and a hand sum of the built `second_stage`'s O1 |
 | mirror ratios | `tests/nmos_bank.test` | the extracted bank's currents into OUT, TAIL and VBPC at the amplifier's tt operating point against 100 nA into IBIAS times the finger ratios within 2 %, and against the schematic within 0.1 % |
 | pending guard | `make guard` | fails when a row of `signoff/pending` covers a passing item of the last report, as a whole-check row (NAME:CHECK) does wherever its check has one |
 
