@@ -44,7 +44,7 @@ $(LEAF_GDS) &: $(wildcard layout/leaf/*.mag) layout/leaf_gds.tcl layout/finish_g
 	@for gds in $(LEAF_GDS); do test -s $$gds || { echo "missing $$gds, see build/leaf_gds.log"; exit 1; }; done
 	@for cell in $(LEAVES); do $(FINISH_GDS) build/gds/$$cell.gds $$cell || { rm -f $(LEAF_GDS); exit 1; }; done
 
-TILE_SOURCES := layout/draw.tcl layout/tiler.tcl design/groups.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl design/passives.tcl vouch/units.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
+TILE_SOURCES := layout/draw.tcl layout/tiler.tcl layout/group_tiler.tcl design/groups.tcl design/baseband_amp.tcl design/amp.tcl design/pair.tcl design/passives.tcl vouch/units.tcl $(wildcard layout/leaf/*.mag) layout/finish_gds.py
 
 $(TILED:%=build/gds/%.gds): build/gds/%.gds: layout/tile_%.tcl $(TILE_SOURCES)
 	@mkdir -p build/gds

@@ -3,12 +3,7 @@
 # GROUPS_DESIGN and GROUPS_GDS name another design source and output, for the tests.
 
 set cell pmos_load
-set prefix GROUPS
-source layout/tiler.tcl
-source design/groups.tcl
-if {[catch {groups::cell $design_path [amp::load $design_path] $cell} cell_groups]} {
-    refuse $cell_groups
-}
+source layout/group_tiler.tcl
 set load [dict get $cell_groups load]
 set cascode [dict get $cell_groups cascode_p]
 

@@ -3,12 +3,7 @@
 # GROUPS_DESIGN and GROUPS_GDS name another design source and output, for the tests.
 
 set cell second_stage
-set prefix GROUPS
-source layout/tiler.tcl
-source design/groups.tcl
-if {[catch {groups::cell $design_path [amp::load $design_path] $cell} cell_groups]} {
-    refuse $cell_groups
-}
+source layout/group_tiler.tcl
 
 # Leaf geometry in um, read off hvp_unit_1u.mag (its dummy has the same outline). The origin
 # is the channel's lower left corner, with the gate strip below it and the ntap strip along
