@@ -136,7 +136,7 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - The first search's point held its 60° keep limit by 0.47°, and 15 fF on each of ``o1`` and ``x`` already took it under, while one R1 segment of 2.5 µm was 5.6 % of R1, coarser than the phase-margin window.
      - high
      - Carry a wiring allowance in the design source and in Vouch's decks only (50 fF on ``o1`` and ``x``, 100 fF on ``nz`` and OUT), and make R1's step 3 % or finer.
-     - ``tests/sizing.test`` sizing-wiring-decks finds the four capacitors with the design source's values in every deck of a point and none in the schematic, sizing-wiring-ci finds those on ``o1`` and ``x`` in CI and CX, sizing-wiring-missing and sizing-wiring-negative refuse a sweep without one or with a negative one, and ``tests/amp.test`` amp-generator-refuses-wiring-* refuse a design source whose allowance names VSS, an unknown net, a negative value or is garbled. sizing-second-simulation requires the search's phase margin with the allowance to lie under the same deck's figure without it. The rhigh segment is now 1 µm long, 1638 Ω at tt, so R1's 54 segments step by 1.9 %. With the allowance no point kept 60° at a 400 kHz crossing at ss_hot_rcmax (best 59.6°, in a full search at commit 9b30335), so the crossing target is 390 kHz. Inside the group cells ``make wiring`` read 21.0 fF on o1 (``pair_cascode``, ``pmos_load`` and M9's gate in ``second_stage``) and 34.0 fF on x at commit b1f0c99, which leaves 29 fF and 16 fF of the allowances for the top cell's routes. The check of the extracted wiring against the allowance waits for the amplifier's layout.
+     - ``tests/sizing.test`` sizing-wiring-decks finds the four capacitors with the design source's values in every deck of a point and none in the schematic, sizing-wiring-ci finds those on ``o1`` and ``x`` in CI and CX, sizing-wiring-missing and sizing-wiring-negative refuse a sweep without one or with a negative one, and ``tests/amp.test`` amp-generator-refuses-wiring-* refuse a design source whose allowance names VSS, an unknown net, a negative value or is garbled. sizing-second-simulation requires the search's phase margin with the allowance to lie under the same deck's figure without it. The rhigh segment is now 1 µm long, 1638 Ω at tt, so R1's 54 segments step by 1.9 %. With the allowance no point kept 60° at a 400 kHz crossing at ss_hot_rcmax (best 59.6°, in a full search at commit 9b30335), so the crossing target is 390 kHz. Inside the group cells ``make wiring`` read 21.0 fF on o1 (``pair_cascode``, ``pmos_load`` and M9's gate in ``second_stage``) and 34.0 fF on x in the ``make test`` run of ``.ci/run`` at commit 8a60279, which leaves 29 fF and 16 fF of the allowances for the top cell's routes. The check of the extracted wiring against the allowance waits for the amplifier's layout.
    * - W3
      - The schematic holds 8 dummies, all from the pair, and the layout adds end dummies to other rows, so an off count taken from the design fails one of the two netlists.
      - medium

@@ -3,6 +3,7 @@
 source tests/bench.tcl
 source tests/magic.tcl
 source tests/extracted.tcl
+source tests/tiles.tcl
 source rules/files.tcl
 source design/groups.tcl
 source layout/wiring.tcl
@@ -244,22 +245,7 @@ test nmos_bank-wiring-garbled {a net with no capacitor and an unreadable capacit
 # Tiler runs on other design sources, through Magic
 
 proc bank::tile {design_text name} {
-    set folder [folder $name]
-    set source [write_text [file join $folder design.tcl] $design_text]
-    set gds [file join $folder nmos_bank.gds]
-    lassign [magic_run layout/tile_nmos_bank.tcl [list GROUPS_DESIGN $source GROUPS_GDS $gds]] code text
-    list $code $text $gds
-}
-
-# Device counts of an extraction through the finger read-back's reader, keyed
-# drain/gate/source/bulk and W in um
-proc bank::device_counts {netlist} {
-    set counts {}
-    foreach device [extracted::devices $netlist nmos_bank] {
-        lassign $device - - drain gate source bulk w
-        dict incr counts "$drain/$gate/$source/$bulk [format %g $w]"
-    }
-    return $counts
+    tile_cell nmos_bank $design_text [folder $name]
 }
 
 test nmos_bank-filler {a design with two fingers fewer of m10 tiles with filler dummies, every finger on its nets} -body {
@@ -268,7 +254,7 @@ test nmos_bank-filler {a design with two fingers fewer of m10 tiles with filler 
     if {$code || ![file exists $gds]} {
         error "the tiler wrote no $gds: $message"
     }
-    set counts [bank::device_counts [bank::extract $gds filler_extract 0]]
+    set counts [device_counts [bank::extract $gds filler_extract 0] nmos_bank]
     lmap key {"OUT/IBIAS/VSS/VSS 0.5" "t1/IBIAS/VSS/VSS 0.5" "r1/IBIAS/VSS/VSS 0.5" "VBPC/IBIAS/VSS/VSS 0.5"
               "VSS/VSS/VSS/VSS 0.5" "TAIL/VCN/t1/VSS 5" "IBIAS/VCN/r1/VSS 5" "VSS/VSS/VSS/VSS 5"} {
         expr {[dict exists $counts $key] ? [dict get $counts $key] : 0}

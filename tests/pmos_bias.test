@@ -4,6 +4,7 @@
 source tests/bench.tcl
 source tests/magic.tcl
 source tests/extracted.tcl
+source tests/tiles.tcl
 source rules/files.tcl
 source design/groups.tcl
 
@@ -17,11 +18,7 @@ proc bias::folder {name} {
 }
 
 proc bias::tile {design_text name} {
-    set folder [folder $name]
-    set source [write_text [file join $folder design.tcl] $design_text]
-    set gds [file join $folder pmos_bias.gds]
-    lassign [magic_run layout/tile_pmos_bias.tcl [list GROUPS_DESIGN $source GROUPS_GDS $gds]] code text
-    list $code $text $gds
+    tile_cell pmos_bias $design_text [folder $name]
 }
 
 # The bulk of every device in NETLIST, as design device (or dummy) to bulk nets. A device is
@@ -54,23 +51,6 @@ proc bias::bulks {netlist cell_groups} {
     return $sorted
 }
 
-# Size and area of the cell's bounding box over every layer, in um and um2
-proc bias::size {gds} {
-    set script {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-box = layout.cell(sys.argv[2]).dbbox()
-print(f"{box.width():.2f} {box.height():.2f}")
-}
-    if {![file readable $gds]} {
-        error "layout $gds not found"
-    }
-    lassign [exec $::env(PYTHON_EXE) -c $script $gds pmos_bias] width height
-    list $width $height [format %.1f [expr {$width * $height}]]
-}
-
 set bias_groups [groups::cell $bias::design_path $bias::design pmos_bias]
 set bias_netlist [magic_extract build/gds/pmos_bias.gds pmos_bias [bias::folder extract]]
 
@@ -87,8 +67,8 @@ test pmos_bias-separate-wells {VCN and VDD stay two nets in the extraction} -bod
 } -result {1 1}
 
 test pmos_bias-size {the cell's size and area, with the outer ring's NWell as its bounding box} -body {
-    lassign [bias::size build/gds/pmos_bias.gds] width height area
-    puts "pmos_bias: $width by $height um, $area um2"
+    lassign [layout_size build/gds/pmos_bias.gds] width height area
+    puts [format "pmos_bias: %.2f by %.2f um, %.1f um2" $width $height $area]
     # ring inside a multiple of 2.4 um, plus the ring and its NWell on both sides
     lmap side [list $width $height] {
         set pieces [expr {($side - 2 * 1.22) / 2.4}]

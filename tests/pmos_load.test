@@ -3,6 +3,7 @@
 source tests/bench.tcl
 source tests/magic.tcl
 source tests/extracted.tcl
+source tests/tiles.tcl
 source rules/files.tcl
 source design/groups.tcl
 
@@ -16,11 +17,7 @@ proc pmos::folder {name} {
 }
 
 proc pmos::tile {design_text name} {
-    set folder [folder $name]
-    set source [write_text [file join $folder design.tcl] $design_text]
-    set gds [file join $folder pmos_load.gds]
-    lassign [magic_run layout/tile_pmos_load.tcl [list GROUPS_DESIGN $source GROUPS_GDS $gds]] code text
-    list $code $text $gds
+    tile_cell pmos_load $design_text [folder $name]
 }
 
 # The tiler run in a copy of layout/, design/ and vouch/ with PATCH applied
@@ -39,43 +36,8 @@ proc pmos::tile_patched {patch name} {
     list $code $text $gds
 }
 
-# Device counts of Magic's extraction, keyed drain/gate/source/bulk and W in um
 proc pmos::device_counts {gds name} {
-    set netlist [magic_extract $gds pmos_load [folder $name]]
-    set counts {}
-    foreach device [extracted::devices $netlist pmos_load] {
-        lassign $device - - drain gate source bulk w
-        dict incr counts "$drain/$gate/$source/$bulk [format %g $w]"
-    }
-    set sorted {}
-    foreach key [lsort [dict keys $counts]] {
-        dict set sorted $key [dict get $counts $key]
-    }
-    return $sorted
-}
-
-# Size in um and area in um2 of a GDS's top cell, over every layer
-proc pmos::size {gds} {
-    if {![file readable $gds]} {
-        error "layout $gds not found"
-    }
-    if {![info exists ::env(PYTHON_EXE)]} {
-        error "PYTHON_EXE is not set; it must name a Python with the klayout module"
-    }
-    set script {
-import sys, klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-box = layout.top_cell().dbbox()
-print(f"{box.width():.3f} {box.height():.3f}")
-}
-    set figures [exec $::env(PYTHON_EXE) -c $script $gds]
-    if {[llength $figures] != 2 || ![string is double -strict [lindex $figures 0]]
-        || ![string is double -strict [lindex $figures 1]]} {
-        error "$gds: no size read, '$figures'"
-    }
-    lassign $figures width height
-    list $width $height [expr {$width * $height}]
+    ::device_counts [magic_extract $gds pmos_load [folder $name]] pmos_load
 }
 
 # Left and right x in um of the Metal2 pin shape (10/2) under the text LABEL (10/25), and the
@@ -155,14 +117,14 @@ test pmos_load-ring {rules/run.tcl finds every gate of the load and its cascodes
 } -result {0 1}
 
 test pmos_load-size {the built cell is no wider than pair_cascode, which it sits above} -body {
-    lassign [pmos::size build/gds/pmos_load.gds] width height area
-    lassign [pmos::size build/gds/pair_cascode.gds] below
+    lassign [layout_size build/gds/pmos_load.gds] width height area
+    lassign [layout_size build/gds/pair_cascode.gds] below
     puts [format "pmos_load: %.2f by %.2f um, %.1f um2 over every layer; pair_cascode %.2f um wide" $width $height $area $below]
     expr {$width <= $below ? "fits" : "$width um against $below um"}
 } -result fits
 
 test pmos_load-size-missing {a missing layout fails the size} -body {
-    list [catch {pmos::size build/gds/no_load.gds} message] $message
+    list [catch {layout_size build/gds/no_load.gds} message] $message
 } -result {1 {layout build/gds/no_load.gds not found}}
 
 test pmos_load-o1-left {O1 leaves the built cell on Metal2 over the ring's left side} -body {

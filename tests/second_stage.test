@@ -3,6 +3,7 @@
 source tests/bench.tcl
 source tests/magic.tcl
 source tests/extracted.tcl
+source tests/tiles.tcl
 
 namespace eval stage {
     variable design_path design/baseband_amp.tcl
@@ -12,13 +13,8 @@ proc stage::folder {name} {
     fresh_folder second_stage $name
 }
 
-# The tiler on a design source of TEXT; returns its exit code, its output and the GDS path
 proc stage::tile {text name} {
-    set folder [folder $name]
-    set source [write_text [file join $folder design.tcl] $text]
-    set gds [file join $folder second_stage.gds]
-    lassign [magic_run layout/tile_second_stage.tcl [list GROUPS_DESIGN $source GROUPS_GDS $gds]] code output
-    list $code $output $gds
+    tile_cell second_stage $text [folder $name]
 }
 
 proc stage::design_with {lines} {
@@ -26,16 +22,10 @@ proc stage::design_with {lines} {
     return "[read_file $design_path {design source}]\n[join $lines \n]\n"
 }
 
-# Device counts of Magic's flat extraction, keyed drain/gate/source/bulk and W in um
+# Device counts of Magic's flat extraction
 proc stage::device_counts {gds name} {
     set leaves {ntap_piece ntap_corner hvp_unit_1u hvp_dummy_1u}
-    set netlist [magic_extract $gds second_stage [folder $name] 0 $leaves]
-    set counts {}
-    foreach device [extracted::devices $netlist second_stage] {
-        lassign $device - - drain gate source bulk w
-        dict incr counts "$drain/$gate/$source/$bulk [format %g $w]"
-    }
-    return $counts
+    ::device_counts [magic_extract $gds second_stage [folder $name] 0 $leaves] second_stage
 }
 
 # Each port's pin box on Metal2 (10/2) or Metal1 (8/2) and the box of the ntap ring's

@@ -520,7 +520,7 @@ The planted fault bias_well_merged paints the island's NWell across the gap into
 | `second_stage` | 13.2 × 8.4 | 139.2 | 8.33 | 5, with 3 ports |
 | `pmos_bias` | 68.4 × 13.2 | 1005.6 | 74.16 | 9, with 6 ports |
 
-The area and wiring are signoff's figures (area_um2 over every layer, so with the NWell, and wiring_fF over every net of the cell) from `signoff run signoff/baseband_amp.toml --only drc,lvs,pex -v`, run on each helper branch at commits c4c8ce4, 74ed23f and 93b837d, where each cell passed drc, lvs and pex. The O1 and OUT stubs of `second_stage` reach 0.3 µm past its ring on either side. The three cells take 0.0017 mm².
+The area and wiring are signoff's figures (area_um2 over every layer, so with the NWell, and wiring_fF over every net of the cell) in the `make test` run of `.ci/run` on a fresh clone at commit 8a60279, where each cell passed drc, lvs and pex. The O1 and OUT stubs of `second_stage` reach 0.3 µm past its ring on either side. The three cells take 0.0017 mm².
 
 `make wiring` extracts the group cells with `signoff extract` and prints the first-stage outputs through `layout/wiring.tcl`. The script sums every capacitor between a piece of the net and another net, so a net split into pieces by the RC extraction counts as one. Capacitors between two pieces of one net load nothing and are left out.
 
@@ -532,7 +532,7 @@ The area and wiring are signoff's figures (area_um2 over every layer, so with th
 | | X | 20.63 | VDD 14.63, p2 3.23, p1 1.88 |
 | `second_stage` | O1 (M9's gate) | 4.20 | VDD 3.39, OUT 0.61 |
 
-These were printed by `make wiring` at commit b1f0c99. Inside the cells o1 carries 21.0 fF and x 34.0 fF, which leaves 29 fF and 16 fF of the design source's 50 fF allowances for the routes of the top cell. Most of X's load in `pmos_load` is the load's own gate line, 14.63 fF of it to VDD. The 4.20 fF on M9's gate cost about 0.2° of phase margin at 4° for each 0.1 pF, and 0.61 fF of it couples to OUT, against the 10 fF that the wiring check allows from o1 to OUT. `pair_cascode`'s O1 reads 13.32 fF here and 11.25 fF in Magic's extraction with every capacitance kept (NMOS device groups), because signoff's RC extraction is a different run of Magic with its own settings.
+These were printed by `make wiring` in the same run. Inside the cells o1 carries 21.0 fF and x 34.0 fF, which leaves 29 fF and 16 fF of the design source's 50 fF allowances for the routes of the top cell. Most of X's load in `pmos_load` is the load's own gate line, 14.63 fF of it to VDD. The 4.20 fF on M9's gate cost about 0.2° of phase margin at 4° for each 0.1 pF, and 0.61 fF of it couples to OUT, against the 10 fF that the wiring check allows from o1 to OUT. `pair_cascode`'s O1 reads 13.32 fF here and 11.25 fF in Magic's extraction with every capacitance kept (NMOS device groups), because signoff's RC extraction is a different run of Magic with its own settings.
 
 The hand sum of O1's capacitor lines in `second_stage`'s extraction agrees with the script to 1e-9 (`tests/wiring.test`). An estimate from area alone falls 13.9 times short (0.302 fF from 2.94 µm² of field poly, 0.54 µm² of Metal1 and 1.45 µm² of Metal2 at the nominal area capacitances of the kit's Magic extraction rules), so that case is a listed miss, wiring-second-stage-area. The extracted leaf `hvp_unit_1u` alone gives its gate 1.08 fF against 0.086 fF by area, so fringe and sidewall coupling of the finger itself make up the rest.
 
@@ -569,7 +569,7 @@ C3 reads 2.8 % above its units by hand, which is 55.4 fF of wiring between NZ an
 | wide_metal | The space beside the wide part of each metal (the shape opened by half the width), over a parallel run: 0.22 µm on Metal1 beside a line wider than 0.3 µm and 0.24 µm on Metal2 to Metal5 beside a line wider than 0.39 µm, over a run above 1 µm; 0.6 µm where width and run pass 10 µm; 5 µm on TopMetal2 beside a line wider than 5 µm over a run above 50 µm. The check is not shielded, so a notch between two wide arms of one shape counts too. |
 | guard_ring | Each device group of a tiled layout, named in its design source, must lie inside one closed ring of ties (ptap for a group outside an NWell, ntap inside one). The merged tie diffusion has its holes filled, and one filled shape must cover every gate of the group. A tie row across the ring splits its hole but leaves the filled shape whole, and a ring with a piece missing has no hole, so its gates stay uncovered. |
 
-In the `make rules` run at commit e300763 (`build/rules.log`) all three rules ran on the five built layouts: `hvn_dummy_3u`, `hvn_unit_3u`, `input_pair`, `ptap_corner` and `ptap_piece`. Every rule that applied found no violation. The input pair measured 16 N+ areas outside an NWell against one merged substrate tie, 37 Metal1, 8 Metal2 and 4 Metal3 shapes, and its 16 gates (`input_pair` = `hvn_unit_3u` and `hvn_dummy_3u`) inside the ring. Metal4, Metal5 and TopMetal2 were not applicable there. The tie pieces hold no N+, and no leaf has a device group, so on those the latch-up and guard-ring rules were not applicable. With the whole leaf set at commit d5bcc9e, `tclsh rules/run.tcl` passed on all 19 built layouts, and at commit b050dc4 on 21 with the capacitor array and R1. The input pair of those runs was the old six-finger `input_pair` cell, which `pair_cascode` has replaced. In the `make test` run of `.ci/run` on a fresh clone at commit 0cf429d, all three rules passed on the 22 built layouts. `pair_cascode` measured 44 N+ areas against 2 merged substrate ties, 94 Metal1, 20 Metal2 and 6 Metal3 shapes, and its 44 gates inside one ring. `nmos_bank` measured 99 N+ areas against one merged tie, 170 Metal1, 25 Metal2 and 4 Metal3 shapes, and its 99 gates of both leaf lengths inside one ring. With the PMOS groups at commit b1f0c99, `tclsh rules/run.tcl` passed on 25 layouts. `pmos_load` held its 14 gates in one merged ntap ring, `second_stage` its 5 and `pmos_bias` its 9, the last with two merged ties, its outer ring and M19's island ring inside it. None of the three holds N+ outside an NWell, so latch-up was not applicable there. `rules/run.tcl` reads each cell's leaves from the design source as one group, because each cell must sit in one ring, and it fails a layout in `build/gds/` whose device groups it does not know. The cases of `tests/rules.test` are drawn by `tests/rule_cases.py` into the test's temporary folder.
+In the `make rules` run at commit e300763 (`build/rules.log`) all three rules ran on the five built layouts: `hvn_dummy_3u`, `hvn_unit_3u`, `input_pair`, `ptap_corner` and `ptap_piece`. Every rule that applied found no violation. The input pair measured 16 N+ areas outside an NWell against one merged substrate tie, 37 Metal1, 8 Metal2 and 4 Metal3 shapes, and its 16 gates (`input_pair` = `hvn_unit_3u` and `hvn_dummy_3u`) inside the ring. Metal4, Metal5 and TopMetal2 were not applicable there. The tie pieces hold no N+, and no leaf has a device group, so on those the latch-up and guard-ring rules were not applicable. With the whole leaf set at commit d5bcc9e, `tclsh rules/run.tcl` passed on all 19 built layouts, and at commit b050dc4 on 21 with the capacitor array and R1. The input pair of those runs was the old six-finger `input_pair` cell, which `pair_cascode` has replaced. In the `make test` run of `.ci/run` on a fresh clone at commit 0cf429d, all three rules passed on the 22 built layouts. `pair_cascode` measured 44 N+ areas against 2 merged substrate ties, 94 Metal1, 20 Metal2 and 6 Metal3 shapes, and its 44 gates inside one ring. `nmos_bank` measured 99 N+ areas against one merged tie, 170 Metal1, 25 Metal2 and 4 Metal3 shapes, and its 99 gates of both leaf lengths inside one ring. In the `make test` run of `.ci/run` at commit 8a60279, all three rules passed on the 25 built layouts. `pmos_load` held its 14 gates in one merged ntap ring, `second_stage` its 5 and `pmos_bias` its 9, the last with two merged ties, its outer ring and M19's island ring inside it. None of the three holds N+ outside an NWell, so latch-up was not applicable there. `rules/run.tcl` reads each cell's leaves from the design source as one group, because each cell must sit in one ring, and it fails a layout in `build/gds/` whose device groups it does not know. The cases of `tests/rules.test` are drawn by `tests/rule_cases.py` into the test's temporary folder.
 
 The kit's DRC deck does not catch a missing ring piece, because every finger has its own tie and so the N+ stays within 20 µm of one. We ran the deck by hand, outside CI, on the pair with and without the guard_ring_gap patch, as tiled at commit e300763, with the three sets of options that signoff uses (front end, back end and the maximal deck). No run reported a violation on either pair, and LU.b ran in the front-end runs.
 
