@@ -641,9 +641,9 @@ Each fault is a patch in `tests/faults/` applied to a copy of the project. signo
 | `design/` | the amplifier's design source, written by Vouch, its reader and the device groups of its layout cells (`design/groups.tcl`) |
 | `cells/` | schematics, the generated ones beside their generators |
 | `benches/` | ngspice testbenches that signoff runs with the headroom bench's post script, the probe decks of named devices in `benches/probe/`, the amplifier's generated device list, and the hand noise and offset script |
-| `layout/` | leaf cells, the tilers of `pair_cascode`, `nmos_bank`, the capacitor array and R1 with their drawing helpers, the leaf GDS writer and the GDS finisher for rhigh |
+| `layout/` | leaf cells, the tilers of the five device-group cells, the capacitor array and R1 with their drawing helpers, the wiring-capacitance script (`layout/wiring.tcl`), the leaf GDS writer and the GDS finisher for rhigh |
 | `rules/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, the copied limits, the pending list and its guard |
 | `studies/` | short single-device runs and their reports (`studies/review`), the cascode study's generator and the thesis's rows (`studies/cascode`), the speed benchmark of the bias search (`studies/speed`) and the open-loop supply gain beside the PSRR (`studies/psrr`) |
-| `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/`, the planted patches in `tests/faults/`, the failing cases that stay in, `tests/known_misses`, the script that renames the schematic as an extraction would (`tests/rename_netlist.tcl`), and the reader of extracted fingers (`tests/extracted.tcl`) |
+| `tests/` | tcltest suite (`tests/all.tcl`), with its inputs in `tests/cases/`, the planted patches in `tests/faults/`, the failing cases that stay in, `tests/known_misses`, the script that renames the schematic as an extraction would (`tests/rename_netlist.tcl`), the reader of extracted fingers (`tests/extracted.tcl`) and the helpers of the tiler tests (`tests/tiles.tcl`) |
 | `doc/` | the project's table of the design review, and the cascode study (generated) |
