@@ -314,12 +314,12 @@ proc groups::schematic {cell cell_groups stamp} {
     set row_number 0
     dict for {group spec} $cell_groups {
         set size "[dict get $spec type] w=[format %g [dict get $spec w]]u l=[format %g [dict get $spec l]]u ng=1"
+        set tie [dict get $spec bulk]
         foreach row [dict get $spec rows] {
             incr row_number
             set column 0
             foreach letter [concat D [split $row ""] D] {
                 if {$letter eq "D"} {
-                    set tie [dict get $spec bulk]
                     lappend lines "XMD_r${row_number}c$column $tie $tie $tie $tie $size"
                 } else {
                     set nets [lassign [dict get $spec devices $letter] device]
