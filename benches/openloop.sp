@@ -6,8 +6,9 @@ IBIAS vdd ibias 100n
 VIN inp 0 dc {vdd/2} ac 1
 CLOAD out 0 {cload}
 
-* The DC loop holds the output at the input's level and opens above a few uHz.
-* Above its resonance it is still closed, so the gain is taken across the pins.
+* The DC loop holds the output at the input's level; its L and C resonate at 5 uHz.
+* At 1 mHz it is still closed, so the gain is taken across the pins, and LLOOP's
+* 6.3 Mohm there loads OUT, so gain_db lies under the DC gain with CLOAD alone.
 LLOOP out inn 1G
 CLOOP inn 0 1
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (R1 to R9), the cases of the second review of the plan (S1 to S3), the review of the noise-first budget (T1 to T5), the rows of the review of the remaining benches, the own rules and the leaves (U1 to U5), and rows of the review of the layout step and the crossings (V1, W1 to W5). Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
+This table follows the findings of the plan's design review (R1 to R9), the cases of the second review of the plan (S1 to S3), the review of the noise-first budget (T1 to T5), the rows of the review of the remaining benches, the own rules and the leaves (U1 to U5), rows of the review of the layout step and the crossings (V1, W1 to W5), and a row on the openloop bench's gain figure (X1). Each row gives the case that fails, how bad it is, what was done, and the test or run that covers it. Where that test belongs to a later part, the row names the part and the row of ``signoff/pending`` that holds it open until then.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,8 @@ This table follows the findings of the plan's design review (R1 to R9), the case
      - medium
      - The bank is folded into six interdigitated rows in facing pairs (``nmos_bank``), with OUT's bus in each channel 1.2 µm from its neighbours, and OUT is a net of the wiring allowance.
      - ``nmos_bank`` is 170.1 × 37.7 µm (6,420 µm²) and passes drc, lvs and pex in ``make test`` at commit 0cf429d. ``tests/nmos_bank.test`` (nmos_bank-out-wiring) reads 62.02 fF of wiring on OUT inside the bank from Magic's extraction, 27.63 fF of it to the substrate and 19.66 fF to t1, and holds it under the design source's 100 fF allowance. At tt the extracted bank's ratios read 1.0431 on OUT, 1.0001 on TAIL and 1.0555 on VBPC, the same as the schematic's. M10 and M18 have no cascode, so the OUT and VBPC ratios miss 2 % and stay as listed misses. The wiring check of the whole top cell waits for that cell (``layout:baseband_amp``).
+   * - X1
+     - At 1 mHz LLOOP's 6.3 MΩ loads OUT: gain_db reads 147.5 dB at tt, 160.1 unloaded (LLOOP 1e15 H, commit 35587b4), and gain × f3 1.41 times too high.
+     - low
+     - The README names that load.
+     - Documents only.

@@ -144,7 +144,7 @@ Phase 2 takes the quietest points of phase 1 by worst-corner noise at 10 kHz, in
 
 | condition | limit |
 |---|---|
-| DC gain | at least 100 dB |
+| gain at 1 mHz, OUT loaded by the DC loop | at least 100 dB |
 | first 0 dB crossing | at least 360 kHz |
 | first crossing over gm1/(2π·C3) from the bench's own op | at most 1.5 |
 | phase margin, the least over every crossing | at least 60° |
@@ -157,7 +157,7 @@ The kept points are ranked by their worst-corner noise at 10 kHz, and equal nois
 
 | file in `build/sweep/NAME/` | content |
 |---|---|
-| `results.tsv` | one row per point, phase and corner: inputs, each sized role's finger, L, count and rounded IC, C3 and R1, the openloop figures with the crossing ratio and the pole ratio, bandwidth_hz (the open-loop −3 dB frequency, gain_bw_khz·1000 over the DC gain), gbw_per_id_khz_ua (the first crossing over the supply current), the noise at 1, 10 and 100 kHz and its shares by group, the supply current, the headroom, the hand offset, and ID, VGS, VDS, VSB, VTH, VDSAT, gm, gds, gmb and VDS − VDSAT of one finger of each sized role (mirror_n read at the tail, diode_p at M15) |
+| `results.tsv` | one row per point, phase and corner: inputs, each sized role's finger, L, count and rounded IC, C3 and R1, the openloop figures with the crossing ratio and the pole ratio, bandwidth_hz (the −3 dB frequency of the openloop bench's response with OUT loaded by the DC loop, gain_bw_khz·1000 over 10^(gain_db/20)), gbw_per_id_khz_ua (the first crossing over the supply current), the noise at 1, 10 and 100 kHz and its shares by group, the supply current, the headroom, the hand offset, and ID, VGS, VDS, VSB, VTH, VDSAT, gm, gds, gmb and VDS − VDSAT of one finger of each sized role (mirror_n read at the tail, diode_p at M15) |
 | `failed.log` | each failed point with its phase and reason, and each dropped point with the conditions it misses and where |
 | `searches.log` | every C3 and R1 step of phase 2 with the figures it gave |
 | `ranked.txt` | the kept points, quietest first, with the figure whose margin is least |
@@ -172,7 +172,7 @@ Until commit 7c68ab9 the openloop bench read R1 as each segment's body alone (ng
 
 An earlier full run of the same grid at commit 9b30335, with the crossing at ss_hot_rcmax aimed at 400 kHz, kept no point in 1,026 s: the best reached 59.6° at ss_hot_rcmin before the crossing at ff_cold_rcmax passed 1.5 times gm1/(2π·C3). Hence the target of 390 kHz, which still leaves the crossing 8 % over the 360 kHz condition. A single point with M9 at L = 0.5 µm, tried by hand in the same session, fell to 14 mV of headroom at ff and 125 °C, because the short M9 has a lower VSG. The grid holds bias_p and diode_p at one finger of 0.3/10 µm (IC 7.8). In op runs by hand on the design before the mend with M9 at three fingers, two fingers of bias_p took 47 to 63 mV of margin from the load at every temperature, M5 falling from 75 to 28 mV at ss, −40 °C and 3.0 V, so a lower IC of M17 moves margin from the load to its cascode instead of tracking temperature. The load cascodes at IC 0.11 (two fingers instead of four) do track it, because their VSG rises with n·UT·ln of the IC ratio, about 35 mV hot and 21 mV cold.
 
-The short search keeps the four points of the full grid at the chosen split and load, with the pair at either IC and M9 at either IC, and `make size-design` took 155 s on 8 workers here. With the probe decks (commit 08d4cf3) `make size` took 134.8 s on 8 workers and 6 % more processor time than before, and chose the same point with the same C3 and R1. There, at tt, the chosen point's bandwidth_hz is 0.0356 and gbw_per_id_khz_ua 312.8 (587.3 kHz over 1.878 µA), with the −3 dB frequency from 0.0327 Hz at ff_cold_rcmax to 0.082 Hz at ss_hot_rcmin. `doc/sizing.md` comes from a full run on the probe decks at commit 81ba3ec, whose working tree differed from that commit in README.md alone (the report says 81ba3ec-dirty). It took 1,019 s on 8 workers, against 917 s at d6ff9f6, and gave the same counts, the same chosen point 9 with C3 of 51 units and R1 of 54 segments, and the same figures at every corner, now with the −3 dB frequency, GBW/ID and the operating point of every role at each corner.
+The short search keeps the four points of the full grid at the chosen split and load, with the pair at either IC and M9 at either IC, and `make size-design` took 155 s on 8 workers here. With the probe decks (commit 08d4cf3) `make size` took 134.8 s on 8 workers and 6 % more processor time than before, and chose the same point with the same C3 and R1. There, at tt, the chosen point's bandwidth_hz is 0.0356 and gbw_per_id_khz_ua 312.8 (587.3 kHz over 1.878 µA), with the −3 dB frequency of the loaded response from 0.0327 Hz at ff_cold_rcmax to 0.082 Hz at ss_hot_rcmin. `doc/sizing.md` comes from a full run on the probe decks at commit 81ba3ec, whose working tree differed from that commit in README.md alone (the report says 81ba3ec-dirty). It took 1,019 s on 8 workers, against 917 s at d6ff9f6, and gave the same counts, the same chosen point 9 with C3 of 51 units and R1 of 54 segments, and the same figures at every corner, now with the −3 dB frequency, GBW/ID and the operating point of every role at each corner.
 
 `make size` runs the short search, which `make test` runs before the sign-off, and signoff compares its `baseband_amp.tcl` with the committed `design/baseband_amp.tcl`. `make size-design` copies it there and regenerates the schematics. `make size-full` runs the full search outside CI and copies its report to `doc/sizing.md`.
 
@@ -220,7 +220,7 @@ Each bench is a plain ngspice deck in `benches/` that takes VDD from `{vdd}` and
 
 | signed-off deck | set-up | figures |
 |---|---|---|
-| `openloop.sp` | DC loop through 1 GH from OUT to INN and 1 F to ground, AC on INP, `.ac` from 1 mHz to 100 MHz at 50 points a decade | gain_db at 1 mHz as v(out)/(v(inp) − v(inn)), stage1_gain_db from `o1`, crossings (every 0 dB crossing), gbw_khz (the first), pm_deg (the least 180° + phase over every crossing), gain_bw_khz (gain times the −3 dB frequency) |
+| `openloop.sp` | DC loop through 1 GH from OUT to INN and 1 F to ground, AC on INP, `.ac` from 1 mHz to 100 MHz at 50 points a decade | gain_db at 1 mHz as v(out)/(v(inp) − v(inn)), with the loop's 1 GH (6.3 MΩ at 1 mHz) loading OUT, so it lies under the DC gain with the 1 pF load alone, stage1_gain_db from `o1`, crossings (every 0 dB crossing), gbw_khz (the first), pm_deg (the least 180° + phase over every crossing), gain_bw_khz (gain times the −3 dB frequency, of that loaded response) |
 | `supply.sp` | unity-gain follower at 1.65 V, op | idd_ua, IBIAS included |
 | `headroom.sp` | follower, an op at each input common mode from 1.15 V to 2.15 V in 0.1 V steps, `show n : vds vdss ids` at each | from the post script `benches/headroom_margin.tcl`, which signoff runs after the deck: margin_mv (the least \|VDS\| − \|VDSAT\| in mV over every MOS device above 1 nA), judged_devices and off_devices |
 | `noise.sp` | follower, `.noise` from OUT to the input source, 1 Hz to 1 MHz at 20 points a decade | vn_1k_nv, vn_10k_nv and vn_100k_nv (input-referred, nV/√Hz) |
@@ -298,13 +298,12 @@ From the sign-off run of `make signoff` at commit 0d44081, on the schematic (`bu
 
 | figure | tt | ss_hot_rcmax | ss_hot_rcmin | ff_cold_rcmax | ff_cold_rcmin | row |
 |---|---|---|---|---|---|---|
-| DC gain (dB) | 147.5 | 138.7 | 138.6 | 149.5 | 149.5 | ≥ 90 |
+| gain at 1 mHz, OUT loaded by the DC loop (dB) | 147.5 | 138.7 | 138.6 | 149.5 | 149.5 | ≥ 90 |
 | first 0 dB crossing (kHz) | 594 | 397 | 473 | 993 | 851 | ≥ 300 |
 | gm1/(2π·C3) from the op (kHz) | 598 | 410 | 499 | 694 | 845 | |
 | phase margin (°) | 83.1 | 77.1 | 64.1 | 106.8 | 83.3 | ≥ 55 |
 | crossings | 1 | 1 | 1 | 1 | 1 | |
 | stage-1 gain (dB) | 105.4 | 98.9 | 98.8 | 105.7 | 105.6 | |
-| gain × −3 dB bandwidth (kHz) | 846 | 577 | 701 | 978 | 1186 | |
 | supply current (µA) | 1.878 | 1.862 | 1.862 | 1.894 | 1.894 | ≤ 2 |
 | least headroom (mV) | 80 (load) | 87 (load) | 87 (load) | 80 (load) | 80 (load) | ≥ 50 |
 
